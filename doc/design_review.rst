@@ -1,0 +1,109 @@
+Design review
+=============
+
+The table holds the findings of the review of the design, the cases of the second review of the plan, and the cases found while the tool was built. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - The kit's grids differ by corner (dfxtp_1 slews to 1.5 ns and loads to 162 fF at tt_025C_1v80, 5.0 ns and 346 fF at ss_100C_1v60), so one grid per cell cannot serve both.
+     - high
+     - Every table takes its indices from the kit's Liberty of its own corner. Each transient is laid out from the ramps of its own point, and the settling allowance scales with the corner's time_scale (2.0 at ss_100C_1v60). Refined grids (grids/CELL.CORNER.toml) are not built yet.
+     - ss_100C_1v60 fresh in the CI sample; the sign-off reference and arcs checks at ss_100C_1v60
+   * - 2
+     - The 10% push-out rule has nothing to measure where the output must stay put (clock gate disabling edge, removal, latch setup_falling), so the search's measure fails.
+     - high
+     - Every search step reads the output level at a fixed time (``meas find at``), which returns a value on both sides, and times the output only on the passing side. Built for the flip-flop row (dfxtp_1). The removal, latch and clock gate rows are not built yet.
+     - tests/test_search.cpp (level and push-out boundaries on a toy cell, through decks/search.ctl); the sign-off arcs check at one setup, hold and pulse point of dfxtp_1
+   * - 3
+     - abc refuses a library with fewer than three cell classes, so a library with nand2_1 alone, or one that leaves a cell out, cannot map mult4.
+     - high
+     - Not built yet: no combinational cell and no mult4 exist.
+     - not built yet (plan:design:mult4)
+   * - 4
+     - A gate source on the NMOS devices makes the inv_1 fall faster, so a test that the fall must not grow lets the planted fault pass.
+     - medium
+     - The test runs the kit's inv_1 at its smallest slew (10 ps) and largest load (181 fF) at tt_025C_1v80, fresh and with gamma 0.5 at 47.81 mV, and requires the fall to change by less than 0.5% either way and the rise to grow by more than 1%. Clean, the fall moves by -0.01% and the rise grows by 3.3%. With the planted fault the fall is 2.5% faster and the rise moves by 0.004%.
+     - tests/test_aged_inverter.cpp, the command of the nmos_source fault in signoff/ci.toml
+   * - 5
+     - The 10^(1/6) ratio test fails on sources printed to five digits, and is 0/0 for a PMOS whose gamma is 0.
+     - medium
+     - Source values are printed with 17 significant digits, and a device with gamma 0 carries exactly ``0``.
+     - tests/test_age.cpp (the 1-year and 10-year netlists of dfxtp_1, source by source, within 1e-9, with a gamma-0 and a gamma-1 device in the case)
+   * - 6
+     - The aged setup floor can raise a small latch setup past the sign-off check's 30% room.
+     - medium
+     - The floor is applied when the aged Liberty is written, and every raised point is printed and written to build/reports/floor.CORNER.json with its raise in ps. No latch is characterised yet, so no point can reach the case, and the pending row for such a point is not needed yet.
+     - tests/test_age.cpp (the floor on unequal pairs in both orders, and a setup table without its fresh twin); the sign-off arcs check on the 10-year library
+   * - 7
+     - The release cannot fit 2 CPU-hours with 16-transient searches.
+     - high
+     - Aged searches are not built yet. Fresh searches of dfxtp_1 take 14 to 17 transients a point (build/reports/characterise.json of the CI sample run).
+     - the release run, not built yet
+   * - 8
+     - The first CI sample would need 36 minutes on 2 cores for ngspice alone.
+     - high
+     - The sample runs dfxtp_1 fresh at tt_025C_1v80 and ss_100C_1v60 and after 10 years at tt_025C_1v80, three decks on two workers with the slowest corner first. Fresh searches may take 20 transients. Each fault and its clean run build only the unit tests, in a new folder of their copy by a relative path. On a clean clone of commit 6eaf858 with an empty HOME, pinned to 2 cores, .ci/run took 19 min 44 s, of which the three faults took 222 s. That run still started the ss deck last.
+     - .ci/run's elapsed-time line
+   * - 9
+     - The unseen-shift gate cannot fail, because a table with no ageing passes 5% or 2 ps.
+     - high
+     - Not built yet: the fit and validation come later, with the increment check and the derate fault.
+     - not built yet (plan:step:validate)
+   * - 10
+     - (not taken in the first review) One Verilog model per cell with tt specify values was expected to fail the sign-off liberty check at ss.
+     - none
+     - Not built yet: no Verilog model is written.
+     - not built yet (plan:view:verilog)
+   * - 11
+     - Second review, case 1: a fit shared by all table points, linear in the logarithm of slew, cannot follow a setup that moves with the slew itself (about 52 ps at 5 ns, 26 ps at 2.5 ns and none at 10 ps for a 10 mV move of a switching point at ss_100C_1v60). A ratio fit also diverges where a fresh delay crosses zero. The arithmetic holds (10 mV over 0.19 V/ns is 52 ps). A probe of inv_1 at ss_100C_1v60 (Probes of the second review of the plan, case 1) found the fall delay at 5 ns and 0.5 fF at -7.0 ps fresh and -60.4 ps at 47.81 mV, not near -260 ps. One ratio model for the table missed the direct run at 47.81 mV by up to 965 ps on cell_fall, 114 ps without the negative point, and 191 ps (7.2%) on cell_rise. Aged minus fresh fitted per point missed by at most 0.32 ps.
+     - high
+     - The fit is to take aged minus fresh against the shift at each table point, for delays, slews and constraints alike, and report derates from the result (Characterisation method, Rules for parts not built yet). Not built yet.
+     - not built yet (plan:fit:increment-per-point)
+   * - 12
+     - Second review, case 2: a latch hold judged by Q's level at one time passes an offset at which Q dips through VDD/2 and recovers. A probe of dlxtp_1 at tt_025C_1v80 (Probes of the second review of the plan, case 2) found it with D rising after GATE falls: Q rose to 1.13 V (0.01 ns slews) and 1.24 V (1.5 ns) and returned to 0 before the read, and the excursion rule moves the hold 1.9 and 3.7 ps later. With D falling, Q did not cross VDD/2.
+     - high
+     - A latch hold_falling offset is to fail when Q leaves its held rail by more than 10% of VDD at any time after GATE falls, by min or max over that window (Characterisation method, Rules for parts not built yet). Not built yet.
+     - not built yet (plan:arc:latch-hold-excursion)
+   * - 13
+     - Second review, case 3: for edfxtp_1, DE falling before the clock (setup) and DE rising after it (hold) leave Q at its rail, so the push-out rule has no edge to time and the level read at one time misses a glitch. A probe of edfxtp_1 at tt_025C_1v80 (Probes of the second review of the plan, case 3) found no glitch, since Q moved by at most 2 mV wherever it ended at 0. It found a sliver of offsets (0.013 ps for setup, 0.002 ps for hold, at 10 ps slews) in which the master resolves late and Q rises to VDD after the read.
+     - medium
+     - These DE points are to fail when Q leaves its rail by more than 10% of VDD after the clock edge, in a window that runs 2 ns past the read, so that a late edge is caught (Characterisation method, Rules for parts not built yet). Not built yet.
+     - not built yet (plan:arc:enable-recirculation)
+   * - 14
+     - Second review, case 4: the stress run changes D at the falling clock edge, which is the closing edge of dlxtp_1, so captures can depend on the data's direction and bias gamma.
+     - medium
+     - A latch's data change at the rising clock edge, half a period before it closes, and every stress run checks that the output stays within 10% of VDD of the drawn data's rail while the clock is low in each kept cycle. The old edge was also tried on dlxtp_1 (2026-12-19, a copy of the tool with the latch's data moved back to the falling edge): the latch kept the old data in all 190 cycles, and no gamma moved by more than 0.0005, so the bias of the case did not occur at the stress conditions.
+     - tests/test_stress.cpp (the dlxtp_1 run with its Q check and hand shares, the data edges of both kinds, the Q levels just past 10% of VDD)
+   * - 15
+     - Found while building: the first CLK min_pulse_width table timed the low pulse with D rising only. The sign-off check tried the low pulse from CLK=1, D=0, Q=1 and found the cell still failing at 1.05 times the written 193.9 ps.
+     - high
+     - Each pulse width is searched with a 1 and with a 0 captured, and the table holds the wider.
+     - tests/test_characterise.cpp (worst_pulse, unequal values in both orders); the sign-off arcs check, pulse/CLK-CLK/fall and rise
+   * - 16
+     - Found while building: a data breakpoint placed exactly one ramp after a clock breakpoint landed 1e-19 s from it, and ngspice stopped with "timestep too small".
+     - medium
+     - Unrelated edges are kept apart by a margin, and the deck planner refuses clock and data breakpoints closer than 0.1 ps at both ends of every search.
+     - the CI sample (a planner refusal stops the run)
+   * - 17
+     - Found by the first CI sample: at ss_100C_1v60 the delays and slews of dfxtp_1 lie 11.99% from the kit's tables at the median, against the 10% bound. They agree with the sign-off command's own ngspice runs within 0.7%. The command simulates with libs.tech/combined, whose ss corner is milder than the models behind the kit's ss tables. libs.tech/ngspice lands within 1.5% to 7.6% of the kit at nine of the ten points that were tried, and 13.3% off at the tenth.
+     - high
+     - None found within the design. The bound is an accuracy gate and is neither eased nor put on the pending list, so the sample fails sign-off at ss_100C_1v60. Neither an RC extraction nor the other model set is a remedy: RC moves tt away from the kit, and the other model set would put the tables outside the sign-off command's arcs check. Leaving a part out, as the sign-off command prescribes for a missed median, does not serve either. Without the ss library, the locked goal on the ss constraint median has no figure and fails (tried 2026-12-19 in a copy). Without the CLK to Q arc at ss, the reference check judges the 42 constraint entries instead, which lie 19.5% from the kit's at the median (tried 2026-12-20 in a copy). The choice of model set or of the corner's bound lies with the owners of the sign-off configuration and the specification.
+     - the sign-off reference check at ss_100C_1v60 in .ci/run; the report "CI sample, 2026-12-19"
+   * - 18
+     - Found while building the 10-year library: on the aged netlist of dfxtp_1, the search of setup_rising_d_fall_constraint_0_1 tried an offset of 837.5 ps, and ngspice stopped that transient with "timestep too small" at the first breakpoint of the capture edge. Offsets 0.5 ps either side, the fresh netlist, and the same transient with half the largest step all run through. The search then read no level, and the deck failed.
+     - medium
+     - The search compares the last time point of each transient with its stop time and runs a short one once more with half the largest step. A second stop fails the search. Retried transients are counted in the characterisation report.
+     - tests/test_characterise.cpp (this point on the 10-year netlist, which must be retried once and land between 0.30 and 0.40 ns); the CI sample
+   * - 19
+     - Second review, case 5: no check compares the SDF's IOPATH delays with the Liberty they come from, so an SDF written with fresh delays or a wrongly propagated slew loads without a warning, and Icarus and OpenSTA agree with each other on it.
+     - high
+     - Each IOPATH value, per instance and edge, is to be compared at every corner and age with the delay that OpenSTA computes from the same Liberty before read_sdf, within 1 ps. Not built yet, because no SDF is written.
+     - not built yet (plan:check:sdf-iopath)

@@ -1,0 +1,89 @@
+Characterisation method
+=======================
+
+A cell is characterised at one corner and one threshold shift by a single ngspice deck, which rivet-age fills from the templates in decks/ and runs in batch mode. The deck carries every point of the cell: delay and slew points, constraint searches and capacitance measurements. Its control section sets the parameters of a point with ``alterparam``, reloads the circuit with ``reset``, runs the transient and prints each result as ``name = value``. The tool reads every expected name from the log. A missing or garbled value, a failed ``.measure``, an ngspice error or a source with overlapping edges stops the run, and no table or Liberty is written from that deck.
+
+An aged corner runs the same deck on the aged netlist of its age (see the ageing manual). The fit against shift is not built yet, so the only aged library is the 10-year one at tt_025C_1v80, characterised directly at 47.81 mV.
+
+Netlist and models
+------------------
+
+Every simulation uses the netlist that ``signoff extract`` writes from the kit's layout, copied unchanged to build/netlists/CORNER/CELL.sp for a fresh corner. An aged corner's netlist is the same file with a DC source in series with every PMOS gate. The device models are the kit's libs.tech/combined set, included the way the sign-off command includes them, with its solver options (``method=gear reltol=1e-3 trtol=0.15``, KLU). Each worker runs in its own folder under build/runs/ with ``set num_threads=1``.
+
+Conditions read from the kit
+----------------------------
+
+The kit's Liberty of the corner gives the units, the delay and slew thresholds, slew_derate_from_library, the nominal process, voltage and temperature, the operating conditions, the voltage_map entries and the index values of the cell's tables. No table value is read. The area comes from the SIZE statement of the kit's LEF. An input slew s from an index becomes a linear ramp whose full swing lasts s times slew_derate_from_library divided by the share of the swing between the slew thresholds (0.6 for 20% to 80%).
+
+Transients
+----------
+
+The clock and data sources are piecewise linear, with a 50% time and a full ramp for each of five clock edges and two data edges. An edge that a point does not measure takes the smallest ramp of the point, and every edge of a transient is therefore at least as slow as the fastest input of the point. The largest time step is the smaller of 20 ps and a tenth of the smallest input slew of the point. Each phase allows the output to settle for ``time_scale`` times (0.5 ns + 12 ns/pF times the load), where time_scale is 1 at tt_025C_1v80 and 2 at ss_100C_1v60. The planner refuses a transient in which two edges of one source overlap, or in which a clock and a data breakpoint lie within 0.1 ps of each other.
+
+Delay and slew
+--------------
+
+One transient per index pair of input slew and load captures a 1 and then a 0. The flip-flop first captures a 0, the data rises after the falling clock edge, the second rising edge is timed for cell_rise and rise_transition, the data falls, and the third rising edge is timed for cell_fall and fall_transition. Delays run from the clock's 50% point to the output's, and transitions between the 20% and 80% points. The output must sit within 10% of its rail before each timed edge and at the end, or the run stops.
+
+Constraint criteria
+-------------------
+
+A constraint is searched as the least passing offset ``off`` between the constrained and the related edge, larger offsets being more relaxed. Each transient reads the output level at a fixed time after the capture edge, which gives a value on both sides of the boundary. Only when the level lies within 10% of the expected rail is the clock-to-output delay timed (the last crossing of 50% before the read time). An offset passes when that delay is at most 1.10 times the delay at the relaxed end, the kit's violation_delay_degrade_pct.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Waveform
+     - Relaxed and tight ends
+   * - setup_rising
+     - the flip-flop holds the old value, the data moves at a fixed time, and the capture edge follows it by off
+     - clock and data half-ramps plus 1 ns, and minus the half-ramps and 0.5 ns (times time_scale)
+   * - hold_rising
+     - the data leaves the old value before the capture and returns off after it
+     - half-ramps plus 0.5 ns, and minus half-ramps and 1 ns
+   * - min_pulse_width, rise_constraint
+     - a high pulse of width off after the master has taken new data
+     - the ramp plus 1 ns, and a full-swing pulse (the ramp plus 1 ps)
+   * - min_pulse_width, fall_constraint
+     - a low pulse of width off lets the master take data that moved while the clock was high
+     - as the high pulse
+
+Setup and hold keep the data edge fixed and move the capture edge, so that each transient ends a little after the capture. A pulse width is searched with a 1 and with a 0 captured, and the table holds the wider. A pulse cannot be narrower than its own edges, so where the cell passes the full-swing pulse, that width is written and listed in the tables' notes.
+
+A search first runs the relaxed end, which must pass and gives the reference delay, then the tight end, which must fail, and then halves the bracket until it is 0.5 ps wide. It may take 20 transients in all. A search that exceeds that count, whose relaxed end fails or whose tight end passes prints ``failed``, and the run stops. The value written is the passing end of the last bracket.
+
+ngspice can stop a transient short with "timestep too small" at an ordinary clock breakpoint. The search notices a transient whose last time point falls short of its stop time and runs it once more with half the largest step. A second stop ends the search as failed. Such runs are counted as ``transients_run_again`` in build/reports/characterise.json and are not part of the 20.
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from the second review of the plan and apply when their parts are built.
+
+* Latch hold_falling (dlxtp_1): an offset fails when Q leaves its held rail by more than 10% of VDD at any time after GATE falls, read as the minimum or maximum of Q over that window.
+* Data enable of edfxtp_1: for DE falling before the clock (setup) and DE rising after it (hold), Q stays at its rail, and an offset fails when Q leaves it by more than 10% of VDD after the clock edge.
+* Every rule that watches an output stay at its rail (these two, the removal of dfrtp_4 and the disabling GATE edge of dlclkp_2) takes its window from the related edge to 2 ns (times the corner's time scale) after the read time. A master that resolves late can move the output after the read, and a window that ends at the read misses that edge.
+* Fit: aged minus fresh is fitted against the shift separately at each table point, for delays, slews and constraints alike, and the derates are reported from that result. A ratio is not fitted, because a fresh delay near zero makes it diverge.
+* SDF: every IOPATH value, per instance and edge, is compared at every corner and age with the delay that OpenSTA computes from the same Liberty before read_sdf, within 1 ps.
+
+Input capacitance
+-----------------
+
+Each input is driven by a rising and then a falling ramp at the smallest index slew, with the other inputs held low. The charge that its source delivers from the start of the ramp to 1.5 ns after its end, divided by the supply, gives rise_capacitance and fall_capacitance. Liberty's capacitance is their mean.
+
+Checks of the method
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Where
+   * - bracketing, halving, the 20-transient limit, the 10% level margin and the push-out rule, on a toy cell through decks/search.ctl
+     - tests/test_search.cpp
+   * - a fine sweep of 17 data offsets 0.25 ps apart around one searched setup of dfxtp_1 (tt_025C_1v80, clock 10 ps, data 500 ps, rising data), judged by the criterion written again in C++, within 1 ps of the searched value
+     - tests/test_characterise.cpp
+   * - every delay and slew table at one grid point and one point between, each constraint at one point, and the pin capacitances, simulated again
+     - signoff, arcs check
+   * - medians against the kit's tables
+     - signoff, reference check and goals

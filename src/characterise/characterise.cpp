@@ -1,0 +1,746 @@
+#include "characterise/characterise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include "characterise/deck.hpp"
+#include "core/cell.hpp"
+#include "core/error.hpp"
+#include "core/text.hpp"
+#include "liberty/kit.hpp"
+#include "spice/measures.hpp"
+#include "spice/netlist.hpp"
+#include "spice/runner.hpp"
+
+namespace rivet::characterise {
+
+namespace {
+
+constexpr double nano = 1e-9;
+constexpr double pico = 1e-12;
+
+// settling allowance of the output after an edge at tt: a fixed part and a part per unit load (s/F)
+constexpr double settle_fixed = 0.5 * nano;
+constexpr double settle_per_farad = 12.0 * nano / pico;
+
+// every edge of the two sources; an edge left unset is parked after the end of the transient
+struct Waveform {
+    double cl = 1e-15, dlev = 0, off = 0;
+    double c[5] = {-1, -1, -1, -1, -1};
+    double r[5] = {0, 0, 0, 0, 0};
+    double d[2] = {-1, -1};
+    double q[2] = {0, 0};
+    int kc2 = 0, kc3 = 0, kc4 = 0, kd1 = 0, kd2 = 0;
+
+    // clock edges after c3 move with it, so they park after the unshifted stop; data edges
+    // park after the latest stop and beyond the parked clock edges at their furthest shift
+    void park(double clock_stop, double data_stop, double ramp, double shift = 0)
+    {
+        double next = clock_stop + ramp + 1 * nano;
+        for (int k = 0; k < 5; ++k)
+            if (c[k] < 0) {
+                c[k] = next;
+                r[k] = ramp;
+                next += ramp + 1 * nano;
+            }
+        next = std::max(next + shift, data_stop + ramp + 1 * nano);
+        for (int k = 0; k < 2; ++k)
+            if (d[k] < 0) {
+                d[k] = next;
+                q[k] = ramp;
+                next += ramp + 1 * nano;
+            }
+    }
+
+    // the breakpoints of both sources must rise strictly at both ends of a search
+    void check(double offset, const std::string& point) const
+    {
+        std::vector<Edge> clock = {{c[0], r[0]},
+                                   {c[1] - kc2 * offset, r[1]},
+                                   {c[2] + kc3 * offset, r[2]},
+                                   {c[3] + (kc3 + kc4) * offset, r[3]},
+                                   {c[4] + kc3 * offset, r[4]}};
+        std::vector<Edge> data = {{d[0] - kd1 * offset, q[0]}, {d[1] + kd2 * offset, q[1]}};
+        check_edges(clock, data, point);
+    }
+
+    std::string alterparams() const
+    {
+        std::string out;
+        auto line = [&](const std::string& name, double value) { out += "alterparam " + name + " = " + number(value) + "\n"; };
+        line("cl", cl);
+        line("dlev", dlev);
+        line("off", off);
+        for (int k = 0; k < 5; ++k) {
+            line("c" + std::to_string(k + 1), c[k]);
+            line("r" + std::to_string(k + 1), r[k]);
+        }
+        for (int k = 0; k < 2; ++k) {
+            line("d" + std::to_string(k + 1), d[k]);
+            line("q" + std::to_string(k + 1), q[k]);
+        }
+        line("kc2", kc2);
+        line("kc3", kc3);
+        line("kc4", kc4);
+        line("kd1", kd1);
+        line("kd2", kd2);
+        out.pop_back();
+        return out;
+    }
+};
+
+struct SearchPoint {
+    std::string arc;
+    std::string table;
+    std::size_t i = 0, j = 0;
+    std::string name;
+    int capture = -1;                      // pulse widths: the value captured, 1 or 0
+    double want = 0;                       // V at the read time
+};
+
+struct DelayPoint {
+    std::size_t i = 0, j = 0;
+    std::string name;
+};
+
+}
+
+struct Plan {
+    Request request;
+    CellDescription cell;
+    liberty::KitConditions kit;
+    std::string deck_name;
+    std::string deck_text;
+    std::vector<std::string> expected;
+    CellTables tables;                     // indices filled, values zero
+    std::vector<DelayPoint> delays;
+    std::string delay_arc;
+    std::vector<SearchPoint> searches;
+    std::vector<std::string> capacitance_pins;
+    double vdd = 0;
+};
+
+namespace {
+
+double full_ramp(const liberty::KitConditions& kit, double slew_ns, bool rising)
+{
+    double lower = rising ? kit.slew_lower_threshold_pct_rise : kit.slew_lower_threshold_pct_fall;
+    double upper = rising ? kit.slew_upper_threshold_pct_rise : kit.slew_upper_threshold_pct_fall;
+    return slew_ns * nano * kit.slew_derate_from_library / ((upper - lower) / 100.0);
+}
+
+std::string arc_key(const Arc& arc) { return arc.pin + "/" + arc.related_pin + "/" + arc.timing_type; }
+
+Arc& find_arc(CellTables& tables, const std::string& key)
+{
+    for (auto& arc : tables.arcs)
+        if (arc_key(arc) == key)
+            return arc;
+    fail("no arc " + key);
+}
+
+Table& find_table(Arc& arc, const std::string& name)
+{
+    for (auto& table : arc.tables)
+        if (table.name == name)
+            return table;
+    fail("arc " + arc_key(arc) + " has no table " + name);
+}
+
+std::vector<std::string> table_names(const std::string& timing_type)
+{
+    if (timing_type == "rising_edge" || timing_type == "falling_edge" || timing_type == "combinational")
+        return {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+    if (timing_type == "setup_rising" || timing_type == "hold_rising" || timing_type == "min_pulse_width")
+        return {"rise_constraint", "fall_constraint"};
+    fail("timing type " + timing_type + " is not characterised yet");
+}
+
+std::pair<std::string, std::string> variables(const std::string& timing_type)
+{
+    if (timing_type == "setup_rising" || timing_type == "hold_rising")
+        return {"related_pin_transition", "constrained_pin_transition"};
+    if (timing_type == "min_pulse_width")
+        return {"related_pin_transition", ""};
+    return {"input_net_transition", "total_output_net_capacitance"};
+}
+
+// index values of every table of the cell, from the kit's Liberty of the corner
+CellTables layout(const CellDescription& cell, const liberty::KitLibrary& kit_library, const std::string& kit_path)
+{
+    auto found = kit_library.cells.find(cell.name);
+    if (found == kit_library.cells.end())
+        fail(kit_path + ": no cell " + cell.name);
+    const auto& kit_cell = found->second;
+
+    CellTables tables;
+    tables.cell = cell.name;
+    for (const auto& description : cell.arcs) {
+        Arc arc;
+        arc.pin = description.pin;
+        arc.related_pin = description.related_pin;
+        arc.timing_type = description.timing_type;
+        arc.timing_sense = description.timing_sense;
+        const liberty::TableIndex* first = nullptr;
+        for (const auto& name : table_names(arc.timing_type)) {
+            std::string key = liberty::index_key(arc.pin, arc.related_pin, arc.timing_type, name);
+            auto index = kit_cell.indices.find(key);
+            if (index == kit_cell.indices.end())
+                fail(kit_path + ": " + cell.name + " has no table " + key + " to take the index from");
+            if (first && (index->second.index_1 != first->index_1 || index->second.index_2 != first->index_2))
+                fail(kit_path + ": the tables of " + cell.name + " " + arc_key(arc) + " have different indices");
+            first = &index->second;
+
+            Table table;
+            table.name = name;
+            std::tie(table.index_1_variable, table.index_2_variable) = variables(arc.timing_type);
+            table.index_1 = index->second.index_1;
+            table.index_2 = index->second.index_2;
+            if (table.index_2_variable.empty() != table.index_2.empty())
+                fail(kit_path + ": " + key + " does not have the axes of a " + arc.timing_type + " table");
+            std::size_t columns = table.index_2.empty() ? table.index_1.size() : table.index_2.size();
+            std::size_t rows = table.index_2.empty() ? 1 : table.index_1.size();
+            table.values.assign(rows, std::vector<double>(columns, std::nan("")));
+            arc.tables.push_back(table);
+        }
+        tables.arcs.push_back(arc);
+    }
+    return tables;
+}
+
+}
+
+std::string instance_ports(const spice::Subcircuit& subcircuit, const CellDescription& cell)
+{
+    std::string out;
+    for (const auto& port : subcircuit.ports) {
+        bool known = false;
+        for (const auto& pin : cell.pins)
+            known = known || pin.name == port;
+        for (const auto& pg_pin : cell.pg_pins)
+            known = known || pg_pin.name == port;
+        if (!known)
+            fail(subcircuit.path + ": port " + port + " of " + cell.name + " is not in its cell description");
+        out += (out.empty() ? "" : " ") + lower(port);
+    }
+    return out;
+}
+
+namespace {
+
+struct Timing {
+    double scale = 1;                      // corner's time_scale
+    double light = 0;                      // lightest load, F
+
+    double settle(double load) const { return scale * (settle_fixed + settle_per_farad * load); }
+    double margin(double ns) const { return scale * ns * nano; }
+};
+
+struct Context {
+    const Request& request;
+    Plan& plan;
+    Timing timing;
+    std::string output;
+    std::string search_template;
+    std::string sweep_template;
+    std::string control;
+
+    bool wanted(const std::string& name) const { return request.only.empty() || request.only.count(name); }
+};
+
+Values common_values(const Context& context)
+{
+    return {{"output", context.output}, {"half", number(context.plan.vdd / 2)}};
+}
+
+void add_delay(Context& context, const Table& index, std::size_t i, std::size_t j, const std::string& delay_template)
+{
+    const auto& kit = context.plan.kit;
+    const Timing& timing = context.timing;
+    DelayPoint point{i, j, "delay_" + std::to_string(i) + "_" + std::to_string(j)};
+    if (!context.wanted(point.name))
+        return;
+
+    // captures 1 at c3 and 0 at c5; the edges that are not measured share the slew
+    double slew = index.index_1[i];
+    double ramp = full_ramp(kit, slew, true);
+    double load = index.index_2[j] * pico;
+    double settle = timing.settle(load);
+    Waveform wave;
+    wave.cl = load;
+    wave.c[0] = 0.1 * nano + ramp;
+    wave.c[1] = wave.c[0] + ramp + settle;
+    wave.d[0] = wave.c[1] + ramp + timing.margin(0.1);
+    wave.c[2] = wave.d[0] + ramp + timing.margin(1);
+    wave.c[3] = wave.c[2] + ramp + settle;
+    wave.d[1] = wave.c[3] + ramp + timing.margin(0.1);
+    wave.c[4] = wave.d[1] + ramp + timing.margin(1);
+    for (double& r : wave.r)
+        r = ramp;
+    wave.q[0] = wave.q[1] = ramp;
+    double stop = wave.c[4] + ramp / 2 + settle;
+    wave.park(stop, stop, ramp);
+    wave.check(0, point.name);
+
+    double vdd = context.plan.vdd;
+    Values values = common_values(context);
+    values["name"] = point.name;
+    values["params"] = wave.alterparams();
+    values["step"] = number(max_step(slew));
+    values["stop"] = number(stop);
+    values["end"] = number(stop - timing.margin(0.05));
+    values["before_rise"] = number(wave.c[2] - ramp / 2);
+    values["before_fall"] = number(wave.c[4] - ramp / 2);
+    values["rise_edge"] = number(wave.c[2]);
+    values["fall_edge"] = number(wave.c[4]);
+    values["rise_low"] = number(vdd * kit.slew_lower_threshold_pct_rise / 100);
+    values["rise_high"] = number(vdd * kit.slew_upper_threshold_pct_rise / 100);
+    values["fall_low"] = number(vdd * kit.slew_lower_threshold_pct_fall / 100);
+    values["fall_high"] = number(vdd * kit.slew_upper_threshold_pct_fall / 100);
+    context.control += fill(delay_template, values, "decks/delay.ctl") + "\n";
+    for (const char* suffix : {".low", ".high", ".end", ".cell_rise", ".rise_transition", ".cell_fall", ".fall_transition"})
+        context.plan.expected.push_back(point.name + suffix);
+    context.plan.delays.push_back(point);
+}
+
+struct SearchSetup {
+    Waveform wave;
+    double tight = 0, relaxed = 0, want = 0, edge = 0, read = 0, stop = 0, step = 0;
+    int edge_shift = 0;                    // edge, read and stop move by this times off
+    bool tight_may_pass = false;
+};
+
+void add_search(Context& context, SearchPoint point, SearchSetup setup)
+{
+    if (!context.wanted(point.name))
+        return;
+    point.want = setup.want;
+    double park_ramp = std::max({setup.wave.r[0], setup.wave.q[0], setup.wave.q[1], setup.wave.r[2]});
+    double latest_stop = setup.stop + std::max(setup.edge_shift * setup.tight, setup.edge_shift * setup.relaxed);
+    double shift = std::max(std::abs(setup.tight), std::abs(setup.relaxed));
+    setup.wave.park(setup.stop, latest_stop, park_ramp, shift);
+    setup.wave.check(setup.tight, point.name);
+    setup.wave.check(setup.relaxed, point.name);
+
+    double vdd = context.plan.vdd;
+    const auto& request = context.request;
+    Values values = common_values(context);
+    values["name"] = point.name;
+    values["params"] = setup.wave.alterparams();
+    values["relaxed"] = number(setup.relaxed);
+    values["want"] = number(setup.want);
+    values["edge"] = number(setup.edge);
+    values["read"] = number(setup.read);
+    values["stop"] = number(setup.stop);
+    values["step"] = number(setup.step);
+    values["edge_shift"] = std::to_string(setup.edge_shift);
+    values["level_margin"] = number(0.1 * vdd);
+
+    if (request.sweep.count > 0) {
+        const auto& sweep = request.sweep;
+        values["from"] = number(sweep.from);
+        values["spacing"] = number(sweep.count > 1 ? (sweep.to - sweep.from) / (sweep.count - 1) : 0);
+        values["count"] = std::to_string(sweep.count);
+        context.control += fill(context.sweep_template, values, "decks/sweep.ctl") + "\n";
+        context.plan.expected.push_back(point.name + ".reference");
+        for (int k = 0; k < sweep.count; ++k)
+            for (const char* quantity : {".off.", ".level.", ".delay."})
+                context.plan.expected.push_back(point.name + quantity + std::to_string(k));
+    } else {
+        values["tight"] = number(setup.tight);
+        values["degrade"] = number(request.limits.degrade);
+        values["tolerance"] = number(request.limits.tolerance);
+        values["max_transients"] = std::to_string(request.limits.max_transients);
+        values["tight_may_pass"] = setup.tight_may_pass ? "1" : "0";
+        values["retry_step"] = number(setup.step / 2);
+        context.control += fill(context.search_template, values, "decks/search.ctl") + "\n";
+        for (const char* suffix : {"", ".error", ".transients", ".limited", ".reference", ".retries"})
+            context.plan.expected.push_back(point.name + suffix);
+    }
+    context.plan.searches.push_back(point);
+}
+
+std::string search_name(const Arc& arc, const std::string& table, std::size_t i, std::size_t j, int capture)
+{
+    std::string name = lower(arc.timing_type) + "_" + lower(arc.pin) + "_" + table + "_" + std::to_string(i) + "_" +
+                       std::to_string(j);
+    return capture < 0 ? name : name + "_capture" + std::to_string(capture);
+}
+
+// setup and hold of the data pin against the clock; the constrained edge has the point's data slew
+void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::size_t i, std::size_t j)
+{
+    const auto& kit = context.plan.kit;
+    const Timing& timing = context.timing;
+    double vdd = context.plan.vdd;
+    bool setup = arc.timing_type == "setup_rising";
+    bool data_rises = table.name == "rise_constraint";
+    double clock_ramp = full_ramp(kit, table.index_1[i], true);
+    double data_ramp = full_ramp(kit, table.index_2[j], data_rises);
+    double aux = std::min(clock_ramp, data_ramp);
+    double settle = timing.settle(timing.light);
+
+    SearchSetup s;
+    Waveform& wave = s.wave;
+    wave.cl = timing.light;
+    wave.c[0] = 0.1 * nano + aux;
+    wave.r[0] = aux;
+    wave.c[1] = wave.c[0] + aux + settle;
+    wave.r[1] = aux;
+    wave.r[2] = clock_ramp;
+
+    // the constrained data edge stays put and the capture edge c3 moves, so that a transient
+    // ends soon after the capture however slow the data ramp is
+    if (setup) {
+        // data leaves dlev at d1, and the capture follows it by off
+        wave.dlev = data_rises ? 0 : vdd;
+        s.relaxed = clock_ramp / 2 + data_ramp / 2 + timing.margin(1);
+        s.tight = -(clock_ramp / 2 + data_ramp / 2 + timing.margin(0.5));
+        wave.d[0] = wave.c[1] + aux / 2 + clock_ramp / 2 - s.tight + timing.margin(0.2);
+        wave.q[0] = data_ramp;
+        wave.c[2] = wave.d[0];
+        wave.kc3 = 1;
+        s.edge_shift = 1;
+    } else {
+        // data leaves dlev after the capture at c1 and returns at d2, which follows the capture by off
+        wave.dlev = data_rises ? vdd : 0;
+        wave.d[0] = wave.c[0] + aux + timing.margin(0.5);
+        wave.q[0] = aux;
+        s.relaxed = clock_ramp / 2 + data_ramp / 2 + timing.margin(0.5);
+        s.tight = -(clock_ramp / 2 + data_ramp / 2 + timing.margin(1));
+        double earliest_capture = std::max(wave.c[1] + aux / 2 + timing.margin(0.2),
+                                           wave.d[0] + aux / 2 + timing.margin(1)) + clock_ramp / 2;
+        wave.d[1] = std::max(earliest_capture + s.relaxed, wave.d[0] + aux / 2 + data_ramp / 2 + timing.margin(0.2));
+        wave.q[1] = data_ramp;
+        wave.c[2] = wave.d[1];
+        wave.kc3 = -1;
+        s.edge_shift = -1;
+    }
+    s.want = vdd - wave.dlev;
+    s.edge = wave.c[2];
+    s.read = wave.c[2] + clock_ramp / 2 + settle + timing.margin(0.2);
+    s.stop = s.read + timing.margin(0.05);
+    s.step = max_step(std::min(table.index_1[i], table.index_2[j]));
+
+    add_search(context, {arc_key(arc), table.name, i, j, search_name(arc, table.name, i, j, -1)}, s);
+}
+
+// a clock pulse of width off after which the cell must hold the captured value
+void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t i, int capture)
+{
+    const auto& kit = context.plan.kit;
+    const Timing& timing = context.timing;
+    double vdd = context.plan.vdd;
+    bool high = table.name == "rise_constraint";
+    double ramp = full_ramp(kit, table.index_1[i], true);
+    double settle = timing.settle(timing.light);
+
+    SearchSetup s;
+    Waveform& wave = s.wave;
+    wave.cl = timing.light;
+    wave.dlev = capture ? 0 : vdd;
+    for (double& r : wave.r)
+        r = ramp;
+    wave.q[0] = ramp;
+    wave.c[0] = 0.1 * nano + ramp;
+    wave.d[0] = wave.c[0] + ramp + timing.margin(0.5);
+    s.relaxed = ramp + timing.margin(1);
+    // a pulse cannot be narrower than its own edges, so the tight end is a full-swing pulse
+    s.tight = ramp + 1 * pico;
+    s.tight_may_pass = true;
+    if (high) {
+        // the master takes the data while the clock is low, and a high pulse passes it on
+        wave.c[1] = wave.d[0] + ramp + timing.margin(0.3);
+        wave.c[2] = wave.c[1] + ramp + timing.margin(1);
+        wave.c[3] = wave.c[2];
+        wave.kc4 = 1;
+        s.read = wave.c[2] + s.relaxed + ramp / 2 + settle + timing.margin(0.5);
+    } else {
+        // the data moves while the clock is high, and a low pulse lets the master take it
+        wave.c[2] = wave.d[0] + ramp / 2 + timing.margin(0.3) + s.relaxed + ramp / 2 + ramp / 2;
+        wave.c[1] = wave.c[2];
+        wave.kc2 = 1;
+        s.read = wave.c[2] + ramp / 2 + settle + timing.margin(0.5);
+    }
+    s.want = capture ? vdd : 0;
+    s.edge = wave.c[2];
+    s.stop = s.read + timing.margin(0.05);
+    s.step = max_step(table.index_1[i]);
+
+    add_search(context, {arc_key(arc), table.name, i, 0, search_name(arc, table.name, i, 0, capture), capture}, s);
+}
+
+void add_capacitance(Context& context, const PinDescription& pin, bool is_clock, double slew,
+                     const std::string& capacitance_template)
+{
+    std::string name = "capacitance_" + lower(pin.name);
+    if (!context.wanted(name))
+        return;
+    double ramp = full_ramp(context.plan.kit, slew, true);
+    Waveform wave;
+    wave.cl = context.timing.light;
+    double first = 0.1 * nano + ramp;
+    double second = first + ramp + 2 * nano;
+    double stop = second + ramp + 2 * nano;
+    if (is_clock) {
+        wave.c[0] = first;
+        wave.c[1] = second;
+        wave.r[0] = wave.r[1] = ramp;
+    } else {
+        wave.d[0] = first;
+        wave.d[1] = second;
+        wave.q[0] = wave.q[1] = ramp;
+    }
+    wave.park(stop, stop, ramp);
+    wave.check(0, name);
+
+    Values values;
+    values["name"] = name;
+    values["pin"] = pin.name;
+    values["params"] = wave.alterparams();
+    values["step"] = number(max_step(slew));
+    values["stop"] = number(stop);
+    values["source"] = is_clock ? "vclk" : "vdat";
+    values["rise_from"] = number(first - ramp / 2);
+    values["rise_to"] = number(first + ramp / 2 + 1.5 * nano);
+    values["fall_from"] = number(second - ramp / 2);
+    values["fall_to"] = number(second + ramp / 2 + 1.5 * nano);
+    values["vdd"] = number(context.plan.vdd);
+    context.control += fill(capacitance_template, values, "decks/capacitance.ctl") + "\n";
+    context.plan.expected.push_back(name + ".rise");
+    context.plan.expected.push_back(name + ".fall");
+    context.plan.capacitance_pins.push_back(pin.name);
+}
+
+Plan make_plan(const Request& request)
+{
+    Plan plan;
+    plan.request = request;
+    plan.cell = read_cell(request.root + "/cells/" + request.cell + ".toml");
+    if (plan.cell.kind != "flip_flop")
+        fail("cell " + request.cell + " is of kind " + plan.cell.kind + ", which is not characterised yet");
+
+    std::string kit_path = liberty::kit_liberty_path(request.kit, request.corner.name);
+    auto kit_library = liberty::read_kit_library(kit_path, {request.cell});
+    plan.kit = kit_library.conditions;
+    plan.vdd = plan.kit.nom_voltage;
+    plan.tables = layout(plan.cell, kit_library, kit_path);
+    plan.tables.corner = request.corner.name;
+    plan.tables.shift_mV = request.shift_mV;
+    plan.tables.netlist = request.netlist;
+    auto subcircuit = spice::read_subcircuit(request.netlist, request.cell);
+    const auto& ff = plan.cell.ff;
+
+    Context context{request, plan, {}, "", read_template(request.root, "search.ctl"),
+                    read_template(request.root, "sweep.ctl"), ""};
+    for (const auto& pin : plan.cell.pins)
+        if (pin.direction == "output")
+            context.output = lower(pin.name);
+
+    // the first delay arc gives the fast slew and the light load of the other tests
+    const Arc* delay_arc = nullptr;
+    for (const auto& arc : plan.tables.arcs)
+        if (arc.timing_type == "rising_edge")
+            delay_arc = &arc;
+    if (!delay_arc)
+        fail(request.cell + " has no rising_edge arc");
+    const Table& delay_index = delay_arc->tables.front();
+    context.timing.scale = request.corner.time_scale;
+    context.timing.light = delay_index.index_2.front() * pico;
+
+    // clock to output
+    plan.delay_arc = arc_key(*delay_arc);
+    std::string delay_template = read_template(request.root, "delay.ctl");
+    for (std::size_t i = 0; i < delay_index.index_1.size(); ++i)
+        for (std::size_t j = 0; j < delay_index.index_2.size(); ++j)
+            add_delay(context, delay_index, i, j, delay_template);
+
+    // constraints
+    for (const auto& arc : plan.tables.arcs) {
+        if (arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising") {
+            if (arc.related_pin != ff.clocked_on || arc.pin != ff.next_state)
+                fail(request.cell + ": " + arc_key(arc) + " is not between the ff group's clock and data");
+            for (const auto& table : arc.tables)
+                for (std::size_t i = 0; i < table.index_1.size(); ++i)
+                    for (std::size_t j = 0; j < table.index_2.size(); ++j)
+                        add_setup_hold(context, arc, table, i, j);
+        } else if (arc.timing_type == "min_pulse_width") {
+            if (arc.pin != ff.clocked_on)
+                fail(request.cell + ": min_pulse_width is characterised on the clock only");
+            for (const auto& table : arc.tables)
+                for (std::size_t i = 0; i < table.index_1.size(); ++i)
+                    for (int capture : {1, 0})
+                        add_pulse(context, arc, table, i, capture);
+        }
+    }
+
+    // input capacitance, the other inputs held low
+    std::string capacitance_template = read_template(request.root, "capacitance.ctl");
+    for (const auto& pin : plan.cell.pins) {
+        if (pin.direction != "input")
+            continue;
+        bool is_clock = pin.name == ff.clocked_on;
+        if (!is_clock && pin.name != ff.next_state)
+            fail(request.cell + ": input " + pin.name + " has no capacitance test");
+        add_capacitance(context, pin, is_clock, delay_index.index_1.front(), capacitance_template);
+    }
+
+    // whole deck
+    std::string models_block = fill(read_template(request.root, "models.sp"),
+                                    {{"models", liberty::kit_model_folder(request.kit)},
+                                     {"process", request.corner.process},
+                                     {"temperature", number(plan.kit.nom_temperature)}},
+                                    "decks/models.sp");
+    Values deck = {{"cell", request.cell},
+                   {"corner", request.corner.name},
+                   {"shift_mV", number(request.shift_mV)},
+                   {"models_block", models_block},
+                   {"vdd", number(plan.vdd)},
+                   {"netlist", request.netlist},
+                   {"ports", instance_ports(subcircuit, plan.cell)},
+                   {"clock", lower(ff.clocked_on)},
+                   {"data", lower(ff.next_state)},
+                   {"output", context.output},
+                   {"control", context.control}};
+    plan.deck_text = fill(read_template(request.root, "flip_flop.sp"), deck, "decks/flip_flop.sp");
+    plan.deck_name = request.cell + "." + request.corner.name + "." + shift_folder(request.shift_mV);
+    if (request.sweep.count > 0)
+        plan.deck_name += ".sweep";
+    return plan;
+}
+
+CellTables assemble(Plan& plan, const spice::DeckResult& result, Report& report)
+{
+    auto values = spice::read_measures(result.log, result.log_path, plan.expected);
+    CellTables tables = plan.tables;
+    report.deck = result.deck_path;
+    report.seconds = result.seconds;
+
+    Arc& delay_arc = find_arc(tables, plan.delay_arc);
+    for (const auto& point : plan.delays) {
+        check_settled(point.name, values[point.name + ".low"], values[point.name + ".high"],
+                      values[point.name + ".end"], plan.vdd);
+        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+            double value = values[point.name + "." + name];
+            if (!(value > 0))
+                fail(result.log_path + ": " + point.name + "." + name + " is not positive");
+            find_table(delay_arc, name).values[point.i][point.j] = value;
+        }
+        ++report.delay_points;
+    }
+
+    if (plan.request.sweep.count > 0) {
+        for (const auto& point : plan.searches) {
+            SweepRecord sweep;
+            sweep.name = point.name;
+            sweep.reference_ns = values[point.name + ".reference"];
+            sweep.vdd = plan.vdd;
+            sweep.want = point.want;
+            for (int k = 0; k < plan.request.sweep.count; ++k) {
+                std::string index = std::to_string(k);
+                sweep.offsets_ns.push_back(values[point.name + ".off." + index]);
+                sweep.levels.push_back(values[point.name + ".level." + index]);
+                sweep.delays_ns.push_back(values[point.name + ".delay." + index]);
+            }
+            report.sweeps.push_back(sweep);
+        }
+        return tables;
+    }
+
+    std::map<std::string, double> pulses;
+    for (const auto& point : plan.searches) {
+        Arc& arc = find_arc(tables, point.arc);
+        Table& table = find_table(arc, point.table);
+        double value = values[point.name];
+        bool limited = values[point.name + ".limited"] != 0;
+        report.searches.push_back({point.name, static_cast<int>(values[point.name + ".transients"]), limited,
+                                   static_cast<int>(values[point.name + ".retries"])});
+        if (limited)
+            tables.notes.push_back(point.name + " is the narrowest full-swing pulse at its slew, and the cell passes it");
+        if (point.capture >= 0) {
+            std::string key = point.arc + "/" + point.table + "/" + std::to_string(point.i);
+            if (pulses.count(key))
+                value = point.capture == 1 ? worst_pulse(value, pulses[key]) : worst_pulse(pulses[key], value);
+            pulses[key] = value;
+        }
+        if (table.index_2.empty())
+            table.values[0][point.i] = value;
+        else
+            table.values[point.i][point.j] = value;
+    }
+
+    for (const auto& pin : plan.capacitance_pins) {
+        std::string name = "capacitance_" + lower(pin);
+        tables.capacitances.push_back({pin, values[name + ".rise"], values[name + ".fall"]});
+    }
+    return tables;
+}
+
+}
+
+double max_step(double slew_ns) { return std::min(20 * pico, slew_ns * nano / 10.0); }
+
+void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, const std::string& point)
+{
+    auto in_order = [&](const std::vector<Edge>& edges, const char* source) {
+        double last = 0;
+        for (std::size_t k = 0; k < edges.size(); ++k) {
+            if (edges[k].time - edges[k].ramp / 2 <= last)
+                fail("deck plan error: " + std::string(source) + " edge " + std::to_string(k + 1) + " of " + point +
+                     " overlaps the one before");
+            last = edges[k].time + edges[k].ramp / 2;
+        }
+    };
+    in_order(clock, "clock");
+    in_order(data, "data");
+
+    // breakpoints of the two sources a hair apart stall ngspice's step control
+    for (std::size_t k = 0; k < clock.size(); ++k)
+        for (std::size_t m = 0; m < data.size(); ++m)
+            for (double clock_time : {clock[k].time - clock[k].ramp / 2, clock[k].time + clock[k].ramp / 2})
+                for (double data_time : {data[m].time - data[m].ramp / 2, data[m].time + data[m].ramp / 2})
+                    if (std::abs(clock_time - data_time) < 0.1 * pico)
+                        fail("deck plan error: clock edge " + std::to_string(k + 1) + " and data edge " +
+                             std::to_string(m + 1) + " of " + point + " meet");
+}
+
+double worst_pulse(double capture_one_ns, double capture_zero_ns) { return std::max(capture_one_ns, capture_zero_ns); }
+
+void check_settled(const std::string& point, double low, double high, double end, double vdd)
+{
+    if (low > 0.1 * vdd || high < 0.9 * vdd || end > 0.1 * vdd)
+        fail(point + " did not settle at the rails (" + number(low) + ", " + number(high) + ", " + number(end) +
+             " V), so its phases are too short");
+}
+
+std::vector<std::string> search_names(const Request& request)
+{
+    Request all = request;
+    all.only.clear();
+    std::vector<std::string> names;
+    for (const auto& point : make_plan(all).searches)
+        names.push_back(point.name);
+    return names;
+}
+
+std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers, std::vector<Report>& reports)
+{
+    std::vector<Plan> plans;
+    std::vector<spice::DeckJob> jobs;
+    for (const auto& request : requests) {
+        plans.push_back(make_plan(request));
+        jobs.push_back({plans.back().deck_name, plans.back().deck_text});
+    }
+    if (requests.empty())
+        return {};
+
+    auto results = spice::run_decks(jobs, requests.front().runs_folder, workers);
+    std::vector<CellTables> out;
+    reports.assign(plans.size(), Report{});
+    for (std::size_t k = 0; k < plans.size(); ++k)
+        out.push_back(assemble(plans[k], results[k], reports[k]));
+    return out;
+}
+
+}

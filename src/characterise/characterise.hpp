@@ -1,0 +1,93 @@
+#pragma once
+
+#include <set>
+#include <string>
+#include <vector>
+
+#include "core/cell.hpp"
+#include "core/config.hpp"
+#include "core/tables.hpp"
+#include "spice/netlist.hpp"
+
+namespace rivet::characterise {
+
+// limits of the specification for one constraint search
+struct SearchLimits {
+    double tolerance = 0.5e-12;            // s
+    int max_transients = 20;
+    double degrade = 1.10;                 // clock-to-output push-out that counts as a violation
+};
+
+// in place of a search, a fixed sweep of off at one point, for the second simulation of a setup
+struct Sweep {
+    double from = 0;                       // s
+    double to = 0;
+    int count = 0;
+};
+
+struct Request {
+    std::string root;                      // project root, for decks/ and cells/
+    std::string kit;
+    std::string cell;
+    CornerConfig corner;
+    double shift_mV = 0;
+    std::string netlist;
+    std::string runs_folder;               // build/runs
+    SearchLimits limits;
+    std::set<std::string> only;            // point names to keep; empty keeps every point
+    Sweep sweep;                           // count 0 searches
+};
+
+struct SearchRecord {
+    std::string name;
+    int transients = 0;
+    bool ramp_limited = false;
+    int retries = 0;                       // transients run again with half the step
+};
+
+struct SweepRecord {
+    std::string name;
+    double reference_ns = 0;               // delay at the relaxed end
+    double want = 0;                       // V
+    double vdd = 0;
+    std::vector<double> offsets_ns, levels, delays_ns;
+};
+
+struct Report {
+    std::string deck;
+    double seconds = 0;
+    int delay_points = 0;
+    std::vector<SearchRecord> searches;
+    std::vector<SweepRecord> sweeps;
+};
+
+// one deck per cell, corner and shift; the decks of several requests run side by side
+std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers,
+                                     std::vector<Report>& reports);
+
+// the instance's nets in subcircuit port order, lower case; a port the description does not
+// know throws rivet::Error
+std::string instance_ports(const spice::Subcircuit& subcircuit, const CellDescription& cell);
+
+// names of the search points of a cell, as the deck prints them
+std::vector<std::string> search_names(const Request& request);
+
+struct Edge {
+    double time = 0;                       // 50% point, s
+    double ramp = 0;                       // full swing, s
+};
+
+// the edges of each source must follow one another without overlap, and no clock breakpoint
+// may lie within 0.1 ps of a data breakpoint
+void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, const std::string& point);
+
+// largest simulation step for an input of this 20-80% slew, in s
+double max_step(double slew_ns);
+
+// a pulse must capture either value, so the table holds the wider of the two
+double worst_pulse(double capture_one_ns, double capture_zero_ns);
+
+// a delay transient is usable only when the output sat at its rails before each edge
+void check_settled(const std::string& point, double low, double high, double end, double vdd);
+
+}

@@ -1,0 +1,385 @@
+#include "core/cell.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <filesystem>
+#include <initializer_list>
+#include <set>
+#include <sstream>
+
+#include <toml++/toml.hpp>
+
+#include "core/error.hpp"
+
+namespace rivet {
+
+namespace {
+
+const std::set<std::string> kinds = {"flip_flop", "latch", "combinational"};
+const std::set<std::string> directions = {"input", "output"};
+const std::set<std::string> pg_types = {"primary_power", "primary_ground", "nwell", "pwell"};
+const std::set<std::string> timing_senses = {"positive_unate", "negative_unate", "non_unate"};
+const std::set<std::string> timing_types = {
+    "combinational",   "combinational_rise", "combinational_fall", "rising_edge",
+    "falling_edge",    "preset",             "clear",              "setup_rising",
+    "setup_falling",   "hold_rising",        "hold_falling",       "recovery_rising",
+    "recovery_falling", "removal_rising",    "removal_falling",    "min_pulse_width",
+    "minimum_period",  "skew_rising",        "skew_falling",
+};
+
+std::vector<std::string> identifiers(const std::string& expression) {
+    std::vector<std::string> names;
+    std::string current;
+    for (char c : expression + " ") {
+        const bool letter = std::isalpha(static_cast<unsigned char>(c)) || c == '_';
+        const bool digit = std::isdigit(static_cast<unsigned char>(c));
+        if (letter || (digit && !current.empty())) {
+            current += c;
+            continue;
+        }
+        if (!current.empty())
+            names.push_back(current);
+        current.clear();
+    }
+    return names;
+}
+
+class DescriptionReader {
+public:
+    explicit DescriptionReader(std::string path) : path_(std::move(path)) {}
+
+    CellDescription read();
+
+private:
+    [[noreturn]] void reject(const toml::node& node, const std::string& key,
+                             const std::string& message) const;
+    void check_keys(const toml::table& table, const std::string& prefix,
+                    std::initializer_list<const char*> allowed) const;
+    std::string text(const toml::table& table, const std::string& prefix, const char* key,
+                     bool required) const;
+    bool flag(const toml::table& table, const std::string& prefix, const char* key) const;
+    std::vector<const toml::table*> entries(const toml::table& table, const char* key,
+                                            bool required) const;
+    void check_names(const toml::node& node, const std::string& key,
+                     const std::string& expression, const std::set<std::string>& known) const;
+
+    PinDescription read_pin(const toml::table& table) const;
+    PgPinDescription read_pg_pin(const toml::table& table) const;
+    ArcDescription read_arc(const toml::table& table, const CellDescription& cell) const;
+    FlipFlopDescription read_ff(const toml::table& table, const CellDescription& cell) const;
+    LatchDescription read_latch(const toml::table& table, const CellDescription& cell) const;
+    void read_state(const toml::table& document, const char* group, const std::string& kind,
+                    CellDescription& cell) const;
+    void read_stress(const toml::table& table, CellDescription& cell) const;
+
+    std::string path_;
+    const toml::table* document_ = nullptr;
+};
+
+void DescriptionReader::reject(const toml::node& node, const std::string& key,
+                               const std::string& message) const {
+    std::string where = path_;
+    if (&node != document_ && node.source().begin)
+        where += ":" + std::to_string(node.source().begin.line);
+    fail(where + ": " + key + ": " + message);
+}
+
+void DescriptionReader::check_keys(const toml::table& table, const std::string& prefix,
+                                   std::initializer_list<const char*> allowed) const {
+    for (auto&& [key, node] : table) {
+        const std::string name(key.str());
+        if (std::none_of(allowed.begin(), allowed.end(),
+                         [&](const char* candidate) { return name == candidate; }))
+            reject(node, prefix + name, "unknown key");
+    }
+}
+
+std::string DescriptionReader::text(const toml::table& table, const std::string& prefix,
+                                    const char* key, bool required) const {
+    const toml::node* node = table.get(key);
+    if (!node) {
+        if (required)
+            reject(table, prefix + key, "missing key");
+        return {};
+    }
+    if (!node->is_string())
+        reject(*node, prefix + key, "must be a string");
+
+    std::string value = node->value<std::string>().value_or("");
+    if (value.empty())
+        reject(*node, prefix + key, "must not be empty");
+    return value;
+}
+
+bool DescriptionReader::flag(const toml::table& table, const std::string& prefix,
+                             const char* key) const {
+    const toml::node* node = table.get(key);
+    if (!node)
+        return false;
+    if (!node->is_boolean())
+        reject(*node, prefix + key, "must be true or false");
+    return node->value<bool>().value_or(false);
+}
+
+std::vector<const toml::table*> DescriptionReader::entries(const toml::table& table,
+                                                           const char* key, bool required) const {
+    std::vector<const toml::table*> found;
+    const toml::node* node = table.get(key);
+    if (!node) {
+        if (required)
+            reject(table, key, "missing key");
+        return found;
+    }
+
+    const toml::array* array = node->as_array();
+    if (!array)
+        reject(*node, key, std::string("must be written as [[") + key + "]] tables");
+    for (const toml::node& entry : *array) {
+        if (!entry.is_table())
+            reject(entry, key, std::string("must be written as [[") + key + "]] tables");
+        found.push_back(entry.as_table());
+    }
+    return found;
+}
+
+void DescriptionReader::check_names(const toml::node& node, const std::string& key,
+                                    const std::string& expression,
+                                    const std::set<std::string>& known) const {
+    for (const std::string& name : identifiers(expression))
+        if (!known.count(name))
+            reject(node, key, "'" + name + "' is not a declared pin");
+}
+
+PinDescription DescriptionReader::read_pin(const toml::table& table) const {
+    check_keys(table, "pin.", {"name", "direction", "clock", "function"});
+
+    PinDescription pin;
+    pin.name = text(table, "pin.", "name", true);
+    pin.direction = text(table, "pin.", "direction", true);
+    pin.clock = flag(table, "pin.", "clock");
+    pin.function = text(table, "pin.", "function", false);
+
+    if (!directions.count(pin.direction))
+        reject(*table.get("direction"), "pin.direction", "must be input or output, not '" +
+                                                              pin.direction + "'");
+    if (pin.direction == "output" && pin.function.empty())
+        reject(table, "pin.function", "missing key for output " + pin.name);
+    if (pin.direction == "input" && !pin.function.empty())
+        reject(*table.get("function"), "pin.function", "given for input " + pin.name);
+    if (pin.direction == "output" && pin.clock)
+        reject(*table.get("clock"), "pin.clock", "given for output " + pin.name);
+    return pin;
+}
+
+PgPinDescription DescriptionReader::read_pg_pin(const toml::table& table) const {
+    check_keys(table, "pg_pin.", {"name", "pg_type", "related_bias_pin"});
+
+    PgPinDescription pin;
+    pin.name = text(table, "pg_pin.", "name", true);
+    pin.pg_type = text(table, "pg_pin.", "pg_type", true);
+    pin.related_bias_pin = text(table, "pg_pin.", "related_bias_pin", false);
+
+    if (!pg_types.count(pin.pg_type))
+        reject(*table.get("pg_type"), "pg_pin.pg_type", "unknown pg_type '" + pin.pg_type + "'");
+    return pin;
+}
+
+ArcDescription DescriptionReader::read_arc(const toml::table& table,
+                                           const CellDescription& cell) const {
+    check_keys(table, "arc.", {"pin", "related_pin", "timing_type", "timing_sense"});
+
+    ArcDescription arc;
+    arc.pin = text(table, "arc.", "pin", true);
+    arc.related_pin = text(table, "arc.", "related_pin", true);
+    arc.timing_type = text(table, "arc.", "timing_type", true);
+    arc.timing_sense = text(table, "arc.", "timing_sense", false);
+
+    std::set<std::string> pins;
+    for (const PinDescription& pin : cell.pins)
+        pins.insert(pin.name);
+    if (!pins.count(arc.pin))
+        reject(*table.get("pin"), "arc.pin", "'" + arc.pin + "' is not a declared pin");
+    if (!pins.count(arc.related_pin))
+        reject(*table.get("related_pin"), "arc.related_pin",
+               "'" + arc.related_pin + "' is not a declared pin");
+    if (!timing_types.count(arc.timing_type))
+        reject(*table.get("timing_type"), "arc.timing_type",
+               "unknown timing_type '" + arc.timing_type + "'");
+    if (!arc.timing_sense.empty() && !timing_senses.count(arc.timing_sense))
+        reject(*table.get("timing_sense"), "arc.timing_sense",
+               "unknown timing_sense '" + arc.timing_sense + "'");
+    return arc;
+}
+
+FlipFlopDescription DescriptionReader::read_ff(const toml::table& table,
+                                               const CellDescription& cell) const {
+    check_keys(table, "ff.", {"state", "state_inverted", "clocked_on", "next_state"});
+
+    FlipFlopDescription ff;
+    ff.state = text(table, "ff.", "state", true);
+    ff.state_inverted = text(table, "ff.", "state_inverted", true);
+    ff.clocked_on = text(table, "ff.", "clocked_on", true);
+    ff.next_state = text(table, "ff.", "next_state", true);
+
+    std::set<std::string> inputs;
+    for (const std::string& name : cell.inputs())
+        inputs.insert(name);
+    check_names(*table.get("clocked_on"), "ff.clocked_on", ff.clocked_on, inputs);
+
+    inputs.insert(ff.state);
+    inputs.insert(ff.state_inverted);
+    check_names(*table.get("next_state"), "ff.next_state", ff.next_state, inputs);
+    return ff;
+}
+
+LatchDescription DescriptionReader::read_latch(const toml::table& table,
+                                              const CellDescription& cell) const {
+    check_keys(table, "latch.", {"state", "state_inverted", "enable", "data_in"});
+
+    LatchDescription latch;
+    latch.state = text(table, "latch.", "state", true);
+    latch.state_inverted = text(table, "latch.", "state_inverted", true);
+    latch.enable = text(table, "latch.", "enable", true);
+    latch.data_in = text(table, "latch.", "data_in", true);
+
+    std::set<std::string> inputs;
+    for (const std::string& name : cell.inputs())
+        inputs.insert(name);
+    check_names(*table.get("enable"), "latch.enable", latch.enable, inputs);
+    check_names(*table.get("data_in"), "latch.data_in", latch.data_in, inputs);
+    return latch;
+}
+
+// the ff group belongs to a flip_flop and the latch group to a latch, and to nothing else
+void DescriptionReader::read_state(const toml::table& document, const char* group,
+                                   const std::string& kind, CellDescription& cell) const {
+    const toml::node* node = document.get(group);
+    if (cell.kind == kind && !node)
+        reject(document, group, "missing key for a " + kind);
+    if (!node)
+        return;
+    if (cell.kind != kind)
+        reject(*node, group, "given for a cell of kind " + cell.kind);
+    if (!node->is_table())
+        reject(*node, group, "must be a table");
+    if (kind == "flip_flop")
+        cell.ff = read_ff(*node->as_table(), cell);
+    else
+        cell.latch = read_latch(*node->as_table(), cell);
+}
+
+void DescriptionReader::read_stress(const toml::table& table, CellDescription& cell) const {
+    const std::vector<std::string> inputs = cell.inputs();
+    for (auto&& [key, node] : table) {
+        const std::string pin(key.str());
+        const std::string name = "stress." + pin;
+        if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+            reject(node, name, "'" + pin + "' is not a declared input pin");
+        if (!node.is_number())
+            reject(node, name, "must be a number");
+
+        const double probability = node.value<double>().value_or(-1.0);
+        if (!(probability >= 0.0 && probability <= 1.0)) {
+            std::ostringstream text;
+            text << "probability " << probability << " is outside [0, 1]";
+            reject(node, name, text.str());
+        }
+        cell.stress_probability[pin] = probability;
+    }
+}
+
+CellDescription DescriptionReader::read() {
+    if (!std::filesystem::is_regular_file(path_))
+        fail(path_ + ": cannot open cell description");
+
+    toml::table document;
+    try {
+        document = toml::parse_file(path_);
+    } catch (const toml::parse_error& error) {
+        fail(path_ + ":" + std::to_string(error.source().begin.line) + ": " +
+             std::string(error.description()));
+    }
+
+    document_ = &document;
+    check_keys(document, "", {"name", "kind", "pin", "pg_pin", "ff", "latch", "arc", "stress"});
+
+    CellDescription cell;
+    cell.name = text(document, "", "name", true);
+    cell.kind = text(document, "", "kind", true);
+    if (!kinds.count(cell.kind))
+        reject(*document.get("kind"), "kind", "unsupported kind '" + cell.kind + "'");
+
+    // pins
+    std::set<std::string> names;
+    for (const toml::table* table : entries(document, "pin", true)) {
+        PinDescription pin = read_pin(*table);
+        if (!names.insert(pin.name).second)
+            reject(*table, "pin.name", "pin '" + pin.name + "' declared twice");
+        cell.pins.push_back(pin);
+    }
+    for (const toml::table* table : entries(document, "pg_pin", false)) {
+        PgPinDescription pin = read_pg_pin(*table);
+        if (!names.insert(pin.name).second)
+            reject(*table, "pg_pin.name", "pin '" + pin.name + "' declared twice");
+        cell.pg_pins.push_back(pin);
+    }
+    for (const toml::table* table : entries(document, "pg_pin", false)) {
+        const std::string bias = text(*table, "pg_pin.", "related_bias_pin", false);
+        const bool declared = std::any_of(cell.pg_pins.begin(), cell.pg_pins.end(),
+                                          [&](const PgPinDescription& pin) { return pin.name == bias; });
+        if (!bias.empty() && !declared)
+            reject(*table->get("related_bias_pin"), "pg_pin.related_bias_pin",
+                   "'" + bias + "' is not a declared pg_pin");
+    }
+
+    // state
+    read_state(document, "ff", "flip_flop", cell);
+    read_state(document, "latch", "latch", cell);
+
+    std::set<std::string> known;
+    for (const PinDescription& pin : cell.pins)
+        known.insert(pin.name);
+    for (const std::string& name : {cell.ff.state, cell.ff.state_inverted, cell.latch.state,
+                                    cell.latch.state_inverted})
+        if (!name.empty())
+            known.insert(name);
+    for (const toml::table* table : entries(document, "pin", true)) {
+        const std::string function = text(*table, "pin.", "function", false);
+        if (!function.empty())
+            check_names(*table->get("function"), "pin.function", function, known);
+    }
+
+    // arcs and stress
+    for (const toml::table* table : entries(document, "arc", true))
+        cell.arcs.push_back(read_arc(*table, cell));
+
+    if (const toml::node* stress = document.get("stress")) {
+        if (!stress->is_table())
+            reject(*stress, "stress", "must be a table of pin = probability");
+        read_stress(*stress->as_table(), cell);
+    }
+    return cell;
+}
+
+}
+
+const PinDescription& CellDescription::pin(const std::string& pin_name) const {
+    for (const PinDescription& candidate : pins)
+        if (candidate.name == pin_name)
+            return candidate;
+    fail("cell " + name + " has no pin " + pin_name);
+}
+
+std::vector<std::string> CellDescription::inputs() const {
+    std::vector<std::string> names;
+    for (const PinDescription& candidate : pins)
+        if (candidate.direction == "input")
+            names.push_back(candidate.name);
+    return names;
+}
+
+CellDescription read_cell(const std::string& path) {
+    return DescriptionReader(path).read();
+}
+
+}

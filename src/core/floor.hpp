@@ -1,0 +1,24 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "core/tables.hpp"
+
+namespace rivet {
+
+struct RaisedPoint {
+    std::string arc;                       // D/CLK/setup_rising
+    std::string table;                     // rise_constraint
+    std::size_t index_1 = 0;
+    std::size_t index_2 = 0;
+    double aged_ns = 0;                    // before the floor
+    double fresh_ns = 0;
+};
+
+// an ageing model is never more optimistic than the fresh library, so an aged setup below the
+// fresh one at the same point is raised to it; a setup table without its fresh twin on the
+// same index throws rivet::Error
+std::vector<RaisedPoint> floor_setup(CellTables& aged, const CellTables& fresh);
+
+}

@@ -1,0 +1,45 @@
+#include "core/text.hpp"
+
+#include <cctype>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+
+#include "core/error.hpp"
+
+namespace rivet {
+
+std::string lower(std::string text)
+{
+    for (char& c : text)
+        c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+void write_text_file(const std::string& path, const std::string& text)
+{
+    const std::filesystem::path target(path);
+    std::error_code code;
+    if (target.has_parent_path()) {
+        std::filesystem::create_directories(target.parent_path(), code);
+        if (code)
+            fail(path + ": cannot create folder " + target.parent_path().string() + ": " + code.message());
+    }
+
+    const std::string partial = path + ".partial";
+    {
+        std::ofstream stream(partial, std::ios::trunc);
+        stream << text;
+        stream.close();
+        if (!stream)
+            fail(partial + ": cannot write");
+    }
+
+    std::filesystem::rename(partial, target, code);
+    if (code) {
+        std::remove(partial.c_str());
+        fail(path + ": cannot rename " + partial + ": " + code.message());
+    }
+}
+
+}

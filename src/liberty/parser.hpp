@@ -1,0 +1,40 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace rivet::liberty {
+
+// name : value ;
+struct SimpleAttribute {
+    std::string name;
+    std::string value;                     // quotes removed
+    int line = 0;
+};
+
+// name ( value, value, ... ) ;
+struct ComplexAttribute {
+    std::string name;
+    std::vector<std::string> values;       // quotes removed, one entry per argument
+    int line = 0;
+};
+
+// name ( args ) { ... }
+struct Group {
+    std::string name;
+    std::vector<std::string> args;
+    std::vector<SimpleAttribute> simple;
+    std::vector<ComplexAttribute> complex;
+    std::vector<Group> groups;
+    int line = 0;
+
+    const SimpleAttribute* find_simple(const std::string& attribute) const;
+    const ComplexAttribute* find_complex(const std::string& attribute) const;
+    std::vector<const Group*> find_groups(const std::string& group_name) const;
+};
+
+// parses a whole Liberty file; a syntax error throws rivet::Error naming the file and line
+Group parse_file(const std::string& path);
+Group parse_text(const std::string& text, const std::string& source_name);
+
+}

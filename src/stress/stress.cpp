@@ -1,0 +1,323 @@
+#include "stress/stress.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <random>
+#include <set>
+#include <sstream>
+
+#include "characterise/characterise.hpp"
+#include "characterise/deck.hpp"
+#include "core/error.hpp"
+#include "core/text.hpp"
+#include "liberty/kit.hpp"
+#include "spice/measures.hpp"
+#include "spice/runner.hpp"
+
+namespace rivet::stress {
+
+using characterise::fill;
+using characterise::number;
+using characterise::read_template;
+
+namespace {
+
+std::string clock_pin(const CellDescription& cell)
+{
+    std::vector<std::string> clocks;
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "input" && pin.clock)
+            clocks.push_back(pin.name);
+    if (clocks.size() != 1)
+        fail(cell.name + ": the stress run drives exactly one clock pin, and the description marks " +
+             std::to_string(clocks.size()));
+    return clocks.front();
+}
+
+std::vector<std::string> data_pins(const CellDescription& cell)
+{
+    std::vector<std::string> pins;
+    for (const auto& pin : cell.pins) {
+        if (pin.direction != "input" || pin.clock)
+            continue;
+        if (!cell.stress_probability.count(pin.name))
+            fail(cell.name + ": input " + pin.name + " has no stress probability");
+        pins.push_back(pin.name);
+    }
+    for (const auto& [pin, probability] : cell.stress_probability) {
+        if (std::find(pins.begin(), pins.end(), pin) == pins.end())
+            fail(cell.name + ": stress probability given for " + pin + ", which is not a data input");
+        if (!(probability >= 0 && probability <= 1))
+            fail(cell.name + ": stress probability of " + pin + " must lie between 0 and 1");
+    }
+    return pins;
+}
+
+// a port is a net of the testbench, anything else lives inside the instance
+std::string net(const spice::Subcircuit& subcircuit, const std::string& node)
+{
+    for (const auto& port : subcircuit.ports)
+        if (lower(port) == lower(node))
+            return lower(port);
+    return "xdut." + lower(node);
+}
+
+std::string measure_name(const spice::Device& device) { return "gamma." + device.name; }
+
+std::string low_name(const char* side, int cycle) { return std::string("low_") + side + "." + std::to_string(cycle); }
+
+// a flip-flop takes its data as the clock rises, so they change as it falls; a latch is open
+// while the clock is high and closes as it falls, so its data change as it opens
+double data_delay(const CellDescription& cell, const Settings& settings)
+{
+    if (cell.kind == "flip_flop")
+        return 0;
+    if (cell.kind == "latch")
+        return settings.period / 2;
+    fail(cell.name + " is of kind " + cell.kind + ", whose stress run is not built yet");
+}
+
+}
+
+Storage storage(const CellDescription& cell)
+{
+    std::string data = cell.kind == "flip_flop" ? cell.ff.next_state : cell.latch.data_in;
+    std::string state = cell.kind == "flip_flop" ? cell.ff.state : cell.latch.state;
+    auto inputs = cell.inputs();
+    if (std::find(inputs.begin(), inputs.end(), data) == inputs.end())
+        fail(cell.name + ": the stress run checks a stored value that is one input pin, not '" + data + "'");
+    for (const auto& pin : cell.pins)
+        if (pin.direction == "output" && pin.function == state)
+            return {data, pin.name};
+    fail(cell.name + ": no output gives the state " + state);
+}
+
+std::uint64_t threshold(double probability)
+{
+    if (!(probability >= 0 && probability <= 1))
+        fail("a probability must lie between 0 and 1");
+    return static_cast<std::uint64_t>(std::llround(probability * 4294967296.0));
+}
+
+std::map<std::string, std::vector<int>> draw_data(const CellDescription& cell, const Settings& settings)
+{
+    auto pins = data_pins(cell);
+    std::mt19937 generator(settings.seed);
+    std::map<std::string, std::vector<int>> draws;
+    for (int cycle = 0; cycle < settings.cycles; ++cycle)
+        for (const auto& pin : pins)
+            draws[pin].push_back(generator() < threshold(cell.stress_probability.at(pin)) ? 1 : 0);
+    return draws;
+}
+
+std::string stress_deck(const Request& request, const spice::Subcircuit& subcircuit,
+                        const std::map<std::string, std::vector<int>>& draws)
+{
+    const auto& settings = request.settings;
+
+    double delay = data_delay(request.cell, settings);
+    if (settings.cycles <= settings.discarded || settings.discarded < 1)
+        fail("the stress run must discard at least one cycle and keep at least one");
+    std::string clock = clock_pin(request.cell);
+    Storage stored = storage(request.cell);
+
+    // data, changed at the start of each cycle or half a period later
+    std::ostringstream data;
+    for (const auto& [pin, bits] : draws) {
+        if (static_cast<int>(bits.size()) != settings.cycles)
+            fail("the draws of " + pin + " do not cover every cycle");
+        data << "vdata_" << lower(pin) << " " << lower(pin) << " 0 pwl(0 " << number(bits[0] * settings.vdd);
+        for (int cycle = 1; cycle < settings.cycles; ++cycle) {
+            if (bits[cycle] == bits[cycle - 1])
+                continue;
+            double start = cycle * settings.period + delay;
+            data << "\n+ " << number(start) << " " << number(bits[cycle - 1] * settings.vdd) << " "
+                 << number(start + settings.edge) << " " << number(bits[cycle] * settings.vdd);
+        }
+        data << ")\n";
+    }
+
+    // stress sources and their averages
+    std::ostringstream sources, measures;
+    double from = settings.discarded * settings.period;
+    double to = settings.cycles * settings.period;
+    int count = 0;
+    for (const auto& device : subcircuit.devices) {
+        if (device.device_class != spice::DeviceClass::pmos)
+            continue;
+        std::string drain = net(subcircuit, device.nodes[0]);
+        std::string gate = net(subcircuit, device.nodes[1]);
+        std::string source = net(subcircuit, device.nodes[2]);
+        std::string node = "stress_" + std::to_string(count);
+        sources << "b" << node << " " << node << " 0 v=u(max(v(" << drain << "),v(" << source << "))-v(" << gate
+                << ")-" << number(settings.vdd / 2) << ")\n";
+        std::string vector = "gamma_" + std::to_string(count);
+        measures << "meas tran " << vector << " avg v(" << node << ") from=" << number(from) << " to=" << number(to)
+                 << "\necho " << measure_name(device) << " = $&" << vector << "\n";
+        ++count;
+    }
+    if (count == 0)
+        fail(subcircuit.path + ": " + request.cell.name + " has no PMOS device to stress");
+
+    // the stored output while the clock is low, edges excluded
+    std::string output = lower(stored.output);
+    for (int cycle = settings.discarded; cycle < settings.cycles; ++cycle) {
+        double low_from = cycle * settings.period + settings.edge;
+        double low_to = cycle * settings.period + settings.period / 2;
+        for (const char* side : {"min", "max"}) {
+            std::string vector = std::string("low_") + side + "_" + std::to_string(cycle);
+            measures << "meas tran " << vector << " " << side << " v(" << output << ") from=" << number(low_from)
+                     << " to=" << number(low_to) << "\necho " << low_name(side, cycle) << " = $&" << vector << "\n";
+        }
+    }
+
+    std::string models_block = fill(read_template(request.root, "models.sp"),
+                                    {{"models", liberty::kit_model_folder(request.kit)},
+                                     {"process", settings.process},
+                                     {"temperature", number(settings.temperature)}},
+                                    "decks/models.sp");
+    std::string text = data.str();
+    text.pop_back();
+    std::string stress_text = sources.str();
+    stress_text.pop_back();
+    std::string measure_text = measures.str();
+    measure_text.pop_back();
+    return fill(read_template(request.root, "stress.sp"),
+                {{"cell", request.cell.name},
+                 {"cycles", std::to_string(settings.cycles)},
+                 {"vdd", number(settings.vdd)},
+                 {"temperature", number(settings.temperature)},
+                 {"models_block", models_block},
+                 {"netlist", request.netlist},
+                 {"ports", characterise::instance_ports(subcircuit, request.cell)},
+                 {"clock", lower(clock)},
+                 {"clock_rise", number(settings.period / 2)},
+                 {"edge", number(settings.edge)},
+                 {"clock_high", number(settings.period / 2 - settings.edge)},
+                 {"period", number(settings.period)},
+                 {"data_sources", text},
+                 {"stress_sources", stress_text},
+                 {"step", number(settings.step)},
+                 {"stop", number(to)},
+                 {"measures", measure_text}},
+                "decks/stress.sp");
+}
+
+std::vector<DeviceStress> read_stress(const std::string& log_text, const std::string& source,
+                                      const spice::Subcircuit& subcircuit)
+{
+    std::vector<std::string> expected;
+    for (const auto& device : subcircuit.devices)
+        if (device.device_class == spice::DeviceClass::pmos)
+            expected.push_back(measure_name(device));
+    auto values = spice::read_measures(log_text, source, expected);
+
+    std::vector<DeviceStress> out;
+    for (const auto& device : subcircuit.devices) {
+        if (device.device_class != spice::DeviceClass::pmos)
+            continue;
+        double gamma = values.at(measure_name(device));
+        // an average of a 0/1 source lies in 0 to 1 up to the printed digits
+        if (gamma < -1e-6 || gamma > 1 + 1e-6)
+            fail(source + ": gamma of " + device.name + " is " + number(gamma) + ", outside 0 to 1");
+        out.push_back({device.name, device.nodes[1], std::clamp(gamma, 0.0, 1.0)});
+    }
+    return out;
+}
+
+void check_storage(const std::string& log_text, const std::string& source, const CellDescription& cell,
+                   const std::map<std::string, std::vector<int>>& draws, const Settings& settings)
+{
+    Storage stored = storage(cell);
+    if (!draws.count(stored.data))
+        fail(source + ": no draws for " + stored.data);
+    const auto& bits = draws.at(stored.data);
+    if (settings.discarded < 1 || static_cast<int>(bits.size()) < settings.cycles)
+        fail(source + ": the draws of " + stored.data + " do not cover every kept cycle");
+
+    std::vector<std::string> expected;
+    for (int cycle = settings.discarded; cycle < settings.cycles; ++cycle)
+        for (const char* side : {"min", "max"})
+            expected.push_back(low_name(side, cycle));
+    auto values = spice::read_measures(log_text, source, expected);
+
+    double margin = settings.level_margin * settings.vdd;
+    for (int cycle = settings.discarded; cycle < settings.cycles; ++cycle) {
+        int want = bits[cycle - 1];
+        double low = values.at(low_name("min", cycle));
+        double high = values.at(low_name("max", cycle));
+        bool held = want ? low > settings.vdd - margin : high < margin;
+        if (!held)
+            fail(source + ": " + stored.output + " lies between " + number(low) + " and " + number(high) +
+                 " V while the clock is low in cycle " + std::to_string(cycle) + ", where it must hold " +
+                 stored.data + " = " + std::to_string(want));
+    }
+}
+
+std::vector<DeviceStress> run_stress(const Request& request)
+{
+    auto subcircuit = spice::read_subcircuit(request.netlist, request.cell.name);
+    auto draws = draw_data(request.cell, request.settings);
+    std::string text = stress_deck(request, subcircuit, draws);
+    auto results = spice::run_decks({{request.cell.name + ".stress", text}}, request.runs_folder, 1);
+    const auto& result = results.front();
+    check_storage(result.log, result.log_path, request.cell, draws, request.settings);
+    return read_stress(result.log, result.log_path, subcircuit);
+}
+
+void write_stress(const std::string& path, const std::vector<DeviceStress>& stresses)
+{
+    std::ostringstream text;
+    text << "# generated by rivet-age stress from its own ngspice run; regenerate it, do not edit\n";
+    text << "device,gate,gamma\n";
+    for (const auto& stress : stresses) {
+        char value[32];
+        std::snprintf(value, sizeof value, "%.6g", stress.gamma);
+        text << stress.device << "," << stress.gate << "," << value << "\n";
+    }
+    write_text_file(path, text.str());
+}
+
+std::map<std::string, double> read_stress_file(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        fail("cannot read stress fractions " + path);
+    std::map<std::string, double> gammas;
+    std::string line;
+    int number = 0;
+    bool header = false;
+    while (std::getline(in, line)) {
+        ++number;
+        std::string where = path + ":" + std::to_string(number) + ": ";
+        if (!line.empty() && line[0] == '#')
+            continue;
+        if (!header) {
+            if (line != "device,gate,gamma")
+                fail(where + "the header must read device,gate,gamma");
+            header = true;
+            continue;
+        }
+        std::vector<std::string> fields;
+        std::stringstream row(line);
+        for (std::string field; std::getline(row, field, ',');)
+            fields.push_back(field);
+        if (fields.size() != 3 || fields[0].empty() || fields[1].empty())
+            fail(where + "a row must hold a device, a gate net and gamma");
+        char* end = nullptr;
+        double gamma = std::strtod(fields[2].c_str(), &end);
+        if (fields[2].empty() || end != fields[2].c_str() + fields[2].size() || !(gamma >= 0 && gamma <= 1))
+            fail(where + "gamma must be a number between 0 and 1, not '" + fields[2] + "'");
+        if (gammas.count(fields[0]))
+            fail(where + "device " + fields[0] + " is listed twice");
+        gammas[fields[0]] = gamma;
+    }
+    if (!header)
+        fail(path + ": the file has no header");
+    if (gammas.empty())
+        fail(path + ": no device is listed");
+    return gammas;
+}
+
+}

@@ -1,0 +1,77 @@
+#pragma once
+
+#include <cstdint>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "core/cell.hpp"
+#include "spice/netlist.hpp"
+
+namespace rivet::stress {
+
+struct Settings {
+    int cycles = 200;
+    int discarded = 10;
+    double period = 10e-9;                 // s, 50% duty
+    double edge = 100e-12;                 // s, full swing of every edge
+    double step = 20e-12;                  // s
+    double vdd = 1.8;
+    double level_margin = 0.1;             // share of vdd that the stored output may leave its rail by
+    double temperature = 125;              // C
+    std::string process = "tt";
+    std::uint32_t seed = 1;
+};
+
+struct Request {
+    std::string root;                      // project root, for decks/
+    std::string kit;
+    CellDescription cell;
+    std::string netlist;
+    std::string runs_folder;
+    Settings settings;
+};
+
+struct DeviceStress {
+    std::string device;                    // X3
+    std::string gate;                      // CLK
+    double gamma = 0;                      // share of the measured time under stress
+};
+
+// the data input whose drawn value the output holds while the clock is low, and that output
+struct Storage {
+    std::string data;
+    std::string output;
+};
+
+// a flip_flop whose next state or a latch whose data_in is one input pin; anything else throws
+Storage storage(const CellDescription& cell);
+
+// a draw is 1 when the generator's word lies below probability times 2^32, which no
+// floating-point rounding of the platform can change
+std::uint64_t threshold(double probability);
+
+// draws[pin][cycle] for the cell's data pins in description order, one draw per cycle and pin
+std::map<std::string, std::vector<int>> draw_data(const CellDescription& cell, const Settings& settings);
+
+std::string stress_deck(const Request& request, const spice::Subcircuit& subcircuit,
+                        const std::map<std::string, std::vector<int>>& draws);
+
+// gamma of every PMOS from the log; a missing or unparsed value throws rivet::Error
+std::vector<DeviceStress> read_stress(const std::string& log_text, const std::string& source,
+                                      const spice::Subcircuit& subcircuit);
+
+// the stored output over the low clock phase of every kept cycle against the data drawn for the
+// cycle before; a missing or unparsed level, or one further than level_margin from its rail, throws
+void check_storage(const std::string& log_text, const std::string& source, const CellDescription& cell,
+                   const std::map<std::string, std::vector<int>>& draws, const Settings& settings);
+
+std::vector<DeviceStress> run_stress(const Request& request);
+
+void write_stress(const std::string& path, const std::vector<DeviceStress>& stresses);
+
+// device to gamma, lines starting with # aside; a garbled row, a gamma outside 0 to 1 or a
+// repeated device throws rivet::Error
+std::map<std::string, double> read_stress_file(const std::string& path);
+
+}

@@ -1,0 +1,26 @@
+kit = "sky130_fd_sc_hd"
+extract_config = "signoff/ci.toml"
+workers = 2
+cells = ["sky130_fd_sc_hd__dfxtp_1"]
+
+[[corner]]
+name = "tt_025C_1v80"
+ages = ["10y"]
+
+# delays at ss_100C_1v60 run up to about twice as long as at tt, so its phases are stretched
+[[corner]]
+name = "ss_100C_1v60"
+time_scale = 2.0
+
+[[age]]
+name = "1y"
+years = 1
+
+[[age]]
+name = "3y"
+years = 3
+
+[[age]]
+name = "10y"
+years = 10
+

@@ -1,0 +1,7 @@
+kit = "sky130_fd_sc_hd"
+extract_config = "signoff/ci.toml"
+workers = 0
+cells = ["sky130_fd_sc_hd__dfxtp_1"]
+
+[[corner]]
+name = "tt_025C_1v80"

@@ -1,0 +1,8 @@
+kit = "sky130_fd_sc_hd"
+extract_config = "signoff/ci.toml"
+workers = 1
+cells = ["sky130_fd_sc_hd__dfxtp_1"]
+
+[[corner]]
+name = "ss_100C_1v60"
+time_scale = 0.99

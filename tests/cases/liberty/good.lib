@@ -1,0 +1,142 @@
+library ("case_tt_025C_1v80") {
+    technology("cmos");
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    input_threshold_pct_rise : 50.000000000;
+    input_threshold_pct_fall : 45.000000000;
+    output_threshold_pct_rise : 55.000000000;
+    output_threshold_pct_fall : 40.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_lower_threshold_pct_fall : 10.000000000;
+    slew_upper_threshold_pct_rise : 80.000000000;
+    slew_upper_threshold_pct_fall : 90.000000000;
+    slew_derate_from_library : 0.6000000000;
+    nom_process : 1.0000000000;
+    nom_voltage : 1.8000000000;
+    nom_temperature : 25.000000000;
+    default_operating_conditions : "case_tt";
+    operating_conditions ("case_ff") {
+        voltage : 1.9500000000;
+        process : 1.0000000000;
+        temperature : -40.000000000;
+        tree_type : "worst_case_tree";
+    }
+    operating_conditions ("case_tt") {
+        voltage : 1.7500000000;
+        process : 1.1000000000;
+        temperature : 27.000000000;
+        tree_type : "balanced_tree";
+    }
+    /* supplies, in
+       file order */
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    default_wire_load_mode : top
+    lu_table_template ("del_2_3") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2");
+        index_2("1, 2, 3");
+    }
+
+    cell ("case__dff_1") {
+        area : 12.500000000;
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            clock : "true";
+            direction : "input";
+            internal_power () {
+                rise_power ("power_2") {
+                    index_1("0.5, 1.5");
+                    values("0.1, 0.2");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                rise_constraint ("pulse_3") {
+                    index_1("0.0100000000, 0.5000000000, 1.5000000000");
+                    values("0.1500000000, 0.7000000000, 2.0000000000");
+                }
+                timing_type : "min_pulse_width";
+            }
+        }
+        pin ("D") {
+            direction : "input";
+            timing () {
+                fall_constraint ("vio_2_2") {
+                    index_1("0.0100000000, 0.5000000000");
+                    index_2("0.0200000000, 0.7500000000");
+                    values("0.1100000000, 0.3000000000", \
+                        "-0.0200000000, 0.2000000000");
+                }
+                related_pin : "CLK";
+                rise_constraint ("vio_2_2") {
+                    index_1("0.0100000000, 0.5000000000");
+                    index_2("0.0200000000, 0.7500000000");
+                    values("0.0500000000, 0.1600000000", \
+                        "-0.0100000000, 0.0800000000");
+                }
+                timing_type : "setup_rising";
+            }
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+            timing () {
+                cell_fall ("del_2_3") {
+                    index_1("0.0100000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0123000000, 0.1620000000");
+                    values("0.26, 0.27, 0.28", \
+                        "0.50, 0.51, 0.52");
+                }
+                cell_rise ("del_2_3") {
+                    index_1("0.0100000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0123000000, 0.1620000000");
+                    values("0.26, 0.27, 0.28", \
+                        "0.50, 0.51, 0.52");
+                }
+                fall_transition ("del_2_3") {
+                    index_1("0.0100000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0123000000, 0.1620000000");
+                    values("0.01, 0.02, 0.03", \
+                        "0.04, 0.05, 0.06");
+                }
+                related_pin : "CLK";
+                rise_transition ("del_2_3") {
+                    index_1("0.0100000000, 1.5000000000");
+                    index_2("0.0005000000, 0.0123000000, 0.1620000000");
+                    values("0.01, 0.02, 0.03", \
+                        "0.04, 0.05, 0.06");
+                }
+                timing_sense : "non_unate";
+                timing_type : "rising_edge";
+            }
+        }
+    }
+
+    cell ("case__inv_1") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A)";
+            timing () {
+                related_pin : "A";
+                cell_rise ("del_1_2") {
+                    index_1("0.01, 1.5");
+                    values("0.02, 0.3");
+                }
+                timing_sense : "negative_unate";
+            }
+        }
+    }
+}

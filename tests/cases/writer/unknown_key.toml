@@ -1,0 +1,29 @@
+name = "test_unknown_key"
+kind = "flip_flop"
+
+[[pin]]
+name = "CLK"
+direction = "input"
+clock = true
+
+[[pin]]
+name = "D"
+direction = "input"
+drive = "strong"
+
+[[pin]]
+name = "Q"
+direction = "output"
+function = "IQ"
+
+[ff]
+state = "IQ"
+state_inverted = "IQ_N"
+clocked_on = "CLK"
+next_state = "D"
+
+[[arc]]
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+timing_sense = "non_unate"

@@ -1,0 +1,53 @@
+#include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+
+#include "characterise/deck.hpp"
+#include "core/config.hpp"
+#include "core/error.hpp"
+
+using namespace rivet;
+using Catch::Matchers::ContainsSubstring;
+
+namespace {
+
+std::string case_path(const std::string& name) { return std::string(RIVET_SOURCE_DIR) + "/tests/cases/config/" + name; }
+
+}
+
+TEST_CASE("the run configuration is read with its corners", "[config]")
+{
+    auto config = read_config(case_path("good.toml"));
+    CHECK(config.kit == "sky130_fd_sc_hd");
+    CHECK(config.workers == 2);
+    REQUIRE(config.corners.size() == 2);
+    CHECK(config.corner("tt_025C_1v80").process == "tt");
+    CHECK(config.corner("tt_025C_1v80").time_scale == 1.0);
+    CHECK(config.corner("ss_100C_1v60").process == "ss");
+    CHECK(config.corner("ss_100C_1v60").time_scale == 2.5);
+    CHECK_THROWS_AS(config.corner("ff_100C_1v95"), Error);
+}
+
+TEST_CASE("a bad run configuration stops the run", "[config]")
+{
+    CHECK_THROWS_WITH(read_config(case_path("unknown_key.toml")), ContainsSubstring("threads"));
+    CHECK_THROWS_WITH(read_config(case_path("no_workers.toml")), ContainsSubstring("workers"));
+    CHECK_THROWS_WITH(read_config(case_path("bad_process.toml")), ContainsSubstring("xx_025C_1v80"));
+    CHECK_THROWS_WITH(read_config(case_path("short_time_scale.toml")), ContainsSubstring("time_scale below 1"));
+    CHECK_THROWS_AS(read_config(case_path("absent.toml")), Error);
+}
+
+TEST_CASE("a deck template is filled exactly", "[config]")
+{
+    std::string text = "tran {{step}} {{stop}}\n";
+    CHECK(characterise::fill(text, {{"step", "1p"}, {"stop", "9n"}}, "case") == "tran 1p 9n\n");
+    CHECK_THROWS_WITH(characterise::fill(text, {{"step", "1p"}}, "case"), ContainsSubstring("{{stop}}"));
+    CHECK_THROWS_WITH(characterise::fill(text, {{"step", "1p"}, {"stop", "9n"}, {"load", "1f"}}, "case"),
+                      ContainsSubstring("{{load}}"));
+    CHECK_THROWS_AS(characterise::fill("tran {{step", {{"step", "1p"}}, "case"), Error);
+}
+
+TEST_CASE("shift folders are named in millivolts", "[config]")
+{
+    CHECK(shift_folder(0) == "0mV");
+    CHECK(shift_folder(47.81) == "47.81mV");
+}

@@ -1,0 +1,54 @@
+# rivet-age
+
+rivet-age writes timing models of sky130_fd_sc_hd cells as they will be after years of NBTI stress. It is meant for developers of ageing-aware static timing analysis, who need sequential timing after 1, 3 and 10 years from simulation rather than a chosen percentage laid on the fresh tables. The tool characterises each cell with ngspice on the netlist extracted from the kit's layout, and writes Liberty that OpenSTA and Yosys read.
+
+The present build characterises sky130_fd_sc_hd__dfxtp_1 fresh at tt_025C_1v80 and ss_100C_1v60, and after 10 years of NBTI stress at tt_025C_1v80 (corner tt_025C_1v80_10y): CLK to Q delay and slew on the kit's 7 by 7 grid, D setup and hold on the 3 by 3 grid, the CLK minimum pulse width and the input capacitances. The 10-year tables come from a direct run on the aged netlist, whose PMOS gates carry each device's stress fraction times the 47.81 mV shift of the ageing law. The stress step also runs on the latch sky130_fd_sc_hd__dlxtp_1, which is not characterised yet. The other ages, the other cells, the fitted derates and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
+
+The sample does not pass sign-off yet. At ss_100C_1v60 its delays and slews lie 11.99% from the kit's tables at the median, against a bound of 10%, because the sign-off command's device models are faster at that corner than the models behind the kit's tables (report "CI sample, 2026-12-19"). The method is described in "Characterisation method", and the ageing step in "Ageing", both under doc/.
+
+## Commands
+
+On a fresh machine of this kind, from the project's root:
+
+    make sample      # installs missing Debian packages, builds, and runs the CI sample (config/ci.toml)
+    make test        # installs missing Debian packages, builds, and runs the unit tests through CTest
+
+The sample then goes to sign-off with `signoff run signoff/ci.toml`, which also plants the three faults of tests/faults/ in copies of the project. `.ci/run` does all three, prints signoff/pending and its own elapsed time.
+
+The steps of the sample can also be run one at a time:
+
+    signoff extract signoff/ci.toml sky130_fd_sc_hd__dfxtp_1
+    build/cmake/rivet-age stress sky130_fd_sc_hd__dfxtp_1
+    build/cmake/rivet-age age sky130_fd_sc_hd__dfxtp_1
+    build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80
+    build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80_10y
+    build/cmake/rivet-age write --corner tt_025C_1v80
+    build/cmake/rivet-age write --corner tt_025C_1v80_10y
+
+`characterise` simulates build/netlists/CORNER/CELL.sp, which for a fresh corner is the extracted netlist unchanged and for an aged corner the netlist that `age` wrote. `--shift S` with a fresh corner writes and simulates a netlist aged by S mV. `--netlist FILE` simulates another netlist, for example the kit's plain one or an own extraction. `write` of an aged corner raises every aged setup below the fresh one to the fresh value and lists the raised points.
+
+| Output | Content |
+| --- | --- |
+| build/stress/CELL.csv | stress fraction (gamma) of every PMOS, with its gate net |
+| build/netlists/CORNER/CELL.sp | netlist of a fresh or aged corner |
+| build/tables/CORNER/SHIFT/CELL.json | characterised tables of one cell at one shift (0mV, 47.81mV) |
+| build/lib/CORNER.lib | Liberty library rivet_age_CORNER |
+| build/reports/characterise.json | ngspice time per deck and transients per constraint point |
+| build/reports/floor.CORNER.json | aged setup points raised to the fresh value |
+| build/reports/stress.CELL.rst | the stress fractions as a short report |
+| build/runs/worker-N/ | decks and logs, one folder per worker |
+
+## Tools
+
+| Tool | Use |
+| --- | --- |
+| ngspice 45 | every simulation, one thread per run |
+| signoff | extraction of the cells, and the project's sign-off |
+| OpenSTA (sta), Yosys | readers of the written Liberty, called by signoff |
+| $PDK_ROOT/sky130A | the kit: Liberty headers and indices, LEF, device models (libs.tech/combined) |
+| CMake, g++ | build, C++17 |
+| Eigen 3.4, toml++ 3.4, CLI11 2.4, nlohmann-json 3.11, Catch2 3 | Debian packages libeigen3-dev, libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, catch2 |
+
+No package had to be replaced by another.
+
+The sign-off command `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
