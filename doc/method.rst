@@ -10,10 +10,17 @@ Netlist and models
 
 Every simulation uses the netlist that ``signoff extract`` writes from the kit's layout, copied unchanged to build/netlists/CORNER/CELL.sp for a fresh corner. An aged corner's netlist is the same file with a DC source in series with every PMOS gate. The device models are the kit's libs.tech/combined set, included the way the sign-off command includes them, with its solver options (``method=gear reltol=1e-3 trtol=0.15``, KLU). Each worker runs in its own folder under build/runs/ with ``set num_threads=1``.
 
+Model-set cross-check
+---------------------
+
+At ss_100C_1v60 the combined models, which the sign-off command simulates too, are faster than the models behind the kit's ss tables, so no ss library is written (``no_library`` of the corner in the run configuration). The cross-check stands in for the kit median at that corner. It runs the delay points of each ``cross_check`` cell of the corner twice, once with the combined models and once with the kit's libs.tech/ngspice library (``.lib sky130.lib.spice ss``), on the same extracted netlist and the same deck otherwise. The tables go to build/crosscheck/CORNER/MODELS/CELL.json and never into a library.
+
+Each point of CLK to Q cell_rise, rise_transition, cell_fall and fall_transition is compared with the kit's entry at the same input slew and load. The kit's table is read by the variable names of its lu_table_template (input_net_transition and total_output_net_capacitance), so a template that puts the load first is read correctly. A missing, garbled or ragged kit table, a template that is not defined, or a simulated point that is not on the kit's grid stops the run. The error of a point is (simulated minus kit) over kit. The median of the absolute errors over the 196 points of the libs.tech/ngspice set must be at most 10%, the bound that the sign-off command applies to extracted netlists, or ``rivet-age run`` fails. The combined set is reported beside it with no bound. Per table, the report gives the median and the point of the largest absolute error, in build/reports/crosscheck.CORNER.json.
+
 Conditions read from the kit
 ----------------------------
 
-The kit's Liberty of the corner gives the units, the delay and slew thresholds, slew_derate_from_library, the nominal process, voltage and temperature, the operating conditions, the voltage_map entries and the index values of the cell's tables. No table value is read. The area comes from the SIZE statement of the kit's LEF. An input slew s from an index becomes a linear ramp whose full swing lasts s times slew_derate_from_library divided by the share of the swing between the slew thresholds (0.6 for 20% to 80%).
+The kit's Liberty of the corner gives the units, the delay and slew thresholds, slew_derate_from_library, the nominal process, voltage and temperature, the operating conditions, the voltage_map entries and the index values of the cell's tables. No table value is read for a library. The area comes from the SIZE statement of the kit's LEF. An input slew s from an index becomes a linear ramp whose full swing lasts s times slew_derate_from_library divided by the share of the swing between the slew thresholds (0.6 for 20% to 80%).
 
 Transients
 ----------
@@ -87,3 +94,5 @@ Checks of the method
      - signoff, arcs check
    * - medians against the kit's tables
      - signoff, reference check and goals
+   * - the kit's ss tables against both model sets, the axes read by name, the worst pick in both orders, a median just past 10%, and missing or garbled kit tables
+     - tests/test_crosscheck.cpp; the cross-check of the CI sample

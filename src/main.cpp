@@ -3,7 +3,9 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <sstream>
+#include <utility>
 
 #include <CLI/CLI.hpp>
 #include <nlohmann/json.hpp>
@@ -15,6 +17,7 @@
 #include "core/floor.hpp"
 #include "core/tables.hpp"
 #include "core/text.hpp"
+#include "crosscheck/crosscheck.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/writer.hpp"
 #include "spice/age.hpp"
@@ -40,6 +43,12 @@ struct Paths {
     std::string library(const std::string& corner) const { return build() + "/lib/" + corner + ".lib"; }
     std::string stress(const std::string& cell) const { return build() + "/stress/" + cell + ".csv"; }
     std::string report(const std::string& name) const { return build() + "/reports/" + name; }
+    std::string cross_check_tables(const std::string& corner, characterise::ModelSet models,
+                                   const std::string& cell) const
+    {
+        std::string set = models == characterise::ModelSet::combined ? "combined" : "ngspice";
+        return build() + "/crosscheck/" + corner + "/" + set + "/" + cell + ".json";
+    }
 };
 
 std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
@@ -137,7 +146,8 @@ void extract(const RunConfig& config, const std::vector<std::string>& cells)
 }
 
 void write_report(const Paths& paths, const RunConfig& config, const std::string& name,
-                  const std::vector<characterise::Report>& reports, const std::vector<CellTables>& tables)
+                  const std::vector<characterise::Report>& reports, const std::vector<CellTables>& tables,
+                  const std::vector<characterise::ModelSet>& models)
 {
     nlohmann::json out = nlohmann::json::array();
     for (std::size_t k = 0; k < reports.size(); ++k) {
@@ -154,6 +164,7 @@ void write_report(const Paths& paths, const RunConfig& config, const std::string
                        {"shift_mV", tables[k].shift_mV},
                        {"shift_source", tables[k].shift_mV == 0 ? "fresh" : law_source(config.law)},
                        {"deck", report.deck},
+                       {"models", characterise::model_set_name(models[k])},
                        {"ngspice_seconds", report.seconds},
                        {"delay_points", report.delay_points},
                        {"constraint_points", report.searches.size()},
@@ -172,6 +183,14 @@ struct Job {
     std::string corner;
     double shift_mV = 0;
     std::string netlist;
+    characterise::ModelSet models = characterise::ModelSet::combined;
+    bool delays_only = false;
+    std::string tables;                    // where the tables go; empty for build/tables/
+
+    Job(std::string cell, std::string corner, double shift_mV, std::string netlist)
+        : cell(std::move(cell)), corner(std::move(corner)), shift_mV(shift_mV), netlist(std::move(netlist))
+    {
+    }
 };
 
 // every deck of the jobs runs on the configuration's workers at once
@@ -179,6 +198,7 @@ std::vector<CellTables> run_characterise(const Paths& paths, const RunConfig& co
                                          const std::string& report_name)
 {
     std::vector<characterise::Request> requests;
+    std::vector<characterise::ModelSet> models;
     for (const auto& job : jobs) {
         characterise::Request request;
         request.root = absolute(paths.root);
@@ -188,22 +208,106 @@ std::vector<CellTables> run_characterise(const Paths& paths, const RunConfig& co
         request.shift_mV = job.shift_mV;
         request.netlist = absolute(job.netlist.empty() ? paths.netlist(job.corner, job.cell) : job.netlist);
         request.runs_folder = absolute(paths.build() + "/runs");
+        request.models = job.models;
+        request.delays_only = job.delays_only;
         requests.push_back(request);
+        models.push_back(job.models);
     }
     std::vector<characterise::Report> reports;
     auto tables = characterise::characterise(requests, config.workers, reports);
-    for (const auto& table : tables) {
-        std::string path = paths.tables(table.corner, table.shift_mV, table.cell);
+    for (std::size_t k = 0; k < tables.size(); ++k) {
+        const auto& table = tables[k];
+        std::string path = jobs[k].tables.empty() ? paths.tables(table.corner, table.shift_mV, table.cell) : jobs[k].tables;
         write_tables(path, table);
         std::cout << "wrote " << path << std::endl;
     }
-    write_report(paths, config, report_name, reports, tables);
+    write_report(paths, config, report_name, reports, tables, models);
     return tables;
+}
+
+// the fresh delay tables of each cross_check cell, simulated with both of the kit's model sets
+std::vector<Job> cross_check_jobs(const Paths& paths, const CornerConfig& corner)
+{
+    std::vector<Job> jobs;
+    for (const auto& cell : corner.cross_check) {
+        prepare_fresh_netlist(paths, corner.name, cell);
+        for (auto models : {characterise::ModelSet::ngspice, characterise::ModelSet::combined}) {
+            Job job(cell, corner.name, 0, paths.netlist(corner.name, cell));
+            job.models = models;
+            job.delays_only = true;
+            job.tables = paths.cross_check_tables(corner.name, models, cell);
+            jobs.push_back(job);
+        }
+    }
+    return jobs;
+}
+
+nlohmann::json point_json(const crosscheck::PointError& point)
+{
+    return {{"table", point.table}, {"slew_ns", point.slew}, {"load_pf", point.load},
+            {"simulated_ns", point.simulated}, {"shipped_ns", point.shipped}, {"error_pct", point.error_pct}};
+}
+
+// compares both model sets with the kit's tables; the libs.tech/ngspice set must meet the bound,
+// and the libs.tech/combined set, whose miss stands on the pending list, is only reported
+void run_cross_check(const Paths& paths, const RunConfig& config, const CornerConfig& corner)
+{
+    std::string kit_path = liberty::kit_liberty_path(config.kit, corner.name);
+    nlohmann::json report = {{"corner", corner.name}, {"kit_liberty", kit_path},
+                             {"bound_pct", crosscheck::extracted_bound_pct}, {"cells", nlohmann::json::array()}};
+    std::vector<crosscheck::Comparison> judged;
+    for (const auto& cell : corner.cross_check) {
+        auto shipped = crosscheck::read_shipped_tables(kit_path, cell, "Q", "CLK", "rising_edge");
+        nlohmann::json cell_report = {{"cell", cell}, {"arc", "Q/CLK/rising_edge"}, {"model_sets", nlohmann::json::array()}};
+        for (auto models : {characterise::ModelSet::ngspice, characterise::ModelSet::combined}) {
+            CellTables tables = read_tables(paths.cross_check_tables(corner.name, models, cell));
+            const Arc* arc = nullptr;
+            for (const auto& candidate : tables.arcs)
+                if (candidate.pin == "Q" && candidate.related_pin == "CLK" && candidate.timing_type == "rising_edge")
+                    arc = &candidate;
+            if (!arc)
+                fail(cell + " has no CLK to Q arc in its cross-check tables");
+            auto comparison = crosscheck::compare(*arc, shipped, characterise::model_set_name(models));
+            bool bounded = models == characterise::ModelSet::ngspice;
+            nlohmann::json set = {{"models", comparison.models}, {"bounded", bounded},
+                                  {"median_pct", comparison.median_pct}, {"points", comparison.points.size()},
+                                  {"tables", nlohmann::json::array()}};
+            for (const auto& table : comparison.tables)
+                set["tables"].push_back({{"table", table.table}, {"points", table.points},
+                                         {"median_pct", table.median_pct}, {"worst", point_json(table.worst)}});
+            set["every_point"] = nlohmann::json::array();
+            for (const auto& point : comparison.points)
+                set["every_point"].push_back(point_json(point));
+            cell_report["model_sets"].push_back(set);
+
+            char line[200];
+            std::snprintf(line, sizeof line, "cross-check %s %s CLK to Q, %s: median %.3f%% over %zu points%s",
+                          corner.name.c_str(), cell.c_str(), comparison.models.c_str(), comparison.median_pct,
+                          comparison.points.size(), bounded ? " (bound 10%)" : " (reported, no bound)");
+            std::cout << line << std::endl;
+            for (const auto& table : comparison.tables) {
+                std::snprintf(line, sizeof line, "    %-16s median %6.2f%%, worst %+7.2f%% at %g ns and %g pF",
+                              table.table.c_str(), table.median_pct, table.worst.error_pct, table.worst.slew,
+                              table.worst.load);
+                std::cout << line << std::endl;
+            }
+            if (bounded)
+                judged.push_back(comparison);
+        }
+        report["cells"].push_back(cell_report);
+    }
+    std::string path = paths.report("crosscheck." + corner.name + ".json");
+    write_text_file(path, report.dump(2) + "\n");
+    std::cout << "wrote " << path << std::endl;
+    for (const auto& comparison : judged)
+        crosscheck::check_bound(comparison, crosscheck::extracted_bound_pct);
 }
 
 void run_write(const Paths& paths, const RunConfig& config, const std::string& corner_name)
 {
     LibraryCorner corner = config.library_corner(corner_name);
+    if (!corner.base.no_library.empty())
+        fail(config.path + ": corner " + corner.base.name + " writes no library: " + corner.base.no_library);
     auto kit = liberty::read_kit_library(liberty::kit_liberty_path(config.kit, corner.base.name), {}).conditions;
     std::string lef = liberty::kit_lef_path(config.kit);
     std::vector<liberty::LibraryCell> cells;
@@ -269,6 +373,11 @@ int main(int argc, char** argv)
     write_command->add_option("--corner", corner)->required();
     write_command->add_option("--config", config_path)->capture_default_str();
 
+    auto* cross_check_command = app.add_subcommand(
+        "crosscheck", "fresh delay tables of the corner's cross_check cells with both model sets, against the kit's");
+    cross_check_command->add_option("--corner", corner)->required();
+    cross_check_command->add_option("--config", config_path)->capture_default_str();
+
     auto* run_command = app.add_subcommand("run", "every step for the cells and corners of a configuration");
     run_command->add_option("config", config_path)->required();
 
@@ -291,7 +400,7 @@ int main(int argc, char** argv)
                 prepare_fresh_netlist(paths, corner, cell);
             }
             double shift = target.age ? target.shift_mV : shift_mV;
-            run_characterise(paths, config, {{cell, target.base.name, shift, path}},
+            run_characterise(paths, config, {Job(cell, target.base.name, shift, path)},
                              "characterise." + cell + "." + target.base.name + "." + shift_folder(shift) + ".json");
         } else if (*stress_command) {
             run_stress_step(paths, config, cell);
@@ -299,9 +408,28 @@ int main(int argc, char** argv)
             run_age_step(paths, config, cell);
         } else if (*write_command) {
             run_write(paths, config, corner);
+        } else if (*cross_check_command) {
+            const CornerConfig& target = config.corner(corner);
+            if (target.cross_check.empty())
+                fail(config.path + ": corner " + corner + " lists no cross_check cell");
+            extract(config, target.cross_check);
+            run_characterise(paths, config, cross_check_jobs(paths, target), "characterise.crosscheck." + corner + ".json");
+            run_cross_check(paths, config, target);
         } else if (*run_command) {
-            extract(config, config.cells);
-            auto corners = config.library_corners();
+            std::vector<std::string> extracted = config.cells;
+            for (const auto& target : config.corners)
+                for (const auto& name : target.cross_check)
+                    if (std::find(extracted.begin(), extracted.end(), name) == extracted.end())
+                        extracted.push_back(name);
+            extract(config, extracted);
+
+            std::vector<LibraryCorner> corners;
+            for (const auto& target : config.library_corners()) {
+                if (target.base.no_library.empty())
+                    corners.push_back(target);
+                else if (!target.age)
+                    std::cout << "no library at " << target.name << ": " << target.base.no_library << std::endl;
+            }
             bool aged = false;
             for (const auto& target : corners)
                 aged = aged || target.age;
@@ -315,8 +443,11 @@ int main(int argc, char** argv)
                 for (const auto& name : config.cells) {
                     if (!target.age)
                         prepare_fresh_netlist(paths, target.name, name);
-                    jobs.push_back({name, target.base.name, target.shift_mV, paths.netlist(target.name, name)});
+                    jobs.emplace_back(name, target.base.name, target.shift_mV, paths.netlist(target.name, name));
                 }
+            for (const auto& target : config.corners)
+                for (auto& job : cross_check_jobs(paths, target))
+                    jobs.push_back(job);
 
             // the slowest corners start first, so that the workers finish close together
             std::stable_sort(jobs.begin(), jobs.end(), [&](const Job& a, const Job& b) {
@@ -325,6 +456,9 @@ int main(int argc, char** argv)
             run_characterise(paths, config, jobs, "characterise.json");
             for (const auto& target : corners)
                 run_write(paths, config, target.name);
+            for (const auto& target : config.corners)
+                if (!target.cross_check.empty())
+                    run_cross_check(paths, config, target);
         }
     } catch (const std::exception& error) {
         std::cerr << "rivet-age: " << error.what() << std::endl;

@@ -52,11 +52,8 @@ TEST_CASE("ageing the kit's inv_1 slows its rise and leaves its fall", "[aged_in
     using characterise::number;
     double vdd = kit_library.conditions.nom_voltage;
     double ramp = slew_ns * 1e-9 / 0.6;
-    std::string models = characterise::fill(characterise::read_template(root, "models.sp"),
-                                            {{"models", liberty::kit_model_folder(kit)},
-                                             {"process", "tt"},
-                                             {"temperature", number(kit_library.conditions.nom_temperature)}},
-                                            "decks/models.sp");
+    std::string models = characterise::models_block(root, kit, characterise::ModelSet::combined, "tt",
+                                                    kit_library.conditions.nom_temperature);
     std::ifstream template_file(root + "/tests/cases/aged_inverter/inverter.sp");
     std::string deck((std::istreambuf_iterator<char>(template_file)), std::istreambuf_iterator<char>());
     REQUIRE(!deck.empty());

@@ -36,6 +36,17 @@ TEST_CASE("a bad run configuration stops the run", "[config]")
     CHECK_THROWS_AS(read_config(case_path("absent.toml")), Error);
 }
 
+TEST_CASE("a corner can go without a library and name cells for the model-set cross-check", "[config]")
+{
+    auto config = read_config(case_path("cross_check.toml"));
+    CHECK(config.corner("tt_025C_1v80").no_library.empty());
+    CHECK(config.corner("tt_025C_1v80").cross_check.empty());
+    CHECK(config.corner("ss_100C_1v60").no_library == "the case's reason");
+    CHECK(config.corner("ss_100C_1v60").cross_check == std::vector<std::string>{"sky130_fd_sc_hd__dfxtp_1"});
+    CHECK_THROWS_WITH(read_config(case_path("no_library_empty.toml")), ContainsSubstring("give its reason"));
+    CHECK_THROWS_WITH(read_config(case_path("cross_check_not_list.toml")), ContainsSubstring("must be a list"));
+}
+
 TEST_CASE("a deck template is filled exactly", "[config]")
 {
     std::string text = "tran {{step}} {{stop}}\n";

@@ -545,12 +545,19 @@ Plan make_plan(const Request& request)
             delay_arc = &arc;
     if (!delay_arc)
         fail(request.cell + " has no rising_edge arc");
+    plan.delay_arc = arc_key(*delay_arc);
+    if (request.delays_only) {
+        auto& arcs = plan.tables.arcs;
+        arcs.erase(std::remove_if(arcs.begin(), arcs.end(),
+                                  [&](const Arc& arc) { return arc_key(arc) != plan.delay_arc; }),
+                   arcs.end());
+        delay_arc = &arcs.front();
+    }
     const Table& delay_index = delay_arc->tables.front();
     context.timing.scale = request.corner.time_scale;
     context.timing.light = delay_index.index_2.front() * pico;
 
     // clock to output
-    plan.delay_arc = arc_key(*delay_arc);
     std::string delay_template = read_template(request.root, "delay.ctl");
     for (std::size_t i = 0; i < delay_index.index_1.size(); ++i)
         for (std::size_t j = 0; j < delay_index.index_2.size(); ++j)
@@ -578,7 +585,7 @@ Plan make_plan(const Request& request)
     // input capacitance, the other inputs held low
     std::string capacitance_template = read_template(request.root, "capacitance.ctl");
     for (const auto& pin : plan.cell.pins) {
-        if (pin.direction != "input")
+        if (pin.direction != "input" || request.delays_only)
             continue;
         bool is_clock = pin.name == ff.clocked_on;
         if (!is_clock && pin.name != ff.next_state)
@@ -587,15 +594,12 @@ Plan make_plan(const Request& request)
     }
 
     // whole deck
-    std::string models_block = fill(read_template(request.root, "models.sp"),
-                                    {{"models", liberty::kit_model_folder(request.kit)},
-                                     {"process", request.corner.process},
-                                     {"temperature", number(plan.kit.nom_temperature)}},
-                                    "decks/models.sp");
+    std::string models = models_block(request.root, request.kit, request.models, request.corner.process,
+                                      plan.kit.nom_temperature);
     Values deck = {{"cell", request.cell},
                    {"corner", request.corner.name},
                    {"shift_mV", number(request.shift_mV)},
-                   {"models_block", models_block},
+                   {"models_block", models},
                    {"vdd", number(plan.vdd)},
                    {"netlist", request.netlist},
                    {"ports", instance_ports(subcircuit, plan.cell)},
@@ -607,6 +611,10 @@ Plan make_plan(const Request& request)
     plan.deck_name = request.cell + "." + request.corner.name + "." + shift_folder(request.shift_mV);
     if (request.sweep.count > 0)
         plan.deck_name += ".sweep";
+    if (request.delays_only)
+        plan.deck_name += ".delays";
+    if (request.models != ModelSet::combined)
+        plan.deck_name += ".ngspice_models";
     return plan;
 }
 

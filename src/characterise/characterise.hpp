@@ -6,6 +6,7 @@
 
 #include "core/cell.hpp"
 #include "core/config.hpp"
+#include "characterise/deck.hpp"
 #include "core/tables.hpp"
 #include "spice/netlist.hpp"
 
@@ -33,8 +34,10 @@ struct Request {
     double shift_mV = 0;
     std::string netlist;
     std::string runs_folder;               // build/runs
+    ModelSet models = ModelSet::combined;
     SearchLimits limits;
     std::set<std::string> only;            // point names to keep; empty keeps every point
+    bool delays_only = false;              // the delay and slew points alone
     Sweep sweep;                           // count 0 searches
 };
 

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "core/error.hpp"
+#include "liberty/kit.hpp"
 
 namespace rivet::characterise {
 
@@ -46,6 +47,23 @@ std::string fill(const std::string& text, const Values& values, const std::strin
         if (!used.count(key))
             fail(source + ": template does not use {{" + key + "}}");
     return out;
+}
+
+std::string model_set_name(ModelSet models)
+{
+    return models == ModelSet::combined ? "libs.tech/combined" : "libs.tech/ngspice";
+}
+
+std::string models_block(const std::string& root, const std::string& kit, ModelSet models,
+                         const std::string& process, double temperature)
+{
+    if (models == ModelSet::combined)
+        return fill(read_template(root, "models.sp"),
+                    {{"models", liberty::kit_model_folder(kit)}, {"process", process}, {"temperature", number(temperature)}},
+                    "decks/models.sp");
+    return fill(read_template(root, "models_ngspice.sp"),
+                {{"library", liberty::kit_ngspice_library(kit)}, {"process", process}, {"temperature", number(temperature)}},
+                "decks/models_ngspice.sp");
 }
 
 std::string number(double value)

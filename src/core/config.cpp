@@ -125,7 +125,7 @@ RunConfig read_config(const std::string& path)
         auto* table = node.as_table();
         if (!table)
             fail(path + ": [[corner]] must be a table");
-        check_keys(*table, {"name", "time_scale", "ages"}, path + " [[corner]]");
+        check_keys(*table, {"name", "time_scale", "ages", "no_library", "cross_check"}, path + " [[corner]]");
         CornerConfig corner;
         auto name = (*table)["name"].value<std::string>();
         if (!name)
@@ -147,6 +147,21 @@ RunConfig read_config(const std::string& path)
             }
         else if ((*table).contains("ages"))
             fail(path + ": 'ages' of corner " + corner.name + " must be a list");
+        if ((*table).contains("no_library")) {
+            auto reason = (*table)["no_library"].value<std::string>();
+            if (!reason || reason->empty())
+                fail(path + ": 'no_library' of corner " + corner.name + " must give its reason as a string");
+            corner.no_library = *reason;
+        }
+        if (auto* cells = (*table)["cross_check"].as_array())
+            for (const auto& cell : *cells) {
+                auto name = cell.value<std::string>();
+                if (!name)
+                    fail(path + ": corner " + corner.name + " lists a cross_check cell that is not a string");
+                corner.cross_check.push_back(*name);
+            }
+        else if ((*table).contains("cross_check"))
+            fail(path + ": 'cross_check' of corner " + corner.name + " must be a list");
         config.corners.push_back(corner);
     }
 

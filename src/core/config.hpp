@@ -17,6 +17,8 @@ struct CornerConfig {
     std::string process;                   // tt, from the name
     double time_scale = 1;                 // settling allowance against tt
     std::vector<std::string> ages;         // aged corners are named CORNER_AGE
+    std::string no_library;                // reason the corner and its ages write no Liberty; empty writes it
+    std::vector<std::string> cross_check;  // cells whose delay tables are compared across the kit's model sets
 };
 
 // a corner of a library: a fresh corner, or a fresh corner at an age

@@ -289,6 +289,15 @@ std::string kit_model_folder(const std::string& kit)
     return folder;
 }
 
+std::string kit_ngspice_library(const std::string& kit)
+{
+    const std::string path = std::filesystem::path(kit_folder(kit)).parent_path().parent_path().string() +
+                             "/libs.tech/ngspice/sky130.lib.spice";
+    if (!is_file(path))
+        fail("kit " + kit + " has no ngspice model library " + path);
+    return path;
+}
+
 double read_lef_area(const std::string& lef_path, const std::string& cell)
 {
     std::ifstream file(lef_path);

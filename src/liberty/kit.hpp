@@ -72,6 +72,10 @@ std::string kit_spice_path(const std::string& kit);     // the plain schematic n
 // command loads too
 std::string kit_model_folder(const std::string& kit);
 
+// the kit's other model library for ngspice (libs.tech/ngspice/sky130.lib.spice), loaded only by
+// the model-set cross-check
+std::string kit_ngspice_library(const std::string& kit);
+
 // cell area in um2 from the SIZE statement of the kit's LEF macro
 double read_lef_area(const std::string& lef_path, const std::string& cell);
 

@@ -172,11 +172,8 @@ std::string stress_deck(const Request& request, const spice::Subcircuit& subcirc
         }
     }
 
-    std::string models_block = fill(read_template(request.root, "models.sp"),
-                                    {{"models", liberty::kit_model_folder(request.kit)},
-                                     {"process", settings.process},
-                                     {"temperature", number(settings.temperature)}},
-                                    "decks/models.sp");
+    std::string models = characterise::models_block(request.root, request.kit, characterise::ModelSet::combined,
+                                                    settings.process, settings.temperature);
     std::string text = data.str();
     text.pop_back();
     std::string stress_text = sources.str();
@@ -188,7 +185,7 @@ std::string stress_deck(const Request& request, const spice::Subcircuit& subcirc
                  {"cycles", std::to_string(settings.cycles)},
                  {"vdd", number(settings.vdd)},
                  {"temperature", number(settings.temperature)},
-                 {"models_block", models_block},
+                 {"models_block", models},
                  {"netlist", request.netlist},
                  {"ports", characterise::instance_ports(subcircuit, request.cell)},
                  {"clock", lower(clock)},
