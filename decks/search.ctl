@@ -1,4 +1,4 @@
-* {{name}}: least passing off in [{{tight}}, {{relaxed}}]
+* {{name}}: least passing off in [{{tight}}, {{relaxed}}], searched from [{{start_lo}}, {{start_hi}}]
 {{params}}
 * every tran makes a new current plot, so the loop's vectors live in const
 setplot const
@@ -9,8 +9,11 @@ let s_delay = 0
 let s_edge = 0
 let s_read = 0
 let s_stop = 0
-let s_lo = {{tight}}
-let s_hi = {{relaxed}}
+let s_lo = {{start_lo}}
+let s_hi = {{start_hi}}
+let s_width = 0
+let s_widened = 0
+let s_lo_failed = 0
 let s_stage = 0
 let s_count = 0
 let s_reference = 0
@@ -18,14 +21,27 @@ let s_error = 0
 let s_limited = 0
 let s_retries = 0
 let s_last = 0
+if s_lo < {{tight}}
+  let s_lo = {{tight}}
+end
+if s_hi > {{relaxed}}
+  let s_hi = {{relaxed}}
+end
+
+* stage 0 times the relaxed end for the reference delay, 1 tries the upper end of the bracket,
+* 2 the lower end, and 3 halves a bracket whose ends are known
 while s_stage >= 0
   if s_stage = 0
-    let s_off = s_hi
+    let s_off = {{relaxed}}
   else
     if s_stage = 1
-      let s_off = s_lo
+      let s_off = s_hi
     else
-      let s_off = (s_lo + s_hi) / 2
+      if s_stage = 2
+        let s_off = s_lo
+      else
+        let s_off = (s_lo + s_hi) / 2
+      end
     end
   end
   alterparam off = $&s_off
@@ -66,34 +82,80 @@ while s_stage >= 0
       let s_pass = 1
     end
   end
+
   if s_stage = 0
     if s_pass = 0
       let s_error = 2
       break
     end
-    let s_stage = 1
+    if s_hi >= {{relaxed}}
+      let s_stage = 2
+    else
+      let s_stage = 1
+    end
   else
     if s_stage = 1
       if s_pass = 1
-        if {{tight_may_pass}} = 0
-          let s_error = 3
+        let s_stage = 2
+        if s_lo_failed = 1
+          let s_stage = 3
+        end
+      else
+        * the boundary lies above the bracket: move it up by its width, and the old upper
+        * end, which failed, becomes the lower one
+        if s_widened >= {{widenings}}
+          let s_error = 6
           break
         end
-        let s_hi = s_lo
-        let s_limited = 1
-        break
+        let s_widened = s_widened + 1
+        let s_width = s_hi - s_lo
+        let s_lo = s_hi
+        let s_lo_failed = 1
+        let s_hi = s_hi + s_width
+        if s_hi >= {{relaxed}}
+          let s_hi = {{relaxed}}
+          let s_stage = 3
+        end
       end
-      let s_stage = 2
     else
-      if s_pass = 1
-        let s_hi = s_off
+      if s_stage = 2
+        if s_pass = 0
+          let s_stage = 3
+        else
+          if s_lo <= {{tight}}
+            if {{tight_may_pass}} = 0
+              let s_error = 3
+              break
+            end
+            let s_hi = s_lo
+            let s_limited = 1
+            break
+          end
+          if s_widened >= {{widenings}}
+            let s_error = 6
+            break
+          end
+          let s_widened = s_widened + 1
+          let s_width = s_hi - s_lo
+          let s_hi = s_lo
+          let s_lo = s_lo - s_width
+          if s_lo < {{tight}}
+            let s_lo = {{tight}}
+          end
+        end
       else
-        let s_lo = s_off
+        if s_pass = 1
+          let s_hi = s_off
+        else
+          let s_lo = s_off
+        end
       end
     end
   end
-  if s_hi - s_lo <= {{tolerance}}
-    break
+  if s_stage = 3
+    if s_hi - s_lo <= {{tolerance}}
+      break
+    end
   end
   if s_count >= {{max_transients}}
     let s_error = 4
@@ -111,4 +173,5 @@ echo {{name}}.error = $&s_error
 echo {{name}}.transients = $&s_count
 echo {{name}}.limited = $&s_limited
 echo {{name}}.retries = $&s_retries
+echo {{name}}.widened = $&s_widened
 echo {{name}}.reference = $&s_reference_ns

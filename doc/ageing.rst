@@ -104,52 +104,38 @@ Aged netlists
 
 The source raises the gate voltage that the device sees by gamma times dVth, which is the same as raising its threshold magnitude by that amount. Values are printed with 17 significant digits, so that ratios between ages hold to 1e-9, and a device with gamma 0 carries exactly 0 V. A device is a PMOS when its model is one of the kit's pfet models, and an unknown model stops the step. Every other line of the netlist is copied unchanged.
 
-The 10-year library
--------------------
+Aged libraries
+--------------
 
-The aged corner tt_025C_1v80_10y is tt_025C_1v80 with the 10-year netlist. Its deck is the fresh deck of the characterisation method, with the kit's grids of tt_025C_1v80, and writes build/tables/tt_025C_1v80/47.81mV/CELL.json. ``rivet-age write --corner tt_025C_1v80_10y`` writes library rivet_age_tt_025C_1v80_10y. An aged setup below the fresh one at the same point is raised to the fresh value, because an ageing model must never be more optimistic than the fresh library, and each raised point is printed and written to build/reports/floor.tt_025C_1v80_10y.json with its raise in ps. The sign-off command judges the 10-year library with the liberty and arcs checks on the same aged netlist. It does not compare it with the kit, whose tables are fresh.
+The aged corners tt_025C_1v80_1y, _3y and _10y are tt_025C_1v80 at the shifts of their ages. Their tables are not simulated directly. The training decks at 20, 60 and 80 mV run the fresh deck of the characterisation method on netlists aged by those shifts (build/netlists/tt_025C_1v80/SHIFTmV/CELL.sp), the increment of every table point is fitted against the shift, and ``rivet-age write --corner tt_025C_1v80_AGE`` writes the fresh tables plus the fitted increment at the age's shift (see Fit in the characterisation method). An aged setup below the fresh one at the same point is then raised to the fresh value, because an ageing model must never be more optimistic than the fresh library. Each raised point is printed and written to build/reports/floor.CORNER.json with its raise in ps. The derate file of each age is written beside the library. The netlist of each age (build/netlists/tt_025C_1v80_AGE/CELL.sp) is written too, because the sign-off command simulates every library on its own netlist with the liberty and arcs checks. It does not compare aged libraries with the kit, whose tables are fresh.
 
-The 10-year run of 2026-12-19 (``rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80_10y``, 379 s of ngspice, one transient run again) raised no setup point. Against the fresh tables of the sample run of the same day, point by point:
+The CI sample of 2026-12-20 (``rivet-age run config/ci.toml``, development machine) fitted dfxtp_1 at tt_025C_1v80 and raised no setup point at any age. The 10-year deck, run directly at 47.81 mV, met every validation bound (report "Validation at tt_025C_1v80"). The deck times and transient counts of that run, from build/reports/characterise.*.json:
 
 .. list-table::
    :header-rows: 1
 
-   * - Table
-     - Points
-     - Change, least to most
-     - Median change
-   * - CLK to Q cell_rise
-     - 49
-     - +0.29% to +2.86% (+1.5 to +42.0 ps)
-     - +1.41%
-   * - CLK to Q cell_fall
-     - 49
-     - +0.28% to +2.12% (+2.2 to +6.6 ps)
-     - +1.43%
-   * - rise_transition
-     - 49
-     - +1.55% to +2.97%
-     - +2.89%
-   * - fall_transition
-     - 49
-     - -0.02% to +1.40%
-     - +0.51%
-   * - setup_rising, D rising
-     - 9
-     - +0.9 to +6.2 ps
-     - +2.3 ps
-   * - setup_rising, D falling
-     - 9
-     - +3.4 to +31.3 ps
-     - +10.1 ps
-   * - hold_rising, D rising
-     - 9
-     - -3.9 to +1.5 ps
-     - -0.4 ps
-   * - hold_rising, D falling
-     - 9
-     - -25.8 to -0.3 ps
-     - -7.5 ps
+   * - Deck
+     - ngspice time
+     - Transients per constraint point, mean and most
+   * - fresh
+     - 376 s
+     - 12.8, 16
+   * - 20 mV, from the fresh values
+     - 332 s
+     - 10.1, 12
+   * - 60 mV, from the 20 mV prediction
+     - 304 s
+     - 7.0, 10 (one bracket moved once)
+   * - 80 mV, from the 20 mV prediction
+     - 292 s
+     - 7.1, 10
+   * - 47.81 mV (10 years, direct), from the 20 mV prediction
+     - 173 s
+     - 6.7, 9
+
+One derate was checked by hand against the direct run. In the 10-year derate file, the late delay derate of CLK to Q at the third slew index (53.1 ps) is 1.028538, set by cell_rise at 162 fF, where the fresh table holds 1483.01 ps and the fitted increment is 42.322 ps (1525.33 / 1483.01 = 1.028538). The direct run at 47.81 mV gives 1524.98 ps there, an increment of 41.97 ps and a ratio of 1.028301. The fitted increment lies 0.35 ps (0.8%) above the direct one, where the bound allows 20% of it (8.4 ps).
+
+Before the fit was built, the 10-year library was characterised directly. The 10-year run of 2026-12-19 (``rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80_10y``, 379 s of ngspice, one transient run again) raised no setup point. Against the fresh tables of the sample run of the same day, point by point:
 
 At a few points (CLK slew, load or D slew as the index gives them):
 
@@ -205,8 +191,10 @@ Tests and planted faults
      - the 1-year and 10-year netlists of dfxtp_1 source by source at 10^(1/6) within 1e-9, a gamma-0 device at exactly 0 V, the CLK PMOS source at 23.905 mV by hand; NMOS and capacitor lines unchanged; a source after a continuation line; an unknown model, a PMOS without gamma and a gamma on no PMOS fail; the setup floor on unequal pairs in both orders
    * - tests/test_aged_inverter.cpp
      - the kit's inv_1 at 10 ps and 181 fF, fresh and with gamma 0.5 at 47.81 mV: the fall changes by less than 0.5%, and the rise grows by more than 1%
+   * - tests/test_fit.cpp, tests/test_validate.cpp, tests/test_derates.cpp
+     - the fit, the validation bounds and the derate files, as listed in the characterisation method
 
-The fault run of the sign-off command plants each patch of tests/faults/ in a copy of the project, builds the tests in a new folder there and runs one group of them.
+The fault run of the sign-off command plants each patch of tests/faults/ in a copy of the project and its build, builds the tests or the tool in a new folder there, and runs one group of tests or the validation.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +211,6 @@ The fault run of the sign-off command plants each patch of tests/faults/ in a co
    * - gate source on the NMOS devices
      - tests/faults/nmos_source.patch
      - tests/test_aged_inverter.cpp: the fall 2.5% faster (591.9 ps to 576.9 ps), the rise unchanged
+   * - derate forced to 1
+     - tests/faults/derate_one.patch
+     - ``rivet-age validate --corner tt_025C_1v80``: every fitted increment is zero, so CLK to Q cell_rise at 10 ps and 0.5 fF misses its direct increment of 3.5 ps by more than the 0.7 ps allowed

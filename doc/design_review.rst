@@ -55,8 +55,8 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 9
      - The unseen-shift gate cannot fail, because a table with no ageing passes 5% or 2 ps.
      - high
-     - Not built yet: the fit and validation come later, with the increment check and the derate fault.
-     - not built yet (plan:step:validate)
+     - ``rivet-age validate`` also holds the fitted increment (aged less fresh) to the direct one, within 20% or 0.5 ps for delays and slews and 25% or 1 ps for constraints, at every point. The derate_one fault drops the increment from every aged table, and the validation fails on it.
+     - ``rivet-age validate`` in the CI sample (report "Validation at tt_025C_1v80"); tests/test_validate.cpp (each bound just inside and just past, and a table without ageing); the derate_one fault in signoff/ci.toml
    * - 10
      - At ss_100C_1v60 the fresh delays and slews of dfxtp_1 lie 11.99% from the kit's tables at the median, against the 10% bound for extracted netlists, while they agree with the sign-off command's own ngspice runs within 0.7% (report "CI sample, 2026-12-19"). The combined ss devices, which the sign-off command simulates, are faster than the ones behind the kit's ss tables. Leaving the library out then failed the locked goal on the ss constraint median, which had no figure, and leaving out only the CLK to Q arc made the reference check judge the 42 constraint entries instead, at 19.5% (both tried in copies, 2026-12-19 and 2026-12-20).
      - high
@@ -65,8 +65,8 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 11
      - Second review, case 1: a fit shared by all table points, linear in the logarithm of slew, cannot follow a setup that moves with the slew itself (about 52 ps at 5 ns, 26 ps at 2.5 ns and none at 10 ps for a 10 mV move of a switching point at ss_100C_1v60). A ratio fit also diverges where a fresh delay crosses zero. The arithmetic holds (10 mV over 0.19 V/ns is 52 ps). A probe of inv_1 at ss_100C_1v60 (Probes of the second review of the plan, case 1) found the fall delay at 5 ns and 0.5 fF at -7.0 ps fresh and -60.4 ps at 47.81 mV, not near -260 ps. One ratio model for the table missed the direct run at 47.81 mV by up to 965 ps on cell_fall, 114 ps without the negative point, and 191 ps (7.2%) on cell_rise. Aged minus fresh fitted per point missed by at most 0.32 ps.
      - high
-     - The fit is to take aged minus fresh against the shift at each table point, for delays, slews and constraints alike, and report derates from the result (Characterisation method, Rules for parts not built yet). Not built yet.
-     - not built yet (plan:fit:increment-per-point)
+     - Aged minus fresh is fitted against the shift at each table point, for delays, slews, constraints and pin capacitances alike, and the derates are reported from the result (Characterisation method, Fit).
+     - tests/test_fit.cpp; ``rivet-age validate`` at 47.81 mV in the CI sample
    * - 12
      - Second review, case 2: a latch hold judged by Q's level at one time passes an offset at which Q dips through VDD/2 and recovers. A probe of dlxtp_1 at tt_025C_1v80 (Probes of the second review of the plan, case 2) found it with D rising after GATE falls: Q rose to 1.13 V (0.01 ns slews) and 1.24 V (1.5 ns) and returned to 0 before the read, and the excursion rule moves the hold 1.9 and 3.7 ps later. With D falling, Q did not cross VDD/2.
      - high
@@ -95,23 +95,23 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 17
      - The budgets did not fit. Five decks per cell for six cells came to 38 minutes of CI decks on 2 workers, and the release to about 11 CPU-hours against the bound of 6.
      - high
-     - One transient serves the rise and the fall of an arc with their slews (decks/delay.ctl captures a 1 and then a 0). Aged searches are to start from the fresh value plus the increment that the shifts already run predict, which is not built yet. The CI sample no longer characterises ss, and the cross-check runs only the 49 delay transients of each model set there.
-     - .ci/run's elapsed-time line (see row 8); the release time report, not built yet
+     - One transient serves the rise and the fall of an arc with their slews (decks/delay.ctl captures a 1 and then a 0). The first training shift starts each search from its fresh value, and every later shift from the increment that the first one predicts, so that the later decks of a cell run side by side rather than one after another. In the CI sample of 2026-12-20 the later decks took 6.7 to 7.1 transients per constraint point on average and 10 at most, against 12.8 and 16 for the fresh deck. The CI sample no longer characterises ss, and the cross-check runs only the 49 delay transients of each model set there.
+     - .ci/run's elapsed-time line (see row 8); build/reports/characterise.*.json; the release time report, not run yet (plan:run:release)
    * - 18
      - An aged search that starts from the fresh value with a 20 ps bracket, widened once, cannot reach ss increments at slow ramps. A setup point with a 5 ns pin moves by about 90 ps at 80 mV, so that deck would fail and the cell would get no ss fit.
      - high
-     - Aged decks are to run in order of shift. The first aged search of a point is to take a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin, and later shifts start from the predicted increment. Not built yet: the 10-year deck of the CI sample searches from the whole relaxed bracket, as a fresh deck does.
-     - not built yet (plan:search:aged-start), with a search test at ss, 5 ns and 80 mV
+     - The first training shift runs before the others. Its searches take a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side of the fresh value, and later shifts start from the predicted increment with a quarter of it or 2 ps either side. A bracket may move twice. At ss, 5 ns and 80 mV the first bracket reaches 437 ps either side. Narrowing it to 0.25 ps takes more than the 12 transients of an aged search, and even the 248 ps bracket of 20 mV takes 13. That miss is listed, and no aged ss deck has run.
+     - tests/test_search.cpp (the brackets by hand, a move up once, down twice and a third move refused on the toy cell, and the first ss search as a listed case that may fail); plan:search:first-aged-ss
    * - 19
      - One early derate per arc goes wrong at slow ramps. inv_1 fall at ss and 5 ns ages from about 100 ps to about 47 ps, which would make the early derate of every inv_1 fall 0.47, or negative where the fresh value is near 20 ps.
      - medium
-     - Derates are to be reported per input-slew index. A point whose increment exceeds half its fresh value, or whose sign changes, or whose fresh value is below 10 ps, carries its increment in ps and is counted beside the ratios. Not built yet.
-     - not built yet (plan:view:derates), with the derate writer's tests on the inv_1 ss row at 5 ns
+     - Derates are reported per input-slew index. A point whose increment exceeds half its fresh value, or whose sign changes, or whose fresh value is below 10 ps, carries its increment in ps and is counted beside the ratios. No inv_1 is characterised yet, so the row of the case itself has not run.
+     - tests/test_derates.cpp (a row with a point below 10 ps, one that changes sign and one that ages by more than half); sta/derate_check.tcl (OpenSTA applies the late derate of the committed sample)
    * - 20
      - The floor raised an aged setup to the fresh value in the Liberty, but a derate file would still give the fitted increment below zero.
      - medium
-     - A setup increment below zero is to be written as zero in the derate file and marked, as the floor does in the Liberty, and the never-lower test is to read the derate files as well. Not built yet.
-     - not built yet (plan:view:derates); the never-lower test on the libraries, tests/test_age.cpp
+     - A setup increment below zero is written as zero in the derate file and listed under ``floored``, as the floor does in the Liberty. The fitted b1 and b2 stay as fitted.
+     - tests/test_derates.cpp (two setup tables, each with one point below fresh, in both orders, read back through tclsh); the never-lower test on the libraries, tests/test_age.cpp
    * - 21
      - Found while building: the first CLK min_pulse_width table timed the low pulse with D rising only. The sign-off check tried the low pulse from CLK=1, D=0, Q=1 and found the cell still failing at 1.05 times the written 193.9 ps.
      - high

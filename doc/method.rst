@@ -3,7 +3,7 @@ Characterisation method
 
 A cell is characterised at one corner and one threshold shift by a single ngspice deck, which rivet-age fills from the templates in decks/ and runs in batch mode. The deck carries every point of the cell: delay and slew points, constraint searches and capacitance measurements. Its control section sets the parameters of a point with ``alterparam``, reloads the circuit with ``reset``, runs the transient and prints each result as ``name = value``. The tool reads every expected name from the log. A missing or garbled value, a failed ``.measure``, an ngspice error or a source with overlapping edges stops the run, and no table or Liberty is written from that deck.
 
-An aged corner runs the same deck on the aged netlist of its age (see the ageing manual). The fit against shift is not built yet, so the only aged library is the 10-year one at tt_025C_1v80, characterised directly at 47.81 mV.
+An aged deck runs the same template on a netlist aged by one shift (see the ageing manual). Aged libraries are not simulated directly. The ageing increment of every table point is fitted against the shift over the training decks, and an aged library is the fresh one plus the fitted increment at the shift of its age (see Fit below).
 
 Netlist and models
 ------------------
@@ -60,6 +60,8 @@ Setup and hold keep the data edge fixed and move the capture edge, so that each 
 
 A search first runs the relaxed end, which must pass and gives the reference delay, then the tight end, which must fail, and then halves the bracket until it is 0.5 ps wide. It may take 20 transients in all. A search that exceeds that count, whose relaxed end fails or whose tight end passes prints ``failed``, and the run stops. The value written is the passing end of the last bracket.
 
+An aged search starts near the value it expects. The first training shift of a cell starts each point from its fresh value, with a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side, because at a slow ramp the ageing moves the switching point along the ramp. Every later shift starts from the fresh value plus the increment that the first training shift predicts (a line through zero), with a bracket of a quarter of that increment or 2 ps either side, whichever is larger. The relaxed end still runs first for the reference delay, then the two ends of the bracket. An end that passes where it must fail, or the reverse, moves the bracket by its own width, at most twice in all. The search then halves the bracket to 0.25 ps, in at most 12 transients in all. Each point's searched value is kept in the tables' ``searches`` by its deck name, because a pulse-width table keeps only the wider of its two captures.
+
 ngspice can stop a transient short with "timestep too small" at an ordinary clock breakpoint. The search notices a transient whose last time point falls short of its stop time and runs it once more with half the largest step. A second stop ends the search as failed. Such runs are counted as ``transients_run_again`` in build/reports/characterise.json and are not part of the 20.
 
 Rules for parts not built yet
@@ -70,8 +72,37 @@ These rules come from the second review of the plan and apply when their parts a
 * Latch hold_falling (dlxtp_1): an offset fails when Q leaves its held rail by more than 10% of VDD at any time after GATE falls, read as the minimum or maximum of Q over that window.
 * Data enable of edfxtp_1: for DE falling before the clock (setup) and DE rising after it (hold), Q stays at its rail, and an offset fails when Q leaves it by more than 10% of VDD after the clock edge.
 * Every rule that watches an output stay at its rail (these two, the removal of dfrtp_4 and the disabling GATE edge of dlclkp_2) takes its window from the related edge to 2 ns (times the corner's time scale) after the read time. A master that resolves late can move the output after the read, and a window that ends at the read misses that edge.
-* Fit: aged minus fresh is fitted against the shift separately at each table point, for delays, slews and constraints alike, and the derates are reported from that result. A ratio is not fitted, because a fresh delay near zero makes it diverge.
 * SDF: every IOPATH value, per instance and edge, is compared at every corner and age with the delay that OpenSTA computes from the same Liberty before read_sdf, within 1 ps.
+
+Fit
+---
+
+The training decks run at the shifts of ``training_mV`` in the run configuration (20, 60 and 80 mV). At every point of every delay, slew and constraint table, and for each pin capacitance, the increment aged minus fresh is fitted as b1 dV + b2 dV^2 by least squares (Eigen, column-pivoting QR) over the training shifts. The fit passes through zero, so that the fresh value is kept exactly. A ratio of aged to fresh is not fitted, because a fresh delay near zero makes it diverge. A training table that is missing, of another cell or corner, of another shape or without a value stops the run.
+
+An aged library (rivet_age_CORNER_AGE) is the fresh tables plus the fitted increment at the age's shift (32.57, 39.12 and 47.81 mV for 1, 3 and 10 years). Then an aged setup below the fresh one is raised to the fresh value, and every raised point is written to build/reports/floor.CORNER_AGE.json.
+
+Each aged library comes with a derate file, build/derates/CORNER/CELL.AGE.tcl, which an STA script can source. It holds a Tcl dictionary ``rivet_age_derates``, keyed by cell and aged corner, with b1 and b2 of every point, the increment at the age's shift in ps, and per input-slew index the late (greatest) and early (least) aged-to-fresh ratio of the delay tables and of the slew tables. A point enters a ratio only where its fresh value is at least 10 ps, fresh and aged have the same sign, and the increment is at most half the fresh value. Every other point is counted and carries its increment in ps. A constraint arc gives its greatest and least increment in ps per related-pin slew index. A setup increment below zero is written as zero and listed under ``floored``, as the floor does in the Liberty.
+
+Validation
+----------
+
+Each age listed under ``validate`` of a corner (the 10-year age in the CI sample) is also simulated directly, and ``rivet-age validate`` compares every point of the fitted tables, before the floor, with that run. It fails, and the run with it, when any point misses a bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bound
+   * - aged delay and slew
+     - 5% of the direct value or 2 ps, whichever is larger
+   * - aged setup, hold and pulse width
+     - 4 ps
+   * - fitted increment against the direct increment, delay and slew
+     - 20% or 0.5 ps
+   * - fitted increment against the direct increment, constraints
+     - 25% or 1 ps
+
+The increment bound is the one that a table without ageing fails, since CLK to Q of dfxtp_1 grows by only a few percent in 10 years. The report gives, per class, the point that uses the greatest share of its limit, in build/reports/validate.CORNER.json and build/reports/validate_CORNER.rst. Pulse widths are judged with the constraint bounds. Pin capacitances are fitted but not judged at the unseen shift.
 
 Input capacitance
 -----------------
@@ -94,5 +125,17 @@ Checks of the method
      - signoff, arcs check
    * - medians against the kit's tables
      - signoff, reference check and goals
+   * - aged brackets, their moves and the 12-transient limit, on the toy cell
+     - tests/test_search.cpp
+   * - an exact quadratic to 1e-9, the residual of noise normal to the fit, refused shifts, missing or foreign training tables
+     - tests/test_fit.cpp
+   * - each validation bound just inside and just past, the worst pick in both orders, tables that do not line up
+     - tests/test_validate.cpp
+   * - points below 10 ps, with a sign change or aged by more than half, late and early in both orders, setup increments floored at zero in the derate file read back by tclsh
+     - tests/test_derates.cpp
+   * - the late derate of the committed derate sample applied in OpenSTA with set_timing_derate, against the file
+     - sta/derate_check.tcl through CTest
+   * - the fitted 10-year tables against a direct run at 47.81 mV
+     - ``rivet-age validate`` in the CI sample; the derate_one fault
    * - the kit's ss tables against both model sets, the axes read by name, the worst pick in both orders, a median just past 10%, and missing or garbled kit tables
      - tests/test_crosscheck.cpp; the cross-check of the CI sample

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <set>
 #include <sstream>
 #include <utility>
@@ -18,6 +19,9 @@
 #include "core/tables.hpp"
 #include "core/text.hpp"
 #include "crosscheck/crosscheck.hpp"
+#include "fit/derates.hpp"
+#include "fit/fit.hpp"
+#include "fit/validate.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/writer.hpp"
 #include "spice/age.hpp"
@@ -43,6 +47,14 @@ struct Paths {
     std::string library(const std::string& corner) const { return build() + "/lib/" + corner + ".lib"; }
     std::string stress(const std::string& cell) const { return build() + "/stress/" + cell + ".csv"; }
     std::string report(const std::string& name) const { return build() + "/reports/" + name; }
+    std::string derates(const std::string& corner, const std::string& cell, const std::string& age) const
+    {
+        return build() + "/derates/" + corner + "/" + cell + "." + age + ".tcl";
+    }
+    std::string training_netlist(const std::string& corner, double shift_mV, const std::string& cell) const
+    {
+        return build() + "/netlists/" + corner + "/" + shift_folder(shift_mV) + "/" + cell + ".sp";
+    }
     std::string cross_check_tables(const std::string& corner, characterise::ModelSet models,
                                    const std::string& cell) const
     {
@@ -152,12 +164,14 @@ void write_report(const Paths& paths, const RunConfig& config, const std::string
     nlohmann::json out = nlohmann::json::array();
     for (std::size_t k = 0; k < reports.size(); ++k) {
         const auto& report = reports[k];
-        int most = 0, total = 0, limited = 0, retries = 0;
+        int most = 0, total = 0, limited = 0, retries = 0, aged = 0, widened = 0;
         for (const auto& search : report.searches) {
             most = std::max(most, search.transients);
             total += search.transients;
             limited += search.ramp_limited;
             retries += search.retries;
+            aged += search.aged;
+            widened += search.widened;
         }
         out.push_back({{"cell", tables[k].cell},
                        {"corner", tables[k].corner},
@@ -172,7 +186,9 @@ void write_report(const Paths& paths, const RunConfig& config, const std::string
                        {"transients_per_constraint_point_mean",
                         report.searches.empty() ? 0.0 : double(total) / report.searches.size()},
                        {"ramp_limited_pulse_widths", limited},
-                       {"transients_run_again", retries}});
+                       {"transients_run_again", retries},
+                       {"searches_started_from_fresh", aged},
+                       {"aged_brackets_moved", widened}});
     }
     fs::create_directories(paths.build() + "/reports");
     std::ofstream(paths.report(name)) << out.dump(2) << "\n";
@@ -186,6 +202,7 @@ struct Job {
     characterise::ModelSet models = characterise::ModelSet::combined;
     bool delays_only = false;
     std::string tables;                    // where the tables go; empty for build/tables/
+    std::map<std::string, characterise::SearchStart> starts;
 
     Job(std::string cell, std::string corner, double shift_mV, std::string netlist)
         : cell(std::move(cell)), corner(std::move(corner)), shift_mV(shift_mV), netlist(std::move(netlist))
@@ -210,6 +227,7 @@ std::vector<CellTables> run_characterise(const Paths& paths, const RunConfig& co
         request.runs_folder = absolute(paths.build() + "/runs");
         request.models = job.models;
         request.delays_only = job.delays_only;
+        request.starts = job.starts;
         requests.push_back(request);
         models.push_back(job.models);
     }
@@ -303,6 +321,45 @@ void run_cross_check(const Paths& paths, const RunConfig& config, const CornerCo
         crosscheck::check_bound(comparison, crosscheck::extracted_bound_pct);
 }
 
+// every search of an aged deck starts from its fresh value, and from the increment that the
+// shifts already run predict when there are any
+std::map<std::string, characterise::SearchStart> search_starts(const CellTables& fresh,
+                                                                const std::vector<CellTables>& previous,
+                                                                double shift_mV)
+{
+    std::map<std::string, characterise::SearchStart> out;
+    std::map<std::string, double> predicted;
+    if (!previous.empty())
+        predicted = fit::predicted_increments(fresh, previous, shift_mV);
+    for (const auto& [name, value] : fresh.searches)
+        out[name] = {value, !previous.empty(), previous.empty() ? 0.0 : predicted.at(name)};
+    return out;
+}
+
+// an aged deck of one cell at one shift, on the netlist of that shift
+Job aged_job(const Paths& paths, const std::string& cell, const std::string& corner, double shift_mV,
+             const std::string& netlist, const std::vector<CellTables>& previous)
+{
+    Job job(cell, corner, shift_mV, netlist);
+    job.starts = search_starts(read_tables(paths.tables(corner, 0, cell)), previous, shift_mV);
+    return job;
+}
+
+std::vector<CellTables> read_shifts(const Paths& paths, const std::string& corner, const std::string& cell,
+                                    const std::vector<double>& shifts_mV)
+{
+    std::vector<CellTables> out;
+    for (double shift : shifts_mV)
+        out.push_back(read_tables(paths.tables(corner, shift, cell)));
+    return out;
+}
+
+fit::CellFit fit_cell(const Paths& paths, const RunConfig& config, const std::string& corner, const std::string& cell)
+{
+    return fit::fit_cell(read_tables(paths.tables(corner, 0, cell)),
+                         read_shifts(paths, corner, cell, config.training_mV), config.training_mV);
+}
+
 void run_write(const Paths& paths, const RunConfig& config, const std::string& corner_name)
 {
     LibraryCorner corner = config.library_corner(corner_name);
@@ -316,9 +373,16 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
         liberty::LibraryCell entry;
         entry.description = read_cell(paths.root + "/cells/" + cell + ".toml");
         entry.area = liberty::read_lef_area(lef, cell);
-        entry.tables = read_tables(paths.tables(corner.base.name, corner.shift_mV, cell));
+        entry.tables = read_tables(paths.tables(corner.base.name, 0, cell));
         if (corner.age) {
-            auto fresh = read_tables(paths.tables(corner.base.name, 0, cell));
+            // the aged tables are the fresh ones plus the fitted increment at the age's shift
+            auto fresh = entry.tables;
+            auto fitted = fit_cell(paths, config, corner.base.name, cell);
+            entry.tables = fit::aged_tables(fresh, fitted, corner.shift_mV);
+            std::string derates = paths.derates(corner.base.name, cell, corner.age->name);
+            write_text_file(derates, fit::derate_tcl(fresh, fitted, corner.name, corner.shift_mV,
+                                                     "rivet-age write --corner " + corner.name));
+            std::cout << "wrote " << derates << std::endl;
             for (const auto& point : floor_setup(entry.tables, fresh)) {
                 raised_report.push_back({{"cell", cell}, {"arc", point.arc}, {"table", point.table},
                                          {"index_1", point.index_1}, {"index_2", point.index_2},
@@ -340,6 +404,94 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
     if (corner.age)
         write_text_file(paths.report("floor." + corner.name + ".json"), raised_report.dump(2) + "\n");
     std::cout << "wrote " << paths.library(corner.name) << std::endl;
+}
+
+nlohmann::json check_json(const fit::PointCheck& point)
+{
+    return {{"arc", point.arc}, {"table", point.table}, {"index_1", point.i}, {"index_2", point.j},
+            {"fresh_ps", point.fresh_ps}, {"direct_ps", point.direct_ps}, {"fitted_ps", point.fitted_ps},
+            {"value_error_ps", point.value_error_ps}, {"value_limit_ps", point.value_limit_ps},
+            {"increment_error_ps", point.increment_error_ps}, {"increment_limit_ps", point.increment_limit_ps}};
+}
+
+std::string point_text(const fit::PointCheck& point)
+{
+    char text[200];
+    std::snprintf(text, sizeof text, "%s %s [%zu][%zu]", point.arc.c_str(), point.table.c_str(), point.i, point.j);
+    return text;
+}
+
+// the fitted tables of each validated age against its direct run, before the setup floor
+void run_validate(const Paths& paths, const RunConfig& config, const std::string& corner_name)
+{
+    const CornerConfig& corner = config.corner(corner_name);
+    if (corner.validate.empty())
+        fail(config.path + ": corner " + corner_name + " validates no age");
+    fit::Bounds bounds;
+    nlohmann::json report = {{"corner", corner_name}, {"training_mV", config.training_mV}, {"checks", nlohmann::json::array()}};
+    std::ostringstream text;
+    std::string title = "Validation at " + corner_name;
+    text << title << "\n" << std::string(title.size(), '=') << "\n\n"
+         << "Generated by ``rivet-age validate --corner " << corner_name << "`` from the tables of its own ngspice runs. "
+         << "The tables fitted at the training shifts of ";
+    for (std::size_t k = 0; k < config.training_mV.size(); ++k)
+        text << (k ? ", " : "") << config.training_mV[k];
+    text << " mV are compared, before the setup floor, with a direct run at each shift below. A value is judged "
+         << "within 5% or 2 ps (delay, slew) or 4 ps (setup, hold, pulse width) of the direct one, and the fitted "
+         << "increment within 20% or 0.5 ps (delay, slew) or 25% or 1 ps (constraints) of the direct increment. "
+         << "The worst point of a class is the one that uses the greatest share of its limit.\n";
+    bool passed = true;
+    std::vector<std::string> misses;
+    for (const auto& age_name : corner.validate) {
+        LibraryCorner target = config.library_corner(corner_name + "_" + age_name);
+        for (const auto& cell : config.cells) {
+            auto fresh = read_tables(paths.tables(corner_name, 0, cell));
+            auto fitted = fit::aged_tables(fresh, fit_cell(paths, config, corner_name, cell), target.shift_mV);
+            auto direct = read_tables(paths.tables(corner_name, target.shift_mV, cell));
+            auto validation = fit::validate(fresh, fitted, direct, bounds);
+            passed = passed && validation.passed;
+
+            char heading[200];
+            std::snprintf(heading, sizeof heading, "%s, %s (%.2f mV)", cell.c_str(), age_name.c_str(), target.shift_mV);
+            text << "\n" << heading << "\n" << std::string(std::string(heading).size(), '-') << "\n\n"
+                 << ".. list-table::\n   :header-rows: 1\n\n"
+                 << "   * - Class\n     - Points\n     - Failed\n     - Worst value error\n"
+                 << "     - Worst increment error\n";
+            nlohmann::json check = {{"cell", cell}, {"age", age_name}, {"shift_mV", target.shift_mV},
+                                    {"passed", validation.passed}, {"classes", nlohmann::json::array()}};
+            for (const auto& summary : validation.classes) {
+                char value[200], increment[200];
+                const auto& v = summary.worst_value;
+                const auto& d = summary.worst_increment;
+                std::snprintf(value, sizeof value, "%+.3f ps of %.3f ps allowed, %s (direct %.2f ps)", v.value_error_ps,
+                              v.value_limit_ps, point_text(v).c_str(), v.direct_ps);
+                std::snprintf(increment, sizeof increment, "%+.3f ps of %.3f ps allowed, %s (direct increment %.3f ps)",
+                              d.increment_error_ps, d.increment_limit_ps, point_text(d).c_str(),
+                              d.direct_ps - d.fresh_ps);
+                text << "   * - " << summary.klass << "\n     - " << summary.points << "\n     - " << summary.failed
+                     << "\n     - " << value << "\n     - " << increment << "\n";
+                check["classes"].push_back({{"class", summary.klass}, {"points", summary.points},
+                                            {"failed", summary.failed}, {"worst_value", check_json(v)},
+                                            {"worst_increment", check_json(d)}});
+                std::cout << "validate " << corner_name << " " << cell << " " << age_name << " " << summary.klass << ": "
+                          << summary.failed << " of " << summary.points << " points failed; worst value " << value
+                          << "; worst increment " << increment << std::endl;
+                if (summary.failed > 0)
+                    misses.push_back(cell + " " + age_name + " " + summary.klass);
+            }
+            report["checks"].push_back(check);
+        }
+    }
+    text << "\nVerdict: " << (passed ? "every point passed." : "failed.") << "\n";
+    write_text_file(paths.report("validate." + corner_name + ".json"), report.dump(2) + "\n");
+    write_text_file(paths.report("validate_" + corner_name + ".rst"), text.str());
+    std::cout << "wrote " << paths.report("validate." + corner_name + ".json") << std::endl;
+    if (!passed) {
+        std::string list;
+        for (const auto& miss : misses)
+            list += (list.empty() ? "" : ", ") + miss;
+        fail("validation at " + corner_name + " failed: " + list);
+    }
 }
 
 }
@@ -373,6 +525,11 @@ int main(int argc, char** argv)
     write_command->add_option("--corner", corner)->required();
     write_command->add_option("--config", config_path)->capture_default_str();
 
+    auto* validate_command = app.add_subcommand(
+        "validate", "the fitted tables of the corner's validated ages against their direct runs");
+    validate_command->add_option("--corner", corner)->required();
+    validate_command->add_option("--config", config_path)->capture_default_str();
+
     auto* cross_check_command = app.add_subcommand(
         "crosscheck", "fresh delay tables of the corner's cross_check cells with both model sets, against the kit's");
     cross_check_command->add_option("--corner", corner)->required();
@@ -400,7 +557,18 @@ int main(int argc, char** argv)
                 prepare_fresh_netlist(paths, corner, cell);
             }
             double shift = target.age ? target.shift_mV : shift_mV;
-            run_characterise(paths, config, {Job(cell, target.base.name, shift, path)},
+            Job job(cell, target.base.name, shift, path);
+
+            // an aged search starts from the fresh tables, and from the training shifts below it
+            if (shift != 0 && fs::exists(paths.tables(target.base.name, 0, cell))) {
+                std::vector<double> below;
+                for (double training : config.training_mV)
+                    if (training < shift && fs::exists(paths.tables(target.base.name, training, cell)))
+                        below.push_back(training);
+                job = aged_job(paths, cell, target.base.name, shift, path,
+                               read_shifts(paths, target.base.name, cell, below));
+            }
+            run_characterise(paths, config, {job},
                              "characterise." + cell + "." + target.base.name + "." + shift_folder(shift) + ".json");
         } else if (*stress_command) {
             run_stress_step(paths, config, cell);
@@ -408,6 +576,8 @@ int main(int argc, char** argv)
             run_age_step(paths, config, cell);
         } else if (*write_command) {
             run_write(paths, config, corner);
+        } else if (*validate_command) {
+            run_validate(paths, config, corner);
         } else if (*cross_check_command) {
             const CornerConfig& target = config.corner(corner);
             if (target.cross_check.empty())
@@ -438,24 +608,61 @@ int main(int argc, char** argv)
                     run_stress_step(paths, config, name);
                     run_age_step(paths, config, name);
                 }
+            // fresh decks and the cross-check first, the slowest corners at the head
             std::vector<Job> jobs;
             for (const auto& target : corners)
-                for (const auto& name : config.cells) {
-                    if (!target.age)
+                for (const auto& name : config.cells)
+                    if (!target.age) {
                         prepare_fresh_netlist(paths, target.name, name);
-                    jobs.emplace_back(name, target.base.name, target.shift_mV, paths.netlist(target.name, name));
-                }
+                        jobs.emplace_back(name, target.base.name, 0, paths.netlist(target.name, name));
+                    }
             for (const auto& target : config.corners)
                 for (auto& job : cross_check_jobs(paths, target))
                     jobs.push_back(job);
-
-            // the slowest corners start first, so that the workers finish close together
             std::stable_sort(jobs.begin(), jobs.end(), [&](const Job& a, const Job& b) {
                 return config.corner(a.corner).time_scale > config.corner(b.corner).time_scale;
             });
-            run_characterise(paths, config, jobs, "characterise.json");
+            run_characterise(paths, config, jobs, "characterise.fresh.json");
+
+            // aged decks in order of shift: the first training shift starts from the fresh values,
+            // and every other shift from the increment that the first one predicts
+            std::vector<Job> first, later;
+            for (const auto& target : config.corners) {
+                if (target.ages.empty() || !target.no_library.empty())
+                    continue;
+                for (const auto& name : config.cells) {
+                    double lowest = config.training_mV.front();
+                    std::string netlist = paths.training_netlist(target.name, lowest, name);
+                    write_aged_netlist(paths, name, lowest, netlist);
+                    first.push_back(aged_job(paths, name, target.name, lowest, netlist, {}));
+                }
+            }
+            run_characterise(paths, config, first, "characterise.first_shift.json");
+            for (const auto& target : config.corners) {
+                if (target.ages.empty() || !target.no_library.empty())
+                    continue;
+                for (const auto& name : config.cells) {
+                    auto previous = read_shifts(paths, target.name, name, {config.training_mV.front()});
+                    for (std::size_t k = 1; k < config.training_mV.size(); ++k) {
+                        double shift = config.training_mV[k];
+                        std::string netlist = paths.training_netlist(target.name, shift, name);
+                        write_aged_netlist(paths, name, shift, netlist);
+                        later.push_back(aged_job(paths, name, target.name, shift, netlist, previous));
+                    }
+                    for (const auto& age_name : target.validate) {
+                        LibraryCorner aged = config.library_corner(target.name + "_" + age_name);
+                        later.push_back(aged_job(paths, name, target.name, aged.shift_mV,
+                                                 paths.netlist(aged.name, name), previous));
+                    }
+                }
+            }
+            run_characterise(paths, config, later, "characterise.later_shifts.json");
+
             for (const auto& target : corners)
                 run_write(paths, config, target.name);
+            for (const auto& target : config.corners)
+                if (!target.validate.empty() && target.no_library.empty())
+                    run_validate(paths, config, target.name);
             for (const auto& target : config.corners)
                 if (!target.cross_check.empty())
                     run_cross_check(paths, config, target);

@@ -161,7 +161,7 @@ CellTables setup_tables(double first, double second)
                 {{first, 0.2}, {0.3, second}}};
     Arc arc{"D", "CLK", "setup_rising", "", {table}};
     Arc hold{"D", "CLK", "hold_rising", "", {table}};
-    return {"cell", "tt_025C_1v80", 0, "", {arc, hold}, {}, {}};
+    return {"cell", "tt_025C_1v80", 0, "", {arc, hold}, {}, {}, {}};
 }
 
 }

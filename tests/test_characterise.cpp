@@ -87,7 +87,8 @@ TEST_CASE("a fine sweep of data offsets agrees with the searched setup within 1 
     request.root = root;
     request.kit = "sky130_fd_sc_hd";
     request.cell = "sky130_fd_sc_hd__dfxtp_1";
-    request.corner = {"tt_025C_1v80", "tt", 1.0, {}, "", {}};
+    request.corner.name = "tt_025C_1v80";
+    request.corner.process = "tt";
     request.netlist = (work / "sky130_fd_sc_hd__dfxtp_1.spice").string();
     request.runs_folder = (work / "runs").string();
     std::string point = "setup_rising_d_rise_constraint_0_1";
@@ -124,7 +125,8 @@ TEST_CASE("a transient that stops short runs once more with half the step", "[ch
     request.root = root;
     request.kit = "sky130_fd_sc_hd";
     request.cell = cell;
-    request.corner = {"tt_025C_1v80", "tt", 1.0, {}, "", {}};
+    request.corner.name = "tt_025C_1v80";
+    request.corner.process = "tt";
     request.shift_mV = 47.81;
     request.netlist = netlist;
     request.runs_folder = (work / "runs").string();

@@ -47,6 +47,15 @@ TEST_CASE("a corner can go without a library and name cells for the model-set cr
     CHECK_THROWS_WITH(read_config(case_path("cross_check_not_list.toml")), ContainsSubstring("must be a list"));
 }
 
+TEST_CASE("aged corners need two training shifts, and validate only ages they list", "[config]")
+{
+    auto config = read_config(case_path("aged.toml"));
+    CHECK(config.training_mV == std::vector<double>{20, 60, 80});
+    CHECK(config.corner("tt_025C_1v80").validate.empty());
+    CHECK_THROWS_WITH(read_config(case_path("one_training_shift.toml")), ContainsSubstring("at least two shifts"));
+    CHECK_THROWS_WITH(read_config(case_path("validate_unlisted_age.toml")), ContainsSubstring("does not list"));
+}
+
 TEST_CASE("a deck template is filled exactly", "[config]")
 {
     std::string text = "tran {{step}} {{stop}}\n";

@@ -4,6 +4,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include "characterise/characterise.hpp"
 #include "characterise/deck.hpp"
 #include "core/error.hpp"
 #include "spice/measures.hpp"
@@ -25,6 +26,8 @@ struct ToySearch {
     int slope = 0;
     int gate = 1;
     bool tight_may_pass = false;
+    double start_lo = -1;                  // an aged start; below zero searches as fresh
+    double start_hi = -1;
 };
 
 // runs each toy search through the production search template, one deck each
@@ -51,9 +54,12 @@ std::vector<spice::DeckResult> run_toys(const std::vector<ToySearch>& toys)
             {"output", "q"},
             {"half", "0.9"},
             {"level_margin", "0.18"},
+            {"start_lo", number(case_.start_lo < 0 ? case_.tight : case_.start_lo)},
+            {"start_hi", number(case_.start_hi < 0 ? case_.relaxed : case_.start_hi)},
+            {"widenings", case_.start_lo < 0 ? "0" : "2"},
             {"degrade", "1.1"},
-            {"tolerance", "5e-13"},
-            {"max_transients", "20"},
+            {"tolerance", case_.start_lo < 0 ? "5e-13" : "2.5e-13"},
+            {"max_transients", case_.start_lo < 0 ? "20" : "12"},
             {"retry_step", "5e-13"},
             {"tight_may_pass", case_.tight_may_pass ? "1" : "0"}};
         std::string control = characterise::fill(search, values, "decks/search.ctl");
@@ -66,7 +72,8 @@ std::vector<spice::DeckResult> run_toys(const std::vector<ToySearch>& toys)
 
 std::vector<std::string> outputs(const std::string& name, bool with_value = true)
 {
-    std::vector<std::string> names = {name + ".error", name + ".transients", name + ".limited", name + ".retries"};
+    std::vector<std::string> names = {name + ".error", name + ".transients", name + ".limited", name + ".retries",
+                                      name + ".widened"};
     if (with_value)
         names.push_back(name);
     return names;
@@ -139,4 +146,88 @@ TEST_CASE("a boundary outside the bracket fails unless the tight end may pass", 
     CHECK(allowed_values["allowed.limited"] == 1);
     CHECK(allowed_values["allowed"] == 1.0);
     CHECK(allowed_values["allowed.transients"] == 2);
+}
+
+namespace {
+
+// an aged toy whose boundary lies at the bracket's centre plus an offset
+ToySearch aged_toy(const std::string& name, characterise::Bracket bracket, double boundary)
+{
+    ToySearch toy{name, boundary};
+    toy.start_lo = bracket.lo;
+    toy.start_hi = bracket.hi;
+    return toy;
+}
+
+}
+
+TEST_CASE("aged brackets follow the fresh value, the ramp and the predicted increment", "[search]")
+{
+    using characterise::first_aged_bracket;
+    using characterise::predicted_bracket;
+
+    // 20 ps and 20 mV of 1.8 V times a 2.5 ns ramp, 27.8 ps
+    auto first = first_aged_bracket(300e-12, 20, 1.8, 2.5e-9);
+    CHECK(std::abs(first.lo - (300e-12 - 47.7778e-12)) < 1e-16);
+    CHECK(std::abs(first.hi - (300e-12 + 47.7778e-12)) < 1e-16);
+
+    // at ss, 5 ns and 80 mV the first bracket spans 20 ps and 80 mV / 1.6 V of 8.33 ns, 437 ps,
+    // so a setup that moves by about 90 ps lies well inside it
+    auto slow = first_aged_bracket(1e-9, 80, 1.6, 5e-9 / 0.6);
+    CHECK(std::abs(slow.hi - 1e-9 - 436.667e-12) < 1e-15);
+    CHECK(slow.hi > 1e-9 + 90e-12);
+
+    // a quarter of the increment, or 2 ps, either way round
+    auto large = predicted_bracket(100e-12, 20e-12);
+    CHECK(std::abs(large.lo - 115e-12) < 1e-18);
+    CHECK(std::abs(large.hi - 125e-12) < 1e-18);
+    auto falling = predicted_bracket(100e-12, -20e-12);
+    CHECK(std::abs(falling.lo - 75e-12) < 1e-18);
+    CHECK(std::abs(falling.hi - 85e-12) < 1e-18);
+    auto small = predicted_bracket(100e-12, 4e-12);
+    CHECK(std::abs(small.lo - 102e-12) < 1e-18);
+    CHECK(std::abs(small.hi - 106e-12) < 1e-18);
+}
+
+TEST_CASE("an aged search narrows to 0.25 ps from its bracket and may move it twice", "[search][ngspice]")
+{
+    characterise::Bracket bracket{1.000e-9, 1.0079e-9};
+    auto results = run_toys({aged_toy("inside", bracket, 1.0031e-9), aged_toy("above_once", bracket, 1.0123e-9),
+                             aged_toy("below_twice", bracket, 0.9871e-9), aged_toy("above_thrice", bracket, 1.0330e-9)});
+
+    // the reference, both ends and five halvings of 7.9 ps
+    auto inside = spice::read_measures(results[0].log, results[0].log_path, outputs("inside"));
+    CHECK(inside["inside"] >= 1.0031);
+    CHECK(inside["inside"] <= 1.0031 + 0.00025);
+    CHECK(inside["inside.transients"] == 8);
+    CHECK(inside["inside.widened"] == 0);
+
+    auto above = spice::read_measures(results[1].log, results[1].log_path, outputs("above_once"));
+    CHECK(above["above_once"] >= 1.0123);
+    CHECK(above["above_once"] <= 1.0123 + 0.00025);
+    CHECK(above["above_once.widened"] == 1);
+    CHECK(above["above_once.transients"] <= 12);
+
+    auto below = spice::read_measures(results[2].log, results[2].log_path, outputs("below_twice"));
+    CHECK(below["below_twice"] >= 0.9871);
+    CHECK(below["below_twice"] <= 0.9871 + 0.00025);
+    CHECK(below["below_twice.widened"] == 2);
+    CHECK(below["below_twice.transients"] <= 12);
+
+    // a third move is not allowed, and the search fails
+    CHECK_THROWS_AS(spice::read_measures(results[3].log, results[3].log_path, outputs("above_thrice")), Error);
+    auto thrice = spice::read_measures(results[3].log, results[3].log_path, outputs("above_thrice", false));
+    CHECK(thrice["above_thrice.error"] == 6);
+}
+
+// The first aged search at ss_100C_1v60 and a 5 ns slew spans 873 ps at 80 mV and 248 ps at the
+// first training shift of 20 mV; narrowing either to 0.25 ps takes more than the 12 transients of
+// an aged search. The case stays in as a listed miss (signoff/pending, plan:search:first-aged-ss).
+TEST_CASE("the first aged search at ss, 5 ns and 20 mV ends within 12 transients", "[search][ngspice][!mayfail]")
+{
+    auto bracket = characterise::first_aged_bracket(1e-9, 20, 1.6, 5e-9 / 0.6);
+    auto results = run_toys({aged_toy("first_ss", bracket, 1.04e-9)});
+    auto values = spice::read_measures(results[0].log, results[0].log_path, outputs("first_ss", false));
+    CHECK(values["first_ss.error"] == 0);
+    CHECK(values["first_ss.transients"] <= 12);
 }

@@ -97,6 +97,7 @@ struct SearchPoint {
     std::string name;
     int capture = -1;                      // pulse widths: the value captured, 1 or 0
     double want = 0;                       // V at the read time
+    bool aged = false;                     // started from a fresh value
 };
 
 struct DelayPoint {
@@ -307,6 +308,7 @@ void add_delay(Context& context, const Table& index, std::size_t i, std::size_t 
 struct SearchSetup {
     Waveform wave;
     double tight = 0, relaxed = 0, want = 0, edge = 0, read = 0, stop = 0, step = 0;
+    double slower_ramp = 0;                // full swing of the slower pin, s
     int edge_shift = 0;                    // edge, read and stop move by this times off
     bool tight_may_pass = false;
 };
@@ -348,14 +350,27 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
             for (const char* quantity : {".off.", ".level.", ".delay."})
                 context.plan.expected.push_back(point.name + quantity + std::to_string(k));
     } else {
+        auto start = request.starts.find(point.name);
+        point.aged = start != request.starts.end();
+        const SearchLimits& limits = point.aged ? request.aged : request.limits;
+        Bracket bracket{setup.tight, setup.relaxed};
+        if (point.aged) {
+            double fresh = start->second.fresh_ns * nano;
+            bracket = start->second.predicted
+                          ? predicted_bracket(fresh, start->second.increment_ns * nano)
+                          : first_aged_bracket(fresh, request.shift_mV, vdd, setup.slower_ramp);
+        }
         values["tight"] = number(setup.tight);
-        values["degrade"] = number(request.limits.degrade);
-        values["tolerance"] = number(request.limits.tolerance);
-        values["max_transients"] = std::to_string(request.limits.max_transients);
+        values["start_lo"] = number(bracket.lo);
+        values["start_hi"] = number(bracket.hi);
+        values["widenings"] = std::to_string(limits.widenings);
+        values["degrade"] = number(limits.degrade);
+        values["tolerance"] = number(limits.tolerance);
+        values["max_transients"] = std::to_string(limits.max_transients);
         values["tight_may_pass"] = setup.tight_may_pass ? "1" : "0";
         values["retry_step"] = number(setup.step / 2);
         context.control += fill(context.search_template, values, "decks/search.ctl") + "\n";
-        for (const char* suffix : {"", ".error", ".transients", ".limited", ".reference", ".retries"})
+        for (const char* suffix : {"", ".error", ".transients", ".limited", ".reference", ".retries", ".widened"})
             context.plan.expected.push_back(point.name + suffix);
     }
     context.plan.searches.push_back(point);
@@ -418,6 +433,7 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
         s.edge_shift = -1;
     }
     s.want = vdd - wave.dlev;
+    s.slower_ramp = std::max(clock_ramp, data_ramp);
     s.edge = wave.c[2];
     s.read = wave.c[2] + clock_ramp / 2 + settle + timing.margin(0.2);
     s.stop = s.read + timing.margin(0.05);
@@ -464,6 +480,7 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
         s.read = wave.c[2] + ramp / 2 + settle + timing.margin(0.5);
     }
     s.want = capture ? vdd : 0;
+    s.slower_ramp = ramp;
     s.edge = wave.c[2];
     s.stop = s.read + timing.margin(0.05);
     s.step = max_step(table.index_1[i]);
@@ -663,7 +680,9 @@ CellTables assemble(Plan& plan, const spice::DeckResult& result, Report& report)
         double value = values[point.name];
         bool limited = values[point.name + ".limited"] != 0;
         report.searches.push_back({point.name, static_cast<int>(values[point.name + ".transients"]), limited,
-                                   static_cast<int>(values[point.name + ".retries"])});
+                                   static_cast<int>(values[point.name + ".retries"]),
+                                   static_cast<int>(values[point.name + ".widened"]), point.aged});
+        tables.searches[point.name] = value;
         if (limited)
             tables.notes.push_back(point.name + " is the narrowest full-swing pulse at its slew, and the cell passes it");
         if (point.capture >= 0) {
@@ -685,6 +704,19 @@ CellTables assemble(Plan& plan, const spice::DeckResult& result, Report& report)
     return tables;
 }
 
+}
+
+Bracket first_aged_bracket(double fresh_s, double shift_mV, double vdd, double slower_ramp_s)
+{
+    double half = 20 * pico + shift_mV * 1e-3 / vdd * slower_ramp_s;
+    return {fresh_s - half, fresh_s + half};
+}
+
+Bracket predicted_bracket(double fresh_s, double increment_s)
+{
+    double centre = fresh_s + increment_s;
+    double half = std::max(2 * pico, std::abs(increment_s) / 4);
+    return {centre - half, centre + half};
 }
 
 double max_step(double slew_ns) { return std::min(20 * pico, slew_ns * nano / 10.0); }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
@@ -12,12 +13,36 @@
 
 namespace rivet::characterise {
 
-// limits of the specification for one constraint search
+// limits of the specification for one constraint search; a fresh search brackets the whole
+// relaxed range, an aged one starts near the value it expects and may move its bracket twice
 struct SearchLimits {
     double tolerance = 0.5e-12;            // s
     int max_transients = 20;
     double degrade = 1.10;                 // clock-to-output push-out that counts as a violation
+    int widenings = 0;
 };
+
+inline SearchLimits aged_limits() { return {0.25e-12, 12, 1.10, 2}; }
+
+// where an aged search starts: the fresh value of the point, and the increment that the shifts
+// already run predict, if any
+struct SearchStart {
+    double fresh_ns = 0;
+    bool predicted = false;
+    double increment_ns = 0;
+};
+
+struct Bracket {
+    double lo = 0;                         // s
+    double hi = 0;
+};
+
+// the first aged search of a point: the fresh value, plus and minus 20 ps and the share dVth/VDD
+// of the slower pin's full-swing ramp, since ageing moves the switching point along a slow ramp
+Bracket first_aged_bracket(double fresh_s, double shift_mV, double vdd, double slower_ramp_s);
+
+// a later shift: the predicted value, plus and minus a quarter of its increment or 2 ps
+Bracket predicted_bracket(double fresh_s, double increment_s);
 
 // in place of a search, a fixed sweep of off at one point, for the second simulation of a setup
 struct Sweep {
@@ -36,6 +61,8 @@ struct Request {
     std::string runs_folder;               // build/runs
     ModelSet models = ModelSet::combined;
     SearchLimits limits;
+    SearchLimits aged = aged_limits();
+    std::map<std::string, SearchStart> starts;     // by search name; a point without one searches as fresh
     std::set<std::string> only;            // point names to keep; empty keeps every point
     bool delays_only = false;              // the delay and slew points alone
     Sweep sweep;                           // count 0 searches
@@ -46,6 +73,8 @@ struct SearchRecord {
     int transients = 0;
     bool ramp_limited = false;
     int retries = 0;                       // transients run again with half the step
+    int widened = 0;                       // times an aged bracket was moved
+    bool aged = false;                     // started from a fresh value
 };
 
 struct SweepRecord {

@@ -1,5 +1,6 @@
 #include "core/config.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <set>
 
@@ -90,7 +91,7 @@ RunConfig read_config(const std::string& path)
     } catch (const toml::parse_error& error) {
         fail(path + ":" + std::to_string(error.source().begin.line) + ": " + std::string(error.description()));
     }
-    check_keys(root, {"kit", "extract_config", "workers", "cells", "corner", "age", "nbti"}, path);
+    check_keys(root, {"kit", "extract_config", "workers", "cells", "corner", "age", "nbti", "training_mV"}, path);
 
     RunConfig config;
     config.path = path;
@@ -125,7 +126,8 @@ RunConfig read_config(const std::string& path)
         auto* table = node.as_table();
         if (!table)
             fail(path + ": [[corner]] must be a table");
-        check_keys(*table, {"name", "time_scale", "ages", "no_library", "cross_check"}, path + " [[corner]]");
+        check_keys(*table, {"name", "time_scale", "ages", "no_library", "cross_check", "validate"},
+                   path + " [[corner]]");
         CornerConfig corner;
         auto name = (*table)["name"].value<std::string>();
         if (!name)
@@ -153,6 +155,15 @@ RunConfig read_config(const std::string& path)
                 fail(path + ": 'no_library' of corner " + corner.name + " must give its reason as a string");
             corner.no_library = *reason;
         }
+        if (auto* ages = (*table)["validate"].as_array())
+            for (const auto& age : *ages) {
+                auto age_name = age.value<std::string>();
+                if (!age_name || std::find(corner.ages.begin(), corner.ages.end(), *age_name) == corner.ages.end())
+                    fail(path + ": corner " + corner.name + " validates an age that it does not list");
+                corner.validate.push_back(*age_name);
+            }
+        else if ((*table).contains("validate"))
+            fail(path + ": 'validate' of corner " + corner.name + " must be a list");
         if (auto* cells = (*table)["cross_check"].as_array())
             for (const auto& cell : *cells) {
                 auto name = cell.value<std::string>();
@@ -190,6 +201,19 @@ RunConfig read_config(const std::string& path)
             if (!known)
                 fail(path + ": corner " + corner.name + " lists age '" + age_name + "', which no [[age]] defines");
         }
+    if (auto* shifts = root["training_mV"].as_array())
+        for (const auto& node : *shifts) {
+            auto shift = node.value<double>();
+            if (!shift || !(*shift > 0) ||
+                std::find(config.training_mV.begin(), config.training_mV.end(), *shift) != config.training_mV.end())
+                fail(path + ": every entry of 'training_mV' must be a distinct shift above 0");
+            config.training_mV.push_back(*shift);
+        }
+    else if (root.contains("training_mV"))
+        fail(path + ": 'training_mV' must be a list");
+    if (aged && config.training_mV.size() < 2)
+        fail(path + ": aged corners are fitted, and need at least two shifts in 'training_mV'");
+    std::sort(config.training_mV.begin(), config.training_mV.end());
     if (auto* nbti = root["nbti"].as_table())
         config.law = read_law(*nbti, path + " [nbti]");
     else if (aged)

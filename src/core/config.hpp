@@ -19,6 +19,7 @@ struct CornerConfig {
     std::vector<std::string> ages;         // aged corners are named CORNER_AGE
     std::string no_library;                // reason the corner and its ages write no Liberty; empty writes it
     std::vector<std::string> cross_check;  // cells whose delay tables are compared across the kit's model sets
+    std::vector<std::string> validate;     // ages whose shift is also simulated directly, to judge the fit
 };
 
 // a corner of a library: a fresh corner, or a fresh corner at an age
@@ -37,6 +38,7 @@ struct RunConfig {
     std::vector<std::string> cells;
     std::vector<CornerConfig> corners;
     std::vector<AgeConfig> ages;
+    std::vector<double> training_mV;       // shifts of the fit, besides the fresh run
     nbti::Law law;
 
     const CornerConfig& corner(const std::string& name) const;

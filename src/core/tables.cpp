@@ -122,6 +122,7 @@ void to_json(json& out, const CellTables& tables) {
         {"arcs", tables.arcs},
         {"capacitances", capacitances},
         {"notes", tables.notes},
+        {"searches", tables.searches},
     };
 }
 
@@ -133,6 +134,7 @@ void from_json(const json& in, CellTables& tables) {
     tables.netlist = field<std::string>(in, "netlist", owner);
     tables.arcs = field<std::vector<Arc>>(in, "arcs", owner);
     tables.notes = field<std::vector<std::string>>(in, "notes", owner);
+    tables.searches = field<std::map<std::string, double>>(in, "searches", owner);
 
     tables.capacitances.clear();
     for (const json& entry : field<std::vector<json>>(in, "capacitances", owner)) {

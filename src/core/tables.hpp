@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -41,6 +42,8 @@ struct CellTables {
     std::vector<Arc> arcs;
     std::vector<PinCapacitance> capacitances;
     std::vector<std::string> notes;        // ramp-limited pulse widths and the like
+    std::map<std::string, double> searches;    // every constraint search by its deck name, ns, before
+                                               // a table takes the wider of two pulse captures
 };
 
 void to_json(nlohmann::json& out, const Table& table);

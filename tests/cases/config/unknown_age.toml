@@ -2,6 +2,7 @@ kit = "sky130_fd_sc_hd"
 extract_config = "signoff/ci.toml"
 workers = 2
 cells = ["sky130_fd_sc_hd__dfxtp_1"]
+training_mV = [20, 60, 80]
 
 [[corner]]
 name = "tt_025C_1v80"

@@ -2,7 +2,7 @@
 
 rivet-age writes timing models of sky130_fd_sc_hd cells as they will be after years of NBTI stress. It is meant for developers of ageing-aware static timing analysis, who need sequential timing after 1, 3 and 10 years from simulation rather than a chosen percentage laid on the fresh tables. The tool characterises each cell with ngspice on the netlist extracted from the kit's layout, and writes Liberty that OpenSTA and Yosys read.
 
-The present build characterises sky130_fd_sc_hd__dfxtp_1 fresh at tt_025C_1v80, and after 10 years of NBTI stress at tt_025C_1v80 (corner tt_025C_1v80_10y): CLK to Q delay and slew on the kit's 7 by 7 grid, D setup and hold on the 3 by 3 grid, the CLK minimum pulse width and the input capacitances. The 10-year tables come from a direct run on the aged netlist, whose PMOS gates carry each device's stress fraction times the 47.81 mV shift of the ageing law. The stress step also runs on the latch sky130_fd_sc_hd__dlxtp_1, which is not characterised yet. The 1- and 3-year libraries, the other cells, the fitted derates and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
+The present build characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew on the kit's 7 by 7 grid, D setup and hold on the 3 by 3 grid, the CLK minimum pulse width and the input capacitances. The cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The stress step also runs on the latch sky130_fd_sc_hd__dlxtp_1, which is not characterised yet. The other cells and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
 
 No library is written at ss_100C_1v60. The sign-off command simulates with the kit's libs.tech/combined models, whose ss devices are faster than the ones behind the kit's ss tables, so the fresh ss tables of dfxtp_1 lie 11.99% from the kit's at the median, against the 10% bound (report "CI sample, 2026-12-19"). A model-set cross-check stands in. It simulates the fresh CLK to Q tables of dfxtp_1 at ss_100C_1v60 with both of the kit's model sets and fails the run when the libs.tech/ngspice set lies more than 10% from the kit's tables at the median (report "Device models at ss_100C_1v60"). The method is described in "Characterisation method", and the ageing step in "Ageing", both under doc/.
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind, from the project's root:
     make sample      # installs missing Debian packages, builds, and runs the CI sample (config/ci.toml)
     make test        # installs missing Debian packages, builds, and runs the unit tests through CTest
 
-The sample then goes to sign-off with `signoff run signoff/ci.toml`, which also plants the three faults of tests/faults/ in copies of the project. `.ci/run` does all three, prints signoff/pending and its own elapsed time.
+The sample then goes to sign-off with `signoff run signoff/ci.toml`, which also plants the four faults of tests/faults/ in copies of the project. `.ci/run` does all three, prints signoff/pending and its own elapsed time.
 
 The steps of the sample can also be run one at a time:
 
@@ -21,22 +21,31 @@ The steps of the sample can also be run one at a time:
     build/cmake/rivet-age stress sky130_fd_sc_hd__dfxtp_1
     build/cmake/rivet-age age sky130_fd_sc_hd__dfxtp_1
     build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80
+    build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --shift 20
+    build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --shift 60
+    build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --shift 80
     build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80_10y
     build/cmake/rivet-age write --corner tt_025C_1v80
+    build/cmake/rivet-age write --corner tt_025C_1v80_1y
+    build/cmake/rivet-age write --corner tt_025C_1v80_3y
     build/cmake/rivet-age write --corner tt_025C_1v80_10y
+    build/cmake/rivet-age validate --corner tt_025C_1v80
     build/cmake/rivet-age crosscheck --corner ss_100C_1v60
 
-`characterise` simulates build/netlists/CORNER/CELL.sp, which for a fresh corner is the extracted netlist unchanged and for an aged corner the netlist that `age` wrote. `--shift S` with a fresh corner writes and simulates a netlist aged by S mV. `--netlist FILE` simulates another netlist, for example the kit's plain one or an own extraction. `write` of an aged corner raises every aged setup below the fresh one to the fresh value and lists the raised points.
+`characterise` simulates build/netlists/CORNER/CELL.sp, which for a fresh corner is the extracted netlist unchanged and for an aged corner the netlist that `age` wrote. `--shift S` with a fresh corner writes and simulates a netlist aged by S mV. `--netlist FILE` simulates another netlist, for example the kit's plain one or an own extraction. An aged run starts its searches from the fresh tables, and from the training shifts below it, when those exist. `write` of an aged corner fits the training shifts, writes the fresh tables plus the fitted increment, raises every aged setup below the fresh one to the fresh value, lists the raised points, and writes the derate file. `validate` compares the fitted tables of each age listed under `validate` with its direct run, and fails when a point misses its bound. `run` does all of this in order, with the first training shift before the others.
 
 | Output | Content |
 | --- | --- |
 | build/stress/CELL.csv | stress fraction (gamma) of every PMOS, with its gate net |
 | build/netlists/CORNER/CELL.sp | netlist of a fresh or aged corner |
-| build/tables/CORNER/SHIFT/CELL.json | characterised tables of one cell at one shift (0mV, 47.81mV) |
+| build/netlists/CORNER/SHIFT/CELL.sp | netlist aged by a training shift (20mV, 60mV, 80mV) |
+| build/tables/CORNER/SHIFT/CELL.json | characterised tables of one cell at one shift (0mV, 20mV, 60mV, 80mV, 47.81mV) |
 | build/lib/CORNER.lib | Liberty library rivet_age_CORNER |
 | build/crosscheck/CORNER/MODELS/CELL.json | delay tables of the model-set cross-check (MODELS is combined or ngspice), never written into a library |
 | build/reports/crosscheck.CORNER.json | the cross-check against the kit's tables: median per model set, median and worst point per table, every point |
-| build/reports/characterise.json | ngspice time per deck and transients per constraint point |
+| build/derates/CORNER/CELL.AGE.tcl | Tcl dictionary rivet_age_derates: b1 and b2 of every point, the increment at the age, late and early ratios per input-slew index |
+| build/reports/characterise.*.json | ngspice time per deck and transients per constraint point, for the fresh, first-shift and later decks |
+| build/reports/validate.CORNER.json, validate_CORNER.rst | the fitted tables against the direct run at each validated age |
 | build/reports/floor.CORNER.json | aged setup points raised to the fresh value |
 | build/reports/stress.CELL.rst | the stress fractions as a short report |
 | build/runs/worker-N/ | decks and logs, one folder per worker |
