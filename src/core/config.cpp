@@ -27,6 +27,23 @@ double require_number(const toml::table& table, const char* key, const std::stri
     return *value;
 }
 
+std::vector<std::string> string_list(const toml::table& table, const char* key, const std::string& owner)
+{
+    std::vector<std::string> out;
+    if (!table.contains(key))
+        return out;
+    auto* list = table[key].as_array();
+    if (!list)
+        fail(owner + ": '" + key + "' must be a list");
+    for (const auto& node : *list) {
+        auto text = node.value<std::string>();
+        if (!text)
+            fail(owner + ": every entry of '" + key + "' must be a string");
+        out.push_back(*text);
+    }
+    return out;
+}
+
 nbti::RateConstants read_rates(const toml::table& table, const std::string& where)
 {
     return {require_number(table, "k_f", where), require_number(table, "k_r", where),
@@ -140,39 +157,19 @@ RunConfig read_config(const std::string& path)
         corner.time_scale = (*table)["time_scale"].value_or(1.0);
         if (corner.time_scale < 1)
             fail(path + ": corner " + corner.name + " has a time_scale below 1");
-        if (auto* ages = (*table)["ages"].as_array())
-            for (const auto& age : *ages) {
-                auto age_name = age.value<std::string>();
-                if (!age_name)
-                    fail(path + ": corner " + corner.name + " lists an age that is not a string");
-                corner.ages.push_back(*age_name);
-            }
-        else if ((*table).contains("ages"))
-            fail(path + ": 'ages' of corner " + corner.name + " must be a list");
+        std::string owner = path + ": corner " + corner.name;
+        corner.ages = string_list(*table, "ages", owner);
         if ((*table).contains("no_library")) {
             auto reason = (*table)["no_library"].value<std::string>();
             if (!reason || reason->empty())
-                fail(path + ": 'no_library' of corner " + corner.name + " must give its reason as a string");
+                fail(owner + ": 'no_library' must give its reason as a string");
             corner.no_library = *reason;
         }
-        if (auto* ages = (*table)["validate"].as_array())
-            for (const auto& age : *ages) {
-                auto age_name = age.value<std::string>();
-                if (!age_name || std::find(corner.ages.begin(), corner.ages.end(), *age_name) == corner.ages.end())
-                    fail(path + ": corner " + corner.name + " validates an age that it does not list");
-                corner.validate.push_back(*age_name);
-            }
-        else if ((*table).contains("validate"))
-            fail(path + ": 'validate' of corner " + corner.name + " must be a list");
-        if (auto* cells = (*table)["cross_check"].as_array())
-            for (const auto& cell : *cells) {
-                auto name = cell.value<std::string>();
-                if (!name)
-                    fail(path + ": corner " + corner.name + " lists a cross_check cell that is not a string");
-                corner.cross_check.push_back(*name);
-            }
-        else if ((*table).contains("cross_check"))
-            fail(path + ": 'cross_check' of corner " + corner.name + " must be a list");
+        corner.validate = string_list(*table, "validate", owner);
+        for (const auto& age_name : corner.validate)
+            if (std::find(corner.ages.begin(), corner.ages.end(), age_name) == corner.ages.end())
+                fail(owner + " validates age '" + age_name + "', which it does not list");
+        corner.cross_check = string_list(*table, "cross_check", owner);
         config.corners.push_back(corner);
     }
 

@@ -29,6 +29,25 @@ const PinCapacitance* find_capacitance(const CellTables& tables, const std::stri
     return nullptr;
 }
 
+std::map<std::string, Coefficients> fit_searches(const CellTables& fresh, const std::vector<CellTables>& aged)
+{
+    std::vector<double> shifts;
+    for (const auto& tables : aged)
+        shifts.push_back(tables.shift_mV);
+    std::map<std::string, Coefficients> out;
+    for (const auto& [name, value] : fresh.searches) {
+        std::vector<double> increments;
+        for (const auto& tables : aged) {
+            auto found = tables.searches.find(name);
+            if (found == tables.searches.end())
+                fail(fresh.cell + ": the tables at " + describe(tables.shift_mV) + " have no search " + name);
+            increments.push_back(found->second - value);
+        }
+        out[name] = fit_increment(shifts, increments);
+    }
+    return out;
+}
+
 }
 
 std::string arc_key(const Arc& arc) { return arc.pin + "/" + arc.related_pin + "/" + arc.timing_type; }
@@ -155,16 +174,7 @@ CellFit fit_cell(const CellTables& fresh, const std::vector<CellTables>& aged, c
     }
 
     // each search, so that a later run can start from its prediction
-    for (const auto& [name, value] : fresh.searches) {
-        std::vector<double> increments;
-        for (const auto& tables : aged) {
-            auto found = tables.searches.find(name);
-            if (found == tables.searches.end())
-                fail(fresh.cell + ": the tables at " + describe(tables.shift_mV) + " have no search " + name);
-            increments.push_back(found->second - value);
-        }
-        out.searches[name] = fit_increment(out.shifts_mV, increments);
-    }
+    out.searches = fit_searches(fresh, aged);
     return out;
 }
 
@@ -172,19 +182,8 @@ std::map<std::string, double> predicted_increments(const CellTables& fresh, cons
                                                    double shift_mV)
 {
     std::map<std::string, double> out;
-    std::vector<double> shifts;
-    for (const auto& tables : previous)
-        shifts.push_back(tables.shift_mV);
-    for (const auto& [name, value] : fresh.searches) {
-        std::vector<double> increments;
-        for (const auto& tables : previous) {
-            auto found = tables.searches.find(name);
-            if (found == tables.searches.end())
-                fail(fresh.cell + ": the tables at " + describe(tables.shift_mV) + " have no search " + name);
-            increments.push_back(found->second - value);
-        }
-        out[name] = increment(fit_increment(shifts, increments), shift_mV);
-    }
+    for (const auto& [name, coefficients] : fit_searches(fresh, previous))
+        out[name] = increment(coefficients, shift_mV);
     return out;
 }
 

@@ -60,26 +60,29 @@ double increment_limit_ps(const std::string& klass, double direct_increment_ps, 
 double PointCheck::value_use() const { return std::abs(value_error_ps) / value_limit_ps; }
 double PointCheck::increment_use() const { return std::abs(increment_error_ps) / increment_limit_ps; }
 
-const PointCheck& worst_value(const std::vector<PointCheck>& points)
+namespace {
+
+const PointCheck& worst_by(const std::vector<PointCheck>& points, double (PointCheck::*use)() const, const char* what)
 {
     if (points.empty())
-        fail("no points to pick the worst value from");
+        fail(std::string("no points to pick the worst ") + what + " from");
     const PointCheck* out = &points.front();
     for (const auto& point : points)
-        if (point.value_use() > out->value_use())
+        if ((point.*use)() > ((*out).*use)())
             out = &point;
     return *out;
 }
 
+}
+
+const PointCheck& worst_value(const std::vector<PointCheck>& points)
+{
+    return worst_by(points, &PointCheck::value_use, "value");
+}
+
 const PointCheck& worst_increment(const std::vector<PointCheck>& points)
 {
-    if (points.empty())
-        fail("no points to pick the worst increment from");
-    const PointCheck* out = &points.front();
-    for (const auto& point : points)
-        if (point.increment_use() > out->increment_use())
-            out = &point;
-    return *out;
+    return worst_by(points, &PointCheck::increment_use, "increment");
 }
 
 Validation validate(const CellTables& fresh, const CellTables& fitted, const CellTables& direct, const Bounds& bounds)
