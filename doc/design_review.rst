@@ -127,5 +127,10 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - medium
      - The search compares the last time point of each transient with its stop time and runs a short one once more with half the largest step. A second stop fails the search. Retried transients are counted in the characterisation report.
      - tests/test_characterise.cpp (this point on the 10-year netlist, which must be retried once and land between 0.30 and 0.40 ns); the CI sample
+   * - 24
+     - Found while building the fit: at tt_025C_1v80 the first aged search of a point at the 1.5 ns slew spans 95.6 ps (20 ps and 20 mV of 1.8 V times the 2.5 ns ramp, either side) and takes all 12 transients that an aged search may use: the reference, both ends and nine halvings. A bracket that had to move at such a point would end the search as failed and stop the run.
+     - medium
+     - None within the limits, which are the specification's. No bracket of the first training deck moved in the CI sample of 2026-12-20 (build/reports/characterise.first_shift.json: 10.1 transients per point on average, 12 at most). The same arithmetic at ss is the listed miss plan:search:first-aged-ss.
+     - the CI sample; tests/test_search.cpp
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -104,6 +104,28 @@ TEST_CASE("a value or an increment just past its bound fails, just inside passes
     CHECK(summary(fit::validate(fresh, cell(0.310, 0.061, 0.1441), far_direct, bounds), "setup").worst_value.value_use() > 1);
 }
 
+TEST_CASE("a delay's value bound of 5% or 2 ps binds where its increment is large", "[validate]")
+{
+    // fresh 20 ps and direct 40 ps: the increment may miss by 4 ps, the value by only 2 ps
+    fit::Bounds bounds;
+    CellTables fresh = cell(0.020, 0.060, 0.100);
+    fresh.shift_mV = 0;
+    CellTables direct = cell(0.040, 0.060, 0.100);
+    auto inside = fit::validate(fresh, cell(0.04199, 0.060, 0.100), direct, bounds);
+    CHECK(inside.passed);
+    auto past = fit::validate(fresh, cell(0.04201, 0.060, 0.100), direct, bounds);
+    CHECK_FALSE(past.passed);
+    CHECK(summary(past, "delay").worst_value.value_use() > 1);
+    CHECK(summary(past, "delay").worst_increment.increment_use() < 1);
+
+    // at 400 ps the value may miss by 5%, 20 ps, which the increment bound of 20% of 200 ps allows
+    CellTables slow_fresh = cell(0.200, 0.060, 0.100);
+    slow_fresh.shift_mV = 0;
+    CellTables slow_direct = cell(0.400, 0.060, 0.100);
+    CHECK(fit::validate(slow_fresh, cell(0.41999, 0.060, 0.100), slow_direct, bounds).passed);
+    CHECK_FALSE(fit::validate(slow_fresh, cell(0.42001, 0.060, 0.100), slow_direct, bounds).passed);
+}
+
 TEST_CASE("the worst point is the one that uses the most of its limit, in either order", "[validate]")
 {
     auto small_error_tight_limit = check(1.5, 2, 0.1, 1);    // 75% of its value limit
