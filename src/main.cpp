@@ -25,6 +25,7 @@
 #include "liberty/kit.hpp"
 #include "liberty/writer.hpp"
 #include "spice/age.hpp"
+#include "spice/runner.hpp"
 #include "stress/stress.hpp"
 
 namespace fs = std::filesystem;
@@ -94,7 +95,7 @@ std::string shift_note(const RunConfig& config, const LibraryCorner& corner)
     return text + law_source(config.law);
 }
 
-void run_stress_step(const Paths& paths, const RunConfig& config, const std::string& cell)
+stress::Request stress_request(const Paths& paths, const RunConfig& config, const std::string& cell)
 {
     stress::Request request;
     request.root = absolute(paths.root);
@@ -104,7 +105,13 @@ void run_stress_step(const Paths& paths, const RunConfig& config, const std::str
     request.runs_folder = absolute(paths.build() + "/runs");
     if (!fs::exists(request.netlist))
         fail("no extracted netlist " + request.netlist + "; run signoff extract first");
-    auto stresses = stress::run_stress(request);
+    return request;
+}
+
+void write_stress_step(const Paths& paths, const stress::Request& request,
+                       const std::vector<stress::DeviceStress>& stresses)
+{
+    const std::string& cell = request.cell.name;
     fs::create_directories(paths.build() + "/stress");
     stress::write_stress(paths.stress(cell), stresses);
 
@@ -127,6 +134,12 @@ void run_stress_step(const Paths& paths, const RunConfig& config, const std::str
     }
     write_text_file(paths.report("stress." + cell + ".rst"), report.str());
     std::cout << "wrote " << paths.stress(cell) << std::endl;
+}
+
+void run_stress_step(const Paths& paths, const RunConfig& config, const std::string& cell)
+{
+    auto request = stress_request(paths, config, cell);
+    write_stress_step(paths, request, stress::run_stress(request));
 }
 
 void write_aged_netlist(const Paths& paths, const std::string& cell, double shift_mV, const std::string& path)
@@ -212,7 +225,9 @@ struct Job {
 
 // every deck of the jobs runs on the configuration's workers at once
 std::vector<CellTables> run_characterise(const Paths& paths, const RunConfig& config, const std::vector<Job>& jobs,
-                                         const std::string& report_name)
+                                         const std::string& report_name,
+                                         const std::vector<spice::DeckJob>& others = {},
+                                         std::vector<spice::DeckResult>* others_results = nullptr)
 {
     std::vector<characterise::Request> requests;
     std::vector<characterise::ModelSet> models;
@@ -232,7 +247,7 @@ std::vector<CellTables> run_characterise(const Paths& paths, const RunConfig& co
         models.push_back(job.models);
     }
     std::vector<characterise::Report> reports;
-    auto tables = characterise::characterise(requests, config.workers, reports);
+    auto tables = characterise::characterise(requests, config.workers, reports, others, others_results);
     for (std::size_t k = 0; k < tables.size(); ++k) {
         const auto& table = tables[k];
         std::string path = jobs[k].tables.empty() ? paths.tables(table.corner, table.shift_mV, table.cell) : jobs[k].tables;
@@ -613,12 +628,18 @@ int main(int argc, char** argv)
             bool aged = false;
             for (const auto& target : corners)
                 aged = aged || target.age;
+
+            // fresh decks and the cross-check first, the slowest corners at the head, and the stress
+            // decks behind them, since only the aged decks need their results
+            std::vector<stress::Request> stress_requests;
+            std::vector<stress::Prepared> stress_decks;
+            std::vector<spice::DeckJob> stress_jobs;
             for (const auto& name : config.cells)
                 if (aged) {
-                    run_stress_step(paths, config, name);
-                    run_age_step(paths, config, name);
+                    stress_requests.push_back(stress_request(paths, config, name));
+                    stress_decks.push_back(stress::prepare_stress(stress_requests.back()));
+                    stress_jobs.push_back(stress_decks.back().job);
                 }
-            // fresh decks and the cross-check first, the slowest corners at the head
             std::vector<Job> jobs;
             for (const auto& target : corners)
                 for (const auto& name : config.cells)
@@ -630,9 +651,17 @@ int main(int argc, char** argv)
                 for (auto& job : cross_check_jobs(paths, target))
                     jobs.push_back(job);
             std::stable_sort(jobs.begin(), jobs.end(), [&](const Job& a, const Job& b) {
+                if (a.delays_only != b.delays_only)
+                    return b.delays_only;
                 return config.corner(a.corner).time_scale > config.corner(b.corner).time_scale;
             });
-            run_characterise(paths, config, jobs, "characterise.fresh.json");
+            std::vector<spice::DeckResult> stress_results;
+            run_characterise(paths, config, jobs, "characterise.fresh.json", stress_jobs, &stress_results);
+            for (std::size_t k = 0; k < stress_requests.size(); ++k) {
+                write_stress_step(paths, stress_requests[k],
+                                  stress::finish_stress(stress_requests[k], stress_decks[k], stress_results.at(k)));
+                run_age_step(paths, config, stress_requests[k].cell.name);
+            }
 
             // aged decks in order of shift: the first training shift starts from the fresh values,
             // and every other shift from the increment that the first one predicts

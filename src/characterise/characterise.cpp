@@ -764,7 +764,9 @@ std::vector<std::string> search_names(const Request& request)
     return names;
 }
 
-std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers, std::vector<Report>& reports)
+std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers, std::vector<Report>& reports,
+                                     const std::vector<spice::DeckJob>& others,
+                                     std::vector<spice::DeckResult>* others_results)
 {
     std::vector<Plan> plans;
     std::vector<spice::DeckJob> jobs;
@@ -772,10 +774,20 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
         plans.push_back(make_plan(request));
         jobs.push_back({plans.back().deck_name, plans.back().deck_text});
     }
-    if (requests.empty())
+    if (requests.empty()) {
+        if (!others.empty())
+            fail("other decks run only beside a characterisation");
         return {};
+    }
+    if (!others.empty() && !others_results)
+        fail("the results of the other decks have nowhere to go");
 
+    // the other decks queue behind the characterisation decks
+    jobs.insert(jobs.end(), others.begin(), others.end());
     auto results = spice::run_decks(jobs, requests.front().runs_folder, workers);
+    if (others_results)
+        others_results->assign(results.begin() + requests.size(), results.end());
+    results.resize(requests.size());
     std::vector<CellTables> out;
     reports.assign(plans.size(), Report{});
     for (std::size_t k = 0; k < plans.size(); ++k)

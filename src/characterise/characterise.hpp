@@ -10,6 +10,7 @@
 #include "characterise/deck.hpp"
 #include "core/tables.hpp"
 #include "spice/netlist.hpp"
+#include "spice/runner.hpp"
 
 namespace rivet::characterise {
 
@@ -93,9 +94,11 @@ struct Report {
     std::vector<SweepRecord> sweeps;
 };
 
-// one deck per cell, corner and shift; the decks of several requests run side by side
+// one deck per cell, corner and shift; the decks of several requests run side by side, with any
+// other decks given, whose results come back in others_results
 std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers,
-                                     std::vector<Report>& reports);
+                                     std::vector<Report>& reports, const std::vector<spice::DeckJob>& others = {},
+                                     std::vector<spice::DeckResult>* others_results = nullptr);
 
 // the instance's nets in subcircuit port order, lower case; a port the description does not
 // know throws rivet::Error

@@ -252,15 +252,27 @@ void check_storage(const std::string& log_text, const std::string& source, const
     }
 }
 
+Prepared prepare_stress(const Request& request)
+{
+    Prepared out;
+    out.subcircuit = spice::read_subcircuit(request.netlist, request.cell.name);
+    out.draws = draw_data(request.cell, request.settings);
+    out.job = {request.cell.name + ".stress", stress_deck(request, out.subcircuit, out.draws)};
+    return out;
+}
+
+std::vector<DeviceStress> finish_stress(const Request& request, const Prepared& prepared,
+                                        const spice::DeckResult& result)
+{
+    check_storage(result.log, result.log_path, request.cell, prepared.draws, request.settings);
+    return read_stress(result.log, result.log_path, prepared.subcircuit);
+}
+
 std::vector<DeviceStress> run_stress(const Request& request)
 {
-    auto subcircuit = spice::read_subcircuit(request.netlist, request.cell.name);
-    auto draws = draw_data(request.cell, request.settings);
-    std::string text = stress_deck(request, subcircuit, draws);
-    auto results = spice::run_decks({{request.cell.name + ".stress", text}}, request.runs_folder, 1);
-    const auto& result = results.front();
-    check_storage(result.log, result.log_path, request.cell, draws, request.settings);
-    return read_stress(result.log, result.log_path, subcircuit);
+    auto prepared = prepare_stress(request);
+    auto results = spice::run_decks({prepared.job}, request.runs_folder, 1);
+    return finish_stress(request, prepared, results.front());
 }
 
 void write_stress(const std::string& path, const std::vector<DeviceStress>& stresses)

@@ -7,6 +7,7 @@
 
 #include "core/cell.hpp"
 #include "spice/netlist.hpp"
+#include "spice/runner.hpp"
 
 namespace rivet::stress {
 
@@ -65,6 +66,17 @@ std::vector<DeviceStress> read_stress(const std::string& log_text, const std::st
 // cycle before; a missing or unparsed level, or one further than level_margin from its rail, throws
 void check_storage(const std::string& log_text, const std::string& source, const CellDescription& cell,
                    const std::map<std::string, std::vector<int>>& draws, const Settings& settings);
+
+// the stress deck and what reading its log needs, so that the deck can share a pool of workers
+struct Prepared {
+    spice::Subcircuit subcircuit;
+    std::map<std::string, std::vector<int>> draws;
+    spice::DeckJob job;
+};
+
+Prepared prepare_stress(const Request& request);
+std::vector<DeviceStress> finish_stress(const Request& request, const Prepared& prepared,
+                                        const spice::DeckResult& result);
 
 std::vector<DeviceStress> run_stress(const Request& request);
 
