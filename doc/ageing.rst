@@ -109,7 +109,7 @@ Aged libraries
 
 The aged corners tt_025C_1v80_1y, _3y and _10y are tt_025C_1v80 at the shifts of their ages. Their tables are not simulated directly. The training decks at 20, 60 and 80 mV run the fresh deck of the characterisation method on netlists aged by those shifts (build/netlists/tt_025C_1v80/SHIFTmV/CELL.sp), the increment of every table point is fitted against the shift, and ``rivet-age write --corner tt_025C_1v80_AGE`` writes the fresh tables plus the fitted increment at the age's shift (see Fit in the characterisation method). An aged setup below the fresh one at the same point is then raised to the fresh value, because an ageing model must never be more optimistic than the fresh library. Each raised point is printed and written to build/reports/floor.CORNER.json with its raise in ps. The derate file of each age is written beside the library. The netlist of each age (build/netlists/tt_025C_1v80_AGE/CELL.sp) is written too, because the sign-off command simulates every library on its own netlist with the liberty and arcs checks. It does not compare aged libraries with the kit, whose tables are fresh.
 
-The CI sample of 2026-12-20 (``rivet-age run config/ci.toml``, development machine) fitted dfxtp_1 at tt_025C_1v80 and raised no setup point at any age. The 10-year deck, run directly at 47.81 mV, met every validation bound (report "Validation at tt_025C_1v80"). The deck times and transient counts of that run, from build/reports/characterise.*.json:
+The run of ``rivet-age run config/ci.toml`` started at 04:38 UTC on 2026-12-20 on the development machine (two workers) fitted dfxtp_1 at tt_025C_1v80 and raised no setup point at any age. The 10-year deck, run directly at 47.81 mV, met every validation bound (report "Validation at tt_025C_1v80"). The deck times and transient counts of that run, from build/reports/characterise.*.json, follow. A second run at 05:11 UTC wrote the same tables, libraries and derate files byte for byte, with deck times of 414, 398, 216, 204 and 239 s while other runs shared the machine.
 
 .. list-table::
    :header-rows: 1

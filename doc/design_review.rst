@@ -95,7 +95,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 17
      - The budgets did not fit. Five decks per cell for six cells came to 38 minutes of CI decks on 2 workers, and the release to about 11 CPU-hours against the bound of 6.
      - high
-     - One transient serves the rise and the fall of an arc with their slews (decks/delay.ctl captures a 1 and then a 0). The first training shift starts each search from its fresh value, and every later shift from the increment that the first one predicts, so that the later decks of a cell run side by side rather than one after another. In the CI sample of 2026-12-20 the later decks took 6.7 to 7.1 transients per constraint point on average and 10 at most, against 12.8 and 16 for the fresh deck. The CI sample no longer characterises ss, and the cross-check runs only the 49 delay transients of each model set there.
+     - One transient serves the rise and the fall of an arc with their slews (decks/delay.ctl captures a 1 and then a 0). The first training shift starts each search from its fresh value, and every later shift from the increment that the first one predicts, so that the later decks of a cell run side by side rather than one after another. In the runs of 2026-12-20 the later decks took 6.7 to 7.1 transients per constraint point on average and 10 at most, against 12.8 and 16 for the fresh deck. The CI sample no longer characterises ss, and the cross-check runs only the 49 delay transients of each model set there.
      - .ci/run's elapsed-time line (see row 8); build/reports/characterise.*.json; the release time report, not run yet (plan:run:release)
    * - 18
      - An aged search that starts from the fresh value with a 20 ps bracket, widened once, cannot reach ss increments at slow ramps. A setup point with a 5 ns pin moves by about 90 ps at 80 mV, so that deck would fail and the cell would get no ss fit.
@@ -130,7 +130,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 24
      - Found while building the fit: at tt_025C_1v80 the first aged search of a point at the 1.5 ns slew spans 95.6 ps (20 ps and 20 mV of 1.8 V times the 2.5 ns ramp, either side) and takes all 12 transients that an aged search may use: the reference, both ends and nine halvings. A bracket that had to move at such a point would end the search as failed and stop the run.
      - medium
-     - None within the limits, which are the specification's. No bracket of the first training deck moved in the CI sample of 2026-12-20 (build/reports/characterise.first_shift.json: 10.1 transients per point on average, 12 at most). The same arithmetic at ss is the listed miss plan:search:first-aged-ss.
+     - None within the limits, which are the specification's. No bracket of the first training deck moved in the runs of 2026-12-20 (build/reports/characterise.first_shift.json: 10.1 transients per point on average, 12 at most). The same arithmetic at ss is the listed miss plan:search:first-aged-ss.
      - the CI sample; tests/test_search.cpp
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -1,7 +1,7 @@
 Device models at ss_100C_1v60
 =============================
 
-The figures come from the CI sample run of 2026-12-20, ``rivet-age run config/ci.toml`` on the development machine (two workers), and are read from build/reports/crosscheck.ss_100C_1v60.json of that run. The cross-check simulated the fresh CLK to Q tables of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 twice on the netlist from ``signoff extract``, once with the kit's libs.tech/ngspice library and once with libs.tech/combined, which the sign-off command and every written library use. Each run took the kit's 7 by 7 grid of the corner (slews 0.01 to 5 ns, loads 0.5 to 346 fF) and compared all 49 points of each table with the kit's sky130_fd_sc_hd__ss_100C_1v60.lib. An error is the simulated value less the kit's, over the kit's. The libs.tech/ngspice deck took 64 s of ngspice time and the combined one 35 s.
+The figures come from the run of ``rivet-age run config/ci.toml`` started at 04:19 UTC on 2026-12-20 on the development machine (two workers), and are read from build/reports/crosscheck.ss_100C_1v60.json of that run. Every later run of that day printed the same medians, the clean-clone CI runs among them. The cross-check simulated the fresh CLK to Q tables of sky130_fd_sc_hd__dfxtp_1 at ss_100C_1v60 twice on the netlist from ``signoff extract``, once with the kit's libs.tech/ngspice library and once with libs.tech/combined, which the sign-off command and every written library use. Each run took the kit's 7 by 7 grid of the corner (slews 0.01 to 5 ns, loads 0.5 to 346 fF) and compared all 49 points of each table with the kit's sky130_fd_sc_hd__ss_100C_1v60.lib. An error is the simulated value less the kit's, over the kit's. The libs.tech/ngspice deck took 64 s of ngspice time and the combined one 35 s.
 
 .. list-table::
    :header-rows: 1
