@@ -25,7 +25,7 @@ void add_table(CellTables& fresh, fit::CellFit& fitted, const std::string& arc_k
     for (double increment : increments_at_10mV)
         table_fit.points[0].push_back({increment / 10, 0, 0});
     for (auto& arc : fresh.arcs)
-        if (fit::arc_key(arc) == arc_key)
+        if (arc.key() == arc_key)
             arc.tables.push_back(table);
     for (auto& arc : fitted.arcs)
         if (arc.key == arc_key)

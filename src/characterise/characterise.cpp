@@ -131,12 +131,10 @@ double full_ramp(const liberty::KitConditions& kit, double slew_ns, bool rising)
     return slew_ns * nano * kit.slew_derate_from_library / ((upper - lower) / 100.0);
 }
 
-std::string arc_key(const Arc& arc) { return arc.pin + "/" + arc.related_pin + "/" + arc.timing_type; }
-
 Arc& find_arc(CellTables& tables, const std::string& key)
 {
     for (auto& arc : tables.arcs)
-        if (arc_key(arc) == key)
+        if (arc.key() == key)
             return arc;
     fail("no arc " + key);
 }
@@ -146,7 +144,7 @@ Table& find_table(Arc& arc, const std::string& name)
     for (auto& table : arc.tables)
         if (table.name == name)
             return table;
-    fail("arc " + arc_key(arc) + " has no table " + name);
+    fail("arc " + arc.key() + " has no table " + name);
 }
 
 std::vector<std::string> table_names(const std::string& timing_type)
@@ -190,7 +188,7 @@ CellTables layout(const CellDescription& cell, const liberty::KitLibrary& kit_li
             if (index == kit_cell.indices.end())
                 fail(kit_path + ": " + cell.name + " has no table " + key + " to take the index from");
             if (first && (index->second.index_1 != first->index_1 || index->second.index_2 != first->index_2))
-                fail(kit_path + ": the tables of " + cell.name + " " + arc_key(arc) + " have different indices");
+                fail(kit_path + ": the tables of " + cell.name + " " + arc.key() + " have different indices");
             first = &index->second;
 
             Table table;
@@ -439,7 +437,7 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
     s.stop = s.read + timing.margin(0.05);
     s.step = max_step(std::min(table.index_1[i], table.index_2[j]));
 
-    add_search(context, {arc_key(arc), table.name, i, j, search_name(arc, table.name, i, j, -1)}, s);
+    add_search(context, {arc.key(), table.name, i, j, search_name(arc, table.name, i, j, -1)}, s);
 }
 
 // a clock pulse of width off after which the cell must hold the captured value
@@ -485,7 +483,7 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
     s.stop = s.read + timing.margin(0.05);
     s.step = max_step(table.index_1[i]);
 
-    add_search(context, {arc_key(arc), table.name, i, 0, search_name(arc, table.name, i, 0, capture), capture}, s);
+    add_search(context, {arc.key(), table.name, i, 0, search_name(arc, table.name, i, 0, capture), capture}, s);
 }
 
 void add_capacitance(Context& context, const PinDescription& pin, bool is_clock, double slew,
@@ -562,11 +560,11 @@ Plan make_plan(const Request& request)
             delay_arc = &arc;
     if (!delay_arc)
         fail(request.cell + " has no rising_edge arc");
-    plan.delay_arc = arc_key(*delay_arc);
+    plan.delay_arc = delay_arc->key();
     if (request.delays_only) {
         auto& arcs = plan.tables.arcs;
         arcs.erase(std::remove_if(arcs.begin(), arcs.end(),
-                                  [&](const Arc& arc) { return arc_key(arc) != plan.delay_arc; }),
+                                  [&](const Arc& arc) { return arc.key() != plan.delay_arc; }),
                    arcs.end());
         delay_arc = &arcs.front();
     }
@@ -584,7 +582,7 @@ Plan make_plan(const Request& request)
     for (const auto& arc : plan.tables.arcs) {
         if (arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising") {
             if (arc.related_pin != ff.clocked_on || arc.pin != ff.next_state)
-                fail(request.cell + ": " + arc_key(arc) + " is not between the ff group's clock and data");
+                fail(request.cell + ": " + arc.key() + " is not between the ff group's clock and data");
             for (const auto& table : arc.tables)
                 for (std::size_t i = 0; i < table.index_1.size(); ++i)
                     for (std::size_t j = 0; j < table.index_2.size(); ++j)

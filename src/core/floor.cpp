@@ -12,7 +12,7 @@ std::vector<RaisedPoint> floor_setup(CellTables& aged, const CellTables& fresh)
     for (auto& arc : aged.arcs) {
         if (arc.timing_type.rfind("setup_", 0) != 0)
             continue;
-        std::string key = arc.pin + "/" + arc.related_pin + "/" + arc.timing_type;
+        std::string key = arc.key();
         const Arc* twin = nullptr;
         for (const auto& candidate : fresh.arcs)
             if (candidate.pin == arc.pin && candidate.related_pin == arc.related_pin &&

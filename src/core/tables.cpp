@@ -62,6 +62,8 @@ const Table* Arc::find(const std::string& table_name) const {
     return nullptr;
 }
 
+std::string Arc::key() const { return pin + "/" + related_pin + "/" + timing_type; }
+
 void to_json(json& out, const Table& table) {
     out = json{
         {"name", table.name},
@@ -98,7 +100,7 @@ void from_json(const json& in, Arc& arc) {
     arc.pin = field<std::string>(in, "pin", "arc");
     arc.related_pin = field<std::string>(in, "related_pin", "arc " + arc.pin);
     arc.timing_type = field<std::string>(in, "timing_type", "arc " + arc.pin);
-    const std::string owner = "arc " + arc.pin + "/" + arc.related_pin + "/" + arc.timing_type;
+    const std::string owner = "arc " + arc.key();
     arc.timing_sense = field<std::string>(in, "timing_sense", owner);
     try {
         arc.tables = field<std::vector<Table>>(in, "tables", owner);

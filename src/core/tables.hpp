@@ -26,6 +26,7 @@ struct Arc {
     std::vector<Table> tables;
 
     const Table* find(const std::string& table_name) const;
+    std::string key() const;               // PIN/RELATED_PIN/TIMING_TYPE
 };
 
 struct PinCapacitance {

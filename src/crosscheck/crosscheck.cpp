@@ -2,9 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <map>
-#include <sstream>
 
 #include "core/error.hpp"
 #include "liberty/parser.hpp"
@@ -22,28 +20,6 @@ const char* const table_names[] = {"cell_rise", "rise_transition", "cell_fall", 
 std::string at(const std::string& path, int line) { return path + ":" + std::to_string(line) + ": "; }
 
 bool same_index(double a, double b) { return std::abs(a - b) <= 1e-9 * std::max(std::abs(a), std::abs(b)); }
-
-std::vector<double> numbers(const liberty::ComplexAttribute& attribute, const std::string& path)
-{
-    std::vector<double> out;
-    for (const auto& argument : attribute.values) {
-        std::istringstream fields(argument);
-        std::string field;
-        while (std::getline(fields, field, ',')) {
-            const char* begin = field.c_str();
-            char* end = nullptr;
-            double value = std::strtod(begin, &end);
-            while (*end == ' ' || *end == '\t')
-                ++end;
-            if (end == begin || *end != '\0' || !std::isfinite(value))
-                fail(at(path, attribute.line) + attribute.name + " holds '" + field + "', which is not a number");
-            out.push_back(value);
-        }
-    }
-    if (out.empty())
-        fail(at(path, attribute.line) + attribute.name + " has no values");
-    return out;
-}
 
 struct Template {
     std::string variable_1, variable_2;
@@ -92,8 +68,8 @@ ShippedTable read_table(const Group& group, const std::map<std::string, Template
     const auto* index_2 = group.find_complex("index_2") ? group.find_complex("index_2") : layout.index_2;
     if (!index_1 || !index_2)
         fail(at(path, group.line) + group.name + " has no index_1 or index_2, in itself or its template");
-    std::vector<double> first = numbers(*index_1, path);
-    std::vector<double> second = numbers(*index_2, path);
+    std::vector<double> first = liberty::number_list(*index_1, path);
+    std::vector<double> second = liberty::number_list(*index_2, path);
 
     const auto* values = group.find_complex("values");
     if (!values)
@@ -104,7 +80,7 @@ ShippedTable read_table(const Group& group, const std::map<std::string, Template
     std::vector<std::vector<double>> rows;
     for (const auto& text : values->values) {
         liberty::ComplexAttribute row{values->name, {text}, values->line};
-        rows.push_back(numbers(row, path));
+        rows.push_back(liberty::number_list(row, path));
         if (rows.back().size() != second.size())
             fail(at(path, values->line) + group.name + " has a row of " + std::to_string(rows.back().size()) +
                  " values for " + std::to_string(second.size()) + " index_2 entries");

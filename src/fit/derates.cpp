@@ -106,11 +106,11 @@ std::string derate_tcl(const CellTables& fresh, const CellFit& fit, const std::s
         const Arc& aged_arc = aged.arcs[a];
         const ArcFit* arc_fit = nullptr;
         for (const auto& candidate : fit.arcs)
-            if (candidate.key == arc_key(arc))
+            if (candidate.key == arc.key())
                 arc_fit = &candidate;
         if (!arc_fit || aged_arc.tables.size() != arc.tables.size())
-            fail(fit.cell + ": the fit has no arc " + arc_key(arc));
-        std::string arc_prefix = prefix + "arcs " + arc_key(arc) + " ";
+            fail(fit.cell + ": the fit has no arc " + arc.key());
+        std::string arc_prefix = prefix + "arcs " + arc.key() + " ";
         bool setup = arc.timing_type.rfind("setup_", 0) == 0;
         bool constraint = table_class(arc, arc.tables.front()) != "delay" && table_class(arc, arc.tables.front()) != "slew";
         std::vector<std::string> floored;

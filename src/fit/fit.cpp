@@ -16,7 +16,7 @@ std::string describe(double shift_mV) { return std::to_string(shift_mV) + " mV";
 const Arc* find_arc(const CellTables& tables, const std::string& key)
 {
     for (const auto& arc : tables.arcs)
-        if (arc_key(arc) == key)
+        if (arc.key() == key)
             return &arc;
     return nullptr;
 }
@@ -49,8 +49,6 @@ std::map<std::string, Coefficients> fit_searches(const CellTables& fresh, const 
 }
 
 }
-
-std::string arc_key(const Arc& arc) { return arc.pin + "/" + arc.related_pin + "/" + arc.timing_type; }
 
 Coefficients fit_increment(const std::vector<double>& shifts_mV, const std::vector<double>& increments)
 {
@@ -115,7 +113,7 @@ CellFit fit_cell(const CellTables& fresh, const std::vector<CellTables>& aged, c
     // every point of every table
     for (const auto& arc : fresh.arcs) {
         ArcFit arc_fit;
-        arc_fit.key = arc_key(arc);
+        arc_fit.key = arc.key();
         std::vector<const Arc*> aged_arcs;
         for (const auto& tables : aged) {
             const Arc* found = find_arc(tables, arc_fit.key);
@@ -199,10 +197,10 @@ CellTables aged_tables(const CellTables& fresh, const CellFit& fit, double shift
     for (auto& arc : out.arcs) {
         const ArcFit* arc_fit = nullptr;
         for (const auto& candidate : fit.arcs)
-            if (candidate.key == arc_key(arc))
+            if (candidate.key == arc.key())
                 arc_fit = &candidate;
         if (!arc_fit)
-            fail(fit.cell + ": the fit has no arc " + arc_key(arc));
+            fail(fit.cell + ": the fit has no arc " + arc.key());
         for (auto& table : arc.tables) {
             const TableFit* table_fit = nullptr;
             for (const auto& candidate : arc_fit->tables)

@@ -58,6 +58,4 @@ CellTables aged_tables(const CellTables& fresh, const CellFit& fit, double shift
 std::map<std::string, double> predicted_increments(const CellTables& fresh, const std::vector<CellTables>& previous,
                                                    double shift_mV);
 
-std::string arc_key(const Arc& arc);
-
 }

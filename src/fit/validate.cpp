@@ -15,14 +15,14 @@ bool is_constraint(const std::string& klass) { return klass == "setup" || klass 
 const Table& twin(const CellTables& tables, const Arc& arc, const Table& table, const std::string& what)
 {
     for (const auto& candidate : tables.arcs)
-        if (arc_key(candidate) == arc_key(arc))
+        if (candidate.key() == arc.key())
             if (const Table* found = candidate.find(table.name)) {
                 if (found->index_1 != table.index_1 || found->index_2 != table.index_2 ||
                     found->values.size() != table.values.size())
-                    fail(tables.cell + ": the " + what + " " + arc_key(arc) + " " + table.name + " has other indices");
+                    fail(tables.cell + ": the " + what + " " + arc.key() + " " + table.name + " has other indices");
                 return *found;
             }
-    fail(tables.cell + ": the " + what + " tables have no " + arc_key(arc) + " " + table.name);
+    fail(tables.cell + ": the " + what + " tables have no " + arc.key() + " " + table.name);
 }
 
 }
@@ -39,7 +39,7 @@ std::string table_class(const Arc& arc, const Table& table)
         return "hold";
     if (arc.timing_type == "min_pulse_width")
         return "pulse width";
-    fail("no validation class for " + arc_key(arc) + " " + table.name);
+    fail("no validation class for " + arc.key() + " " + table.name);
 }
 
 double value_limit_ps(const std::string& klass, double direct_ps, const Bounds& bounds)
@@ -105,7 +105,7 @@ Validation validate(const CellTables& fresh, const CellTables& fitted, const Cel
                 for (std::size_t j = 0; j < table.values[i].size(); ++j) {
                     PointCheck point;
                     point.klass = klass;
-                    point.arc = arc_key(arc);
+                    point.arc = arc.key();
                     point.table = table.name;
                     point.i = i;
                     point.j = j;

@@ -93,20 +93,7 @@ public:
         return number;
     }
 
-    // the values may come as one quoted list or as separate arguments
-    std::vector<double> index(const ComplexAttribute& attribute) const
-    {
-        std::vector<double> values;
-        for (const std::string& argument : attribute.values) {
-            std::istringstream fields(argument);
-            std::string field;
-            while (std::getline(fields, field, ','))
-                values.push_back(to_number(field, attribute.line, attribute.name));
-        }
-        if (values.empty())
-            fail(at(path_, attribute.line) + "attribute '" + attribute.name + "' has no values");
-        return values;
-    }
+    std::vector<double> index(const ComplexAttribute& attribute) const { return number_list(attribute, path_); }
 
     KitConditions conditions(const Group& library) const
     {

@@ -2,7 +2,10 @@
 
 #include "core/error.hpp"
 
+#include <cmath>
+#include <cstdlib>
 #include <fstream>
+#include <sstream>
 #include <string_view>
 #include <utility>
 
@@ -377,6 +380,29 @@ Group parse_file(const std::string& path)
     if (!file.read(contents.data(), static_cast<std::streamsize>(contents.size())))
         fail(path + ": cannot read the Liberty file");
     return parse_text(contents, path);
+}
+
+std::vector<double> number_list(const ComplexAttribute& attribute, const std::string& path)
+{
+    std::string where = path + ":" + std::to_string(attribute.line) + ": attribute '" + attribute.name + "' ";
+    std::vector<double> values;
+    for (const std::string& argument : attribute.values) {
+        std::istringstream fields(argument);
+        std::string field;
+        while (std::getline(fields, field, ',')) {
+            const char* begin = field.c_str();
+            char* end = nullptr;
+            double value = std::strtod(begin, &end);
+            while (*end == ' ' || *end == '\t')
+                ++end;
+            if (end == begin || *end != '\0' || !std::isfinite(value))
+                fail(where + "has value '" + field + "', which is not a number");
+            values.push_back(value);
+        }
+    }
+    if (values.empty())
+        fail(where + "has no values");
+    return values;
 }
 
 }

@@ -33,6 +33,10 @@ struct Group {
     std::vector<const Group*> find_groups(const std::string& group_name) const;
 };
 
+// the numbers of a complex attribute, given as one quoted list or as separate arguments; a value
+// that is not a number, or none at all, throws rivet::Error naming the file and line
+std::vector<double> number_list(const ComplexAttribute& attribute, const std::string& path);
+
 // parses a whole Liberty file; a syntax error throws rivet::Error naming the file and line
 Group parse_file(const std::string& path);
 Group parse_text(const std::string& text, const std::string& source_name);
