@@ -54,7 +54,7 @@ The steps of the sample can also be run one at a time:
 
 `.ci/run` installs the Debian packages it needs, runs the unit tests (`make test`), the CI sample with its model-set cross-check (`make sample`) and `signoff run signoff/ci.toml` whole, and then prints signoff/pending and its own elapsed time. It fails when a test, the sample or the cross-check fails, when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, or when an accuracy gate (reference, goals, arcs) stands on the pending list.
 
-On a clean clone of commit 4855ddb with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 24 min 40 s on 2026-12-20 and ended in SIGNOFF OPEN. The unit tests took 38 s of it, and the four sign-off faults 379 s. The goal is 20 minutes and the bound 40. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
+On a clean clone of commit 1798ad6 with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 26 min 19 s on 2026-12-20 and ended in SIGNOFF OPEN. The unit tests took 28 s of it, and the four sign-off faults 351 s. Commit 4855ddb had taken 24 min 40 s in the same way. The goal is 20 minutes and the bound 40. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
 
 ## Tools
 
