@@ -1,7 +1,7 @@
 BUILD := build/cmake
 PACKAGES := cmake g++ make tcl libeigen3-dev libtomlplusplus-dev libcli11-dev nlohmann-json3-dev catch2
 
-.PHONY: packages tool test sample clean
+.PHONY: packages tool test sample spot clean
 
 # installs the Debian packages that are missing; the kit, ngspice and signoff are on the machine
 packages:
@@ -17,6 +17,10 @@ test: tool
 
 sample: tool
 	$(BUILD)/rivet-age run config/ci.toml
+
+# the criteria of the cells outside the sample, at one point each, against lib/release
+spot: tool
+	$(BUILD)/rivet-age spot config/ci.toml
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@
 .param c1=1n c2=2n c3=3n c4=4n c5=5n d1=10n d2=20n
 .param r1=10p r2=10p r3=10p r4=10p r5=10p q1=10p q2=10p
 .param kc2=0 kc3=0 kc4=0 kd1=0 kd2=0
+.param blev={{reset_inactive}} b1=30n b2=40n s1=10p s2=10p kb1=0 kb2=0
 .include "{{netlist}}"
 xdut {{ports}} {{cell}}
 vvpwr vpwr 0 {vdd}
@@ -13,7 +14,7 @@ vvpb vpb 0 {vdd}
 vvnb vnb 0 0
 
 * each edge has its own 50% time and full ramp; a search moves the clock edge c2 or c4, the
-* capture edge c3 with the edges after it, or the data edge d1 or d2, by off
+* capture edge c3 with the edges after it, the data edge d1 or d2, or the reset edge b2, by off
 vclk {{clock}} 0 pwl(0 0
 + {c1-r1/2} 0 {c1+r1/2} {vdd}
 + {c2-kc2*off-r2/2} {vdd} {c2-kc2*off+r2/2} 0
@@ -23,7 +24,7 @@ vclk {{clock}} 0 pwl(0 0
 vdat {{data}} 0 pwl(0 {dlev}
 + {d1-kd1*off-q1/2} {dlev} {d1-kd1*off+q1/2} {vdd-dlev}
 + {d2+kd2*off-q2/2} {vdd-dlev} {d2+kd2*off+q2/2} {dlev})
-cload {{output}} 0 {cl}
+{{reset_source}}cload {{output}} 0 {cl}
 
 .control
 {{control}}

@@ -1,4 +1,4 @@
-* {{name}}: least passing off in [{{tight}}, {{relaxed}}], searched from [{{start_lo}}, {{start_hi}}]
+* {{name}}: least passing off in [{{tight}}, {{relaxed}}], searched from [{{start_lo}}, {{start_hi}}], rule {{rule}}
 {{params}}
 * every tran makes a new current plot, so the loop's vectors live in const
 setplot const
@@ -8,6 +8,8 @@ let s_time = 0
 let s_delay = 0
 let s_edge = 0
 let s_read = 0
+let s_watch = 0
+let s_peak = 0
 let s_stop = 0
 let s_lo = {{start_lo}}
 let s_hi = {{start_hi}}
@@ -48,6 +50,7 @@ while s_stage >= 0
   reset
   let s_edge = {{edge}} + {{edge_shift}} * s_off
   let s_read = {{read}} + {{edge_shift}} * s_off
+  let s_watch = {{watch}} + {{edge_shift}} * s_off
   let s_stop = {{stop}} + {{edge_shift}} * s_off
   tran {{step}} $&s_stop 0 {{step}}
   let s_count = s_count + 1
@@ -65,21 +68,35 @@ while s_stage >= 0
       break
     end
   end
+  * rule 0: the output reaches its level by the read, pushed out by at most the degrade;
+  * rule 1: it stays within the margin of its rail from the edge to the end of the watch;
+  * rule 2: it lies at its level at the read
   let s_pass = 0
-  meas tran s_level find v({{output}}) at=$&s_read
-  if abs(s_level - {{want}}) < {{level_margin}}
-    let s_time = -1
-    meas tran s_time when v({{output}})={{half}} cross=last from=$&s_edge to=$&s_read
-    if s_time < 0
-      let s_error = 1
-      break
-    end
-    let s_delay = s_time - s_edge
-    if s_stage = 0
-      let s_reference = s_delay
-    end
-    if s_delay <= {{degrade}} * s_reference
+  if {{rule}} = 1
+    meas tran s_peak {{peak}} v({{output}}) from=$&s_edge to=$&s_watch
+    if abs(s_peak - {{want}}) <= {{level_margin}}
       let s_pass = 1
+    end
+  else
+    meas tran s_level find v({{output}}) at=$&s_read
+    if abs(s_level - {{want}}) < {{level_margin}}
+      if {{rule}} = 2
+        let s_pass = 1
+      else
+        let s_time = -1
+        meas tran s_time when v({{output}})={{half}} cross=last from=$&s_edge to=$&s_read
+        if s_time < 0
+          let s_error = 1
+          break
+        end
+        let s_delay = s_time - s_edge
+        if s_stage = 0
+          let s_reference = s_delay
+        end
+        if s_delay <= {{degrade}} * s_reference
+          let s_pass = 1
+        end
+      end
     end
   end
 

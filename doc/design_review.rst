@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows from 21 on were found while the tool was built. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, and rows from 29 on were found while dfrtp_4 was built. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 2
      - The 10% push-out rule has nothing to measure where the output must stay put (clock gate disabling edge, removal, latch setup_falling), so the search's measure fails.
      - high
-     - Every search step reads the output level at a fixed time (``meas find at``), which returns a value on both sides, and times the output only on the passing side. Built for the flip-flop row (dfxtp_1). The removal, latch and clock gate rows are not built yet.
-     - tests/test_search.cpp (level and push-out boundaries on a toy cell, through decks/search.ctl); the sign-off arcs check at one setup, hold and pulse point of dfxtp_1
+     - Every search step reads the output at a fixed time (``meas find at``) or its extreme over a window (``meas max`` or ``min``), which returns a value on both sides, and times the output only on the passing side. Built for the flip-flop rows, dfxtp_1 and dfrtp_4. The removal of dfrtp_4 uses the rail rule, under which Q must stay within 10% of VDD of its low rail from the capture edge until 2 ns (times time_scale) past the read. The latch and clock gate rows are not built yet.
+     - tests/test_search.cpp (push-out, rail and level boundaries on a toy cell, through decks/search.ctl); tests/test_characterise.cpp (a removal point of dfrtp_4); the spot check of a removal point in CI (row 28); the sign-off arcs check at one setup, hold and pulse point of dfxtp_1
    * - 3
      - abc refuses a library with fewer than three cell classes, so a library with nand2_1 alone, or one that leaves a cell out, cannot map mult4.
      - high
@@ -100,8 +100,8 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 18
      - An aged search that starts from the fresh value with a 20 ps bracket, widened once, cannot reach ss increments at slow ramps. A setup point with a 5 ns pin moves by about 90 ps at 80 mV, so that deck would fail and the cell would get no ss fit.
      - high
-     - The first training shift runs before the others. Its searches take a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side of the fresh value, and later shifts start from the predicted increment with a quarter of it or 2 ps either side. A bracket may move twice. At ss, 5 ns and 80 mV the first bracket reaches 437 ps either side. Narrowing it to 0.25 ps takes more than the 12 transients of an aged search, and even the 248 ps bracket of 20 mV takes 13. That miss is listed, and no aged ss deck has run.
-     - tests/test_search.cpp (the brackets by hand, a move up once, down twice and a third move refused on the toy cell, and the first ss search as a listed case that may fail); plan:search:first-aged-ss
+     - The first training shift runs before the others. Its searches take a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side of the fresh value, and later shifts start from the predicted increment with a quarter of it or 2 ps either side. A bracket may move twice. At ss, 5 ns and 80 mV the first bracket reaches 437 ps either side. Narrowing the 248 ps bracket of 20 mV to 0.25 ps takes 13 transients, more than the 12 of a later aged search, so the first aged search of a point may take 20, as a fresh one does (row 27). No aged ss deck has run.
+     - tests/test_search.cpp (the brackets by hand, a move up once, down twice and a third move refused on the toy cell, and the first aged search at ss, 5 ns and 20 mV within 20 transients)
    * - 19
      - One early derate per arc goes wrong at slow ramps. inv_1 fall at ss and 5 ns ages from about 100 ps to about 47 ps, which would make the early derate of every inv_1 fall 0.47, or negative where the fresh value is near 20 ps.
      - medium
@@ -130,7 +130,37 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 24
      - Found while building the fit: at tt_025C_1v80 the first aged search of a point at the 1.5 ns slew spans 95.6 ps (20 ps and 20 mV of 1.8 V times the 2.5 ns ramp, either side) and takes all 12 transients that an aged search may use: the reference, both ends and nine halvings. A bracket that had to move at such a point would end the search as failed and stop the run.
      - medium
-     - None within the limits, which are the specification's. No bracket of the first training deck moved in the runs of 2026-12-20 (build/reports/characterise.first_shift.json: 10.1 transients per point on average, 12 at most). The same arithmetic at ss is the listed miss plan:search:first-aged-ss.
-     - the CI sample; tests/test_search.cpp
+     - Cleared by row 27. The first aged search of a point, which has no prediction to start from, may take 20 transients, as a fresh one does, and later aged searches keep 12. That leaves such a point room to move its bracket twice. No bracket of the first training deck moved in the runs of 2026-12-20 (build/reports/characterise.first_shift.json: 10.1 transients per point on average, 12 at most).
+     - the CI sample; tests/test_search.cpp (the first aged search at ss, 5 ns and 20 mV within 20 transients)
+   * - 25
+     - False position on the criterion's margin stalls where the margin is a level. For the dlclkp_2 GATE setup on the disabling edge at 10 ps slews, the first point searches -517 to +1017 ps, GCLK stands -0.18 V or +1.62 V from the 10% line, and the steps land at 863 and 726 ps. A model of the rule took 20 narrowing steps (22 transients) where halving takes 14. Two spare steps would also push the first aged search at a 1.5 ns pin from 12 to 14 transients.
+     - high
+     - False position was dropped before it was built. Every search halves its bracket, as decks/search.ctl did before.
+     - tests/test_search.cpp (bracketing, halving and the transient limits on a toy cell)
+   * - 26
+     - A warm start from the neighbouring table point costs more than a cold one. The dfxtp_1 setup fall row at tt reads 113.7, 335.5 and 666.8 ps, and 20 of its 32 warm-started points lie more than 80 ps from their neighbour, so each would spend three failed ends before falling back. At ss, setup fall at 5 ns and 5 ns (879 ps against a neighbour at 216 ps) would take 21 transients, over the 20 allowed. A pulse-width start of 234.7 ps lies below its own tight end of 834.3 ps.
+     - high
+     - The warm start was dropped before it was built. A fresh search keeps the whole range between its relaxed and tight ends as its first bracket.
+     - the fresh transient counts in build/reports/characterise.fresh.json of each run
+   * - 27
+     - The release budget left out half its transients. It had no combinational cells (27 arcs, 1,323 delay transients a deck) and costed aged searches at 5 transients, against 10.1 measured at the first shift and 6.7 to 7.1 at later ones. Recounted, a corner needs 33,873 transients, or about 14 CPU-hours for the release at the measured 0.54 s a transient, against the bound of 6. The CI sample with dlclkp_2 and four combinational cells comes to about 42 minutes on 2 cores, against 40.
+     - high
+     - plan:run:release carries the recount until a release run measures it, and the combinational cells enter the CI sample only with a measured run that fits. The first aged search of a point, which has no prediction and a bracket up to 248 ps wide, may take 20 transients, as a fresh one does, and later aged searches keep 12. This clears plan:search:first-aged-ss and the hazard of row 24. The release run configuration (config/release.toml) holds dfxtp_1 and dfrtp_4 at tt_025C_1v80, with ss_100C_1v60 without a library.
+     - the release run's time report at tt_025C_1v80, to come (plan:run:release); tests/test_search.cpp (the first aged search at ss, 5 ns and 20 mV within 20 transients)
+   * - 28
+     - Cells proven only in the release run would go stale. A change that moves the removal, recovery, latch, DE or SCE criteria passes CI, because only the CI sample is signed off there, and lib/release keeps the old values.
+     - medium
+     - ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release within 0.5 ps fresh, and within 0.25 ps plus the point's recorded fit error aged (Characterisation method, Spot check). With dfrtp_4 built, the points are its clear cell_fall [2][3], recovery_rising [1][1] and removal_rising [1][1] at tt_025C_1v80. A change that moves such a point runs the release again and commits lib/release with it.
+     - ``rivet-age spot`` in .ci/run (``make spot``); the planted fault recovery_level (tests/faults/recovery_level.patch), which judges recovery by the level of Q alone and moves recovery_rising [1][1] from -205.0 to -466.7 ps fresh, so that the spot check fails. A fault on the removal rule's threshold was tried first and not kept, because it moves no value: with the rail margin at 1% and at 40% of VDD in place of 10%, removal_rising [1][1] stayed at 553.65 ps fresh, since Q either holds its low rail or is captured to the high one (trial runs of 2026-12-20, not committed)
+   * - 29
+     - Found while building dfrtp_4: the RESET_B pulse-width search first read Q at a time that moved with the pulse width, while the parked clock edges stayed put. At the 1.5 ns slew the relaxed pulse of 3.5 ns ran past a parked rising clock edge, which captured D and set Q, so the relaxed end failed and the deck stopped (trial run of 2026-12-20).
+     - high
+     - The read lies at a fixed time after the widest pulse ends, as for the clock pulse width, and the parked edges lie after it. At 0.5 and 1.5 ns the full-swing pulse clears Q, and its width is written and noted.
+     - the release run (config/release.toml); tests/test_characterise.cpp
+   * - 30
+     - Found by the hand check of the RESET_B pulse width: the pulse came 0.32 ns after CLK fell, and there the boundary lay about 0.5 ps lower than in a settled cell. The written 0.3440 ns did not clear Q in a hand deck whose pulse came 1.5 ns after the fall (0.56, 0.86 and 1.86 ns after the fall all gave a boundary between 0.3440 and 0.3445 ns).
+     - low
+     - The pulse comes 1 ns (times time_scale) after CLK falls. The searched width is now 0.3445 ns, and the hand deck clears Q at it and not 0.5 ps below it.
+     - tests/test_characterise.cpp (the searched RESET_B pulse width clears Q, and one 0.5 ps narrower does not)
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

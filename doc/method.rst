@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-A cell is characterised at one corner and one threshold shift by a single ngspice deck, which rivet-age fills from the templates in decks/ and runs in batch mode. The deck carries every point of the cell: delay and slew points, constraint searches and capacitance measurements. Its control section sets the parameters of a point with ``alterparam``, reloads the circuit with ``reset``, runs the transient and prints each result as ``name = value``. The tool reads every expected name from the log. A missing or garbled value, a failed ``.measure``, an ngspice error or a source with overlapping edges stops the run, and no table or Liberty is written from that deck.
+A cell is characterised at one corner and one threshold shift by a single ngspice deck, which rivet-age fills from the templates in decks/ and runs in batch mode. The deck carries every point of the cell: delay and slew points, clear points, constraint searches and capacitance measurements. Its control section sets the parameters of a point with ``alterparam``, reloads the circuit with ``reset``, runs the transient and prints each result as ``name = value``. The tool reads every expected name from the log. A missing or garbled value, a failed ``.measure``, an ngspice error or a source with overlapping edges stops the run, and no table or Liberty is written from that deck.
 
 An aged deck runs the same template on a netlist aged by one shift (see the ageing manual). Aged libraries are not simulated directly. The ageing increment of every table point is fitted against the shift over the training decks, and an aged library is the fresh one plus the fitted increment at the shift of its age (see Fit below).
 
@@ -22,47 +22,128 @@ Conditions read from the kit
 
 The kit's Liberty of the corner gives the units, the delay and slew thresholds, slew_derate_from_library, the nominal process, voltage and temperature, the operating conditions, the voltage_map entries and the index values of the cell's tables. No table value is read for a library. The area comes from the SIZE statement of the kit's LEF. An input slew s from an index becomes a linear ramp whose full swing lasts s times slew_derate_from_library divided by the share of the swing between the slew thresholds (0.6 for 20% to 80%).
 
+An arc has the tables that the kit's Liberty gives it. Of the tables that its timing type may have, the tool takes those that the kit holds for the arc, and an arc for which the kit holds none stops the run. For dfrtp_4 this gives the tables below, which are the ones the kit ships.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc of dfrtp_4
+     - Tables
+   * - CLK to Q, rising_edge
+     - cell_rise, rise_transition, cell_fall, fall_transition
+   * - RESET_B to Q, clear
+     - cell_fall, fall_transition
+   * - D, setup_rising and hold_rising
+     - rise_constraint, fall_constraint
+   * - RESET_B, recovery_rising and removal_rising
+     - rise_constraint
+   * - CLK, min_pulse_width
+     - rise_constraint, fall_constraint
+   * - RESET_B, min_pulse_width
+     - fall_constraint (the low pulse)
+
 Transients
 ----------
 
-The clock and data sources are piecewise linear, with a 50% time and a full ramp for each of five clock edges and two data edges. An edge that a point does not measure takes the smallest ramp of the point, and every edge of a transient is therefore at least as slow as the fastest input of the point. The largest time step is the smaller of 20 ps and a tenth of the smallest input slew of the point. Each phase allows the output to settle for ``time_scale`` times (0.5 ns + 12 ns/pF times the load), where time_scale is 1 at tt_025C_1v80 and 2 at ss_100C_1v60. The planner refuses a transient in which two edges of one source overlap, or in which a clock and a data breakpoint lie within 0.1 ps of each other.
+The clock and data sources are piecewise linear, with a 50% time and a full ramp for each of five clock edges and two data edges. An edge that a point does not measure takes the smallest ramp of the point, and every edge of a transient is therefore at least as slow as the fastest input of the point. The largest time step is the smaller of 20 ps and a tenth of the smallest input slew of the point. Each phase allows the output to settle for ``time_scale`` times (0.5 ns + 12 ns/pF times the load), where time_scale is 1 at tt_025C_1v80 and 2 at ss_100C_1v60. The planner refuses a transient in which two edges of one source overlap, or in which breakpoints of two sources lie within 0.1 ps of each other.
+
+A cell with a clear pin has a third source, the reset (``vrst``). Its two edges (``b1`` and ``b2``, with ramps ``s1`` and ``s2``) leave its resting level ``blev`` for the other rail and return, and a search moves them by ``off`` times the factors ``kb1`` and ``kb2``. The ff group's clear must be one active-low pin (``!RESET_B``), and any other clear stops the run. The reset rests high, at its inactive level, in every point that does not use it. A cell without a clear pin has no reset source.
 
 Delay and slew
 --------------
 
 One transient per index pair of input slew and load captures a 1 and then a 0. The flip-flop first captures a 0, the data rises after the falling clock edge, the second rising edge is timed for cell_rise and rise_transition, the data falls, and the third rising edge is timed for cell_fall and fall_transition. Delays run from the clock's 50% point to the output's, and transitions between the 20% and 80% points. The output must sit within 10% of its rail before each timed edge and at the end, or the run stops.
 
+Clear
+-----
+
+The clear arc of dfrtp_4 (Q from RESET_B, timing_type clear, positive_unate) has cell_fall and fall_transition only, because a clear can only take Q low. One transient is run per index pair of RESET_B slew and load and per side state of the clock and the data, and every edge of the transient has the point's slew. The flip-flop first captures a 1 with D high at the first clock edge. The side state is then set, and RESET_B falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side state
+     - CLK
+     - D
+   * - clk0_d0
+     - falls after the capture
+     - falls
+   * - clk0_d1
+     - falls after the capture
+     - stays high
+   * - clk1_d0
+     - stays high
+     - falls
+   * - clk1_d1
+     - stays high
+     - stays high
+
+The delay runs from the 50% point of RESET_B to that of Q, and fall_transition from Q's 80% point to its 20% point. Q must stand within 10% of VDD of its high rail before the reset edge and within 10% of ground at the end, or the run stops, since there was no clear to time. Each table takes the slowest side state at each point, table by table, so that the delay and the transition of one point may come from different states. The tables' notes count how often each state was the slowest.
+
 Constraint criteria
 -------------------
 
-A constraint is searched as the least passing offset ``off`` between the constrained and the related edge, larger offsets being more relaxed. Each transient reads the output level at a fixed time after the capture edge, which gives a value on both sides of the boundary. Only when the level lies within 10% of the expected rail is the clock-to-output delay timed (the last crossing of 50% before the read time). An offset passes when that delay is at most 1.10 times the delay at the relaxed end, the kit's violation_delay_degrade_pct.
+A constraint is searched as the least passing offset ``off`` between the constrained and the related edge, larger offsets being more relaxed. Each transient is judged by one of three rules, each of which reads a value on both sides of the boundary. Only the push-out rule times the output, and only on the passing side. The deck's ``rule`` parameter selects them as 0, 1 and 2, in the order of the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - An offset passes when
+   * - push-out
+     - the output lies within 10% of VDD of its expected rail at the read time, and its delay from the capture edge (the last crossing of 50% before the read) is at most 1.10 times the delay at the relaxed end, the kit's violation_delay_degrade_pct
+   * - rail
+     - the output's maximum, or its minimum for a high rail, from the capture edge until 2 ns (times time_scale) past the read time stays within 10% of VDD of the rail
+   * - level
+     - the output lies within 10% of VDD of its expected level at the read time, whatever its delay
+
+The rail rule watches past the read because a master that resolves late can move the output after it, and a window that ends at the read misses that edge. The transient runs on to the end of the window.
 
 .. list-table::
    :header-rows: 1
 
    * - Constraint
      - Waveform
+     - Rule
      - Relaxed and tight ends
    * - setup_rising
      - the flip-flop holds the old value, the data moves at a fixed time, and the capture edge follows it by off
+     - push-out
      - clock and data half-ramps plus 1 ns, and minus the half-ramps and 0.5 ns (times time_scale)
    * - hold_rising
      - the data leaves the old value before the capture and returns off after it
+     - push-out
      - half-ramps plus 0.5 ns, and minus half-ramps and 1 ns
-   * - min_pulse_width, rise_constraint
+   * - recovery_rising (RESET_B), rise_constraint
+     - the reset is asserted (low) from the start with D held high, it is released at a fixed time, and the capture edge follows by off, after which Q must rise
+     - push-out
+     - as setup_rising, with the reset's half-ramp in place of the data's
+   * - removal_rising (RESET_B), rise_constraint
+     - D is high and Q captured high, the reset falls and clears Q, the capture edge comes, and the reset rises off after it, so that Q must stay at its low rail
+     - rail
+     - as hold_rising
+   * - min_pulse_width (CLK), rise_constraint
      - a high pulse of width off after the master has taken new data
+     - push-out
      - the ramp plus 1 ns, and a full-swing pulse (the ramp plus 1 ps)
-   * - min_pulse_width, fall_constraint
+   * - min_pulse_width (CLK), fall_constraint
      - a low pulse of width off lets the master take data that moved while the clock was high
+     - push-out
      - as the high pulse
+   * - min_pulse_width (RESET_B), fall_constraint
+     - D is high, Q captured high and CLK low for 1 ns (times time_scale), then a low reset pulse of width off, after which Q must be low at the read
+     - level
+     - as the clock pulse
 
-Setup and hold keep the data edge fixed and move the capture edge, so that each transient ends a little after the capture. A pulse width is searched with a 1 and with a 0 captured, and the table holds the wider. A pulse cannot be narrower than its own edges, so where the cell passes the full-swing pulse, that width is written and listed in the tables' notes.
+Recovery and removal are timed like setup and hold, with RESET_B as the constrained pin. Their index_1 is the CLK slew and their index_2 the RESET_B slew. A removal offset fails when the capture sets Q against the reset. The RESET_B pulse width is the narrowest low pulse that clears Q from high and leaves it low.
 
-A search first runs the relaxed end, which must pass and gives the reference delay, then the tight end, which must fail, and then halves the bracket until it is 0.5 ps wide. It may take 20 transients in all. A search that exceeds that count, whose relaxed end fails or whose tight end passes prints ``failed``, and the run stops. The value written is the passing end of the last bracket.
+Setup, hold, recovery and removal keep the constrained edge fixed and move the capture edge, so that each transient ends a little after the capture. A clock pulse width is searched with a 1 and with a 0 captured, and the table holds the wider. A pulse cannot be narrower than its own edges, so where the cell passes the full-swing pulse, that width is written and listed in the tables' notes. This holds for the clock and the reset pulse alike.
 
-An aged search starts near the value it expects. The first training shift of a cell starts each point from its fresh value, with a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side, because at a slow ramp the ageing moves the switching point along the ramp. Every later shift starts from the fresh value plus the increment that the first training shift predicts (a line through zero), with a bracket of a quarter of that increment or 2 ps either side, whichever is larger. The relaxed end still runs first for the reference delay, then the two ends of the bracket. An end that passes where it must fail, or the reverse, moves the bracket by its own width, at most twice in all. The search then halves the bracket to 0.25 ps, in at most 12 transients in all. Each point's searched value is kept in the tables' ``searches`` by its deck name, because a pulse-width table keeps only the wider of its two captures.
+A search first runs the relaxed end, which must pass and gives the reference delay, then the tight end, which must fail, and then halves the bracket until it is 0.5 ps wide. A fresh search starts from the whole range between its ends, and it may take 20 transients in all. A search that exceeds that count, whose relaxed end fails or whose tight end passes prints ``failed``, and the run stops. The value written is the passing end of the last bracket.
 
-ngspice can stop a transient short with "timestep too small" at an ordinary clock breakpoint. The search notices a transient whose last time point falls short of its stop time and runs it once more with half the largest step. A second stop ends the search as failed. Such runs are counted as ``transients_run_again`` in build/reports/characterise.json and are not part of the 20.
+An aged search starts near the value it expects. The first training shift of a cell starts each point from its fresh value, with a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side, because at a slow ramp the ageing moves the switching point along the ramp. Every later shift starts from the fresh value plus the increment that the first training shift predicts (a line through zero), with a bracket of a quarter of that increment or 2 ps either side, whichever is larger. The relaxed end still runs first for the reference delay, then the two ends of the bracket. An end that passes where it must fail, or the reverse, moves the bracket by its own width, at most twice in all. The search then halves the bracket to 0.25 ps. The first aged search of a point has no prediction, and its bracket at a slow ramp is wide (at 20 mV it spans 95.6 ps at tt_025C_1v80 and a 1.5 ns slew, and 248 ps at ss_100C_1v60 and a 5 ns slew), so it may take 20 transients in all, as a fresh search does. Every later aged search takes at most 12. Each point's searched value is kept in the tables' ``searches`` by its deck name, because a pulse-width table keeps only the wider of its two captures.
+
+ngspice can stop a transient short with "timestep too small" at an ordinary clock breakpoint. The search notices a transient whose last time point falls short of its stop time and runs it once more with half the largest step. A second stop ends the search as failed. Such runs are counted as ``transients_run_again`` in the characterisation reports (build/reports/characterise.*.json) and are not counted against a search's limit.
 
 Rules for parts not built yet
 -----------------------------
@@ -71,7 +152,7 @@ These rules come from the second review of the plan and apply when their parts a
 
 * Latch hold_falling (dlxtp_1): an offset fails when Q leaves its held rail by more than 10% of VDD at any time after GATE falls, read as the minimum or maximum of Q over that window.
 * Data enable of edfxtp_1: for DE falling before the clock (setup) and DE rising after it (hold), Q stays at its rail, and an offset fails when Q leaves it by more than 10% of VDD after the clock edge.
-* Every rule that watches an output stay at its rail (these two, the removal of dfrtp_4 and the disabling GATE edge of dlclkp_2) takes its window from the related edge to 2 ns (times the corner's time scale) after the read time. A master that resolves late can move the output after the read, and a window that ends at the read misses that edge.
+* These two and the disabling GATE edge of dlclkp_2 are to be judged by the rail rule of Constraint criteria, whose window runs from the related edge to 2 ns (times time_scale) past the read time.
 * SDF: every IOPATH value, per instance and edge, is compared at every corner and age with the delay that OpenSTA computes from the same Liberty before read_sdf, within 1 ps.
 
 Fit
@@ -79,9 +160,9 @@ Fit
 
 The training decks run at the shifts of ``training_mV`` in the run configuration (20, 60 and 80 mV). At every point of every delay, slew and constraint table, and for each pin capacitance, the increment aged minus fresh is fitted as b1 dV + b2 dV^2 by least squares (Eigen, column-pivoting QR) over the training shifts. The fit passes through zero, so that the fresh value is kept exactly. A ratio of aged to fresh is not fitted, because a fresh delay near zero makes it diverge. A training table that is missing, of another cell or corner, of another shape or without a value stops the run.
 
-An aged library (rivet_age_CORNER_AGE) is the fresh tables plus the fitted increment at the age's shift (32.57, 39.12 and 47.81 mV for 1, 3 and 10 years). Then an aged setup below the fresh one is raised to the fresh value, and every raised point is written to build/reports/floor.CORNER_AGE.json.
+An aged library (rivet_age_CORNER_AGE) is the fresh tables plus the fitted increment at the age's shift (32.57, 39.12 and 47.81 mV for 1, 3 and 10 years). Then an aged setup or recovery below the fresh one is raised to the fresh value, and every raised point is written to build/reports/floor.CORNER_AGE.json. Hold and removal are not raised.
 
-Each aged library comes with a derate file, build/derates/CORNER/CELL.AGE.tcl, which an STA script can source. It holds a Tcl dictionary ``rivet_age_derates``, keyed by cell and aged corner, with b1 and b2 of every point, the increment at the age's shift in ps, and per input-slew index the late (greatest) and early (least) aged-to-fresh ratio of the delay tables and of the slew tables. A point enters a ratio only where its fresh value is at least 10 ps, fresh and aged have the same sign, and the increment is at most half the fresh value. Every other point is counted and carries its increment in ps. A constraint arc gives its greatest and least increment in ps per related-pin slew index. A setup increment below zero is written as zero and listed under ``floored``, as the floor does in the Liberty.
+Each aged library comes with a derate file, build/derates/CORNER/CELL.AGE.tcl, which an STA script can source. It holds a Tcl dictionary ``rivet_age_derates``, keyed by cell and aged corner, with b1 and b2 of every point, the increment at the age's shift in ps, and per input-slew index the late (greatest) and early (least) aged-to-fresh ratio of the delay tables and of the slew tables. A point enters a ratio only where its fresh value is at least 10 ps, fresh and aged have the same sign, and the increment is at most half the fresh value. Every other point is counted and carries its increment in ps. A constraint arc gives its greatest and least increment in ps per related-pin slew index. A setup or recovery increment below zero is written as zero and listed under ``floored``, as the floor does in the Liberty.
 
 Validation
 ----------
@@ -95,19 +176,58 @@ Each age listed under ``validate`` of a corner (the 10-year age in the CI sample
      - Bound
    * - aged delay and slew
      - 5% of the direct value or 2 ps, whichever is larger
-   * - aged setup, hold and pulse width
+   * - aged setup, hold, recovery, removal and pulse width
      - 4 ps
    * - fitted increment against the direct increment, delay and slew
      - 20% or 0.5 ps
    * - fitted increment against the direct increment, constraints
      - 25% or 1 ps
 
-The increment bound is the one that a table without ageing fails, since CLK to Q of dfxtp_1 grows by only a few percent in 10 years. The report gives, per class, the point that uses the greatest share of its limit, in build/reports/validate.CORNER.json and build/reports/validate_CORNER.rst. Pulse widths are judged with the constraint bounds. Pin capacitances are fitted but not judged at the unseen shift.
+The increment bound is the one that a table without ageing fails, since CLK to Q of dfxtp_1 grows by only a few percent in 10 years. The report gives, per class (delay, slew, setup, hold, recovery, removal and pulse width), the point that uses the greatest share of its limit, in build/reports/validate.CORNER.json and build/reports/validate_CORNER.rst. Recovery, removal and pulse widths are judged with the constraint bounds, and the clear tables as delay and slew. Pin capacitances are fitted but not judged at the unseen shift.
+
+Spot check
+----------
+
+The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1 and dfrtp_4 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks and compares it with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Table
+     - Index
+   * - dfrtp_4
+     - Q/RESET_B/clear
+     - cell_fall
+     - [2][3]
+   * - dfrtp_4
+     - RESET_B/CLK/recovery_rising
+     - rise_constraint
+     - [1][1]
+   * - dfrtp_4
+     - RESET_B/CLK/removal_rising
+     - rise_constraint
+     - [1][1]
+
+The check extracts, stresses and ages each cell as a run does. It then runs one deck per cell and shift that holds only the transients of these points, first fresh and then at the shift of the age (47.81 mV), where each search starts from its fresh value as a first aged search. The fresh values are compared with the fresh library of the corner and the aged values with its 10-year library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Allowed difference from lib/release
+   * - fresh
+     - 0.5 ps, the resolution of a fresh search
+   * - 10 years
+     - 0.25 ps, the resolution of an aged search, plus the point's recorded fit error
+
+The fit error of a point is the written 10-year value less the release run's direct value at 47.81 mV. ``rivet-age spot config/ci.toml --record`` writes it from the release run's library and tables in build/, after each release run. Every value goes to build/reports/spot.tt_025C_1v80.json, and a value outside its allowance fails the check and CI with it. The planted fault recovery_level, which judges recovery by the level of Q alone, must make the check fail. A fault on the threshold of the removal rule would not do, because it moves no value. Q either holds its low rail or is captured to the high one, and removal_rising [1][1] stayed at 553.65 ps fresh with the rail margin at 1% and at 40% of VDD (trial runs of 2026-12-20). The rail rule's margin is checked on the toy cell instead. A change that moves a spot point runs the release again and commits lib/release with it.
 
 Input capacitance
 -----------------
 
-Each input is driven by a rising and then a falling ramp at the smallest index slew, with the other inputs held low. The charge that its source delivers from the start of the ramp to 1.5 ns after its end, divided by the supply, gives rise_capacitance and fall_capacitance. Liberty's capacitance is their mean.
+Each input is driven by a rising and then a falling ramp at the smallest index slew, with the other inputs held low. A reset pin is held at its inactive level (high) while another input is measured, and its own test starts it low, so that the pin starts asserted. The charge that its source delivers from the start of the ramp to 1.5 ns after its end, divided by the supply, gives rise_capacitance and fall_capacitance. Liberty's capacitance is their mean.
 
 Checks of the method
 --------------------
@@ -117,7 +237,7 @@ Checks of the method
 
    * - Check
      - Where
-   * - bracketing, halving, the 20-transient limit, the 10% level margin and the push-out rule, on a toy cell through decks/search.ctl
+   * - bracketing, halving, the 20-transient limit, the 10% level margin and the push-out, rail and level rules (the rail watched until 2 ns past the read), on a toy cell through decks/search.ctl
      - tests/test_search.cpp
    * - a fine sweep of 17 data offsets 0.25 ps apart around one searched setup of dfxtp_1 (tt_025C_1v80, clock 10 ps, data 500 ps, rising data), judged by the criterion written again in C++, within 1 ps of the searched value
      - tests/test_characterise.cpp
@@ -125,8 +245,14 @@ Checks of the method
      - signoff, arcs check
    * - medians against the kit's tables
      - signoff, reference check and goals
-   * - aged brackets, their moves and the 12-transient limit, on the toy cell
+   * - aged brackets, their moves and the 12-transient limit, on the toy cell, and the first aged search at ss_100C_1v60, 5 ns and 20 mV within 20 transients
      - tests/test_search.cpp
+   * - the clear of dfrtp_4 at slew index 2 and load index 3 against a hand deck at its slowest side state, within 1 ps, the four side states, the slowest pick, and Q's levels before and after the clear
+     - tests/test_characterise.cpp
+   * - recovery raised to fresh and removal left alone, on unequal pairs in both orders
+     - tests/test_age.cpp
+   * - one clear, recovery and removal point of dfrtp_4, fresh and at 10 years, against lib/release
+     - ``rivet-age spot`` in CI; its planted fault
    * - an exact quadratic to 1e-9, the residual of noise normal to the fit, refused shifts, missing or foreign training tables
      - tests/test_fit.cpp
    * - each validation bound just inside and just past, the worst pick in both orders, tables that do not line up

@@ -195,6 +195,67 @@ TEST_CASE("the setup floor raises an aged setup below the fresh one, and only th
     CHECK(aged.arcs[1].tables[0].values[0][0] == 0.120);
 }
 
+namespace {
+
+CellTables reset_tables(double first, double second)
+{
+    Table table{"rise_constraint", "related_pin_transition", "constrained_pin_transition", {0.01, 0.5}, {0.01, 0.5},
+                {{first, 0.2}, {0.3, second}}};
+    Arc recovery{"RESET_B", "CLK", "recovery_rising", "", {table}};
+    Arc removal{"RESET_B", "CLK", "removal_rising", "", {table}};
+    return {"cell", "tt_025C_1v80", 0, "", {recovery, removal}, {}, {}, {}};
+}
+
+}
+
+TEST_CASE("setup and recovery tables are floored, hold and removal tables are not", "[floor]")
+{
+    CHECK(floored_type("setup_rising"));
+    CHECK(floored_type("setup_falling"));
+    CHECK(floored_type("recovery_rising"));
+    CHECK_FALSE(floored_type("hold_rising"));
+    CHECK_FALSE(floored_type("removal_rising"));
+    CHECK_FALSE(floored_type("min_pulse_width"));
+    CHECK_FALSE(floored_type("clear"));
+    CHECK_FALSE(floored_type("rising_edge"));
+}
+
+TEST_CASE("the floor raises an aged recovery below the fresh one, and never a removal", "[floor]")
+{
+    // aged below fresh at [0][0], fresh below aged at [1][1]
+    auto aged = reset_tables(-0.230, 0.010);
+    auto fresh = reset_tables(-0.218, 0.002);
+    auto raised = floor_setup(aged, fresh);
+    REQUIRE(raised.size() == 1);
+    CHECK(raised[0].arc == "RESET_B/CLK/recovery_rising");
+    CHECK(raised[0].index_1 == 0);
+    CHECK(raised[0].index_2 == 0);
+    CHECK(raised[0].aged_ns == -0.230);
+    CHECK(raised[0].fresh_ns == -0.218);
+    CHECK(aged.arcs[0].tables[0].values[0][0] == -0.218);
+    CHECK(aged.arcs[0].tables[0].values[1][1] == 0.010);
+    CHECK(aged.arcs[1].tables[0].values[0][0] == -0.230);
+
+    // the other order of the same pairs
+    aged = reset_tables(-0.218, 0.002);
+    fresh = reset_tables(-0.230, 0.010);
+    raised = floor_setup(aged, fresh);
+    REQUIRE(raised.size() == 1);
+    CHECK(raised[0].arc == "RESET_B/CLK/recovery_rising");
+    CHECK(raised[0].index_1 == 1);
+    CHECK(raised[0].index_2 == 1);
+    CHECK(aged.arcs[0].tables[0].values[0][0] == -0.218);
+    CHECK(aged.arcs[0].tables[0].values[1][1] == 0.010);
+    CHECK(aged.arcs[1].tables[0].values[1][1] == 0.002);
+
+    // only the recovery needs its fresh twin
+    fresh = reset_tables(-0.230, 0.010);
+    fresh.arcs.pop_back();
+    CHECK_NOTHROW(floor_setup(aged, fresh));
+    fresh.arcs.pop_back();
+    CHECK_THROWS_WITH(floor_setup(aged, fresh), ContainsSubstring("no RESET_B/CLK/recovery_rising"));
+}
+
 TEST_CASE("the setup floor needs the fresh twin of every setup table", "[floor]")
 {
     auto aged = setup_tables(0.1, 0.4);

@@ -2,13 +2,17 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <set>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "characterise/characterise.hpp"
+#include "characterise/deck.hpp"
 #include "core/error.hpp"
 #include "spice/age.hpp"
+#include "spice/measures.hpp"
+#include "spice/runner.hpp"
 #include "stress/stress.hpp"
 #include "scratch.hpp"
 
@@ -38,6 +42,43 @@ TEST_CASE("a delay transient must sit within 10% of its rails before each edge",
     CHECK_THROWS_AS(characterise::check_settled("p", 0.1799, 1.6201, 0.1801, vdd), Error);
 }
 
+TEST_CASE("the clear table takes the slowest side state", "[characterise]")
+{
+    CHECK(characterise::slowest_side({1, 2}, "p") == 1);
+    CHECK(characterise::slowest_side({2, 1}, "p") == 0);
+    CHECK(characterise::slowest_side({0.0841, 0.0843, 0.0842, 0.0840}, "p") == 1);
+    CHECK_THROWS_WITH(characterise::slowest_side({}, "p"), ContainsSubstring("p has no side state"));
+    CHECK_THROWS_WITH(characterise::slowest_side({1, std::nan(""), 2}, "p"),
+                      ContainsSubstring("side state 1 is not a number"));
+    CHECK_THROWS_AS(characterise::slowest_side({std::nan("")}, "p"), Error);
+}
+
+TEST_CASE("the clear arc is timed at every side state of the clock and the data", "[characterise]")
+{
+    auto sides = characterise::clear_sides();
+    REQUIRE(sides.size() == 4);
+    std::set<std::string> names;
+    for (const auto& side : sides)
+        names.insert(side.name());
+    CHECK(names == std::set<std::string>{"clk0_d0", "clk0_d1", "clk1_d0", "clk1_d1"});
+}
+
+TEST_CASE("a clear transient needs Q high before the reset edge and low at the end", "[characterise]")
+{
+    double vdd = 1.8;
+    CHECK_NOTHROW(characterise::check_cleared("p", 1.8, 0.0, vdd));
+    CHECK_THROWS_WITH(characterise::check_cleared("p", 0.0, 0.0, vdd), ContainsSubstring("p: Q stood at 0 V") &&
+                                                                       ContainsSubstring("not high"));
+    CHECK_THROWS_WITH(characterise::check_cleared("p", 1.8, 1.8, vdd), ContainsSubstring("did not clear"));
+
+    // 10% of VDD either side
+    CHECK_NOTHROW(characterise::check_cleared("p", 1.6201, 0.1799, vdd));
+    CHECK_THROWS_AS(characterise::check_cleared("p", 1.6199, 0.1799, vdd), Error);
+    CHECK_THROWS_AS(characterise::check_cleared("p", 1.6201, 0.1801, vdd), Error);
+    CHECK_THROWS_AS(characterise::check_cleared("p", std::nan(""), 0.0, vdd), Error);
+    CHECK_THROWS_AS(characterise::check_cleared("p", 1.8, std::nan(""), vdd), Error);
+}
+
 TEST_CASE("edges may not overlap, and clock and data breakpoints keep 0.1 ps apart", "[characterise]")
 {
     using characterise::Edge;
@@ -50,6 +91,20 @@ TEST_CASE("edges may not overlap, and clock and data breakpoints keep 0.1 ps apa
                       ContainsSubstring("clock edge 2 of p overlaps"));
     CHECK_THROWS_WITH(characterise::check_edges(clock, {{3e-9, 10e-12}, {2.995e-9, 10e-12}}, "p"),
                       ContainsSubstring("data edge 2 of p overlaps"));
+}
+
+TEST_CASE("reset breakpoints keep 0.1 ps apart from clock and data ones", "[characterise]")
+{
+    using characterise::Edge;
+    std::vector<Edge> clock = {{1e-9, 10e-12}};
+    std::vector<Edge> data = {{2e-9, 10e-12}};
+    CHECK_NOTHROW(characterise::check_edges(clock, data, "p", {{1.005e-9 + 0.11e-12 + 5e-12, 10e-12}}));
+    CHECK_THROWS_WITH(characterise::check_edges(clock, data, "p", {{1.005e-9 + 0.09e-12 + 5e-12, 10e-12}}),
+                      ContainsSubstring("clock edge 1 and reset edge 1 of p meet"));
+    CHECK_THROWS_WITH(characterise::check_edges(clock, data, "p", {{3e-9, 10e-12}, {2.005e-9 + 0.09e-12 + 5e-12, 10e-12}}),
+                      ContainsSubstring("reset edge 2 of p overlaps"));
+    CHECK_THROWS_WITH(characterise::check_edges(clock, data, "p", {{0.5e-9, 10e-12}, {2.005e-9 + 0.09e-12 + 5e-12, 10e-12}}),
+                      ContainsSubstring("data edge 1 and reset edge 2 of p meet"));
 }
 
 namespace {
@@ -140,4 +195,156 @@ TEST_CASE("a transient that stops short runs once more with half the step", "[ch
     REQUIRE(tables[0].arcs[1].tables[1].name == "fall_constraint");
     CHECK(setup_ns > 0.30);
     CHECK(setup_ns < 0.40);
+}
+
+namespace {
+
+const std::string dfrtp = "sky130_fd_sc_hd__dfrtp_4";
+
+std::string dfrtp_fixture() { return std::string(RIVET_SOURCE_DIR) + "/tests/fixtures/netlist/" + dfrtp + ".spice"; }
+
+// a fresh request at tt for the named points of the dfrtp_4 fixture
+characterise::Request dfrtp_request(const std::filesystem::path& work, const std::set<std::string>& only)
+{
+    characterise::Request request;
+    request.root = RIVET_SOURCE_DIR;
+    request.kit = "sky130_fd_sc_hd";
+    request.cell = dfrtp;
+    request.corner.name = "tt_025C_1v80";
+    request.corner.process = "tt";
+    request.netlist = dfrtp_fixture();
+    request.runs_folder = (work / "runs").string();
+    request.only = only;
+    return request;
+}
+
+// a deck of tests/cases/reset/ on the kit's tt models and the dfrtp_4 fixture
+spice::DeckJob hand_deck(const std::string& name, characterise::Values values)
+{
+    std::string root = RIVET_SOURCE_DIR;
+    values["models"] = characterise::models_block(root, "sky130_fd_sc_hd", characterise::ModelSet::combined, "tt", 25);
+    values["netlist"] = dfrtp_fixture();
+    std::string text = characterise::read_template(root, "../tests/cases/reset/" + name + ".sp");
+    return {name, characterise::fill(text, values, "tests/cases/reset/" + name + ".sp")};
+}
+
+const Table& dfrtp_table(const CellTables& tables, const std::string& arc_key, const std::string& name)
+{
+    for (const auto& arc : tables.arcs)
+        if (arc.key() == arc_key && arc.find(name))
+            return *arc.find(name);
+    fail("the tables have no " + arc_key + " " + name);
+}
+
+std::filesystem::path fresh_folder(const std::string& name)
+{
+    auto work = scratch(name);
+    std::filesystem::remove_all(work);
+    std::filesystem::create_directories(work);
+    return work;
+}
+
+}
+
+// this deck resets 1.5 ns after the clock's fall and the tool's 1 ns after it; a reset only 0.32 ns
+// after the fall moved the boundary about 0.5 ps lower, which this case caught
+TEST_CASE("the searched RESET_B pulse width clears Q, and one 0.5 ps narrower does not",
+          "[characterise][ngspice][kit]")
+{
+    auto work = fresh_folder("reset-pulse");
+    std::string point = "min_pulse_width_reset_b_fall_constraint_0_0";
+    std::vector<characterise::Report> reports;
+    auto tables = characterise::characterise({dfrtp_request(work, {point})}, 1, reports);
+    REQUIRE(reports[0].searches.size() == 1);
+    const Table& table = dfrtp_table(tables[0], "RESET_B/RESET_B/min_pulse_width", "fall_constraint");
+    double width_ns = table.values[0][0];
+    INFO("searched width " << width_ns << " ns, ramp limited " << reports[0].searches[0].ramp_limited);
+    REQUIRE(std::isfinite(width_ns));
+
+    // 20-80% slew thresholds and a slew derate of 1 in the tt library
+    double ramp = table.index_1[0] * 1e-9 / 0.6;
+    double wide = width_ns * 1e-9;
+    double narrow = wide - 0.5e-12;
+    auto job = hand_deck("pulse", {{"ramp", characterise::number(ramp)},
+                                   {"wide", characterise::number(wide)},
+                                   {"narrow", characterise::number(narrow)},
+                                   {"wide_read", characterise::number(3e-9 + wide + 1e-9)},
+                                   {"narrow_read", characterise::number(3e-9 + narrow + 1e-9)},
+                                   {"stop", characterise::number(3e-9 + wide + 1.2e-9)}});
+    auto results = spice::run_decks({job}, (work / "hand").string(), 1);
+    auto values = spice::read_measures(results[0].log, results[0].log_path,
+                                       {"wide.before", "wide.read", "narrow.before", "narrow.read"});
+    INFO("Q before " << values["wide.before"] << " and " << values["narrow.before"] << " V, at the read "
+                     << values["wide.read"] << " and " << values["narrow.read"] << " V");
+    CHECK(values["wide.before"] >= 0.9 * 1.8);
+    CHECK(values["narrow.before"] >= 0.9 * 1.8);
+    CHECK(values["wide.read"] <= 0.1 * 1.8);
+    CHECK(values["narrow.read"] > 0.1 * 1.8);
+}
+
+TEST_CASE("the clear delay and transition at slew 2 and load 3 agree with a hand deck within 1 ps",
+          "[characterise][ngspice][kit]")
+{
+    auto work = fresh_folder("clear-hand");
+    std::set<std::string> points = {"clear_2_3_clk0_d0", "clear_2_3_clk0_d1", "clear_2_3_clk1_d0", "clear_2_3_clk1_d1"};
+
+    // the kit's grid point, with 20-80% slew thresholds and a slew derate of 1
+    double slew_ns = 0.0531329;
+    double load_pf = 0.0166006;
+    auto job = hand_deck("clear", {{"ramp", characterise::number(slew_ns * 1e-9 / 0.6)},
+                                   {"load", characterise::number(load_pf * 1e-12)}});
+    std::vector<characterise::Report> reports;
+    std::vector<spice::DeckResult> hand;
+    auto tables = characterise::characterise({dfrtp_request(work, points)}, 2, reports, {job}, &hand);
+    const Table& cell_fall = dfrtp_table(tables[0], "Q/RESET_B/clear", "cell_fall");
+    const Table& fall_transition = dfrtp_table(tables[0], "Q/RESET_B/clear", "fall_transition");
+    REQUIRE(cell_fall.index_1[2] == slew_ns);
+    REQUIRE(cell_fall.index_2[3] == load_pf);
+    REQUIRE(std::isfinite(cell_fall.values[2][3]));
+
+    std::vector<std::string> names;
+    for (const auto& side : characterise::clear_sides())
+        for (const char* quantity : {".before", ".end", ".delay", ".transition"})
+            names.push_back(side.name() + quantity);
+    auto values = spice::read_measures(hand[0].log, hand[0].log_path, names);
+    double delay_ns = 0, transition_ns = 0;
+    std::string slowest;
+    for (const auto& side : characterise::clear_sides()) {
+        std::string name = side.name();
+        CHECK(values[name + ".before"] >= 0.9 * 1.8);
+        CHECK(values[name + ".end"] <= 0.1 * 1.8);
+        if (values[name + ".delay"] > delay_ns) {
+            delay_ns = values[name + ".delay"];
+            slowest = name;
+        }
+        transition_ns = std::max(transition_ns, values[name + ".transition"]);
+    }
+    INFO("table " << cell_fall.values[2][3] << " ns, hand " << delay_ns << " ns at " << slowest << "; transition "
+                  << fall_transition.values[2][3] << " and " << transition_ns << " ns");
+    CHECK(std::abs(cell_fall.values[2][3] - delay_ns) <= 0.001);
+    CHECK(std::abs(fall_transition.values[2][3] - transition_ns) <= 0.001);
+}
+
+TEST_CASE("a recovery point of the dfrtp_4 gives a finite value", "[characterise][ngspice][kit]")
+{
+    auto work = fresh_folder("recovery");
+    std::vector<characterise::Report> reports;
+    auto tables = characterise::characterise(
+        {dfrtp_request(work, {"recovery_rising_reset_b_rise_constraint_0_0"})}, 1, reports);
+    REQUIRE(reports[0].searches.size() == 1);
+    double recovery_ns = dfrtp_table(tables[0], "RESET_B/CLK/recovery_rising", "rise_constraint").values[0][0];
+    INFO("recovery " << recovery_ns << " ns");
+    CHECK(std::isfinite(recovery_ns));
+}
+
+TEST_CASE("a removal point of the dfrtp_4 gives a finite value", "[characterise][ngspice][kit]")
+{
+    auto work = fresh_folder("removal");
+    std::vector<characterise::Report> reports;
+    auto tables = characterise::characterise(
+        {dfrtp_request(work, {"removal_rising_reset_b_rise_constraint_0_0"})}, 1, reports);
+    REQUIRE(reports[0].searches.size() == 1);
+    double removal_ns = dfrtp_table(tables[0], "RESET_B/CLK/removal_rising", "rise_constraint").values[0][0];
+    INFO("removal " << removal_ns << " ns");
+    CHECK(std::isfinite(removal_ns));
 }

@@ -64,7 +64,7 @@ rivet::CellDescription sample_description() {
                     {"VGND", "primary_ground", "VNB"},
                     {"VPB", "nwell", ""},
                     {"VNB", "pwell", ""}};
-    cell.ff = {"IQ", "IQ_N", "CLK", "D"};
+    cell.ff = {"IQ", "IQ_N", "CLK", "D", ""};
     cell.arcs = {{"Q", "CLK", "rising_edge", "non_unate"},
                  {"D", "CLK", "setup_rising", ""},
                  {"D", "CLK", "hold_rising", ""},
@@ -406,6 +406,37 @@ TEST_CASE("read_cell reads the dfxtp_1 description", "[writer]") {
 
     REQUIRE(cell.stress_probability.size() == 1);
     CHECK(cell.stress_probability.at("D") == 0.5);
+}
+
+TEST_CASE("read_cell reads the clear of the dfrtp_4 description", "[writer]") {
+    const rivet::CellDescription cell =
+        rivet::read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/sky130_fd_sc_hd__dfrtp_4.toml");
+
+    CHECK(cell.ff.clear == "!RESET_B");
+    CHECK(cell.ff.clocked_on == "CLK");
+    CHECK(cell.ff.next_state == "D");
+    CHECK(cell.inputs() == std::vector<std::string>{"CLK", "D", "RESET_B"});
+    CHECK(cell.has_pin("RESET_B"));
+    CHECK_FALSE(cell.has_pin("RESET"));
+    REQUIRE(cell.arcs.size() == 8);
+    CHECK(cell.arcs[1].related_pin == "RESET_B");
+    CHECK(cell.arcs[1].timing_type == "clear");
+    CHECK(cell.arcs[4].timing_type == "recovery_rising");
+    CHECK(cell.arcs[5].timing_type == "removal_rising");
+    CHECK(cell.arcs[7].pin == "RESET_B");
+    CHECK(cell.arcs[7].timing_type == "min_pulse_width");
+    CHECK(cell.stress_probability.at("RESET_B") == 1.0);
+
+    const rivet::CellDescription plain =
+        rivet::read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/sky130_fd_sc_hd__dfxtp_1.toml");
+    CHECK(plain.ff.clear.empty());
+}
+
+TEST_CASE("read_cell refuses a clear on an undeclared pin", "[writer]") {
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases + "ff_unknown_clear.toml"), rivet::Error,
+                         Catch::Matchers::MessageMatches(ContainsSubstring("ff_unknown_clear.toml") &&
+                                                         ContainsSubstring("ff.clear") &&
+                                                         ContainsSubstring("'RESET' is not a declared pin")));
 }
 
 TEST_CASE("read_cell refuses an unknown key", "[writer]") {

@@ -22,6 +22,8 @@ std::string read_case(const std::string& name)
 }
 
 const std::vector<std::string> expected = {"delay_0_0.cell_rise", "delay_0_0.cell_fall", "setup_d_0_0"};
+const std::vector<std::string> clear_expected = {"clear_2_3_clk1_d0.before", "clear_2_3_clk1_d0.end",
+                                                 "clear_2_3_clk1_d0.cell_fall", "clear_2_3_clk1_d0.fall_transition"};
 
 }
 
@@ -62,4 +64,17 @@ TEST_CASE("a search that printed failed fails the deck", "[measures]")
 {
     CHECK_THROWS_WITH(spice::read_measures(read_case("search_failed.out"), "search_failed.out", expected),
                       ContainsSubstring("setup_d_0_0") && ContainsSubstring("'failed'"));
+}
+
+TEST_CASE("a garbled clear measure fails the deck", "[measures]")
+{
+    CHECK_THROWS_WITH(spice::read_measures(read_case("clear_garbled.out"), "clear_garbled.out", clear_expected),
+                      ContainsSubstring("clear_garbled.out:4") && ContainsSubstring("clear_2_3_clk1_d0.cell_fall") &&
+                          ContainsSubstring("0.08x4213"));
+}
+
+TEST_CASE("a missing clear measure fails the deck", "[measures]")
+{
+    CHECK_THROWS_WITH(spice::read_measures(read_case("clear_missing.out"), "clear_missing.out", clear_expected),
+                      ContainsSubstring("no value printed for clear_2_3_clk1_d0.fall_transition"));
 }

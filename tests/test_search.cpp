@@ -1,5 +1,8 @@
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <map>
+#include <optional>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -28,6 +31,11 @@ struct ToySearch {
     bool tight_may_pass = false;
     double start_lo = -1;                  // an aged start; below zero searches as fresh
     double start_hi = -1;
+    characterise::Rule rule = characterise::Rule::push_out;
+    double want = 1.8;
+    std::string deck = "toy.sp";
+    std::map<std::string, double> params = {};   // a deck other than toy.sp takes these in place of lvl, slope and gate
+    std::optional<characterise::SearchLimits> limits = std::nullopt;   // in place of the fresh or aged ones
 };
 
 // runs each toy search through the production search template, one deck each
@@ -35,35 +43,51 @@ std::vector<spice::DeckResult> run_toys(const std::vector<ToySearch>& toys)
 {
     std::string root = RIVET_SOURCE_DIR;
     std::string search = characterise::read_template(root, "search.ctl");
-    std::string toy = characterise::read_template(root, "../tests/cases/search/toy.sp");
     std::vector<spice::DeckJob> jobs;
     for (const auto& case_ : toys) {
+        std::map<std::string, double> params = case_.params;
+        if (case_.deck == "toy.sp")
+            params = {{"lvl", case_.level}, {"slope", case_.slope}, {"gate", case_.gate}};
+        params["boundary"] = case_.boundary;
+        std::string alterparams;
+        for (const auto& [name, value] : params)
+            alterparams += "alterparam " + name + " = " + number(value) + "\n";
+        alterparams.pop_back();
+
+        characterise::SearchLimits limits = case_.limits       ? *case_.limits
+                                            : case_.start_lo < 0 ? characterise::SearchLimits{}
+                                                                 : characterise::aged_limits();
+        double read = 2.5e-9;
+        double watch = case_.rule == characterise::Rule::rail ? read + characterise::rail_watch : read;
+        double stop = std::max(3e-9, watch + 0.5e-9);
         characterise::Values values = {
             {"name", case_.name},
-            {"params", "alterparam boundary = " + number(case_.boundary) + "\nalterparam lvl = " + number(case_.level) +
-                           "\nalterparam slope = " + std::to_string(case_.slope) + "\nalterparam gate = " +
-                           std::to_string(case_.gate)},
+            {"params", alterparams},
             {"tight", number(case_.tight)},
             {"relaxed", number(case_.relaxed)},
-            {"want", "1.8"},
+            {"want", number(case_.want)},
             {"edge", "1e-09"},
-            {"read", "2.5e-09"},
-            {"stop", "3e-09"},
+            {"read", number(read)},
+            {"watch", number(watch)},
+            {"stop", number(stop)},
             {"step", "1e-12"},
             {"edge_shift", "0"},
             {"output", "q"},
             {"half", "0.9"},
-            {"level_margin", "0.18"},
+            {"level_margin", number(characterise::level_margin * 1.8)},
+            {"rule", std::to_string(static_cast<int>(case_.rule))},
+            {"peak", case_.want > 0.9 ? "min" : "max"},
             {"start_lo", number(case_.start_lo < 0 ? case_.tight : case_.start_lo)},
             {"start_hi", number(case_.start_hi < 0 ? case_.relaxed : case_.start_hi)},
-            {"widenings", case_.start_lo < 0 ? "0" : "2"},
-            {"degrade", "1.1"},
-            {"tolerance", case_.start_lo < 0 ? "5e-13" : "2.5e-13"},
-            {"max_transients", case_.start_lo < 0 ? "20" : "12"},
+            {"widenings", std::to_string(limits.widenings)},
+            {"degrade", number(limits.degrade)},
+            {"tolerance", number(limits.tolerance)},
+            {"max_transients", std::to_string(limits.max_transients)},
             {"retry_step", "5e-13"},
             {"tight_may_pass", case_.tight_may_pass ? "1" : "0"}};
         std::string control = characterise::fill(search, values, "decks/search.ctl");
-        jobs.push_back({case_.name, characterise::fill(toy, {{"control", control}}, "toy.sp")});
+        std::string toy = characterise::read_template(root, "../tests/cases/search/" + case_.deck);
+        jobs.push_back({case_.name, characterise::fill(toy, {{"control", control}}, case_.deck)});
     }
     // ctest runs the cases side by side, so each takes a folder of its own
     auto folder = scratch("search-" + toys.front().name);
@@ -73,7 +97,7 @@ std::vector<spice::DeckResult> run_toys(const std::vector<ToySearch>& toys)
 std::vector<std::string> outputs(const std::string& name, bool with_value = true)
 {
     std::vector<std::string> names = {name + ".error", name + ".transients", name + ".limited", name + ".retries",
-                                      name + ".widened"};
+                                      name + ".widened", name + ".reference"};
     if (with_value)
         names.push_back(name);
     return names;
@@ -150,6 +174,105 @@ TEST_CASE("a boundary outside the bracket fails unless the tight end may pass", 
 
 namespace {
 
+// a toy resting at rest that stands off it by dip at the time at, when off is below the boundary
+ToySearch rail_toy(const std::string& name, double rest, double dip, double at)
+{
+    ToySearch toy{name};
+    toy.deck = "toy_rail.sp";
+    toy.rule = characterise::Rule::rail;
+    toy.want = rest;
+    toy.params = {{"rest", rest}, {"dip", dip}, {"at", at}};
+    return toy;
+}
+
+ToySearch push_toy(const std::string& name, double push)
+{
+    ToySearch toy{name};
+    toy.deck = "toy_push.sp";
+    toy.params = {{"push", push}};
+    return toy;
+}
+
+}
+
+TEST_CASE("a held output that leaves its rail by more than 10% of VDD fails the offset", "[search][ngspice]")
+{
+    auto results = run_toys({rail_toy("low_out", 0, 0.101 * 1.8, 1.5e-9), rail_toy("low_in", 0, 0.099 * 1.8, 1.5e-9),
+                             rail_toy("high_out", 1.8, -0.101 * 1.8, 1.5e-9),
+                             rail_toy("high_in", 1.8, -0.099 * 1.8, 1.5e-9)});
+
+    auto low_out = spice::read_measures(results[0].log, results[0].log_path, outputs("low_out"));
+    CHECK(low_out["low_out"] >= 1.0);
+    CHECK(low_out["low_out"] <= 1.0 + 0.0005);
+
+    // passing everywhere, the search reaches the tight end, which may not pass
+    CHECK_THROWS_AS(spice::read_measures(results[1].log, results[1].log_path, outputs("low_in")), Error);
+    auto low_in = spice::read_measures(results[1].log, results[1].log_path, outputs("low_in", false));
+    CHECK(low_in["low_in.error"] == 3);
+
+    auto high_out = spice::read_measures(results[2].log, results[2].log_path, outputs("high_out"));
+    CHECK(high_out["high_out"] >= 1.0);
+    CHECK(high_out["high_out"] <= 1.0 + 0.0005);
+
+    auto high_in = spice::read_measures(results[3].log, results[3].log_path, outputs("high_in", false));
+    CHECK(high_in["high_in.error"] == 3);
+}
+
+TEST_CASE("the rail is watched from the edge until 2 ns past the read", "[search][ngspice]")
+{
+    double read = 2.5e-9;
+    auto results = run_toys({rail_toy("inside_watch", 0, 0.5 * 1.8, read + 1e-9),
+                             rail_toy("after_watch", 0, 0.5 * 1.8, read + characterise::rail_watch + 0.1e-9)});
+
+    auto inside = spice::read_measures(results[0].log, results[0].log_path, outputs("inside_watch"));
+    CHECK(inside["inside_watch"] >= 1.0);
+    CHECK(inside["inside_watch"] <= 1.0 + 0.0005);
+
+    auto after = spice::read_measures(results[1].log, results[1].log_path, outputs("after_watch", false));
+    CHECK(after["after_watch.error"] == 3);
+}
+
+TEST_CASE("a delay pushed out by more than 10% fails the offset", "[search][ngspice]")
+{
+    auto results = run_toys({push_toy("pushed_out", 0.101), push_toy("pushed_in", 0.099)});
+
+    auto out = spice::read_measures(results[0].log, results[0].log_path, outputs("pushed_out"));
+    CHECK(out["pushed_out"] >= 1.0);
+    CHECK(out["pushed_out"] <= 1.0 + 0.0005);
+    CHECK(std::abs(out["pushed_out.reference"] - 0.1) <= 0.0001);
+
+    auto in = spice::read_measures(results[1].log, results[1].log_path, outputs("pushed_in", false));
+    CHECK(in["pushed_in.error"] == 3);
+}
+
+TEST_CASE("under the level rule an output at its level at the read passes whatever its delay", "[search][ngspice]")
+{
+    // late by 1 ps per ps short of the boundary, and at its level by the read even at the tight end
+    ToySearch late{"late_level", 1e-9, 0, 2e-9, 1.8, 1, 0};
+    late.rule = characterise::Rule::level;
+    late.tight_may_pass = true;
+    ToySearch late_push{"late_push", 1e-9, 0, 2e-9, 1.8, 1, 0};
+    ToySearch absent{"absent_level"};
+    absent.rule = characterise::Rule::level;
+    auto results = run_toys({late, late_push, absent});
+
+    auto level = spice::read_measures(results[0].log, results[0].log_path, outputs("late_level"));
+    CHECK(level["late_level.limited"] == 1);
+    CHECK(level["late_level"] == 0);
+    CHECK(level["late_level.transients"] == 2);
+
+    // the same toy under the push-out rule
+    auto push = spice::read_measures(results[1].log, results[1].log_path, outputs("late_push"));
+    CHECK(push["late_push"] >= 1.0 - 0.0011);
+    CHECK(push["late_push"] <= 1.0 - 0.0011 + 0.0005);
+
+    auto absent_values = spice::read_measures(results[2].log, results[2].log_path, outputs("absent_level"));
+    CHECK(absent_values["absent_level"] >= 1.0);
+    CHECK(absent_values["absent_level"] <= 1.0 + 0.0005);
+}
+
+namespace {
+
 // an aged toy whose boundary lies at the bracket's centre plus an offset
 ToySearch aged_toy(const std::string& name, characterise::Bracket bracket, double boundary)
 {
@@ -220,14 +343,22 @@ TEST_CASE("an aged search narrows to 0.25 ps from its bracket and may move it tw
     CHECK(thrice["above_thrice.error"] == 6);
 }
 
-// The first aged search at ss_100C_1v60 and a 5 ns slew spans 873 ps at 80 mV and 248 ps at the
-// first training shift of 20 mV; narrowing either to 0.25 ps takes more than the 12 transients of
-// an aged search. The case stays in as a listed miss (signoff/pending, plan:search:first-aged-ss).
-TEST_CASE("the first aged search at ss, 5 ns and 20 mV ends within 12 transients", "[search][ngspice][!mayfail]")
+// The first aged search at ss_100C_1v60 and a 5 ns slew spans 248 ps at the first training
+// shift of 20 mV (873 ps at 80 mV), and narrowing it to 0.25 ps takes 13 transients, one more
+// than a later aged search may run; the first aged search of a point has the fresh count of 20
+TEST_CASE("the first aged search at ss, 5 ns and 20 mV ends within 20 transients", "[search][ngspice]")
 {
     auto bracket = characterise::first_aged_bracket(1e-9, 20, 1.6, 5e-9 / 0.6);
-    auto results = run_toys({aged_toy("first_ss", bracket, 1.04e-9)});
-    auto values = spice::read_measures(results[0].log, results[0].log_path, outputs("first_ss", false));
+    ToySearch toy = aged_toy("first_ss", bracket, 1.04e-9);
+    toy.limits = characterise::first_aged_limits();
+    REQUIRE(toy.limits->max_transients == 20);
+    REQUIRE(toy.limits->tolerance == 0.25e-12);
+    REQUIRE(toy.limits->widenings == 2);
+    auto results = run_toys({toy});
+
+    auto values = spice::read_measures(results[0].log, results[0].log_path, outputs("first_ss"));
     CHECK(values["first_ss.error"] == 0);
-    CHECK(values["first_ss.transients"] <= 12);
+    CHECK(values["first_ss.transients"] <= 20);
+    CHECK(values["first_ss"] >= 1.04);
+    CHECK(values["first_ss"] <= 1.04 + 0.00025);
 }

@@ -24,17 +24,20 @@ constexpr double pico = 1e-12;
 constexpr double settle_fixed = 0.5 * nano;
 constexpr double settle_per_farad = 12.0 * nano / pico;
 
-// every edge of the two sources; an edge left unset is parked after the end of the transient
+// every edge of the three sources; an edge left unset is parked after the end of the transient.
+// The reset source exists only in a cell with a clear pin, and blev below zero is its inactive level
 struct Waveform {
-    double cl = 1e-15, dlev = 0, off = 0;
+    double cl = 1e-15, dlev = 0, off = 0, blev = -1;
     double c[5] = {-1, -1, -1, -1, -1};
     double r[5] = {0, 0, 0, 0, 0};
     double d[2] = {-1, -1};
     double q[2] = {0, 0};
-    int kc2 = 0, kc3 = 0, kc4 = 0, kd1 = 0, kd2 = 0;
+    double b[2] = {-1, -1};
+    double s[2] = {0, 0};
+    int kc2 = 0, kc3 = 0, kc4 = 0, kd1 = 0, kd2 = 0, kb1 = 0, kb2 = 0;
 
-    // clock edges after c3 move with it, so they park after the unshifted stop; data edges
-    // park after the latest stop and beyond the parked clock edges at their furthest shift
+    // clock edges after c3 move with it, so they park after the unshifted stop; data and reset
+    // edges park after the latest stop and beyond the parked clock edges at their furthest shift
     void park(double clock_stop, double data_stop, double ramp, double shift = 0)
     {
         double next = clock_stop + ramp + 1 * nano;
@@ -51,9 +54,15 @@ struct Waveform {
                 q[k] = ramp;
                 next += ramp + 1 * nano;
             }
+        for (int k = 0; k < 2; ++k)
+            if (b[k] < 0) {
+                b[k] = next;
+                s[k] = ramp;
+                next += ramp + 1 * nano;
+            }
     }
 
-    // the breakpoints of both sources must rise strictly at both ends of a search
+    // the breakpoints of every source must rise strictly at both ends of a search
     void check(double offset, const std::string& point) const
     {
         std::vector<Edge> clock = {{c[0], r[0]},
@@ -62,10 +71,11 @@ struct Waveform {
                                    {c[3] + (kc3 + kc4) * offset, r[3]},
                                    {c[4] + kc3 * offset, r[4]}};
         std::vector<Edge> data = {{d[0] - kd1 * offset, q[0]}, {d[1] + kd2 * offset, q[1]}};
-        check_edges(clock, data, point);
+        std::vector<Edge> reset = {{b[0] - kb1 * offset, s[0]}, {b[1] + kb2 * offset, s[1]}};
+        check_edges(clock, data, point, reset);
     }
 
-    std::string alterparams() const
+    std::string alterparams(double reset_inactive) const
     {
         std::string out;
         auto line = [&](const std::string& name, double value) { out += "alterparam " + name + " = " + number(value) + "\n"; };
@@ -85,6 +95,13 @@ struct Waveform {
         line("kc4", kc4);
         line("kd1", kd1);
         line("kd2", kd2);
+        line("blev", blev < 0 ? reset_inactive : blev);
+        for (int k = 0; k < 2; ++k) {
+            line("b" + std::to_string(k + 1), b[k]);
+            line("s" + std::to_string(k + 1), s[k]);
+        }
+        line("kb1", kb1);
+        line("kb2", kb2);
         out.pop_back();
         return out;
     }
@@ -105,6 +122,12 @@ struct DelayPoint {
     std::string name;
 };
 
+struct ClearPoint {
+    std::size_t i = 0, j = 0;
+    ClearSide side;
+    std::string name;
+};
+
 }
 
 struct Plan {
@@ -117,6 +140,8 @@ struct Plan {
     CellTables tables;                     // indices filled, values zero
     std::vector<DelayPoint> delays;
     std::string delay_arc;
+    std::vector<ClearPoint> clears;
+    std::string clear_arc;
     std::vector<SearchPoint> searches;
     std::vector<std::string> capacitance_pins;
     double vdd = 0;
@@ -147,18 +172,22 @@ Table& find_table(Arc& arc, const std::string& name)
     fail("arc " + arc.key() + " has no table " + name);
 }
 
+// the tables a timing type may have, in the order they are written
 std::vector<std::string> table_names(const std::string& timing_type)
 {
-    if (timing_type == "rising_edge" || timing_type == "falling_edge" || timing_type == "combinational")
+    if (timing_type == "rising_edge" || timing_type == "falling_edge" || timing_type == "combinational" ||
+        timing_type == "clear")
         return {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
-    if (timing_type == "setup_rising" || timing_type == "hold_rising" || timing_type == "min_pulse_width")
+    if (timing_type == "setup_rising" || timing_type == "hold_rising" || timing_type == "recovery_rising" ||
+        timing_type == "removal_rising" || timing_type == "min_pulse_width")
         return {"rise_constraint", "fall_constraint"};
     fail("timing type " + timing_type + " is not characterised yet");
 }
 
 std::pair<std::string, std::string> variables(const std::string& timing_type)
 {
-    if (timing_type == "setup_rising" || timing_type == "hold_rising")
+    if (timing_type == "setup_rising" || timing_type == "hold_rising" || timing_type == "recovery_rising" ||
+        timing_type == "removal_rising")
         return {"related_pin_transition", "constrained_pin_transition"};
     if (timing_type == "min_pulse_width")
         return {"related_pin_transition", ""};
@@ -181,12 +210,13 @@ CellTables layout(const CellDescription& cell, const liberty::KitLibrary& kit_li
         arc.related_pin = description.related_pin;
         arc.timing_type = description.timing_type;
         arc.timing_sense = description.timing_sense;
+        // an arc has the tables the kit gives it, so that a clear arc has only the fall
         const liberty::TableIndex* first = nullptr;
         for (const auto& name : table_names(arc.timing_type)) {
             std::string key = liberty::index_key(arc.pin, arc.related_pin, arc.timing_type, name);
             auto index = kit_cell.indices.find(key);
             if (index == kit_cell.indices.end())
-                fail(kit_path + ": " + cell.name + " has no table " + key + " to take the index from");
+                continue;
             if (first && (index->second.index_1 != first->index_1 || index->second.index_2 != first->index_2))
                 fail(kit_path + ": the tables of " + cell.name + " " + arc.key() + " have different indices");
             first = &index->second;
@@ -203,6 +233,8 @@ CellTables layout(const CellDescription& cell, const liberty::KitLibrary& kit_li
             table.values.assign(rows, std::vector<double>(columns, std::nan("")));
             arc.tables.push_back(table);
         }
+        if (arc.tables.empty())
+            fail(kit_path + ": " + cell.name + " has no table of " + arc.key() + " to take the index from");
         tables.arcs.push_back(arc);
     }
     return tables;
@@ -244,6 +276,7 @@ struct Context {
     std::string search_template;
     std::string sweep_template;
     std::string control;
+    double reset_inactive = 0;             // V on the reset pin while it does not clear
 
     bool wanted(const std::string& name) const { return request.only.empty() || request.only.count(name); }
 };
@@ -285,7 +318,7 @@ void add_delay(Context& context, const Table& index, std::size_t i, std::size_t 
     double vdd = context.plan.vdd;
     Values values = common_values(context);
     values["name"] = point.name;
-    values["params"] = wave.alterparams();
+    values["params"] = wave.alterparams(context.reset_inactive);
     values["step"] = number(max_step(slew));
     values["stop"] = number(stop);
     values["end"] = number(stop - timing.margin(0.05));
@@ -309,6 +342,7 @@ struct SearchSetup {
     double slower_ramp = 0;                // full swing of the slower pin, s
     int edge_shift = 0;                    // edge, read and stop move by this times off
     bool tight_may_pass = false;
+    Rule rule = Rule::push_out;
 };
 
 void add_search(Context& context, SearchPoint point, SearchSetup setup)
@@ -316,6 +350,13 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
     if (!context.wanted(point.name))
         return;
     point.want = setup.want;
+
+    // a master that resolves late can move a held output after the read, so the rail is watched longer
+    double watch = setup.read;
+    if (setup.rule == Rule::rail) {
+        watch = setup.read + context.request.corner.time_scale * rail_watch;
+        setup.stop = std::max(setup.stop, watch + context.timing.margin(0.05));
+    }
     double park_ramp = std::max({setup.wave.r[0], setup.wave.q[0], setup.wave.q[1], setup.wave.r[2]});
     double latest_stop = setup.stop + std::max(setup.edge_shift * setup.tight, setup.edge_shift * setup.relaxed);
     double shift = std::max(std::abs(setup.tight), std::abs(setup.relaxed));
@@ -327,7 +368,7 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
     const auto& request = context.request;
     Values values = common_values(context);
     values["name"] = point.name;
-    values["params"] = setup.wave.alterparams();
+    values["params"] = setup.wave.alterparams(context.reset_inactive);
     values["relaxed"] = number(setup.relaxed);
     values["want"] = number(setup.want);
     values["edge"] = number(setup.edge);
@@ -335,9 +376,11 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
     values["stop"] = number(setup.stop);
     values["step"] = number(setup.step);
     values["edge_shift"] = std::to_string(setup.edge_shift);
-    values["level_margin"] = number(0.1 * vdd);
+    values["level_margin"] = number(level_margin * vdd);
 
     if (request.sweep.count > 0) {
+        if (setup.rule != Rule::push_out)
+            fail(point.name + ": a sweep of offsets reads the push-out rule only");
         const auto& sweep = request.sweep;
         values["from"] = number(sweep.from);
         values["spacing"] = number(sweep.count > 1 ? (sweep.to - sweep.from) / (sweep.count - 1) : 0);
@@ -350,7 +393,9 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
     } else {
         auto start = request.starts.find(point.name);
         point.aged = start != request.starts.end();
-        const SearchLimits& limits = point.aged ? request.aged : request.limits;
+        const SearchLimits& limits = !point.aged                 ? request.limits
+                                     : start->second.predicted ? request.aged
+                                                               : request.first_aged;
         Bracket bracket{setup.tight, setup.relaxed};
         if (point.aged) {
             double fresh = start->second.fresh_ns * nano;
@@ -358,6 +403,9 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
                           ? predicted_bracket(fresh, start->second.increment_ns * nano)
                           : first_aged_bracket(fresh, request.shift_mV, vdd, setup.slower_ramp);
         }
+        values["rule"] = std::to_string(static_cast<int>(setup.rule));
+        values["watch"] = number(watch);
+        values["peak"] = setup.want > vdd / 2 ? "min" : "max";
         values["tight"] = number(setup.tight);
         values["start_lo"] = number(bracket.lo);
         values["start_hi"] = number(bracket.hi);
@@ -381,21 +429,41 @@ std::string search_name(const Arc& arc, const std::string& table, std::size_t i,
     return capture < 0 ? name : name + "_capture" + std::to_string(capture);
 }
 
-// setup and hold of the data pin against the clock; the constrained edge has the point's data slew
+// one edge source of the waveform: the data or the reset
+struct Source {
+    double* edges;
+    double* ramps;
+    double* level;
+};
+
+Source data_source(Waveform& wave) { return {wave.d, wave.q, &wave.dlev}; }
+Source reset_source(Waveform& wave) { return {wave.b, wave.s, &wave.blev}; }
+
+// setup and hold of the data pin, and recovery and removal of the reset pin, against the clock;
+// the constrained edge has the point's constrained slew. Recovery is timed as a setup with the data
+// held at 1, and removal as a hold after which reset must keep Q at its low rail
 void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::size_t i, std::size_t j)
 {
     const auto& kit = context.plan.kit;
     const Timing& timing = context.timing;
     double vdd = context.plan.vdd;
-    bool setup = arc.timing_type == "setup_rising";
-    bool data_rises = table.name == "rise_constraint";
+    bool on_reset = arc.timing_type == "recovery_rising" || arc.timing_type == "removal_rising";
+    bool setup = arc.timing_type == "setup_rising" || arc.timing_type == "recovery_rising";
+    bool rises = table.name == "rise_constraint";
     double clock_ramp = full_ramp(kit, table.index_1[i], true);
-    double data_ramp = full_ramp(kit, table.index_2[j], data_rises);
-    double aux = std::min(clock_ramp, data_ramp);
+    double constrained_ramp = full_ramp(kit, table.index_2[j], rises);
+    double aux = std::min(clock_ramp, constrained_ramp);
     double settle = timing.settle(timing.light);
 
     SearchSetup s;
     Waveform& wave = s.wave;
+    Source constrained = on_reset ? reset_source(wave) : data_source(wave);
+    if (on_reset) {
+        if (!rises || context.reset_inactive != vdd)
+            fail(context.request.cell + ": " + arc.key() + " " + table.name +
+                 " is characterised only as the release of an active-low reset");
+        wave.dlev = vdd;
+    }
     wave.cl = timing.light;
     wave.c[0] = 0.1 * nano + aux;
     wave.r[0] = aux;
@@ -403,41 +471,148 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
     wave.r[1] = aux;
     wave.r[2] = clock_ramp;
 
-    // the constrained data edge stays put and the capture edge c3 moves, so that a transient
-    // ends soon after the capture however slow the data ramp is
+    // the constrained edge stays put and the capture edge c3 moves, so that a transient ends soon
+    // after the capture however slow the constrained ramp is
     if (setup) {
-        // data leaves dlev at d1, and the capture follows it by off
-        wave.dlev = data_rises ? 0 : vdd;
-        s.relaxed = clock_ramp / 2 + data_ramp / 2 + timing.margin(1);
-        s.tight = -(clock_ramp / 2 + data_ramp / 2 + timing.margin(0.5));
-        wave.d[0] = wave.c[1] + aux / 2 + clock_ramp / 2 - s.tight + timing.margin(0.2);
-        wave.q[0] = data_ramp;
-        wave.c[2] = wave.d[0];
+        // the constrained pin leaves its level at its first edge, and the capture follows by off
+        *constrained.level = rises ? 0 : vdd;
+        s.relaxed = clock_ramp / 2 + constrained_ramp / 2 + timing.margin(1);
+        s.tight = -(clock_ramp / 2 + constrained_ramp / 2 + timing.margin(0.5));
+        constrained.edges[0] = wave.c[1] + aux / 2 + clock_ramp / 2 - s.tight + timing.margin(0.2);
+        constrained.ramps[0] = constrained_ramp;
+        wave.c[2] = constrained.edges[0];
         wave.kc3 = 1;
         s.edge_shift = 1;
     } else {
-        // data leaves dlev after the capture at c1 and returns at d2, which follows the capture by off
-        wave.dlev = data_rises ? vdd : 0;
-        wave.d[0] = wave.c[0] + aux + timing.margin(0.5);
-        wave.q[0] = aux;
-        s.relaxed = clock_ramp / 2 + data_ramp / 2 + timing.margin(0.5);
-        s.tight = -(clock_ramp / 2 + data_ramp / 2 + timing.margin(1));
+        // the constrained pin leaves its level after the capture at c1 and returns at its second
+        // edge, which follows the capture by off
+        *constrained.level = rises ? vdd : 0;
+        constrained.edges[0] = wave.c[0] + aux + timing.margin(0.5);
+        constrained.ramps[0] = aux;
+        s.relaxed = clock_ramp / 2 + constrained_ramp / 2 + timing.margin(0.5);
+        s.tight = -(clock_ramp / 2 + constrained_ramp / 2 + timing.margin(1));
         double earliest_capture = std::max(wave.c[1] + aux / 2 + timing.margin(0.2),
-                                           wave.d[0] + aux / 2 + timing.margin(1)) + clock_ramp / 2;
-        wave.d[1] = std::max(earliest_capture + s.relaxed, wave.d[0] + aux / 2 + data_ramp / 2 + timing.margin(0.2));
-        wave.q[1] = data_ramp;
-        wave.c[2] = wave.d[1];
+                                           constrained.edges[0] + aux / 2 + timing.margin(1)) + clock_ramp / 2;
+        constrained.edges[1] = std::max(earliest_capture + s.relaxed,
+                                        constrained.edges[0] + aux / 2 + constrained_ramp / 2 + timing.margin(0.2));
+        constrained.ramps[1] = constrained_ramp;
+        wave.c[2] = constrained.edges[1];
         wave.kc3 = -1;
         s.edge_shift = -1;
     }
-    s.want = vdd - wave.dlev;
-    s.slower_ramp = std::max(clock_ramp, data_ramp);
+    if (on_reset) {
+        // recovery captures the 1 on D once reset lets go; removal must keep the cleared 0
+        s.want = setup ? vdd : 0;
+        s.rule = setup ? Rule::push_out : Rule::rail;
+    } else {
+        s.want = vdd - wave.dlev;
+    }
+    s.slower_ramp = std::max(clock_ramp, constrained_ramp);
     s.edge = wave.c[2];
     s.read = wave.c[2] + clock_ramp / 2 + settle + timing.margin(0.2);
     s.stop = s.read + timing.margin(0.05);
     s.step = max_step(std::min(table.index_1[i], table.index_2[j]));
 
     add_search(context, {arc.key(), table.name, i, j, search_name(arc, table.name, i, j, -1)}, s);
+}
+
+// a low pulse of the reset pin, of width off, which must clear Q from high and leave it low; the
+// clock has been low for 1 ns when it comes, so that the latches sit in their settled hold state
+void add_reset_pulse(Context& context, const Arc& arc, const Table& table, std::size_t i)
+{
+    const auto& kit = context.plan.kit;
+    const Timing& timing = context.timing;
+    double vdd = context.plan.vdd;
+    if (table.name != "fall_constraint" || context.reset_inactive != vdd)
+        fail(context.request.cell + ": " + arc.key() + " " + table.name +
+             " is characterised only as the low pulse of an active-low reset");
+    double ramp = full_ramp(kit, table.index_1[i], false);
+    double aux = full_ramp(kit, table.index_1.front(), true);
+    double settle = timing.settle(timing.light);
+
+    SearchSetup s;
+    Waveform& wave = s.wave;
+    wave.cl = timing.light;
+    wave.dlev = vdd;
+    wave.c[0] = 0.1 * nano + aux;
+    wave.r[0] = aux;
+    wave.c[1] = wave.c[0] + aux + settle;
+    wave.r[1] = aux;
+    wave.blev = vdd;
+    wave.b[0] = wave.c[1] + aux / 2 + timing.margin(1) + ramp / 2;
+    wave.s[0] = ramp;
+    wave.b[1] = wave.b[0];
+    wave.s[1] = ramp;
+    wave.kb2 = 1;
+    s.relaxed = ramp + timing.margin(1);
+    s.tight = ramp + 1 * pico;
+    s.tight_may_pass = true;
+    s.rule = Rule::level;
+    s.want = 0;
+    s.slower_ramp = ramp;
+    s.edge = wave.b[0];
+    s.read = wave.b[1] + s.relaxed + ramp / 2 + settle + timing.margin(0.5);
+    s.stop = s.read + timing.margin(0.05);
+    s.step = max_step(table.index_1[i]);
+
+    add_search(context, {arc.key(), table.name, i, 0, search_name(arc, table.name, i, 0, -1)}, s);
+}
+
+// the clear delay with Q high before, at one state of the clock and the data; every edge has the
+// point's slew, as in the delay transients, so that the step follows it
+void add_clear(Context& context, const Table& index, std::size_t i, std::size_t j, const ClearSide& side,
+               const std::string& clear_template)
+{
+    const auto& kit = context.plan.kit;
+    const Timing& timing = context.timing;
+    double vdd = context.plan.vdd;
+    ClearPoint point{i, j, side, "clear_" + std::to_string(i) + "_" + std::to_string(j) + "_" + side.name()};
+    if (!context.wanted(point.name))
+        return;
+    if (context.reset_inactive != vdd)
+        fail(context.request.cell + ": the clear arc is characterised only for an active-low reset");
+
+    double ramp = full_ramp(kit, index.index_1[i], false);
+    double aux = full_ramp(kit, index.index_1[i], true);
+    double load = index.index_2[j] * pico;
+    double settle = timing.settle(load);
+    Waveform wave;
+    wave.cl = load;
+    wave.dlev = vdd;
+    wave.c[0] = 0.1 * nano + aux;
+    wave.r[0] = aux;
+    double next = wave.c[0] + aux + settle;
+    if (!side.clock_high) {
+        wave.c[1] = next;
+        wave.r[1] = aux;
+        next += aux + timing.margin(0.1);
+    }
+    if (!side.data_high) {
+        wave.d[0] = next;
+        wave.q[0] = aux;
+        next += aux + timing.margin(0.1);
+    }
+    wave.blev = vdd;
+    wave.b[0] = next + timing.margin(0.5) + ramp / 2;
+    wave.s[0] = ramp;
+    double stop = wave.b[0] + ramp / 2 + settle;
+    wave.park(stop, stop, aux);
+    wave.check(0, point.name);
+
+    Values values = common_values(context);
+    values["name"] = point.name;
+    values["params"] = wave.alterparams(context.reset_inactive);
+    values["step"] = number(max_step(index.index_1[i]));
+    values["stop"] = number(stop);
+    values["edge"] = number(wave.b[0]);
+    values["before"] = number(wave.b[0] - ramp / 2);
+    values["end"] = number(stop - timing.margin(0.05));
+    values["fall_low"] = number(vdd * kit.slew_lower_threshold_pct_fall / 100);
+    values["fall_high"] = number(vdd * kit.slew_upper_threshold_pct_fall / 100);
+    context.control += fill(clear_template, values, "decks/clear.ctl") + "\n";
+    for (const char* suffix : {".before", ".end", ".cell_fall", ".fall_transition"})
+        context.plan.expected.push_back(point.name + suffix);
+    context.plan.clears.push_back(point);
 }
 
 // a clock pulse of width off after which the cell must hold the captured value
@@ -486,7 +661,7 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
     add_search(context, {arc.key(), table.name, i, 0, search_name(arc, table.name, i, 0, capture), capture}, s);
 }
 
-void add_capacitance(Context& context, const PinDescription& pin, bool is_clock, double slew,
+void add_capacitance(Context& context, const PinDescription& pin, const std::string& source, double slew,
                      const std::string& capacitance_template)
 {
     std::string name = "capacitance_" + lower(pin.name);
@@ -498,14 +673,20 @@ void add_capacitance(Context& context, const PinDescription& pin, bool is_clock,
     double first = 0.1 * nano + ramp;
     double second = first + ramp + 2 * nano;
     double stop = second + ramp + 2 * nano;
-    if (is_clock) {
+    // every source rises first, so the reset starts asserted
+    if (source == "vclk") {
         wave.c[0] = first;
         wave.c[1] = second;
         wave.r[0] = wave.r[1] = ramp;
-    } else {
+    } else if (source == "vdat") {
         wave.d[0] = first;
         wave.d[1] = second;
         wave.q[0] = wave.q[1] = ramp;
+    } else {
+        wave.blev = 0;
+        wave.b[0] = first;
+        wave.b[1] = second;
+        wave.s[0] = wave.s[1] = ramp;
     }
     wave.park(stop, stop, ramp);
     wave.check(0, name);
@@ -513,10 +694,10 @@ void add_capacitance(Context& context, const PinDescription& pin, bool is_clock,
     Values values;
     values["name"] = name;
     values["pin"] = pin.name;
-    values["params"] = wave.alterparams();
+    values["params"] = wave.alterparams(context.reset_inactive);
     values["step"] = number(max_step(slew));
     values["stop"] = number(stop);
-    values["source"] = is_clock ? "vclk" : "vdat";
+    values["source"] = source;
     values["rise_from"] = number(first - ramp / 2);
     values["rise_to"] = number(first + ramp / 2 + 1.5 * nano);
     values["fall_from"] = number(second - ramp / 2);
@@ -553,6 +734,15 @@ Plan make_plan(const Request& request)
         if (pin.direction == "output")
             context.output = lower(pin.name);
 
+    // an active-low reset rests high, and a cell without one rests its unused source at 0
+    std::string reset_pin;
+    if (!ff.clear.empty()) {
+        if (ff.clear.size() < 2 || ff.clear[0] != '!' || !plan.cell.has_pin(ff.clear.substr(1)))
+            fail(request.cell + ": clear '" + ff.clear + "' is characterised only as one active-low pin (!PIN)");
+        reset_pin = ff.clear.substr(1);
+        context.reset_inactive = plan.vdd;
+    }
+
     // the first delay arc gives the fast slew and the light load of the other tests
     const Arc* delay_arc = nullptr;
     for (const auto& arc : plan.tables.arcs)
@@ -578,22 +768,44 @@ Plan make_plan(const Request& request)
         for (std::size_t j = 0; j < delay_index.index_2.size(); ++j)
             add_delay(context, delay_index, i, j, delay_template);
 
+    // reset to output, at every side state
+    std::string clear_template = read_template(request.root, "clear.ctl");
+    for (const auto& arc : plan.tables.arcs) {
+        if (arc.timing_type != "clear")
+            continue;
+        if (arc.related_pin != reset_pin || arc.tables.size() != 2 || arc.tables[0].name != "cell_fall")
+            fail(request.cell + ": " + arc.key() + " is characterised only as the fall of Q from the ff group's clear");
+        plan.clear_arc = arc.key();
+        for (std::size_t i = 0; i < arc.tables[0].index_1.size(); ++i)
+            for (std::size_t j = 0; j < arc.tables[0].index_2.size(); ++j)
+                for (const auto& side : clear_sides())
+                    add_clear(context, arc.tables[0], i, j, side, clear_template);
+    }
+
     // constraints
     for (const auto& arc : plan.tables.arcs) {
-        if (arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising") {
-            if (arc.related_pin != ff.clocked_on || arc.pin != ff.next_state)
-                fail(request.cell + ": " + arc.key() + " is not between the ff group's clock and data");
+        if (arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising" ||
+            arc.timing_type == "recovery_rising" || arc.timing_type == "removal_rising") {
+            bool on_reset = arc.timing_type == "recovery_rising" || arc.timing_type == "removal_rising";
+            if (arc.related_pin != ff.clocked_on || arc.pin != (on_reset ? reset_pin : ff.next_state))
+                fail(request.cell + ": " + arc.key() + " is not between the ff group's clock and " +
+                     (on_reset ? "clear" : "data"));
             for (const auto& table : arc.tables)
                 for (std::size_t i = 0; i < table.index_1.size(); ++i)
                     for (std::size_t j = 0; j < table.index_2.size(); ++j)
                         add_setup_hold(context, arc, table, i, j);
         } else if (arc.timing_type == "min_pulse_width") {
-            if (arc.pin != ff.clocked_on)
-                fail(request.cell + ": min_pulse_width is characterised on the clock only");
+            if (arc.pin != arc.related_pin || (arc.pin != ff.clocked_on && arc.pin != reset_pin))
+                fail(request.cell + ": min_pulse_width is characterised on the clock and the clear pin only");
             for (const auto& table : arc.tables)
-                for (std::size_t i = 0; i < table.index_1.size(); ++i)
+                for (std::size_t i = 0; i < table.index_1.size(); ++i) {
+                    if (arc.pin == reset_pin) {
+                        add_reset_pulse(context, arc, table, i);
+                        continue;
+                    }
                     for (int capture : {1, 0})
                         add_pulse(context, arc, table, i, capture);
+                }
         }
     }
 
@@ -602,10 +814,12 @@ Plan make_plan(const Request& request)
     for (const auto& pin : plan.cell.pins) {
         if (pin.direction != "input" || request.delays_only)
             continue;
-        bool is_clock = pin.name == ff.clocked_on;
-        if (!is_clock && pin.name != ff.next_state)
+        std::string source = pin.name == ff.clocked_on ? "vclk" : pin.name == ff.next_state ? "vdat" : "";
+        if (pin.name == reset_pin)
+            source = "vrst";
+        if (source.empty())
             fail(request.cell + ": input " + pin.name + " has no capacitance test");
-        add_capacitance(context, pin, is_clock, delay_index.index_1.front(), capacitance_template);
+        add_capacitance(context, pin, source, delay_index.index_1.front(), capacitance_template);
     }
 
     // whole deck
@@ -620,6 +834,10 @@ Plan make_plan(const Request& request)
                    {"ports", instance_ports(subcircuit, plan.cell)},
                    {"clock", lower(ff.clocked_on)},
                    {"data", lower(ff.next_state)},
+                   {"reset_inactive", number(context.reset_inactive)},
+                   {"reset_source", reset_pin.empty() ? "" : "vrst " + lower(reset_pin) + " 0 pwl(0 {blev}\n"
+                                                             "+ {b1-kb1*off-s1/2} {blev} {b1-kb1*off+s1/2} {vdd-blev}\n"
+                                                             "+ {b2+kb2*off-s2/2} {vdd-blev} {b2+kb2*off+s2/2} {blev})\n"},
                    {"output", context.output},
                    {"control", context.control}};
     plan.deck_text = fill(read_template(request.root, "flip_flop.sp"), deck, "decks/flip_flop.sp");
@@ -628,6 +846,8 @@ Plan make_plan(const Request& request)
         plan.deck_name += ".sweep";
     if (request.delays_only)
         plan.deck_name += ".delays";
+    if (!request.only.empty())
+        plan.deck_name += ".points";
     if (request.models != ModelSet::combined)
         plan.deck_name += ".ngspice_models";
     return plan;
@@ -651,6 +871,32 @@ CellTables assemble(Plan& plan, const spice::DeckResult& result, Report& report)
             find_table(delay_arc, name).values[point.i][point.j] = value;
         }
         ++report.delay_points;
+    }
+
+    // the clear tables hold the slowest side state of each point, table by table
+    std::map<std::string, std::vector<const ClearPoint*>> sides;
+    for (const auto& point : plan.clears) {
+        check_cleared(point.name, values[point.name + ".before"], values[point.name + ".end"], plan.vdd);
+        if (!(values[point.name + ".fall_transition"] > 0))
+            fail(result.log_path + ": " + point.name + ".fall_transition is not positive");
+        sides[std::to_string(point.i) + "_" + std::to_string(point.j)].push_back(&point);
+    }
+    for (const char* name : {"cell_fall", "fall_transition"}) {
+        std::map<std::string, int> counts;
+        for (const auto& [key, points] : sides) {
+            std::vector<double> candidates;
+            for (const auto* point : points)
+                candidates.push_back(values[point->name + "." + name]);
+            const ClearPoint& slowest = *points[slowest_side(candidates, "clear point " + key + " " + name)];
+            find_table(find_arc(tables, plan.clear_arc), name).values[slowest.i][slowest.j] =
+                values[slowest.name + "." + name];
+            ++counts[slowest.side.name()];
+        }
+        std::string note = std::string("clear ") + name + ", slowest side state:";
+        for (const auto& [side, count] : counts)
+            note += " " + side + " at " + std::to_string(count) + " points";
+        if (!counts.empty())
+            tables.notes.push_back(note);
     }
 
     if (plan.request.sweep.count > 0) {
@@ -719,7 +965,8 @@ Bracket predicted_bracket(double fresh_s, double increment_s)
 
 double max_step(double slew_ns) { return std::min(20 * pico, slew_ns * nano / 10.0); }
 
-void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, const std::string& point)
+void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, const std::string& point,
+                 const std::vector<Edge>& reset)
 {
     auto in_order = [&](const std::vector<Edge>& edges, const char* source) {
         double last = 0;
@@ -732,18 +979,49 @@ void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, 
     };
     in_order(clock, "clock");
     in_order(data, "data");
+    in_order(reset, "reset");
 
-    // breakpoints of the two sources a hair apart stall ngspice's step control
-    for (std::size_t k = 0; k < clock.size(); ++k)
-        for (std::size_t m = 0; m < data.size(); ++m)
-            for (double clock_time : {clock[k].time - clock[k].ramp / 2, clock[k].time + clock[k].ramp / 2})
-                for (double data_time : {data[m].time - data[m].ramp / 2, data[m].time + data[m].ramp / 2})
-                    if (std::abs(clock_time - data_time) < 0.1 * pico)
-                        fail("deck plan error: clock edge " + std::to_string(k + 1) + " and data edge " +
-                             std::to_string(m + 1) + " of " + point + " meet");
+    // breakpoints of two sources a hair apart stall ngspice's step control
+    auto apart = [&](const std::vector<Edge>& first, const char* first_name, const std::vector<Edge>& second,
+                     const char* second_name) {
+        for (std::size_t k = 0; k < first.size(); ++k)
+            for (std::size_t m = 0; m < second.size(); ++m)
+                for (double first_time : {first[k].time - first[k].ramp / 2, first[k].time + first[k].ramp / 2})
+                    for (double second_time : {second[m].time - second[m].ramp / 2, second[m].time + second[m].ramp / 2})
+                        if (std::abs(first_time - second_time) < 0.1 * pico)
+                            fail("deck plan error: " + std::string(first_name) + " edge " + std::to_string(k + 1) +
+                                 " and " + second_name + " edge " + std::to_string(m + 1) + " of " + point + " meet");
+    };
+    apart(clock, "clock", data, "data");
+    apart(clock, "clock", reset, "reset");
+    apart(data, "data", reset, "reset");
 }
 
 double worst_pulse(double capture_one_ns, double capture_zero_ns) { return std::max(capture_one_ns, capture_zero_ns); }
+
+std::vector<ClearSide> clear_sides() { return {{false, false}, {false, true}, {true, false}, {true, true}}; }
+
+std::size_t slowest_side(const std::vector<double>& values, const std::string& point)
+{
+    if (values.empty())
+        fail(point + " has no side state to choose from");
+    std::size_t slowest = 0;
+    for (std::size_t k = 0; k < values.size(); ++k) {
+        if (!std::isfinite(values[k]))
+            fail(point + ": the value of side state " + std::to_string(k) + " is not a number");
+        if (values[k] > values[slowest])
+            slowest = k;
+    }
+    return slowest;
+}
+
+void check_cleared(const std::string& point, double before, double end, double vdd)
+{
+    if (!(before >= (1 - level_margin) * vdd))
+        fail(point + ": Q stood at " + number(before) + " V before the reset edge, not high, so there was no clear to time");
+    if (!(end <= level_margin * vdd))
+        fail(point + ": Q stood at " + number(end) + " V at the end, so the reset did not clear it");
+}
 
 void check_settled(const std::string& point, double low, double high, double end, double vdd)
 {
@@ -759,6 +1037,32 @@ std::vector<std::string> search_names(const Request& request)
     std::vector<std::string> names;
     for (const auto& point : make_plan(all).searches)
         names.push_back(point.name);
+    return names;
+}
+
+std::vector<std::string> entry_points(const Request& request, const std::string& arc, const std::string& table,
+                                      std::size_t index_1, std::size_t index_2)
+{
+    Request all = request;
+    all.only.clear();
+    Plan plan = make_plan(all);
+    std::vector<std::string> names;
+    for (const auto& point : plan.searches) {
+        bool one_axis = find_table(find_arc(plan.tables, point.arc), point.table).index_2.empty();
+        if (point.arc == arc && point.table == table && point.i == index_1 && (one_axis ? index_2 == 0 : point.j == index_2))
+            names.push_back(point.name);
+    }
+    if (arc == plan.clear_arc)
+        for (const auto& point : plan.clears)
+            if (point.i == index_1 && point.j == index_2)
+                names.push_back(point.name);
+    if (arc == plan.delay_arc)
+        for (const auto& point : plan.delays)
+            if (point.i == index_1 && point.j == index_2)
+                names.push_back(point.name);
+    if (names.empty())
+        fail(request.cell + ": no point fills " + arc + " " + table + " [" + std::to_string(index_1) + "][" +
+             std::to_string(index_2) + "]");
     return names;
 }
 

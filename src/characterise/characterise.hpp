@@ -23,7 +23,21 @@ struct SearchLimits {
     int widenings = 0;
 };
 
+// what a constraint search watches at each offset: the output switching with a push-out of at most
+// the degrade, the output held within the level margin of its rail until the watch ends, or the
+// output at its level at the read
+enum class Rule { push_out = 0, rail = 1, level = 2 };
+
+// share of VDD by which an output may stand off its level or rail
+constexpr double level_margin = 0.1;
+
+// a held output is watched this long past the read at tt, s, and longer by the corner's time scale
+constexpr double rail_watch = 2e-9;
+
 inline SearchLimits aged_limits() { return {0.25e-12, 12, 1.10, 2}; }
+
+// the first aged search of a point has no prediction, and its bracket at a slow ramp is wide
+inline SearchLimits first_aged_limits() { return {0.25e-12, 20, 1.10, 2}; }
 
 // where an aged search starts: the fresh value of the point, and the increment that the shifts
 // already run predict, if any
@@ -62,6 +76,7 @@ struct Request {
     std::string runs_folder;               // build/runs
     ModelSet models = ModelSet::combined;
     SearchLimits limits;
+    SearchLimits first_aged = first_aged_limits();
     SearchLimits aged = aged_limits();
     std::map<std::string, SearchStart> starts;     // by search name; a point without one searches as fresh
     std::set<std::string> only;            // point names to keep; empty keeps every point
@@ -107,17 +122,41 @@ std::string instance_ports(const spice::Subcircuit& subcircuit, const CellDescri
 // names of the search points of a cell, as the deck prints them
 std::vector<std::string> search_names(const Request& request);
 
+// names of the points that fill one entry of a table (Arc::key(), table name, positions); an entry
+// that no point fills throws rivet::Error
+std::vector<std::string> entry_points(const Request& request, const std::string& arc, const std::string& table,
+                                      std::size_t index_1, std::size_t index_2);
+
 struct Edge {
     double time = 0;                       // 50% point, s
     double ramp = 0;                       // full swing, s
 };
 
-// the edges of each source must follow one another without overlap, and no clock breakpoint
-// may lie within 0.1 ps of a data breakpoint
-void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, const std::string& point);
+// the edges of each source must follow one another without overlap, and no breakpoint of one
+// source may lie within 0.1 ps of a breakpoint of another
+void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, const std::string& point,
+                 const std::vector<Edge>& reset = {});
 
 // largest simulation step for an input of this 20-80% slew, in s
 double max_step(double slew_ns);
+
+// the state of the clock and the data while the reset clears Q
+struct ClearSide {
+    bool clock_high = false;
+    bool data_high = false;
+
+    std::string name() const { return std::string(clock_high ? "clk1" : "clk0") + (data_high ? "_d1" : "_d0"); }
+};
+
+// every side state that the clear arc allows with Q high before, since none sets Q against the reset
+std::vector<ClearSide> clear_sides();
+
+// position of the greatest of the values of one point over its side states; an empty list or a
+// value that is not a number throws rivet::Error
+std::size_t slowest_side(const std::vector<double>& values, const std::string& point);
+
+// a clear transient is usable only when Q stood high before the reset edge and low at the end
+void check_cleared(const std::string& point, double before, double end, double vdd);
 
 // a pulse must capture either value, so the table holds the wider of the two
 double worst_pulse(double capture_one_ns, double capture_zero_ns);

@@ -213,18 +213,21 @@ ArcDescription DescriptionReader::read_arc(const toml::table& table,
 
 FlipFlopDescription DescriptionReader::read_ff(const toml::table& table,
                                                const CellDescription& cell) const {
-    check_keys(table, "ff.", {"state", "state_inverted", "clocked_on", "next_state"});
+    check_keys(table, "ff.", {"state", "state_inverted", "clocked_on", "next_state", "clear"});
 
     FlipFlopDescription ff;
     ff.state = text(table, "ff.", "state", true);
     ff.state_inverted = text(table, "ff.", "state_inverted", true);
     ff.clocked_on = text(table, "ff.", "clocked_on", true);
     ff.next_state = text(table, "ff.", "next_state", true);
+    ff.clear = text(table, "ff.", "clear", false);
 
     std::set<std::string> inputs;
     for (const std::string& name : cell.inputs())
         inputs.insert(name);
     check_names(*table.get("clocked_on"), "ff.clocked_on", ff.clocked_on, inputs);
+    if (!ff.clear.empty())
+        check_names(*table.get("clear"), "ff.clear", ff.clear, inputs);
 
     inputs.insert(ff.state);
     inputs.insert(ff.state_inverted);
@@ -361,6 +364,11 @@ CellDescription DescriptionReader::read() {
     return cell;
 }
 
+}
+
+bool CellDescription::has_pin(const std::string& name) const
+{
+    return std::any_of(pins.begin(), pins.end(), [&](const PinDescription& entry) { return entry.name == name; });
 }
 
 const PinDescription& CellDescription::pin(const std::string& pin_name) const {

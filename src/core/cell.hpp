@@ -31,6 +31,7 @@ struct FlipFlopDescription {
     std::string state_inverted;            // IQ_N
     std::string clocked_on;
     std::string next_state;
+    std::string clear;                     // empty, or the expression that clears the state
 };
 
 struct LatchDescription {
@@ -51,6 +52,7 @@ struct CellDescription {
     std::map<std::string, double> stress_probability;   // pin to probability of a 1
 
     const PinDescription& pin(const std::string& name) const;
+    bool has_pin(const std::string& name) const;
     std::vector<std::string> inputs() const;
 };
 

@@ -108,7 +108,9 @@ RunConfig read_config(const std::string& path)
     } catch (const toml::parse_error& error) {
         fail(path + ":" + std::to_string(error.source().begin.line) + ": " + std::string(error.description()));
     }
-    check_keys(root, {"kit", "extract_config", "workers", "cells", "corner", "age", "nbti", "training_mV"}, path);
+    // [spot] belongs to the spot check, which reads it on its own
+    check_keys(root, {"kit", "extract_config", "workers", "cells", "corner", "age", "nbti", "training_mV", "spot"},
+               path);
 
     RunConfig config;
     config.path = path;

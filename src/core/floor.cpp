@@ -4,13 +4,18 @@
 
 namespace rivet {
 
+bool floored_type(const std::string& timing_type)
+{
+    return timing_type.rfind("setup_", 0) == 0 || timing_type.rfind("recovery_", 0) == 0;
+}
+
 std::vector<RaisedPoint> floor_setup(CellTables& aged, const CellTables& fresh)
 {
     if (aged.cell != fresh.cell)
         fail("the setup floor compares " + aged.cell + " with the fresh tables of " + fresh.cell);
     std::vector<RaisedPoint> raised;
     for (auto& arc : aged.arcs) {
-        if (arc.timing_type.rfind("setup_", 0) != 0)
+        if (!floored_type(arc.timing_type))
             continue;
         std::string key = arc.key();
         const Arc* twin = nullptr;

@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "core/error.hpp"
+#include "core/floor.hpp"
 #include "fit/validate.hpp"
 
 namespace rivet::fit {
@@ -111,7 +112,7 @@ std::string derate_tcl(const CellTables& fresh, const CellFit& fit, const std::s
         if (!arc_fit || aged_arc.tables.size() != arc.tables.size())
             fail(fit.cell + ": the fit has no arc " + arc.key());
         std::string arc_prefix = prefix + "arcs " + arc.key() + " ";
-        bool setup = arc.timing_type.rfind("setup_", 0) == 0;
+        bool setup = floored_type(arc.timing_type);
         bool constraint = table_class(arc, arc.tables.front()) != "delay" && table_class(arc, arc.tables.front()) != "slew";
         std::vector<std::string> floored;
 

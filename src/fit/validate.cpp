@@ -10,7 +10,10 @@ namespace rivet::fit {
 
 namespace {
 
-bool is_constraint(const std::string& klass) { return klass == "setup" || klass == "hold" || klass == "pulse width"; }
+bool is_constraint(const std::string& klass)
+{
+    return klass == "setup" || klass == "hold" || klass == "recovery" || klass == "removal" || klass == "pulse width";
+}
 
 const Table& twin(const CellTables& tables, const Arc& arc, const Table& table, const std::string& what)
 {
@@ -37,6 +40,10 @@ std::string table_class(const Arc& arc, const Table& table)
         return "setup";
     if (arc.timing_type.rfind("hold_", 0) == 0)
         return "hold";
+    if (arc.timing_type.rfind("recovery_", 0) == 0)
+        return "recovery";
+    if (arc.timing_type.rfind("removal_", 0) == 0)
+        return "removal";
     if (arc.timing_type == "min_pulse_width")
         return "pulse width";
     fail("no validation class for " + arc.key() + " " + table.name);
@@ -127,7 +134,7 @@ Validation validate(const CellTables& fresh, const CellTables& fitted, const Cel
     if (out.points.empty())
         fail(fresh.cell + ": no table points to validate");
 
-    for (const char* klass : {"delay", "slew", "setup", "hold", "pulse width"}) {
+    for (const char* klass : {"delay", "slew", "setup", "hold", "recovery", "removal", "pulse width"}) {
         std::vector<PointCheck> members;
         for (const auto& point : out.points)
             if (point.klass == klass)

@@ -312,6 +312,8 @@ void write_cell(TextWriter& out, const LibraryCell& cell) {
     if (description.kind == "flip_flop") {
         const FlipFlopDescription& ff = description.ff;
         out.line(2, "ff (" + in_quotes(ff.state) + "," + in_quotes(ff.state_inverted) + ") {");
+        if (!ff.clear.empty())
+            out.simple(3, "clear", in_quotes(ff.clear));
         out.simple(3, "clocked_on", in_quotes(ff.clocked_on));
         out.simple(3, "next_state", in_quotes(ff.next_state));
         out.line(2, "}");

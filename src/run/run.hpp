@@ -1,0 +1,19 @@
+#pragma once
+
+#include <string>
+
+#include "core/config.hpp"
+#include "run/paths.hpp"
+
+namespace rivet::run {
+
+// one cell at one corner and shift; netlist, when given, is simulated in place of the corner's
+void run_characterise_step(const Paths& paths, const RunConfig& config, const std::string& cell,
+                           const std::string& corner, double shift_mV, const std::string& netlist);
+
+void run_cross_check_step(const Paths& paths, const RunConfig& config, const std::string& corner);
+
+// every step for the cells and corners of the configuration
+void run_all(const Paths& paths, const RunConfig& config);
+
+}

@@ -1,0 +1,349 @@
+#include "run/spot.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <sstream>
+#include <iostream>
+#include <set>
+
+#include <nlohmann/json.hpp>
+#include <toml++/toml.hpp>
+
+#include "characterise/characterise.hpp"
+#include "core/error.hpp"
+#include "core/tables.hpp"
+#include "core/text.hpp"
+#include "liberty/parser.hpp"
+#include "run/steps.hpp"
+#include "stress/stress.hpp"
+
+namespace rivet::run {
+
+namespace {
+
+std::string absolute(const std::string& path)
+{
+    return std::filesystem::absolute(path).lexically_normal().string();
+}
+
+std::string fixed(double value)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.4f", value);
+    return buffer;
+}
+
+std::vector<std::string> split(const std::string& text, char separator)
+{
+    std::vector<std::string> parts(1);
+    for (char c : text) {
+        if (c == separator)
+            parts.emplace_back();
+        else
+            parts.back() += c;
+    }
+    return parts;
+}
+
+toml::table parse(const std::string& path)
+{
+    try {
+        return toml::parse_file(path);
+    } catch (const toml::parse_error& error) {
+        fail(path + ": " + std::string(error.description()));
+    }
+}
+
+std::string text_field(const toml::table& table, const char* key, const std::string& where)
+{
+    auto value = table[key].value<std::string>();
+    if (!value || value->empty())
+        fail(where + ": '" + key + "' must be given as a string");
+    return *value;
+}
+
+std::pair<std::size_t, std::size_t> index_field(const toml::table& table, const std::string& where)
+{
+    auto* list = table["index"].as_array();
+    if (!list || list->size() != 2)
+        fail(where + ": 'index' must be a list of two table positions");
+    auto first = (*list)[0].value<std::int64_t>();
+    auto second = (*list)[1].value<std::int64_t>();
+    if (!first || !second || *first < 0 || *second < 0)
+        fail(where + ": 'index' must hold two positions from 0");
+    return {static_cast<std::size_t>(*first), static_cast<std::size_t>(*second)};
+}
+
+void check_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where)
+{
+    for (const auto& [key, value] : table)
+        if (!known.count(std::string(key.str())))
+            fail(where + ": unknown key '" + std::string(key.str()) + "'");
+}
+
+SpotPoint read_point(const toml::table& table, const std::string& where)
+{
+    SpotPoint point;
+    point.cell = text_field(table, "cell", where);
+    point.arc = text_field(table, "arc", where);
+    point.table = text_field(table, "table", where);
+    std::tie(point.index_1, point.index_2) = index_field(table, where);
+    return point;
+}
+
+// the entry of characterised tables at the point, in ps; an entry the deck did not fill throws
+double table_value(const CellTables& tables, const SpotPoint& point)
+{
+    for (const auto& arc : tables.arcs) {
+        if (arc.key() != point.arc)
+            continue;
+        const Table* table = arc.find(point.table);
+        if (!table)
+            break;
+        bool two_axes = !table->index_2.empty();
+        std::size_t row = two_axes ? point.index_1 : 0;
+        std::size_t column = two_axes ? point.index_2 : point.index_1;
+        if (row >= table->values.size() || column >= table->values[row].size() || (!two_axes && point.index_2 != 0))
+            fail(point.label() + " lies outside the characterised table");
+        double value = table->values[row][column];
+        if (!std::isfinite(value))
+            fail(point.label() + " has no characterised value");
+        return value * 1e3;
+    }
+    fail(tables.cell + " has no characterised table for " + point.label());
+}
+
+void write_spot_report(const std::string& path, const std::vector<SpotCheck>& checks)
+{
+    nlohmann::json out = nlohmann::json::array();
+    for (const auto& check : checks)
+        out.push_back({{"point", check.point.label()},
+                       {"aged", check.aged},
+                       {"simulated_ps", check.simulated_ps},
+                       {"written_ps", check.written_ps},
+                       {"allowed_ps", check.allowed_ps},
+                       {"passed", check.passed()}});
+    write_text_file(path, out.dump(1) + "\n");
+}
+
+}
+
+std::string SpotPoint::label() const
+{
+    return cell + " " + arc + " " + table + " [" + std::to_string(index_1) + "][" + std::to_string(index_2) + "]";
+}
+
+SpotConfig read_spot(const std::string& config_path)
+{
+    toml::table document = parse(config_path);
+    auto* table = document["spot"].as_table();
+    if (!table)
+        fail(config_path + ": no [spot] table");
+    std::string where = config_path + " [spot]";
+    check_keys(*table, {"corner", "age", "library", "errors", "point"}, where);
+
+    SpotConfig spot;
+    spot.corner = text_field(*table, "corner", where);
+    spot.age = text_field(*table, "age", where);
+    spot.library = text_field(*table, "library", where);
+    spot.errors = text_field(*table, "errors", where);
+    auto* points = (*table)["point"].as_array();
+    if (!points || points->empty())
+        fail(where + ": no [[spot.point]]");
+    for (const auto& node : *points) {
+        auto* entry = node.as_table();
+        if (!entry)
+            fail(where + ": every point must be a [[spot.point]] table");
+        check_keys(*entry, {"cell", "arc", "table", "index"}, where + " point");
+        spot.points.push_back(read_point(*entry, where + " point"));
+    }
+    return spot;
+}
+
+double spot_allowance_ps(bool aged, double fit_error_ps)
+{
+    if (!std::isfinite(fit_error_ps))
+        fail("a spot point's fit error is not a number");
+    return aged ? aged_resolution_ps + std::abs(fit_error_ps) : fresh_resolution_ps;
+}
+
+bool SpotCheck::passed() const
+{
+    return std::isfinite(simulated_ps) && std::isfinite(written_ps) &&
+           std::abs(simulated_ps - written_ps) <= allowed_ps;
+}
+
+double library_value(const std::string& path, const SpotPoint& point)
+{
+    auto parts = split(point.arc, '/');
+    if (parts.size() != 3)
+        fail(point.label() + ": the arc must be written PIN/RELATED_PIN/TIMING_TYPE");
+    liberty::Group library = liberty::parse_file(path);
+    for (const auto* cell : library.find_groups("cell")) {
+        if (cell->args.empty() || cell->args.front() != point.cell)
+            continue;
+        for (const auto* pin : cell->find_groups("pin")) {
+            if (pin->args.empty() || pin->args.front() != parts[0])
+                continue;
+            for (const auto* timing : pin->find_groups("timing")) {
+                const auto* related = timing->find_simple("related_pin");
+                const auto* type = timing->find_simple("timing_type");
+                if (!related || !type || related->value != parts[1] || type->value != parts[2])
+                    continue;
+                auto tables = timing->find_groups(point.table);
+                if (tables.size() != 1)
+                    fail(path + ": " + point.label() + " has " + std::to_string(tables.size()) + " tables");
+                const auto* values = tables.front()->find_complex("values");
+                if (!values)
+                    fail(path + ": " + point.label() + " has no values");
+                bool two_axes = tables.front()->find_complex("index_2") != nullptr;
+                std::size_t row = two_axes ? point.index_1 : 0;
+                std::size_t column = two_axes ? point.index_2 : point.index_1;
+                if (row >= values->values.size())
+                    fail(path + ": " + point.label() + " lies outside the table");
+                liberty::ComplexAttribute line{values->name, {values->values[row]}, values->line};
+                auto numbers = liberty::number_list(line, path);
+                if (column >= numbers.size() || (!two_axes && point.index_2 != 0))
+                    fail(path + ": " + point.label() + " lies outside the table");
+                return numbers[column] * 1e3;
+            }
+        }
+    }
+    fail(path + ": no " + point.label());
+}
+
+std::vector<double> read_spot_errors(const std::string& path, const std::vector<SpotPoint>& points)
+{
+    toml::table document = parse(path);
+    auto* entries = document["point"].as_array();
+    if (!entries)
+        fail(path + ": no [[point]]");
+    std::vector<double> out(points.size(), std::nan(""));
+    for (const auto& node : *entries) {
+        auto* entry = node.as_table();
+        if (!entry)
+            fail(path + ": every point must be a [[point]] table");
+        check_keys(*entry, {"cell", "arc", "table", "index", "fit_error_ps"}, path + " point");
+        SpotPoint read = read_point(*entry, path + " point");
+        auto error = (*entry)["fit_error_ps"].value<double>();
+        if (!error || !std::isfinite(*error))
+            fail(path + ": " + read.label() + " has no fit_error_ps");
+        for (std::size_t k = 0; k < points.size(); ++k)
+            if (points[k].label() == read.label())
+                out[k] = *error;
+    }
+    for (std::size_t k = 0; k < points.size(); ++k)
+        if (!std::isfinite(out[k]))
+            fail(path + ": no fit error for " + points[k].label());
+    return out;
+}
+
+void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spot)
+{
+    LibraryCorner fresh_corner = config.library_corner(spot.corner);
+    LibraryCorner aged_corner = config.library_corner(spot.corner + "_" + spot.age);
+    if (fresh_corner.age || !aged_corner.age)
+        fail(config.path + ": the spot check needs a fresh corner and one of its ages");
+    auto errors = read_spot_errors(paths.root + "/" + spot.errors, spot.points);
+
+    std::vector<std::string> cells;
+    for (const auto& point : spot.points)
+        if (std::find(cells.begin(), cells.end(), point.cell) == cells.end())
+            cells.push_back(point.cell);
+    extract(config, cells);
+
+    // fresh decks with the stress decks beside them, then the aged decks from the fresh values
+    auto spot_tables = [&](const std::string& cell, double shift_mV) {
+        return paths.build() + "/spot/" + spot.corner + "/" + shift_folder(shift_mV) + "/" + cell + ".json";
+    };
+    std::vector<stress::Request> stress_requests;
+    std::vector<stress::Prepared> stress_decks;
+    std::vector<spice::DeckJob> stress_jobs;
+    std::vector<Job> fresh_jobs;
+    for (const auto& cell : cells) {
+        prepare_fresh_netlist(paths, spot.corner, cell);
+        Job job(cell, spot.corner, 0, paths.netlist(spot.corner, cell));
+        job.tables = spot_tables(cell, 0);
+        characterise::Request names;
+        names.root = absolute(paths.root);
+        names.kit = config.kit;
+        names.cell = cell;
+        names.corner = config.corner(spot.corner);
+        names.netlist = absolute(job.netlist);
+        for (const auto& point : spot.points)
+            if (point.cell == cell)
+                for (const auto& name : characterise::entry_points(names, point.arc, point.table, point.index_1,
+                                                                   point.index_2))
+                    job.only.insert(name);
+        fresh_jobs.push_back(job);
+
+        stress_requests.push_back(stress_request(paths, config, cell));
+        stress_decks.push_back(stress::prepare_stress(stress_requests.back()));
+        stress_jobs.push_back(stress_decks.back().job);
+    }
+    std::vector<spice::DeckResult> stress_results;
+    auto fresh = run_characterise(paths, config, fresh_jobs, "characterise.spot.fresh.json", stress_jobs,
+                                  &stress_results);
+    std::vector<Job> aged_jobs;
+    for (std::size_t k = 0; k < cells.size(); ++k) {
+        write_stress_step(paths, stress_requests[k],
+                          stress::finish_stress(stress_requests[k], stress_decks[k], stress_results.at(k)));
+        run_age_step(paths, config, cells[k]);
+        Job job = fresh_jobs[k];
+        job.shift_mV = aged_corner.shift_mV;
+        job.netlist = paths.netlist(aged_corner.name, cells[k]);
+        job.tables = spot_tables(cells[k], aged_corner.shift_mV);
+        for (const auto& [name, value] : fresh[k].searches)
+            job.starts[name] = {value, false, 0};
+        aged_jobs.push_back(job);
+    }
+    auto aged = run_characterise(paths, config, aged_jobs, "characterise.spot.aged.json");
+
+    // each point against the committed release libraries
+    std::vector<SpotCheck> checks;
+    std::string fresh_library = paths.root + "/" + spot.library + "/" + fresh_corner.name + ".lib";
+    std::string aged_library = paths.root + "/" + spot.library + "/" + aged_corner.name + ".lib";
+    for (std::size_t p = 0; p < spot.points.size(); ++p) {
+        const SpotPoint& point = spot.points[p];
+        std::size_t k = std::find(cells.begin(), cells.end(), point.cell) - cells.begin();
+        checks.push_back({point, false, table_value(fresh[k], point), library_value(fresh_library, point),
+                          spot_allowance_ps(false, errors[p])});
+        checks.push_back({point, true, table_value(aged[k], point), library_value(aged_library, point),
+                          spot_allowance_ps(true, errors[p])});
+    }
+    write_spot_report(paths.report("spot." + spot.corner + ".json"), checks);
+
+    int failed = 0;
+    for (const auto& check : checks) {
+        std::cout << (check.passed() ? "pass " : "FAIL ") << check.point.label() << (check.aged ? " aged " : " fresh ")
+                  << fixed(check.simulated_ps) << " ps simulated, " << fixed(check.written_ps)
+                  << " ps written, within " << fixed(check.allowed_ps) << " ps" << std::endl;
+        failed += check.passed() ? 0 : 1;
+    }
+    if (failed > 0)
+        fail("spot check failed at " + std::to_string(failed) + " of " + std::to_string(checks.size()) +
+             " values against " + spot.library);
+    std::cout << "spot check passed at " << checks.size() << " values" << std::endl;
+}
+
+void record_spot_errors(const Paths& paths, const RunConfig& config, const SpotConfig& spot)
+{
+    LibraryCorner aged_corner = config.library_corner(spot.corner + "_" + spot.age);
+    std::ostringstream out;
+    out << "# generated by `rivet-age spot CONFIG --record` from the release run: the written " << spot.age
+        << " value\n# less the direct run at its shift (" << fixed(aged_corner.shift_mV) << " mV), at each spot point\n";
+    for (const auto& point : spot.points) {
+        double written = library_value(paths.library(aged_corner.name), point);
+        double direct = table_value(read_tables(paths.tables(spot.corner, aged_corner.shift_mV, point.cell)), point);
+        out << "\n[[point]]\ncell = \"" << point.cell << "\"\narc = \"" << point.arc << "\"\ntable = \"" << point.table
+            << "\"\nindex = [" << point.index_1 << ", " << point.index_2 << "]\nfit_error_ps = "
+            << fixed(written - direct) << "\n";
+    }
+    std::string path = paths.root + "/" + spot.errors;
+    write_text_file(path, out.str());
+    std::cout << "wrote " << path << std::endl;
+}
+
+}
