@@ -52,7 +52,7 @@ A cell with a clear pin has a third source, the reset (``vrst``). Its two edges 
 Delay and slew
 --------------
 
-One transient per index pair of input slew and load captures a 1 and then a 0. The flip-flop first captures a 0, the data rises after the falling clock edge, the second rising edge is timed for cell_rise and rise_transition, the data falls, and the third rising edge is timed for cell_fall and fall_transition. Delays run from the clock's 50% point to the output's, and transitions between the 20% and 80% points. The output must sit within 10% of its rail before each timed edge and at the end, or the run stops.
+One transient per index pair of input slew and load captures a 1 and then a 0. The flip-flop first captures a 0, the data rises after the falling clock edge, the second rising edge is timed for cell_rise and rise_transition, the data falls, and the third rising edge is timed for cell_fall and fall_transition. Delays run from the clock's 50% point to the output's, and transitions between the 20% and 80% points. The output must sit within 10% of its rail before each timed edge and at the end, or the run stops. The last phase runs 0.5 ns (times time_scale) past the settling allowance, because the fall of dfrtp_4 at 10 ps and 0.5 fF takes 465 ps to its 50% point and was still at 0.92 V at the end of the shorter phase (release run of 2026-12-20, first attempt). The fresh dfxtp_1 library is unchanged by it.
 
 Clear
 -----

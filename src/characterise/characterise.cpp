@@ -311,7 +311,9 @@ void add_delay(Context& context, const Table& index, std::size_t i, std::size_t 
     for (double& r : wave.r)
         r = ramp;
     wave.q[0] = wave.q[1] = ramp;
-    double stop = wave.c[4] + ramp / 2 + settle;
+    // the last fall is read only at the end, and a large cell's fall at a light load (dfrtp_4,
+    // 465 ps at 10 ps and 0.5 fF) outlasts the settling allowance, so the transient runs on
+    double stop = wave.c[4] + ramp / 2 + settle + timing.margin(0.5);
     wave.park(stop, stop, ramp);
     wave.check(0, point.name);
 

@@ -77,6 +77,7 @@ The spot check simulates one grid point of every timing_type and criterion that 
 | OpenSTA (sta), Yosys | readers of the written Liberty, called by signoff |
 | $PDK_ROOT/sky130A | the kit: Liberty headers and indices, LEF, device models (libs.tech/combined) |
 | CMake, g++ | build, C++17 |
+| Python 3 | doc/reports/release_report.py, which writes the release report from a release run and its sign-off (not used in CI) |
 | Eigen 3.4, toml++ 3.4, CLI11 2.4, nlohmann-json 3.11, Catch2 3 | Debian packages libeigen3-dev, libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, catch2 |
 
 No package had to be replaced by another.
