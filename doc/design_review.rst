@@ -45,8 +45,8 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 7
      - The release cannot fit 2 CPU-hours with 16-transient searches.
      - high
-     - Aged searches are not built yet. Fresh searches of dfxtp_1 take 14 to 17 transients a point (build/reports/characterise.json of the CI sample run).
-     - the release run, not built yet
+     - Aged searches start from the fresh value, or from the increment that the first training shift predicts, and end at 0.25 ps. In the release run of dfxtp_1 and dfrtp_4 at tt_025C_1v80 (2026-12-20, report "Release at tt_025C_1v80"), fresh searches took 12.8 and 13.1 transients a point on average, the first training shift 10.1 and 10.3, and the later shifts 6.7 to 7.1. Its decks took 2.85 CPU-hours of ngspice on a machine shared with other runs, where the fresh dfxtp_1 deck took 773 s against 376 s in the CI sample run of 04:38 UTC the same day. That is two of the sixteen cells at one of the two corners, so the whole release is not measured yet (plan:run:release).
+     - the release time report (report "Release at tt_025C_1v80")
    * - 8
      - The first CI sample would need 36 minutes on 2 cores for ngspice alone.
      - high
@@ -96,7 +96,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - The budgets did not fit. Five decks per cell for six cells came to 38 minutes of CI decks on 2 workers, and the release to about 11 CPU-hours against the bound of 6.
      - high
      - One transient serves the rise and the fall of an arc with their slews (decks/delay.ctl captures a 1 and then a 0). The first training shift starts each search from its fresh value, and every later shift from the increment that the first one predicts, so that the later decks of a cell run side by side rather than one after another. In the runs of 2026-12-20 the later decks took 6.7 to 7.1 transients per constraint point on average and 10 at most, against 12.8 and 16 for the fresh deck. The CI sample no longer characterises ss, and the cross-check runs only the 49 delay transients of each model set there.
-     - .ci/run's elapsed-time line (see row 8); build/reports/characterise.*.json; the release time report, not run yet (plan:run:release)
+     - .ci/run's elapsed-time line (see row 8); build/reports/characterise.*.json; the release time report of tt_025C_1v80 (report "Release at tt_025C_1v80"), two cells so far (plan:run:release)
    * - 18
      - An aged search that starts from the fresh value with a 20 ps bracket, widened once, cannot reach ss increments at slow ramps. A setup point with a 5 ns pin moves by about 90 ps at 80 mV, so that deck would fail and the cell would get no ss fit.
      - high
@@ -146,7 +146,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - The release budget left out half its transients. It had no combinational cells (27 arcs, 1,323 delay transients a deck) and costed aged searches at 5 transients, against 10.1 measured at the first shift and 6.7 to 7.1 at later ones. Recounted, a corner needs 33,873 transients, or about 14 CPU-hours for the release at the measured 0.54 s a transient, against the bound of 6. The CI sample with dlclkp_2 and four combinational cells comes to about 42 minutes on 2 cores, against 40.
      - high
      - plan:run:release carries the recount until a release run measures it, and the combinational cells enter the CI sample only with a measured run that fits. The first aged search of a point, which has no prediction and a bracket up to 248 ps wide, may take 20 transients, as a fresh one does, and later aged searches keep 12. This clears plan:search:first-aged-ss and the hazard of row 24. The release run configuration (config/release.toml) holds dfxtp_1 and dfrtp_4 at tt_025C_1v80, with ss_100C_1v60 without a library.
-     - the release run's time report at tt_025C_1v80, to come (plan:run:release); tests/test_search.cpp (the first aged search at ss, 5 ns and 20 mV within 20 transients)
+     - the release time report of tt_025C_1v80 (report "Release at tt_025C_1v80"), where no first aged search of dfxtp_1 or dfrtp_4 took more than 12 transients; tests/test_search.cpp (the first aged search at ss, 5 ns and 20 mV within 20 transients)
    * - 28
      - Cells proven only in the release run would go stale. A change that moves the removal, recovery, latch, DE or SCE criteria passes CI, because only the CI sample is signed off there, and lib/release keeps the old values.
      - medium

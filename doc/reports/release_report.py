@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+
+import argparse
+import csv
+import json
+import statistics
+import sys
+from pathlib import Path
+
+DECK_REPORTS = [
+    ("fresh", "characterise.fresh.json"),
+    ("first training shift", "characterise.first_shift.json"),
+    ("later shifts", "characterise.later_shifts.json"),
+]
+
+
+def fail(message):
+    sys.exit("release_report.py: " + message)
+
+
+def read_json(path):
+    if not path.exists():
+        fail(f"{path} is missing")
+    with path.open() as handle:
+        return json.load(handle)
+
+
+def table(headers, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for number, row in enumerate([headers] + rows):
+        for column, cell in enumerate(row):
+            lead = "   * - " if column == 0 else "     - "
+            lines.append(lead + str(cell))
+    return "\n".join(lines) + "\n"
+
+
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}\n"
+
+
+def short(cell):
+    return cell.replace("sky130_fd_sc_hd__", "")
+
+
+def signoff_section(report, cells):
+    rows = []
+    for check_name, check in report["checks"].items():
+        items = check.get("items", [])
+        if not items:
+            rows.append([check_name, "", "no item", check["status"]])
+            continue
+        owners = [short(cell) for cell in cells] + ["library"]
+        counts = {owner: [0, 0, []] for owner in owners}
+        for item in items:
+            owner = next((short(cell) for cell in cells if item["name"].startswith(cell + "/")), "library")
+            counts[owner][1] += 1
+            if item["status"] == "pass":
+                counts[owner][0] += 1
+            else:
+                counts[owner][2].append(item["name"])
+        for owner in owners:
+            passed, total, others = counts[owner]
+            if total:
+                shown = ", ".join(others[:4]) + (f" and {len(others) - 4} more" if len(others) > 4 else "")
+                rows.append([check_name, owner, f"{passed} of {total}", shown or "none"])
+    text = heading("Sign-off items per cell", "-") + "\n"
+    figures = ", ".join(f"{name} {value:.2f}" for name, value in sorted(report["figures"].items()))
+    text += (f"The sign-off run ended in SIGNOFF {report['verdict']}, with every item that did not pass on "
+             f"signoff/pending. An item whose name begins with a cell is counted for that cell over every corner, "
+             f"and every other item for the library (the missing cells, the rebuilt files, the faults). "
+             f"Figures: {figures}.\n\n")
+    return text + table(["Check", "Cell", "Passed", "Not passed"], rows)
+
+
+def reference_section(csv_path, cells):
+    if not csv_path.exists():
+        fail(f"{csv_path} is missing")
+    with csv_path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        fail(f"{csv_path} holds no points")
+    needed = {"cell", "arc", "timing_type", "table", "own_ps", "kit_ps"}
+    if not needed <= set(rows[0].keys()):
+        fail(f"{csv_path} lacks the columns {sorted(needed - set(rows[0].keys()))}")
+    out = []
+    for cell in cells:
+        tables = {}
+        for row in rows:
+            if row["cell"] != cell:
+                continue
+            kit = float(row["kit_ps"])
+            if kit == 0:
+                fail(f"{csv_path}: a kit value of zero in {row['arc']} {row['table']} of {cell}")
+            error = abs(float(row["own_ps"]) - kit) / abs(kit) * 100
+            tables.setdefault(f"{row['arc']} {row['timing_type']} {row['table']}", []).append(error)
+        if not tables:
+            fail(f"{csv_path} has no point of {cell}")
+        for name, values in sorted(tables.items()):
+            out.append([short(cell), name, len(values), f"{statistics.median(values):.2f}%"])
+        for group, constraint in (("delay and slew tables", False), ("constraint tables", True)):
+            members = [value for name, values in tables.items() if name.endswith("_constraint") == constraint
+                       for value in values]
+            if members:
+                out.append([short(cell), group, len(members), f"{statistics.median(members):.2f}%"])
+    text = heading("Fresh tables against the kit", "-") + "\n"
+    text += ("The median of the absolute error of each fresh table against the kit's table at the same points, from "
+             "the points of the sign-off command's reference check (its models/reference CSV), as (own minus kit) "
+             "over kit.\n\n")
+    return text + table(["Cell", "Table", "Points", "Median error"], out)
+
+
+def validation_section(report, cells):
+    rows = []
+    for check in report["checks"]:
+        if check["cell"] not in cells:
+            continue
+        for summary in check["classes"]:
+            value = summary["worst_value"]
+            increment = summary["worst_increment"]
+            rows.append([short(check["cell"]), f"{check['age']} ({check['shift_mV']} mV)", summary["klass"]
+                         if "klass" in summary else summary["class"], summary["points"], summary["failed"],
+                         f"{value['value_error_ps']:+.3f} of {value['value_limit_ps']:.3f} ps, "
+                         f"{value['arc']} {value['table']} [{value['index_1']}][{value['index_2']}]",
+                         f"{increment['increment_error_ps']:+.3f} of {increment['increment_limit_ps']:.3f} ps, "
+                         f"{increment['arc']} {increment['table']} [{increment['index_1']}][{increment['index_2']}]"])
+    if not rows:
+        fail("the validation report names none of the release cells")
+    text = heading("Validation at the unseen shift", "-") + "\n"
+    text += ("The fitted tables, before the floor, against a direct run at the shift of each validated age. The worst "
+             "point of a class uses the greatest share of its limit.\n\n")
+    return text + table(["Cell", "Age", "Class", "Points", "Failed", "Worst value error", "Worst increment error"],
+                        rows)
+
+
+def deck_section(reports_folder, tables_folder, corner):
+    rows = []
+    seconds = 0.0
+    for phase, name in DECK_REPORTS:
+        for deck in read_json(reports_folder / name):
+            seconds += deck["ngspice_seconds"]
+            transients = deck["delay_points"] + round(deck["constraint_points"] *
+                                                      deck["transients_per_constraint_point_mean"])
+            clears = 0
+            if deck["constraint_points"] == 0 or deck["corner"] != corner:
+                label = f"{deck['corner']}, {deck['models']} models, delays only"
+            else:
+                label = deck["corner"]
+                shift = deck["shift_mV"]
+                folder = "0mV" if shift == 0 else f"{shift:g}mV"
+                tables = read_json(tables_folder / corner / folder / (deck["cell"] + ".json"))
+                for arc in tables["arcs"]:
+                    if arc["timing_type"] == "clear":
+                        entries = sum(len(row) for row in arc["tables"][0]["values"])
+                        clears = 4 * entries
+                transients += clears
+            rows.append([phase, short(deck["cell"]), label, f"{deck['shift_mV']:g}", f"{deck['ngspice_seconds']:.0f}",
+                         deck["delay_points"], clears, deck["constraint_points"],
+                         f"{deck['transients_per_constraint_point_mean']:.1f}",
+                         deck["transients_per_constraint_point_max"], transients])
+    text = heading("Decks", "-") + "\n"
+    text += ("Time and transients of each deck. A delay point and a clear side state take one transient each, and "
+             "the transients of the searches are counted from their mean. The capacitance transients (one per input) "
+             "and the stress decks are not counted.\n\n")
+    return text + table(["Phase", "Cell", "Corner", "Shift (mV)", "ngspice (s)", "Delay points", "Clear transients",
+                         "Constraint points", "Mean transients", "Most transients", "Transients"], rows), seconds
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--run", required=True, help="how the run is named in the report, with its date and time")
+    parser.add_argument("--elapsed", type=float, required=True, help="wall time of the release run, s")
+    parser.add_argument("--workers", type=int, required=True)
+    parser.add_argument("--cells", nargs="+", required=True)
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--note", default="", help="a sentence on the conditions of the run")
+    arguments = parser.parse_args()
+
+    root = Path(arguments.root)
+    reports = root / "build" / "reports"
+    signoff = read_json(root / "build" / "signoff" / "rivet-age" / "report.json")
+    validation = read_json(reports / f"validate.{arguments.corner}.json")
+    decks, seconds = deck_section(reports, root / "build" / "tables", arguments.corner)
+
+    title = f"Release at {arguments.corner}"
+    text = heading(title, "=") + "\n"
+    text += (f"Generated by ``doc/reports/release_report.py`` from {arguments.run}, which ran "
+             f"``rivet-age run config/release.toml`` on {arguments.workers} workers and then "
+             f"``signoff run signoff/rivet-age.toml``. The release holds {', '.join(arguments.cells)}. "
+             f"The run took {arguments.elapsed / 60:.0f} min of wall time, and its decks "
+             f"{seconds / 3600:.2f} CPU-hours of ngspice, against the bound of 6 and the goal of 2 for the whole "
+             f"release. The stress decks and the sign-off are not in that figure. {arguments.note}\n\n")
+    text += signoff_section(signoff, arguments.cells) + "\n"
+    reference = root / "build" / "signoff" / "rivet-age" / "models" / f"reference.{arguments.corner}.csv"
+    text += reference_section(reference, arguments.cells) + "\n"
+    text += validation_section(validation, arguments.cells) + "\n"
+    text += decks
+    Path(arguments.out).write_text(text)
+    print("wrote " + arguments.out)
+
+
+if __name__ == "__main__":
+    main()
