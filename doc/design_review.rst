@@ -151,7 +151,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - Cells proven only in the release run would go stale. A change that moves the removal, recovery, latch, DE or SCE criteria passes CI, because only the CI sample is signed off there, and lib/release keeps the old values.
      - medium
      - ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release within 0.5 ps fresh, and within 0.25 ps plus the point's recorded fit error aged (Characterisation method, Spot check). With dfrtp_4 built, the points are its clear cell_fall [2][3], recovery_rising [1][1] and removal_rising [1][1] at tt_025C_1v80. A change that moves such a point runs the release again and commits lib/release with it.
-     - ``rivet-age spot`` in .ci/run (``make spot``); the planted fault recovery_level (tests/faults/recovery_level.patch), which judges recovery by the level of Q alone and moves recovery_rising [1][1] from -205.0 to -466.7 ps fresh, so that the spot check fails. A fault on the removal rule's threshold was tried first and not kept, because it moves no value: with the rail margin at 1% and at 40% of VDD in place of 10%, removal_rising [1][1] stayed at 553.65 ps fresh, since Q either holds its low rail or is captured to the high one (trial runs of 2026-12-20, not committed)
+     - ``rivet-age spot`` in .ci/run (``make spot``); the planted fault recovery_level (tests/faults/recovery_level.patch), which judges recovery by the level of Q alone and moves recovery_rising [1][1] from -205.0 to -466.7 ps fresh, so that the spot check of the fresh decks (``--fresh``) fails. A fault on the removal rule's threshold was tried first and not kept, because it moves no value: with the rail margin at 1% and at 40% of VDD in place of 10%, removal_rising [1][1] stayed at 553.65 ps fresh, since Q either holds its low rail or is captured to the high one (trial runs of 2026-12-20, not committed)
    * - 29
      - Found while building dfrtp_4: the RESET_B pulse-width search first read Q at a time that moved with the pulse width, while the parked clock edges stayed put. At the 1.5 ns slew the relaxed pulse of 3.5 ns ran past a parked rising clock edge, which captured D and set Q, so the relaxed end failed and the deck stopped (trial run of 2026-12-20).
      - high

@@ -222,7 +222,7 @@ The check extracts, stresses and ages each cell as a run does. It then runs one 
    * - 10 years
      - 0.25 ps, the resolution of an aged search, plus the point's recorded fit error
 
-The fit error of a point is the written 10-year value less the release run's direct value at 47.81 mV. ``rivet-age spot config/ci.toml --record`` writes it from the release run's library and tables in build/, after each release run. Every value goes to build/reports/spot.tt_025C_1v80.json, and a value outside its allowance fails the check and CI with it. The planted fault recovery_level, which judges recovery by the level of Q alone, must make the check fail. A fault on the threshold of the removal rule would not do, because it moves no value. Q either holds its low rail or is captured to the high one, and removal_rising [1][1] stayed at 553.65 ps fresh with the rail margin at 1% and at 40% of VDD (trial runs of 2026-12-20). The rail rule's margin is checked on the toy cell instead. A change that moves a spot point runs the release again and commits lib/release with it.
+The fit error of a point is the written 10-year value less the release run's direct value at 47.81 mV. ``rivet-age spot config/ci.toml --record`` writes it from the release run's library and tables in build/, after each release run. Every value goes to build/reports/spot.tt_025C_1v80.json, and a value outside its allowance fails the check and CI with it. The planted fault recovery_level, which judges recovery by the level of Q alone, must make the check fail. Its command runs ``rivet-age spot config/ci.toml --fresh``, the fresh decks alone without the stress run and the aged decks, because the fault moves the fresh recovery value. A fault on the threshold of the removal rule would not do, because it moves no value. Q either holds its low rail or is captured to the high one, and removal_rising [1][1] stayed at 553.65 ps fresh with the rail margin at 1% and at 40% of VDD (trial runs of 2026-12-20). The rail rule's margin is checked on the toy cell instead. A change that moves a spot point runs the release again and commits lib/release with it.
 
 Input capacitance
 -----------------

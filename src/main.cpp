@@ -61,6 +61,8 @@ int main(int argc, char** argv)
     bool record = false;
     spot_command->add_option("config", config_path)->required();
     spot_command->add_flag("--record", record, "write the fit's error at each point from the release run in build/");
+    bool fresh_only = false;
+    spot_command->add_flag("--fresh", fresh_only, "the fresh decks alone, without the stress run and the aged decks");
 
     CLI11_PARSE(app, argc, argv);
 
@@ -85,7 +87,7 @@ int main(int argc, char** argv)
             if (record)
                 run::record_spot_errors(paths, config, spot);
             else
-                run::run_spot(paths, config, spot);
+                run::run_spot(paths, config, spot, fresh_only);
         }
     } catch (const std::exception& error) {
         std::cerr << "rivet-age: " << error.what() << std::endl;

@@ -240,7 +240,7 @@ std::vector<double> read_spot_errors(const std::string& path, const std::vector<
     return out;
 }
 
-void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spot)
+void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spot, bool fresh_only)
 {
     LibraryCorner fresh_corner = config.library_corner(spot.corner);
     LibraryCorner aged_corner = config.library_corner(spot.corner + "_" + spot.age);
@@ -278,6 +278,8 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
                                                                    point.index_2))
                     job.only.insert(name);
         fresh_jobs.push_back(job);
+        if (fresh_only)
+            continue;
 
         stress_requests.push_back(stress_request(paths, config, cell));
         stress_decks.push_back(stress::prepare_stress(stress_requests.back()));
@@ -287,7 +289,7 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
     auto fresh = run_characterise(paths, config, fresh_jobs, "characterise.spot.fresh.json", stress_jobs,
                                   &stress_results);
     std::vector<Job> aged_jobs;
-    for (std::size_t k = 0; k < cells.size(); ++k) {
+    for (std::size_t k = 0; k < stress_requests.size(); ++k) {
         write_stress_step(paths, stress_requests[k],
                           stress::finish_stress(stress_requests[k], stress_decks[k], stress_results.at(k)));
         run_age_step(paths, config, cells[k]);
@@ -299,7 +301,9 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
             job.starts[name] = {value, false, 0};
         aged_jobs.push_back(job);
     }
-    auto aged = run_characterise(paths, config, aged_jobs, "characterise.spot.aged.json");
+    std::vector<CellTables> aged;
+    if (!fresh_only)
+        aged = run_characterise(paths, config, aged_jobs, "characterise.spot.aged.json");
 
     // each point against the committed release libraries
     std::vector<SpotCheck> checks;
@@ -310,8 +314,9 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
         std::size_t k = std::find(cells.begin(), cells.end(), point.cell) - cells.begin();
         checks.push_back({point, false, table_value(fresh[k], point), library_value(fresh_library, point),
                           spot_allowance_ps(false, errors[p])});
-        checks.push_back({point, true, table_value(aged[k], point), library_value(aged_library, point),
-                          spot_allowance_ps(true, errors[p])});
+        if (!fresh_only)
+            checks.push_back({point, true, table_value(aged[k], point), library_value(aged_library, point),
+                              spot_allowance_ps(true, errors[p])});
     }
     write_spot_report(paths.report("spot." + spot.corner + ".json"), checks);
 

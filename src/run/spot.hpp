@@ -53,9 +53,9 @@ double library_value(const std::string& path, const SpotPoint& point);
 // the fit's error of each point, as recorded from the release run
 std::vector<double> read_spot_errors(const std::string& path, const std::vector<SpotPoint>& points);
 
-// simulates every point fresh and at the age, each in one deck per cell and shift, and compares
-// them with the committed release libraries; a point outside its allowance throws
-void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spot);
+// simulates every point fresh and, unless fresh_only, at the age, each in one deck per cell and
+// shift, and compares them with the committed release libraries; a point outside its allowance throws
+void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spot, bool fresh_only = false);
 
 // writes the errors file from the release run's aged library and direct tables in build/
 void record_spot_errors(const Paths& paths, const RunConfig& config, const SpotConfig& spot);
