@@ -50,7 +50,7 @@ Stress fraction
 
 ``rivet-age stress CELL`` simulates the fresh extracted cell (decks/stress.sp) at the tt models, 1.80 V and 125 C. The clock has a 10 ns period, 50% duty and 100 ps edges. Each data pin takes one Bernoulli draw per cycle with the probability of a 1 given in the cell description. A flip-flop's data change with the falling clock edge, half a period away from the capturing edge. A latch closes on the falling edge, so its data change with the rising edge, as the latch opens, and half a period before it closes. The draws come from mt19937 seeded with 1. A word below the probability times 2^32 gives a 1, so the sequence is the same on every platform. The run lasts 200 cycles, and the first 10 are discarded.
 
-A PMOS is under stress while its gate is more than VDD/2 below the higher of its source and drain. One behavioural source per PMOS is 1 V while that holds and 0 V otherwise, and ``.measure tran avg`` over the kept cycles gives gamma. The fractions are written to build/stress/CELL.csv (device, gate net, gamma). The run also checks that the cell stored what was drawn. While the clock is low in each kept cycle, edges excluded, the output must stay within 10% of VDD of the rail given by the data of the cycle before, read as its minimum and maximum over that phase. A missing, garbled or failed measure, an output off its rail, or a gamma outside 0 to 1 stops the run. The stress run accepts flip-flops and latches whose stored value is one input pin (dfxtp_1 and dlxtp_1 so far).
+A PMOS is under stress while its gate is more than VDD/2 below the higher of its source and drain. One behavioural source per PMOS is 1 V while that holds and 0 V otherwise, and ``.measure tran avg`` over the kept cycles gives gamma. The fractions are written to build/stress/CELL.csv (device, gate net, gamma). The run also checks that the cell stored what was drawn. While the clock is low in each kept cycle, edges excluded, the output must stay within 10% of VDD of the rail read as its minimum and maximum over that phase. The rail is the value of a flip-flop's next_state, or of a latch's data_in, over the data drawn for the cycle before, with the state (IQ) taken as held in that cycle. The state is unknown in the first cycle and after a clear, and a kept cycle whose value depends on an unknown state stops the run. The check does not model an asserted clear, so a kept cycle that one reaches also stops the run (dfrtp_4 holds RESET_B at 1, so none does). A missing, garbled or failed measure, an output off its rail, or a gamma outside 0 to 1 stops the run. A latch's data_in must be one input pin.
 
 The stress run of 2026-12-19 (``rivet-age stress sky130_fd_sc_hd__dfxtp_1`` on the C-extracted netlist of signoff extract, D at probability 0.5) gave these fractions, which the generated report "Stress fractions of sky130_fd_sc_hd__dfxtp_1" lists:
 

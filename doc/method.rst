@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-A cell is characterised at one corner and one threshold shift by a single ngspice deck, which rivet-age fills from the templates in decks/ and runs in batch mode. The deck carries every point of the cell: delay and slew points, clear points, constraint searches and capacitance measurements. Its control section sets the parameters of a point with ``alterparam``, reloads the circuit with ``reset``, runs the transient and prints each result as ``name = value``. The tool reads every expected name from the log. A missing or garbled value, a failed ``.measure``, an ngspice error or a source with overlapping edges stops the run, and no table or Liberty is written from that deck.
+A cell is characterised at one corner and one threshold shift by one ngspice deck, or by that deck's points spread over several decks (see Deck parts), which rivet-age fills from the templates in decks/ and runs in batch mode. The deck carries every point of the cell: delay and slew points, clear points, constraint searches and capacitance measurements. Its control section sets the parameters of a point with ``alterparam``, reloads the circuit with ``reset``, runs the transient and prints each result as ``name = value``. The tool reads every expected name from the log. A missing or garbled value, a failed ``.measure``, an ngspice error or a source with overlapping edges stops the run, and no table or Liberty is written from that deck.
 
 An aged deck runs the same template on a netlist aged by one shift (see the ageing manual). Aged libraries are not simulated directly. The ageing increment of every table point is fitted against the shift over the training decks, and an aged library is the fresh one plus the fitted increment at the shift of its age (see Fit below).
 
@@ -48,6 +48,50 @@ Transients
 The clock and data sources are piecewise linear, with a 50% time and a full ramp for each of five clock edges and two data edges. An edge that a point does not measure takes the smallest ramp of the point, and every edge of a transient is therefore at least as slow as the fastest input of the point. The largest time step is the smaller of 20 ps and a tenth of the smallest input slew of the point. Each phase allows the output to settle for ``time_scale`` times (0.5 ns + 12 ns/pF times the load), where time_scale is 1 at tt_025C_1v80 and 2 at ss_100C_1v60. The planner refuses a transient in which two edges of one source overlap, or in which breakpoints of two sources lie within 0.1 ps of each other.
 
 A cell with a clear pin has a third source, the reset (``vrst``). Its two edges (``b1`` and ``b2``, with ramps ``s1`` and ``s2``) leave its resting level ``blev`` for the other rail and return, and a search moves them by ``off`` times the factors ``kb1`` and ``kb2``. The ff group's clear must be one active-low pin (``!RESET_B``), and any other clear stops the run. The reset rests high, at its inactive level, in every point that does not use it. A cell without a clear pin has no reset source.
+
+Data pins and side states
+-------------------------
+
+Every input that is neither the clock nor named by the ff group's clear is a data pin, and each has its own source (``vin_`` and the pin's name). In a transient one data pin at most moves: it follows the two data edges from its level ``lev_PIN`` to the other rail and back, with ``mov_PIN`` set to 1. Every other data pin stands at its ``lev_PIN`` throughout. The ff group's next_state, read as a Liberty expression of the data pins, gives the value a capture takes from the levels at the clock edge.
+
+Where a cell has more than one data pin, its description gives each delay arc, each setup and hold of a data pin and the clock's pulse width a list ``side_states``. A state names the level of every data pin that stands still: 0, 1, or ``opposite``, the level opposite to the value that the moving pin's timed edge brings. A delay or pulse state also names the pin that moves (``D moves``), and a setup or hold moves its constrained pin. A missing list, a pin left out or named twice, a pin that is not a data pin, a level other than 0, 1 or opposite, and an opposite level in a delay state stop the run when the description is read. The planner refuses a state in which the moving pin's edge does not change the captured value, since such a transient has nothing to time (D equal to SCD for an SCE search, say). A cell with one data pin (dfxtp_1, dfrtp_4) needs no list, and its points keep the names they had. Where an arc has several states, each point is run in each, the name of the state is appended to the point's name, and the table holds the worst at each point: the slowest delay or transition, table by table, and the largest setup or hold. The delay tables' notes count how often each state was the slowest.
+
+The states of sdfxtp_2 (next_state ``(D&!SCE) | (SCD&SCE)``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Table
+     - Side states searched
+   * - CLK to Q, rising_edge
+     - all four
+     - D moves with SCE=0 and SCD at 0 or 1; SCD moves with SCE=1 and D at 0 or 1; SCE moves with D=0 and SCD=1, or D=1 and SCD=0. Six states, the slowest per table
+   * - D, setup_rising and hold_rising
+     - rise_constraint
+     - SCE=0, SCD=0
+   * - D, setup_rising and hold_rising
+     - fall_constraint
+     - SCE=0, SCD=1
+   * - SCD, setup_rising and hold_rising
+     - rise_constraint
+     - SCE=1, D=0
+   * - SCD, setup_rising and hold_rising
+     - fall_constraint
+     - SCE=1, D=1
+   * - SCE, setup_rising and hold_rising
+     - rise_constraint and fall_constraint
+     - D=1, SCD=0 and D=0, SCD=1, the larger of the two
+   * - CLK, min_pulse_width
+     - rise_constraint and fall_constraint
+     - D moves with SCE=0 and SCD opposite to the value D brings: a 1 is captured with SCD=0 and a 0 with SCD=1
+
+In a hold, the timed edge is the late one, which returns the constrained pin to the level it had before the capture; rise_constraint is the hold of a rising edge. The opposite level is taken against that edge too, so the D hold of a rising edge holds SCD at 0 while the capture must keep the 0 on D. A rise_constraint of SCE is the edge that selects SCD. With D=1 and SCD=0 Q then falls at the capture, and with D=0 and SCD=1 it rises.
+
+Deck parts
+----------
+
+A run configuration may spread each cell's deck over ``deck_parts`` decks. The points are dealt in the deck's order to the part with the least weight so far, a search weighing 12 transients and a delay point, clear state or capacitance one. Each part is the same deck with fewer points, and the measures of all parts are read together, so the tables do not depend on the split. The fresh dfxtp_1 deck at tt_025C_1v80 in six parts gave tables identical to those of the single deck (trial run of 2026-12-20, 15:48 UTC). The release run uses six parts and the CI sample two. The heaviest decks start first. A characterisation report adds up the ngspice seconds of all parts of a deck.
 
 Delay and slew
 --------------

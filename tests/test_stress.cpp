@@ -9,7 +9,9 @@
 
 #include "core/cell.hpp"
 #include "core/error.hpp"
+#include "run/steps.hpp"
 #include "spice/netlist.hpp"
+#include "spice/runner.hpp"
 #include "stress/stress.hpp"
 #include "scratch.hpp"
 
@@ -22,6 +24,8 @@ namespace {
 const std::string root = RIVET_SOURCE_DIR;
 const std::string dfxtp = "sky130_fd_sc_hd__dfxtp_1";
 const std::string dlxtp = "sky130_fd_sc_hd__dlxtp_1";
+const std::string sdfxtp = "sky130_fd_sc_hd__sdfxtp_2";
+const std::string dfrtp = "sky130_fd_sc_hd__dfrtp_4";
 
 std::string fixture(const std::string& cell = dfxtp) { return root + "/tests/fixtures/netlist/" + cell + ".spice"; }
 std::string case_path(const std::string& name) { return root + "/tests/cases/stress/" + name; }
@@ -236,12 +240,193 @@ TEST_CASE("the stored output must equal the data drawn for the cycle before", "[
     draws = {{"D", {0, 1, 0}}};
     CHECK_THROWS_WITH(check("storage_good.out"), ContainsSubstring("cycle 1, where it must hold D = 0"));
 
-    // a stored value that is no single pin, or no output that gives the state
+    // a next state that reads the clock or the inverted state, a garbled one, a latch whose data_in
+    // is no single pin, or no output that gives the state
     auto flop = read_cell(root + "/cells/" + dfxtp + ".toml");
-    CHECK(stress::storage(flop).data == "D");
+    CHECK(stress::storage(flop).value.text() == "D");
+    CHECK(stress::storage(flop).state == "IQ");
     CHECK(stress::storage(flop).output == "Q");
+    CHECK_FALSE(stress::storage(flop).clear);
     flop.ff.next_state = "D & CLK";
-    CHECK_THROWS_WITH(stress::storage(flop), ContainsSubstring("one input pin, not 'D & CLK'"));
+    CHECK_THROWS_WITH(stress::storage(flop),
+                      ContainsSubstring("uses CLK, which is neither a drawn data pin nor the state IQ"));
+    flop.ff.next_state = "D & !IQ_N";
+    CHECK_THROWS_WITH(stress::storage(flop), ContainsSubstring("uses IQ_N"));
+    flop.ff.next_state = "D &";
+    CHECK_THROWS_WITH(stress::storage(flop), ContainsSubstring("'D &', position 4"));
+    CHECK(stress::storage(cell).value.text() == "D");
+    cell.latch.data_in = "D & GATE";
+    CHECK_THROWS_WITH(stress::storage(cell), ContainsSubstring("data_in is one input pin, not 'D & GATE'"));
+    cell.latch.data_in = "D";
     cell.pins.back().function = "IQ_N";
     CHECK_THROWS_WITH(stress::storage(cell), ContainsSubstring("no output gives the state IQ"));
+}
+
+TEST_CASE("the stored output of sdfxtp_2 follows D with SCE low and SCD with SCE high", "[stress_storage]")
+{
+    auto cell = read_cell(root + "/cells/" + sdfxtp + ".toml");
+    stress::Settings settings;
+    settings.cycles = 5;
+    settings.discarded = 1;
+
+    // D and SCD differ in every cycle, so that following the wrong one shows
+    std::map<std::string, std::vector<int>> draws = {
+        {"D", {1, 0, 0, 1, 0}}, {"SCD", {0, 1, 1, 0, 1}}, {"SCE", {0, 0, 1, 1, 0}}};
+    auto check = [&](const CellDescription& description, const std::string& name) {
+        stress::check_storage(read(case_path(name)), name, description, draws, settings);
+    };
+
+    // Q is 1, 0, 1, 0 in cycles 1 to 4
+    CHECK_NOTHROW(check(cell, "sdfxtp_storage.out"));
+    CHECK_THROWS_WITH(check(cell, "sdfxtp_follows_d.out"),
+                      ContainsSubstring("cycle 3, where it must hold (D&!SCE) | (SCD&SCE) = 1 "
+                                        "(D=0, SCD=1, SCE=1 drawn for cycle 2)"));
+
+    auto swapped = cell;
+    swapped.ff.next_state = "(D&SCE) | (SCD&!SCE)";
+    CHECK_THROWS_WITH(check(swapped, "sdfxtp_storage.out"),
+                      ContainsSubstring("cycle 1, where it must hold (D&SCE) | (SCD&!SCE) = 0"));
+
+    draws.erase("SCD");
+    CHECK_THROWS_WITH(check(cell, "sdfxtp_storage.out"), ContainsSubstring("no draws for SCD"));
+    draws["SCD"] = {0, 1, 1};
+    CHECK_THROWS_WITH(check(cell, "sdfxtp_storage.out"), ContainsSubstring("the draws of SCD do not cover"));
+    draws["SCD"] = {0, 1, 2, 0, 1};
+    CHECK_THROWS_WITH(check(cell, "sdfxtp_storage.out"), ContainsSubstring("neither 0 nor 1"));
+}
+
+// IQ is unknown in cycle 0, so a cycle whose DE was low in the cycle before, with no decided
+// cycle between, cannot be checked
+TEST_CASE("a next state that keeps IQ is checked against the state of the cycle before", "[stress_storage]")
+{
+    auto cell = read_cell(case_path("sky130_fd_sc_hd__edfxtp_1.toml"));
+    stress::Settings settings;
+    settings.cycles = 4;
+    settings.discarded = 1;
+    std::map<std::string, std::vector<int>> draws;
+    auto check = [&](const CellDescription& description) {
+        stress::check_storage(read(case_path("edfxtp_storage.out")), "edfxtp_storage.out", description, draws,
+                              settings);
+    };
+
+    // Q is 1, 1, 0 in cycles 1 to 3: D of cycle 0, IQ kept while DE is low, then D of cycle 2
+    draws = {{"D", {1, 0, 0, 1}}, {"DE", {1, 0, 1, 0}}};
+    CHECK_NOTHROW(check(cell));
+    auto plain = cell;
+    plain.ff.next_state = "D";
+    CHECK_THROWS_WITH(check(plain), ContainsSubstring("cycle 2, where it must hold D = 0"));
+    draws["D"] = {0, 0, 0, 1};
+    CHECK_THROWS_WITH(check(cell), ContainsSubstring("cycle 1, where it must hold (D&DE) | (IQ&!DE) = 0"));
+    draws = {{"D", {1, 1, 1, 1}}, {"DE", {1, 0, 1, 0}}};
+    CHECK_THROWS_WITH(check(cell), ContainsSubstring("cycle 3, where it must hold (D&DE) | (IQ&!DE) = 1"));
+
+    // undecided in a kept cycle, directly or carried over from a discarded one
+    draws = {{"D", {1, 1, 0, 1}}, {"DE", {0, 1, 1, 0}}};
+    CHECK_THROWS_WITH(check(cell), ContainsSubstring("the kept cycle 1 is undecided, because (D&DE) | (IQ&!DE) with "
+                                                     "D=1, DE=0 drawn for cycle 0 depends on IQ"));
+    settings.discarded = 2;
+    CHECK_NOTHROW(check(cell));
+    draws = {{"D", {1, 1, 0, 1}}, {"DE", {0, 0, 1, 0}}};
+    CHECK_THROWS_WITH(check(cell), ContainsSubstring("the kept cycle 2 is undecided"));
+
+    // a name that is neither a drawn pin nor the state
+    cell.ff.next_state = "(D&DE) | (IQ_N&!DE)";
+    CHECK_THROWS_WITH(check(cell), ContainsSubstring("uses IQ_N, which is neither a drawn data pin nor the state IQ"));
+}
+
+TEST_CASE("a kept cycle reached by an asserted clear fails the storage check", "[stress_storage]")
+{
+    auto cell = read_cell(root + "/cells/" + dfrtp + ".toml");
+    REQUIRE(stress::storage(cell).clear);
+    stress::Settings settings;
+    settings.cycles = 3;
+    settings.discarded = 1;
+    std::map<std::string, std::vector<int>> draws;
+    auto check = [&]() { stress::check_storage(read(case_path("storage_good.out")), "storage_good.out", cell, draws, settings); };
+
+    // Q is 1, 0 in cycles 1 and 2, as for a clear held off
+    draws = {{"D", {1, 0, 1}}, {"RESET_B", {1, 1, 1}}};
+    CHECK_NOTHROW(check());
+    draws["RESET_B"] = {1, 1, 0};
+    CHECK_THROWS_WITH(check(), ContainsSubstring("the draws of cycle 2 assert the clear !RESET_B, which reaches the "
+                                                 "kept cycle 2, and the storage check does not cover an active clear"));
+    draws["RESET_B"] = {0, 1, 1};
+    CHECK_THROWS_WITH(check(), ContainsSubstring("the draws of cycle 0 assert the clear !RESET_B, which reaches the "
+                                                 "kept cycle 1"));
+    settings.discarded = 2;
+    CHECK_NOTHROW(check());
+    draws.erase("RESET_B");
+    CHECK_THROWS_WITH(check(), ContainsSubstring("no draws for RESET_B"));
+}
+
+// SCE drawn at 0.5 instead of held low, so that the run stores from both D and SCD
+TEST_CASE("a short stress run of sdfxtp_2 with both scan levels stores the next state", "[stress_storage]")
+{
+    stress::Request request;
+    request.root = root;
+    request.kit = "sky130_fd_sc_hd";
+    request.cell = read_cell(root + "/cells/" + sdfxtp + ".toml");
+    request.cell.stress_probability["SCE"] = 0.5;
+    request.netlist = fixture(sdfxtp);
+    request.settings.cycles = 24;
+    request.settings.discarded = 4;
+    auto folder = scratch("stress-scan");
+    std::filesystem::remove_all(folder);
+    request.runs_folder = folder.string();
+
+    // the draws the kept cycles store from must pick D over a differing SCD, and the other way
+    auto prepared = stress::prepare_stress(request);
+    const auto& draws = prepared.draws;
+    int from_d = 0, from_scd = 0;
+    for (int cycle = request.settings.discarded - 1; cycle < request.settings.cycles - 1; ++cycle) {
+        if (draws.at("D")[cycle] == draws.at("SCD")[cycle])
+            continue;
+        (draws.at("SCE")[cycle] ? from_scd : from_d) += 1;
+    }
+    REQUIRE(from_d > 0);
+    REQUIRE(from_scd > 0);
+
+    auto results = spice::run_decks({prepared.job}, request.runs_folder, 1);
+    REQUIRE(results.size() == 1);
+    std::vector<stress::DeviceStress> stresses;
+    CHECK_NOTHROW(stresses = stress::finish_stress(request, prepared, results.front()));
+    CHECK(stresses.size() == 17);
+
+    auto swapped = request.cell;
+    swapped.ff.next_state = "(D&SCE) | (SCD&!SCE)";
+    CHECK_THROWS_WITH(stress::check_storage(results.front().log, results.front().log_path, swapped, draws,
+                                            request.settings),
+                      ContainsSubstring("where it must hold (D&SCE) | (SCD&!SCE)"));
+}
+
+TEST_CASE("the stress report names the inputs held at one level and the PMOS that never switched", "[stress]")
+{
+    auto folder = scratch("stress-report");
+    std::filesystem::remove_all(folder);
+    run::Paths paths;
+    paths.root = folder.string();
+    stress::Request request;
+    request.cell = read_cell(root + "/cells/" + sdfxtp + ".toml");
+    auto report = [&](const std::vector<stress::DeviceStress>& stresses) {
+        run::write_stress_step(paths, request, stresses);
+        return read(paths.report("stress." + request.cell.name + ".rst"));
+    };
+
+    // 1e-07 prints as itself with six significant digits, so X9 is not listed
+    auto text = report({{"X4", "SCE", 0}, {"X8", "CLK", 0.50027}, {"X9", "SCE", 1e-7}});
+    CHECK_THAT(text, ContainsSubstring("kept cycles.\n\nSCE is held at 0 in every cycle. X4 (gate SCE) has a gamma "
+                                       "of exactly 0 or 1 to six significant digits, so its gate did not switch to "
+                                       "the other side of half the supply below source or drain in the measured "
+                                       "cycles.\n\n.. csv-table::"));
+    text = report({{"X4", "SCE", 0}, {"X9", "SCE", 0.9999996}, {"X8", "CLK", 0.5}});
+    CHECK_THAT(text, ContainsSubstring("X4 (gate SCE) and X9 (gate SCE) have a gamma"));
+    request.cell.stress_probability["D"] = 1;
+    text = report({{"X8", "CLK", 0.5}});
+    CHECK_THAT(text, ContainsSubstring("kept cycles.\n\nD is held at 1 and SCE is held at 0 in every cycle.\n\n.. "));
+
+    // nothing held, nothing added
+    request.cell.stress_probability = {{"D", 0.5}, {"SCD", 0.5}, {"SCE", 0.5}};
+    text = report({{"X4", "SCE", 0}});
+    CHECK_THAT(text, ContainsSubstring("kept cycles.\n\n.. csv-table::"));
+    CHECK_THAT(text, !ContainsSubstring("held at"));
 }

@@ -25,9 +25,13 @@ constexpr double settle_fixed = 0.5 * nano;
 constexpr double settle_per_farad = 12.0 * nano / pico;
 
 // every edge of the three sources; an edge left unset is parked after the end of the transient.
-// The reset source exists only in a cell with a clear pin, and blev below zero is its inactive level
+// The data edges drive the moving data pin, which starts at dlev, and every other data pin stands
+// at its held level, low unless given. The reset source exists only in a cell with a clear pin, and
+// blev below zero is its inactive level
 struct Waveform {
     double cl = 1e-15, dlev = 0, off = 0, blev = -1;
+    std::string moving;                    // empty: no data pin moves
+    std::map<std::string, double> held;    // V
     double c[5] = {-1, -1, -1, -1, -1};
     double r[5] = {0, 0, 0, 0, 0};
     double d[2] = {-1, -1};
@@ -75,13 +79,22 @@ struct Waveform {
         check_edges(clock, data, point, reset);
     }
 
-    std::string alterparams(double reset_inactive) const
+    std::string alterparams(const std::vector<std::string>& data_pins, double reset_inactive) const
     {
         std::string out;
         auto line = [&](const std::string& name, double value) { out += "alterparam " + name + " = " + number(value) + "\n"; };
         line("cl", cl);
-        line("dlev", dlev);
         line("off", off);
+        if (!moving.empty() && std::find(data_pins.begin(), data_pins.end(), moving) == data_pins.end())
+            fail("deck plan error: " + moving + " is not a data pin");
+        for (const auto& [pin, level] : held)
+            if (pin == moving || std::find(data_pins.begin(), data_pins.end(), pin) == data_pins.end())
+                fail("deck plan error: " + pin + " cannot be held");
+        for (const auto& pin : data_pins) {
+            auto found = held.find(pin);
+            line("lev_" + lower(pin), pin == moving ? dlev : found == held.end() ? 0.0 : found->second);
+            line("mov_" + lower(pin), pin == moving ? 1 : 0);
+        }
         for (int k = 0; k < 5; ++k) {
             line("c" + std::to_string(k + 1), c[k]);
             line("r" + std::to_string(k + 1), r[k]);
@@ -120,6 +133,7 @@ struct SearchPoint {
 struct DelayPoint {
     std::size_t i = 0, j = 0;
     std::string name;
+    std::string side;                      // empty where the arc has one side state
 };
 
 struct ClearPoint {
@@ -277,29 +291,114 @@ struct Context {
     std::string sweep_template;
     std::string control;
     double reset_inactive = 0;             // V on the reset pin while it does not clear
+    std::vector<std::string> data_pins;
+    Expression next_state;
 
     bool wanted(const std::string& name) const { return request.only.empty() || request.only.count(name); }
+    std::string params(const Waveform& wave) const { return wave.alterparams(data_pins, reset_inactive); }
 };
+
+// one side state made concrete: the pin that moves, and the levels of the pins that stand still
+struct Side {
+    std::string name;                      // empty where the arc has one state
+    std::string text;
+    std::string moving;
+    std::map<std::string, bool> held;
+
+    void apply(Waveform& wave, double vdd) const
+    {
+        wave.moving = moving;
+        for (const auto& [pin, high] : held)
+            wave.held[pin] = high ? vdd : 0;
+    }
+};
+
+// the side states of an arc as the description writes them; a cell with one data pin has one
+// state, in which that pin moves
+std::vector<SideState> side_states(const Context& context, const Arc& arc)
+{
+    for (const auto& description : context.plan.cell.arcs)
+        if (description.pin == arc.pin && description.related_pin == arc.related_pin &&
+            description.timing_type == arc.timing_type) {
+            if (!description.side_states.empty())
+                return description.side_states;
+            if (context.data_pins.size() != 1)
+                fail(context.request.cell + ": " + arc.key() + " has no side states, and the cell has " +
+                     std::to_string(context.data_pins.size()) + " data pins");
+            SideState only;
+            only.text = "the only data pin moves";
+            only.moves = context.data_pins.front();
+            return {only};
+        }
+    fail(context.request.cell + ": no description of " + arc.key());
+}
+
+std::string side_name(const SideState& state)
+{
+    std::string name = state.moves.empty() ? "" : lower(state.moves);
+    for (const auto& [pin, level] : state.levels)
+        name += (name.empty() ? "" : "_") + lower(pin) +
+                (level == SideLevel::low ? "0" : level == SideLevel::high ? "1" : "x");
+    return name;
+}
+
+// the captured value with the moving pin at value; every name of next_state must have a level
+bool captured(const Context& context, const Side& side, bool value)
+{
+    std::map<std::string, bool> levels = side.held;
+    levels[side.moving] = value;
+    return context.next_state.evaluate(levels);
+}
+
+// a state of the moving pin, whose edge brings edge_value; an opposite pin stands at the other level
+Side make_side(const SideState& state, const std::string& moving, bool edge_value, bool named)
+{
+    Side side;
+    side.name = named ? side_name(state) : "";
+    side.text = state.text;
+    side.moving = moving;
+    for (const auto& [pin, level] : state.levels)
+        side.held[pin] = level == SideLevel::opposite ? !edge_value : level == SideLevel::high;
+    return side;
+}
+
+// as make_side; a state in which the edge does not move the captured value has nothing to time, and
+// is refused
+Side resolve_side(const Context& context, const SideState& state, const std::string& moving, bool edge_value,
+                  bool named, const std::string& where)
+{
+    Side side = make_side(state, moving, edge_value, named);
+    if (captured(context, side, edge_value) == captured(context, side, !edge_value))
+        fail(context.request.cell + ": side state '" + state.text + "' of " + where +
+             " does not move the captured value, so it has nothing to time");
+    return side;
+}
 
 Values common_values(const Context& context)
 {
     return {{"output", context.output}, {"half", number(context.plan.vdd / 2)}};
 }
 
-void add_delay(Context& context, const Table& index, std::size_t i, std::size_t j, const std::string& delay_template)
+void add_delay(Context& context, const Table& index, std::size_t i, std::size_t j, const Side& side,
+               const std::string& delay_template)
 {
     const auto& kit = context.plan.kit;
     const Timing& timing = context.timing;
-    DelayPoint point{i, j, "delay_" + std::to_string(i) + "_" + std::to_string(j)};
+    DelayPoint point{i, j, "delay_" + std::to_string(i) + "_" + std::to_string(j), side.name};
+    if (!side.name.empty())
+        point.name += "_" + side.name;
     if (!context.wanted(point.name))
         return;
 
-    // captures 1 at c3 and 0 at c5; the edges that are not measured share the slew
+    // captures 1 at c3 and 0 at c5; the edges that are not measured share the slew. The moving
+    // pin starts at the level that captures 0
     double slew = index.index_1[i];
     double ramp = full_ramp(kit, slew, true);
     double load = index.index_2[j] * pico;
     double settle = timing.settle(load);
     Waveform wave;
+    side.apply(wave, context.plan.vdd);
+    wave.dlev = captured(context, side, true) ? 0 : context.plan.vdd;
     wave.cl = load;
     wave.c[0] = 0.1 * nano + ramp;
     wave.c[1] = wave.c[0] + ramp + settle;
@@ -320,7 +419,7 @@ void add_delay(Context& context, const Table& index, std::size_t i, std::size_t 
     double vdd = context.plan.vdd;
     Values values = common_values(context);
     values["name"] = point.name;
-    values["params"] = wave.alterparams(context.reset_inactive);
+    values["params"] = context.params(wave);
     values["step"] = number(max_step(slew));
     values["stop"] = number(stop);
     values["end"] = number(stop - timing.margin(0.05));
@@ -370,7 +469,7 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
     const auto& request = context.request;
     Values values = common_values(context);
     values["name"] = point.name;
-    values["params"] = setup.wave.alterparams(context.reset_inactive);
+    values["params"] = context.params(setup.wave);
     values["relaxed"] = number(setup.relaxed);
     values["want"] = number(setup.want);
     values["edge"] = number(setup.edge);
@@ -441,10 +540,11 @@ struct Source {
 Source data_source(Waveform& wave) { return {wave.d, wave.q, &wave.dlev}; }
 Source reset_source(Waveform& wave) { return {wave.b, wave.s, &wave.blev}; }
 
-// setup and hold of the data pin, and recovery and removal of the reset pin, against the clock;
-// the constrained edge has the point's constrained slew. Recovery is timed as a setup with the data
-// held at 1, and removal as a hold after which reset must keep Q at its low rail
-void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::size_t i, std::size_t j)
+// setup and hold of a data pin in one side state, and recovery and removal of the reset pin, against
+// the clock; the constrained edge has the point's constrained slew. Recovery is timed as a setup with
+// the data held at 1, and removal as a hold after which reset must keep Q at its low rail
+void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::size_t i, std::size_t j,
+                    const Side& side)
 {
     const auto& kit = context.plan.kit;
     const Timing& timing = context.timing;
@@ -460,6 +560,7 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
     SearchSetup s;
     Waveform& wave = s.wave;
     Source constrained = on_reset ? reset_source(wave) : data_source(wave);
+    side.apply(wave, vdd);
     if (on_reset) {
         if (!rises || context.reset_inactive != vdd)
             fail(context.request.cell + ": " + arc.key() + " " + table.name +
@@ -507,7 +608,8 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
         s.want = setup ? vdd : 0;
         s.rule = setup ? Rule::push_out : Rule::rail;
     } else {
-        s.want = vdd - wave.dlev;
+        // the capture takes the level the constrained pin has between its edges
+        s.want = captured(context, side, wave.dlev == 0) ? vdd : 0;
     }
     s.slower_ramp = std::max(clock_ramp, constrained_ramp);
     s.edge = wave.c[2];
@@ -515,7 +617,8 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
     s.stop = s.read + timing.margin(0.05);
     s.step = max_step(std::min(table.index_1[i], table.index_2[j]));
 
-    add_search(context, {arc.key(), table.name, i, j, search_name(arc, table.name, i, j, -1)}, s);
+    std::string name = search_name(arc, table.name, i, j, -1) + (side.name.empty() ? "" : "_" + side.name);
+    add_search(context, {arc.key(), table.name, i, j, name}, s);
 }
 
 // a low pulse of the reset pin, of width off, which must clear Q from high and leave it low; the
@@ -535,6 +638,7 @@ void add_reset_pulse(Context& context, const Arc& arc, const Table& table, std::
     SearchSetup s;
     Waveform& wave = s.wave;
     wave.cl = timing.light;
+    wave.moving = context.data_pins.front();
     wave.dlev = vdd;
     wave.c[0] = 0.1 * nano + aux;
     wave.r[0] = aux;
@@ -580,6 +684,7 @@ void add_clear(Context& context, const Table& index, std::size_t i, std::size_t 
     double settle = timing.settle(load);
     Waveform wave;
     wave.cl = load;
+    wave.moving = context.data_pins.front();
     wave.dlev = vdd;
     wave.c[0] = 0.1 * nano + aux;
     wave.r[0] = aux;
@@ -603,7 +708,7 @@ void add_clear(Context& context, const Table& index, std::size_t i, std::size_t 
 
     Values values = common_values(context);
     values["name"] = point.name;
-    values["params"] = wave.alterparams(context.reset_inactive);
+    values["params"] = context.params(wave);
     values["step"] = number(max_step(index.index_1[i]));
     values["stop"] = number(stop);
     values["edge"] = number(wave.b[0]);
@@ -617,8 +722,10 @@ void add_clear(Context& context, const Table& index, std::size_t i, std::size_t 
     context.plan.clears.push_back(point);
 }
 
-// a clock pulse of width off after which the cell must hold the captured value
-void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t i, int capture)
+// a clock pulse of width off after which the cell must hold the captured value; the moving pin's
+// edge brings the level that captures it
+void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t i, int capture, const SideState& state,
+               bool named)
 {
     const auto& kit = context.plan.kit;
     const Timing& timing = context.timing;
@@ -627,10 +734,26 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
     double ramp = full_ramp(kit, table.index_1[i], true);
     double settle = timing.settle(timing.light);
 
+    Side side;
+    bool edge_value = false, found = false;
+    for (bool value : {true, false}) {
+        Side candidate = make_side(state, state.moves, value, named);
+        if (!found && captured(context, candidate, value) == (capture == 1) &&
+            captured(context, candidate, !value) != (capture == 1)) {
+            side = candidate;
+            edge_value = value;
+            found = true;
+        }
+    }
+    if (!found)
+        fail(context.request.cell + ": side state '" + state.text + "' of " + arc.key() + " " + table.name +
+             " cannot capture " + std::to_string(capture) + " by moving " + state.moves);
+
     SearchSetup s;
     Waveform& wave = s.wave;
     wave.cl = timing.light;
-    wave.dlev = capture ? 0 : vdd;
+    side.apply(wave, vdd);
+    wave.dlev = edge_value ? 0 : vdd;
     for (double& r : wave.r)
         r = ramp;
     wave.q[0] = ramp;
@@ -660,7 +783,8 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
     s.stop = s.read + timing.margin(0.05);
     s.step = max_step(table.index_1[i]);
 
-    add_search(context, {arc.key(), table.name, i, 0, search_name(arc, table.name, i, 0, capture), capture}, s);
+    std::string name = search_name(arc, table.name, i, 0, capture) + (side.name.empty() ? "" : "_" + side.name);
+    add_search(context, {arc.key(), table.name, i, 0, name, capture}, s);
 }
 
 void add_capacitance(Context& context, const PinDescription& pin, const std::string& source, double slew,
@@ -680,7 +804,8 @@ void add_capacitance(Context& context, const PinDescription& pin, const std::str
         wave.c[0] = first;
         wave.c[1] = second;
         wave.r[0] = wave.r[1] = ramp;
-    } else if (source == "vdat") {
+    } else if (source.rfind("vin_", 0) == 0) {
+        wave.moving = pin.name;
         wave.d[0] = first;
         wave.d[1] = second;
         wave.q[0] = wave.q[1] = ramp;
@@ -696,7 +821,7 @@ void add_capacitance(Context& context, const PinDescription& pin, const std::str
     Values values;
     values["name"] = name;
     values["pin"] = pin.name;
-    values["params"] = wave.alterparams(context.reset_inactive);
+    values["params"] = context.params(wave);
     values["step"] = number(max_step(slew));
     values["stop"] = number(stop);
     values["source"] = source;
@@ -744,6 +869,17 @@ Plan make_plan(const Request& request)
         reset_pin = ff.clear.substr(1);
         context.reset_inactive = plan.vdd;
     }
+    context.data_pins = plan.cell.data_pins();
+    if (context.data_pins.empty())
+        fail(request.cell + " has no data pin");
+    context.next_state = Expression::parse(ff.next_state);
+    for (const auto& name : context.next_state.names())
+        if (std::find(context.data_pins.begin(), context.data_pins.end(), name) == context.data_pins.end())
+            fail(request.cell + ": next_state '" + ff.next_state + "' uses " + name +
+                 ", and only the data pins are characterised yet");
+    auto is_data = [&](const std::string& pin) {
+        return std::find(context.data_pins.begin(), context.data_pins.end(), pin) != context.data_pins.end();
+    };
 
     // the first delay arc gives the fast slew and the light load of the other tests
     const Arc* delay_arc = nullptr;
@@ -764,11 +900,21 @@ Plan make_plan(const Request& request)
     context.timing.scale = request.corner.time_scale;
     context.timing.light = delay_index.index_2.front() * pico;
 
-    // clock to output
+    // clock to output, in every side state
     std::string delay_template = read_template(request.root, "delay.ctl");
+    std::vector<Side> delay_sides;
+    auto delay_states = side_states(context, *delay_arc);
+    for (const auto& state : delay_states) {
+        Side side = make_side(state, state.moves, true, delay_states.size() > 1);
+        if (captured(context, side, true) == captured(context, side, false))
+            fail(request.cell + ": side state '" + state.text + "' of " + delay_arc->key() +
+                 " does not move the captured value, so it has nothing to time");
+        delay_sides.push_back(side);
+    }
     for (std::size_t i = 0; i < delay_index.index_1.size(); ++i)
         for (std::size_t j = 0; j < delay_index.index_2.size(); ++j)
-            add_delay(context, delay_index, i, j, delay_template);
+            for (const auto& side : delay_sides)
+                add_delay(context, delay_index, i, j, side, delay_template);
 
     // reset to output, at every side state
     std::string clear_template = read_template(request.root, "clear.ctl");
@@ -777,6 +923,8 @@ Plan make_plan(const Request& request)
             continue;
         if (arc.related_pin != reset_pin || arc.tables.size() != 2 || arc.tables[0].name != "cell_fall")
             fail(request.cell + ": " + arc.key() + " is characterised only as the fall of Q from the ff group's clear");
+        if (context.data_pins.size() != 1)
+            fail(request.cell + ": the clear arc is characterised only in a cell with one data pin");
         plan.clear_arc = arc.key();
         for (std::size_t i = 0; i < arc.tables[0].index_1.size(); ++i)
             for (std::size_t j = 0; j < arc.tables[0].index_2.size(); ++j)
@@ -789,16 +937,32 @@ Plan make_plan(const Request& request)
         if (arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising" ||
             arc.timing_type == "recovery_rising" || arc.timing_type == "removal_rising") {
             bool on_reset = arc.timing_type == "recovery_rising" || arc.timing_type == "removal_rising";
-            if (arc.related_pin != ff.clocked_on || arc.pin != (on_reset ? reset_pin : ff.next_state))
+            if (arc.related_pin != ff.clocked_on || (on_reset ? arc.pin != reset_pin : !is_data(arc.pin)))
                 fail(request.cell + ": " + arc.key() + " is not between the ff group's clock and " +
-                     (on_reset ? "clear" : "data"));
-            for (const auto& table : arc.tables)
+                     (on_reset ? "clear" : "a data pin"));
+            if (on_reset && context.data_pins.size() != 1)
+                fail(request.cell + ": recovery and removal are characterised only in a cell with one data pin");
+            auto states = on_reset ? std::vector<SideState>{} : side_states(context, arc);
+            for (const auto& table : arc.tables) {
+                // the timed edge of the constrained pin brings the level the table is named for
+                bool edge_value = table.name == "rise_constraint";
+                std::vector<Side> sides;
+                if (on_reset)
+                    sides.push_back(make_side({"", context.data_pins.front(), {}}, context.data_pins.front(), true, false));
+                for (const auto& state : states)
+                    sides.push_back(resolve_side(context, state, arc.pin, edge_value, states.size() > 1,
+                                                 arc.key() + " " + table.name));
                 for (std::size_t i = 0; i < table.index_1.size(); ++i)
                     for (std::size_t j = 0; j < table.index_2.size(); ++j)
-                        add_setup_hold(context, arc, table, i, j);
+                        for (const auto& side : sides)
+                            add_setup_hold(context, arc, table, i, j, side);
+            }
         } else if (arc.timing_type == "min_pulse_width") {
             if (arc.pin != arc.related_pin || (arc.pin != ff.clocked_on && arc.pin != reset_pin))
                 fail(request.cell + ": min_pulse_width is characterised on the clock and the clear pin only");
+            if (arc.pin == reset_pin && context.data_pins.size() != 1)
+                fail(request.cell + ": the reset pulse is characterised only in a cell with one data pin");
+            auto states = arc.pin == reset_pin ? std::vector<SideState>{} : side_states(context, arc);
             for (const auto& table : arc.tables)
                 for (std::size_t i = 0; i < table.index_1.size(); ++i) {
                     if (arc.pin == reset_pin) {
@@ -806,7 +970,8 @@ Plan make_plan(const Request& request)
                         continue;
                     }
                     for (int capture : {1, 0})
-                        add_pulse(context, arc, table, i, capture);
+                        for (const auto& state : states)
+                            add_pulse(context, arc, table, i, capture, state, states.size() > 1);
                 }
         }
     }
@@ -816,13 +981,25 @@ Plan make_plan(const Request& request)
     for (const auto& pin : plan.cell.pins) {
         if (pin.direction != "input" || request.delays_only)
             continue;
-        std::string source = pin.name == ff.clocked_on ? "vclk" : pin.name == ff.next_state ? "vdat" : "";
+        std::string source = pin.name == ff.clocked_on ? "vclk" : is_data(pin.name) ? "vin_" + lower(pin.name) : "";
         if (pin.name == reset_pin)
             source = "vrst";
         if (source.empty())
             fail(request.cell + ": input " + pin.name + " has no capacitance test");
         add_capacitance(context, pin, source, delay_index.index_1.front(), capacitance_template);
     }
+
+    // one source per data pin: the moving pin follows the data edges, and the others stand still
+    std::string data_params, data_sources;
+    for (const auto& pin : context.data_pins) {
+        std::string name = lower(pin), lev = "lev_" + name, mov = "mov_" + name;
+        std::string moved = "{" + lev + "+" + mov + "*(vdd-2*" + lev + ")}";
+        data_params += (data_params.empty() ? "" : " ") + lev + "=0 " + mov + "=0";
+        data_sources += "vin_" + name + " " + name + " 0 pwl(0 {" + lev + "}\n" +
+                        "+ {d1-kd1*off-q1/2} {" + lev + "} {d1-kd1*off+q1/2} " + moved + "\n" +
+                        "+ {d2+kd2*off-q2/2} " + moved + " {d2+kd2*off+q2/2} {" + lev + "})\n";
+    }
+    data_sources.pop_back();
 
     // whole deck
     std::string models = models_block(request.root, request.kit, request.models, request.corner.process,
@@ -835,7 +1012,8 @@ Plan make_plan(const Request& request)
                    {"netlist", request.netlist},
                    {"ports", instance_ports(subcircuit, plan.cell)},
                    {"clock", lower(ff.clocked_on)},
-                   {"data", lower(ff.next_state)},
+                   {"data_params", data_params},
+                   {"data_sources", data_sources},
                    {"reset_inactive", number(context.reset_inactive)},
                    {"reset_source", reset_pin.empty() ? "" : "vrst " + lower(reset_pin) + " 0 pwl(0 {blev}\n"
                                                              "+ {b1-kb1*off-s1/2} {blev} {b1-kb1*off+s1/2} {vdd-blev}\n"
@@ -855,24 +1033,42 @@ Plan make_plan(const Request& request)
     return plan;
 }
 
-CellTables assemble(Plan& plan, const spice::DeckResult& result, Report& report)
+// the tables of a plan from the measures of its decks, which source names in messages
+CellTables assemble(const Plan& plan, std::map<std::string, double> values, const std::string& source, Report& report)
 {
-    auto values = spice::read_measures(result.log, result.log_path, plan.expected);
+    for (const auto& name : plan.expected)
+        if (!values.count(name))
+            fail(source + ": no value of " + name);
     CellTables tables = plan.tables;
-    report.deck = result.deck_path;
-    report.seconds = result.seconds;
 
+    // the delay tables hold the slowest side state of each point, table by table
     Arc& delay_arc = find_arc(tables, plan.delay_arc);
+    std::map<std::pair<std::size_t, std::size_t>, std::vector<const DelayPoint*>> delay_sides;
     for (const auto& point : plan.delays) {
         check_settled(point.name, values[point.name + ".low"], values[point.name + ".high"],
                       values[point.name + ".end"], plan.vdd);
-        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
-            double value = values[point.name + "." + name];
-            if (!(value > 0))
-                fail(result.log_path + ": " + point.name + "." + name + " is not positive");
-            find_table(delay_arc, name).values[point.i][point.j] = value;
-        }
+        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+            if (!(values[point.name + "." + name] > 0))
+                fail(source + ": " + point.name + "." + name + " is not positive");
+        delay_sides[{point.i, point.j}].push_back(&point);
         ++report.delay_points;
+    }
+    for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+        std::map<std::string, int> counts;
+        for (const auto& [key, points] : delay_sides) {
+            std::vector<double> candidates;
+            for (const auto* point : points)
+                candidates.push_back(values[point->name + "." + name]);
+            const DelayPoint& slowest = *points[slowest_side(candidates, points.front()->name + " " + name)];
+            find_table(delay_arc, name).values[slowest.i][slowest.j] = values[slowest.name + "." + name];
+            if (!slowest.side.empty())
+                ++counts[slowest.side];
+        }
+        std::string note = plan.delay_arc + " " + name + ", slowest side state:";
+        for (const auto& [side, count] : counts)
+            note += " " + side + " at " + std::to_string(count) + " points";
+        if (!counts.empty())
+            tables.notes.push_back(note);
     }
 
     // the clear tables hold the slowest side state of each point, table by table
@@ -880,7 +1076,7 @@ CellTables assemble(Plan& plan, const spice::DeckResult& result, Report& report)
     for (const auto& point : plan.clears) {
         check_cleared(point.name, values[point.name + ".before"], values[point.name + ".end"], plan.vdd);
         if (!(values[point.name + ".fall_transition"] > 0))
-            fail(result.log_path + ": " + point.name + ".fall_transition is not positive");
+            fail(source + ": " + point.name + ".fall_transition is not positive");
         sides[std::to_string(point.i) + "_" + std::to_string(point.j)].push_back(&point);
     }
     for (const char* name : {"cell_fall", "fall_transition"}) {
@@ -919,7 +1115,10 @@ CellTables assemble(Plan& plan, const spice::DeckResult& result, Report& report)
         return tables;
     }
 
+    // an entry searched in several side states, or a pulse that captures both values, holds the
+    // largest
     std::map<std::string, double> pulses;
+    std::map<std::string, std::vector<const SearchPoint*>> entries;
     for (const auto& point : plan.searches) {
         Arc& arc = find_arc(tables, point.arc);
         Table& table = find_table(arc, point.table);
@@ -931,11 +1130,17 @@ CellTables assemble(Plan& plan, const spice::DeckResult& result, Report& report)
         tables.searches[point.name] = value;
         if (limited)
             tables.notes.push_back(point.name + " is the narrowest full-swing pulse at its slew, and the cell passes it");
+        std::string key = point.arc + "/" + point.table + "/" + std::to_string(point.i) + "/" + std::to_string(point.j);
         if (point.capture >= 0) {
-            std::string key = point.arc + "/" + point.table + "/" + std::to_string(point.i);
             if (pulses.count(key))
                 value = point.capture == 1 ? worst_pulse(value, pulses[key]) : worst_pulse(pulses[key], value);
             pulses[key] = value;
+        } else {
+            entries[key].push_back(&point);
+            std::vector<double> candidates;
+            for (const auto* side : entries[key])
+                candidates.push_back(values[side->name]);
+            value = candidates[slowest_side(candidates, point.name)];
         }
         if (table.index_2.empty())
             table.values[0][point.i] = value;
@@ -1032,6 +1237,13 @@ void check_settled(const std::string& point, double low, double high, double end
              " V), so its phases are too short");
 }
 
+std::vector<std::string> expected_measures(const Request& request) { return make_plan(request).expected; }
+
+CellTables tables_from_measures(const Request& request, const std::map<std::string, double>& values, Report& report)
+{
+    return assemble(make_plan(request), values, "the given measures", report);
+}
+
 std::vector<std::string> search_names(const Request& request)
 {
     Request all = request;
@@ -1068,16 +1280,56 @@ std::vector<std::string> entry_points(const Request& request, const std::string&
     return names;
 }
 
+std::vector<std::vector<std::string>> split_points(const std::vector<std::pair<std::string, double>>& points, int parts)
+{
+    if (parts < 1)
+        fail("a deck is split into at least one part");
+    std::vector<std::vector<std::string>> out(parts);
+    std::vector<double> load(parts, 0);
+    for (const auto& [name, weight] : points) {
+        if (!(weight > 0))
+            fail("point " + name + " has no positive weight");
+        std::size_t least = std::min_element(load.begin(), load.end()) - load.begin();
+        out[least].push_back(name);
+        load[least] += weight;
+    }
+    out.erase(std::remove_if(out.begin(), out.end(), [](const auto& part) { return part.empty(); }), out.end());
+    return out;
+}
+
+namespace {
+
+// every point of a plan with its weight in transients: a delay point, a clear state and a
+// capacitance take one, a search about as many as a fresh search takes, and a sweep its count
+std::vector<std::pair<std::string, double>> weighted_points(const Plan& plan)
+{
+    std::vector<std::pair<std::string, double>> out;
+    for (const auto& point : plan.delays)
+        out.push_back({point.name, 1});
+    for (const auto& point : plan.clears)
+        out.push_back({point.name, 1});
+    double search = plan.request.sweep.count > 0 ? plan.request.sweep.count : 12;
+    for (const auto& point : plan.searches)
+        out.push_back({point.name, search});
+    for (const auto& pin : plan.capacitance_pins)
+        out.push_back({"capacitance_" + lower(pin), 1});
+    return out;
+}
+
+double weight(const Plan& plan)
+{
+    double total = 0;
+    for (const auto& [name, points] : weighted_points(plan))
+        total += points;
+    return total;
+}
+
+}
+
 std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers, std::vector<Report>& reports,
                                      const std::vector<spice::DeckJob>& others,
                                      std::vector<spice::DeckResult>* others_results)
 {
-    std::vector<Plan> plans;
-    std::vector<spice::DeckJob> jobs;
-    for (const auto& request : requests) {
-        plans.push_back(make_plan(request));
-        jobs.push_back({plans.back().deck_name, plans.back().deck_text});
-    }
     if (requests.empty()) {
         if (!others.empty())
             fail("other decks run only beside a characterisation");
@@ -1086,16 +1338,66 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
     if (!others.empty() && !others_results)
         fail("the results of the other decks have nowhere to go");
 
-    // the other decks queue behind the characterisation decks
+    // each request's points may be spread over several decks, which run side by side and whose
+    // measures are read together; the points of a part are the same decks' points, run alone
+    std::vector<Plan> plans;
+    std::vector<Plan> parts;
+    std::vector<std::size_t> owner;
+    for (std::size_t k = 0; k < requests.size(); ++k) {
+        plans.push_back(make_plan(requests[k]));
+        if (requests[k].parts <= 1) {
+            parts.push_back(plans.back());
+            owner.push_back(k);
+            continue;
+        }
+        auto groups = split_points(weighted_points(plans.back()), requests[k].parts);
+        for (std::size_t g = 0; g < groups.size(); ++g) {
+            Request part = requests[k];
+            part.only = std::set<std::string>(groups[g].begin(), groups[g].end());
+            parts.push_back(make_plan(part));
+            parts.back().deck_name = plans.back().deck_name + ".part" + std::to_string(g + 1) + "of" +
+                                     std::to_string(groups.size());
+            owner.push_back(k);
+        }
+    }
+
+    // the heaviest decks start first, and the other decks queue behind them all
+    std::vector<std::size_t> order(parts.size());
+    for (std::size_t k = 0; k < order.size(); ++k)
+        order[k] = k;
+    std::stable_sort(order.begin(), order.end(),
+                     [&](std::size_t a, std::size_t b) { return weight(parts[a]) > weight(parts[b]); });
+    std::vector<spice::DeckJob> jobs;
+    for (std::size_t k : order)
+        jobs.push_back({parts[k].deck_name, parts[k].deck_text});
     jobs.insert(jobs.end(), others.begin(), others.end());
-    auto results = spice::run_decks(jobs, requests.front().runs_folder, workers);
+    auto ordered = spice::run_decks(jobs, requests.front().runs_folder, workers);
     if (others_results)
-        others_results->assign(results.begin() + requests.size(), results.end());
-    results.resize(requests.size());
+        others_results->assign(ordered.begin() + parts.size(), ordered.end());
+    std::vector<spice::DeckResult> results(parts.size());
+    for (std::size_t k = 0; k < order.size(); ++k)
+        results[order[k]] = ordered[k];
+
     std::vector<CellTables> out;
     reports.assign(plans.size(), Report{});
-    for (std::size_t k = 0; k < plans.size(); ++k)
-        out.push_back(assemble(plans[k], results[k], reports[k]));
+    for (std::size_t k = 0; k < plans.size(); ++k) {
+        std::map<std::string, double> values;
+        std::string source;
+        int count = 0;
+        for (std::size_t p = 0; p < parts.size(); ++p) {
+            if (owner[p] != k)
+                continue;
+            auto part_values = spice::read_measures(results[p].log, results[p].log_path, parts[p].expected);
+            values.insert(part_values.begin(), part_values.end());
+            reports[k].seconds += results[p].seconds;
+            source += (source.empty() ? "" : ", ") + results[p].log_path;
+            if (count++ == 0)
+                reports[k].deck = results[p].deck_path;
+        }
+        if (count > 1)
+            reports[k].deck += " and " + std::to_string(count - 1) + " other parts";
+        out.push_back(assemble(plans[k], values, source, reports[k]));
+    }
     return out;
 }
 

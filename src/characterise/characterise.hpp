@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "core/cell.hpp"
+#include "core/logic.hpp"
 #include "core/config.hpp"
 #include "characterise/deck.hpp"
 #include "core/tables.hpp"
@@ -82,6 +83,7 @@ struct Request {
     std::set<std::string> only;            // point names to keep; empty keeps every point
     bool delays_only = false;              // the delay and slew points alone
     Sweep sweep;                           // count 0 searches
+    int parts = 1;                         // decks the points are spread over, run side by side
 };
 
 struct SearchRecord {
@@ -109,7 +111,12 @@ struct Report {
     std::vector<SweepRecord> sweeps;
 };
 
-// one deck per cell, corner and shift; the decks of several requests run side by side, with any
+// the names of weighted points spread over at most parts groups, each point to the group that
+// weighs least so far, the first on a tie; empty groups are dropped. A weight that is not
+// positive, or fewer than one part, throws rivet::Error
+std::vector<std::vector<std::string>> split_points(const std::vector<std::pair<std::string, double>>& points, int parts);
+
+// one deck per cell, corner and shift, or its parts; the decks of several requests run side by side, with any
 // other decks given, whose results come back in others_results
 std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers,
                                      std::vector<Report>& reports, const std::vector<spice::DeckJob>& others = {},
@@ -118,6 +125,12 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
 // the instance's nets in subcircuit port order, lower case; a port the description does not
 // know throws rivet::Error
 std::string instance_ports(const spice::Subcircuit& subcircuit, const CellDescription& cell);
+
+// the measures the decks of a request print
+std::vector<std::string> expected_measures(const Request& request);
+
+// the tables of a request from the measures its decks print; a missing measure throws rivet::Error
+CellTables tables_from_measures(const Request& request, const std::map<std::string, double>& values, Report& report);
 
 // names of the search points of a cell, as the deck prints them
 std::vector<std::string> search_names(const Request& request);

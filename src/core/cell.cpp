@@ -66,6 +66,8 @@ private:
     PinDescription read_pin(const toml::table& table) const;
     PgPinDescription read_pg_pin(const toml::table& table) const;
     ArcDescription read_arc(const toml::table& table, const CellDescription& cell) const;
+    void check_side_states(const toml::table& table, const ArcDescription& arc,
+                           const CellDescription& cell) const;
     FlipFlopDescription read_ff(const toml::table& table, const CellDescription& cell) const;
     LatchDescription read_latch(const toml::table& table, const CellDescription& cell) const;
     void read_state(const toml::table& document, const char* group, const std::string& kind,
@@ -186,7 +188,7 @@ PgPinDescription DescriptionReader::read_pg_pin(const toml::table& table) const 
 
 ArcDescription DescriptionReader::read_arc(const toml::table& table,
                                            const CellDescription& cell) const {
-    check_keys(table, "arc.", {"pin", "related_pin", "timing_type", "timing_sense"});
+    check_keys(table, "arc.", {"pin", "related_pin", "timing_type", "timing_sense", "side_states"});
 
     ArcDescription arc;
     arc.pin = text(table, "arc.", "pin", true);
@@ -208,7 +210,69 @@ ArcDescription DescriptionReader::read_arc(const toml::table& table,
     if (!arc.timing_sense.empty() && !timing_senses.count(arc.timing_sense))
         reject(*table.get("timing_sense"), "arc.timing_sense",
                "unknown timing_sense '" + arc.timing_sense + "'");
+
+    if (const toml::node* node = table.get("side_states")) {
+        const toml::array* array = node->as_array();
+        if (!array || array->empty())
+            reject(*node, "arc.side_states", "must be a list of one or more strings");
+        for (const toml::node& entry : *array) {
+            if (!entry.is_string())
+                reject(entry, "arc.side_states", "must be a list of one or more strings");
+            std::string where = path_ + (entry.source().begin ? ":" + std::to_string(entry.source().begin.line) : "") +
+                                ": arc.side_states";
+            arc.side_states.push_back(parse_side_state(entry.value<std::string>().value_or(""), where));
+        }
+    }
     return arc;
+}
+
+// a side state names every data pin but the moving one once; the moving pin is the constrained
+// pin of a setup or hold, and named by the state of a delay or pulse arc
+void DescriptionReader::check_side_states(const toml::table& table, const ArcDescription& arc,
+                                          const CellDescription& cell) const {
+    const std::vector<std::string> data = cell.data_pins();
+    const bool on_data = std::find(data.begin(), data.end(), arc.pin) != data.end();
+    const bool constraint = (arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising") && on_data;
+    const bool moving = arc.timing_type == "rising_edge" ||
+                        (arc.timing_type == "min_pulse_width" && cell.has_pin(arc.pin) && cell.pin(arc.pin).clock);
+    const toml::node* node = table.get("side_states");
+    if (arc.side_states.empty()) {
+        if (data.size() > 1 && (constraint || moving)) {
+            std::string names;
+            for (const auto& pin : data)
+                names += (names.empty() ? "" : ", ") + pin;
+            reject(table, "arc.side_states", "missing key: " + arc.pin + " " + arc.timing_type +
+                                                 " of a cell whose data pins are " + names +
+                                                 " needs the levels of the pins that stand still");
+        }
+        return;
+    }
+    if (!constraint && !moving)
+        reject(*node, "arc.side_states", "side states are read only for rising_edge, for setup_rising and "
+                                         "hold_rising of a data pin, and for the clock's min_pulse_width");
+    for (const SideState& state : arc.side_states) {
+        std::string mover = constraint ? arc.pin : state.moves;
+        if (constraint && !state.moves.empty())
+            reject(*node, "arc.side_states", "'" + state.text + "': the constrained pin " + arc.pin +
+                                                 " is the one that moves, so no pin is named as moving");
+        if (moving && state.moves.empty())
+            reject(*node, "arc.side_states", "'" + state.text + "': name the pin that moves ('PIN moves')");
+        if (std::find(data.begin(), data.end(), mover) == data.end())
+            reject(*node, "arc.side_states", "'" + state.text + "': " + mover + " is not a data pin");
+        std::set<std::string> named = {mover};
+        for (const auto& [pin, level] : state.levels) {
+            if (std::find(data.begin(), data.end(), pin) == data.end())
+                reject(*node, "arc.side_states", "'" + state.text + "': " + pin + " is not a data pin");
+            if (!named.insert(pin).second)
+                reject(*node, "arc.side_states", "'" + state.text + "': " + pin + " is named twice");
+            if (level == SideLevel::opposite && arc.timing_type == "rising_edge")
+                reject(*node, "arc.side_states", "'" + state.text + "': a delay state moves its pin both ways, "
+                                                     "so a held pin cannot be opposite to it");
+        }
+        for (const auto& pin : data)
+            if (!named.count(pin))
+                reject(*node, "arc.side_states", "'" + state.text + "': no level for " + pin);
+    }
 }
 
 FlipFlopDescription DescriptionReader::read_ff(const toml::table& table,
@@ -353,8 +417,10 @@ CellDescription DescriptionReader::read() {
     }
 
     // arcs and stress
-    for (const toml::table* table : entries(document, "arc", true))
+    for (const toml::table* table : entries(document, "arc", true)) {
         cell.arcs.push_back(read_arc(*table, cell));
+        check_side_states(*table, cell.arcs.back(), cell);
+    }
 
     if (const toml::node* stress = document.get("stress")) {
         if (!stress->is_table())
@@ -384,6 +450,74 @@ std::vector<std::string> CellDescription::inputs() const {
         if (candidate.direction == "input")
             names.push_back(candidate.name);
     return names;
+}
+
+std::vector<std::string> CellDescription::data_pins() const {
+    std::set<std::string> cleared;
+    for (const std::string& name : identifiers(ff.clear))
+        cleared.insert(name);
+    std::vector<std::string> names;
+    for (const PinDescription& candidate : pins)
+        if (candidate.direction == "input" && !candidate.clock && !cleared.count(candidate.name))
+            names.push_back(candidate.name);
+    return names;
+}
+
+SideState parse_side_state(const std::string& text, const std::string& where) {
+    auto trim = [](std::string value) {
+        const auto first = value.find_first_not_of(" \t");
+        const auto last = value.find_last_not_of(" \t");
+        return first == std::string::npos ? std::string() : value.substr(first, last - first + 1);
+    };
+    auto is_name = [](const std::string& value) {
+        if (value.empty() || std::isdigit(static_cast<unsigned char>(value[0])))
+            return false;
+        return std::all_of(value.begin(), value.end(), [](char c) {
+            return std::isalnum(static_cast<unsigned char>(c)) || c == '_';
+        });
+    };
+    SideState state;
+    state.text = text;
+    if (trim(text).empty())
+        fail(where + ": a side state is empty");
+    if (trim(text).back() == ',')
+        fail(where + ": '" + text + "' ends in a comma");
+    std::stringstream items(text);
+    std::set<std::string> named;
+    for (std::string item; std::getline(items, item, ',');) {
+        item = trim(item);
+        const std::string moves_suffix = " moves";
+        if (item.size() > moves_suffix.size() &&
+            item.compare(item.size() - moves_suffix.size(), moves_suffix.size(), moves_suffix) == 0) {
+            std::string pin = trim(item.substr(0, item.size() - moves_suffix.size()));
+            if (!is_name(pin))
+                fail(where + ": '" + text + "': '" + item + "' does not name one pin");
+            if (!state.moves.empty())
+                fail(where + ": '" + text + "': two pins move");
+            if (!named.insert(pin).second)
+                fail(where + ": '" + text + "': " + pin + " is named twice");
+            state.moves = pin;
+            continue;
+        }
+        const auto equals = item.find('=');
+        if (equals == std::string::npos)
+            fail(where + ": '" + text + "': '" + item + "' is neither PIN=LEVEL nor 'PIN moves'");
+        const std::string pin = trim(item.substr(0, equals));
+        const std::string level = trim(item.substr(equals + 1));
+        if (!is_name(pin))
+            fail(where + ": '" + text + "': '" + pin + "' is not a pin name");
+        if (!named.insert(pin).second)
+            fail(where + ": '" + text + "': " + pin + " is named twice");
+        if (level == "0")
+            state.levels.push_back({pin, SideLevel::low});
+        else if (level == "1")
+            state.levels.push_back({pin, SideLevel::high});
+        else if (level == "opposite")
+            state.levels.push_back({pin, SideLevel::opposite});
+        else
+            fail(where + ": '" + text + "': the level of " + pin + " must be 0, 1 or opposite, not '" + level + "'");
+    }
+    return state;
 }
 
 CellDescription read_cell(const std::string& path) {

@@ -109,7 +109,8 @@ RunConfig read_config(const std::string& path)
         fail(path + ":" + std::to_string(error.source().begin.line) + ": " + std::string(error.description()));
     }
     // [spot] belongs to the spot check, which reads it on its own
-    check_keys(root, {"kit", "extract_config", "workers", "cells", "corner", "age", "nbti", "training_mV", "spot"},
+    check_keys(root, {"kit", "extract_config", "workers", "deck_parts", "cells", "corner", "age", "nbti", "training_mV",
+                      "spot"},
                path);
 
     RunConfig config;
@@ -127,6 +128,12 @@ RunConfig read_config(const std::string& path)
     if (!workers || *workers < 1)
         fail(path + ": 'workers' must be a whole number of at least 1");
     config.workers = static_cast<int>(*workers);
+    if (root.contains("deck_parts")) {
+        auto parts = root["deck_parts"].value<int64_t>();
+        if (!parts || *parts < 1 || !root["deck_parts"].is_integer())
+            fail(path + ": 'deck_parts' must be a whole number of at least 1");
+        config.deck_parts = static_cast<int>(*parts);
+    }
 
     auto* cells = root["cells"].as_array();
     if (!cells || cells->empty())

@@ -35,6 +35,7 @@ struct RunConfig {
     std::string kit;
     std::string extract_config;            // the sign-off configuration that extracts the cells
     int workers = 1;
+    int deck_parts = 1;                    // decks each cell's deck is spread over, run side by side
     std::vector<std::string> cells;
     std::vector<CornerConfig> corners;
     std::vector<AgeConfig> ages;

@@ -23,6 +23,15 @@ namespace {
 
 std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
 
+// "A", "A and B", "A, B and C"
+std::string list_text(const std::vector<std::string>& items)
+{
+    std::string text;
+    for (std::size_t k = 0; k < items.size(); ++k)
+        text += (k == 0 ? "" : k + 1 == items.size() ? " and " : ", ") + items[k];
+    return text;
+}
+
 std::string law_source(const nbti::Law& law)
 {
     char text[300];
@@ -135,8 +144,34 @@ void write_stress_step(const Paths& paths, const stress::Request& request,
            << settings.cycles << " cycles of " << settings.period * 1e9 << " ns, the first " << settings.discarded
            << " discarded, data drawn with mt19937 seed " << settings.seed << " and changed at the "
            << (request.cell.kind == "latch" ? "rising" : "falling") << " clock edge. The output held the drawn data "
-           << "in all " << settings.cycles - settings.discarded << " kept cycles.\n\n"
-           << ".. csv-table::\n   :header: device, gate, gamma\n\n";
+           << "in all " << settings.cycles - settings.discarded << " kept cycles.\n\n";
+
+    // inputs held at one level, and the PMOS whose stress never changed
+    std::vector<std::string> held;
+    for (const auto& pin : request.cell.pins) {
+        auto found = request.cell.stress_probability.find(pin.name);
+        if (found != request.cell.stress_probability.end() && (found->second == 0 || found->second == 1))
+            held.push_back(pin.name + " is held at " + (found->second == 1 ? "1" : "0"));
+    }
+    if (!held.empty()) {
+        report << list_text(held) << " in every cycle.";
+        std::vector<std::string> still;
+        for (const auto& stress : stresses) {
+            char gamma[32];
+            std::snprintf(gamma, sizeof gamma, "%.6g", stress.gamma);
+            if (std::string(gamma) == "0" || std::string(gamma) == "1")
+                still.push_back(stress.device + " (gate " + stress.gate + ")");
+        }
+        if (!still.empty())
+            report << " " << list_text(still) << (still.size() == 1 ? " has" : " have")
+                   << " a gamma of exactly 0 or 1 to six significant digits, so "
+                   << (still.size() == 1 ? "its gate" : "their gates")
+                   << " did not switch to the other side of half the supply below source or drain in the measured "
+                      "cycles.";
+        report << "\n\n";
+    }
+
+    report << ".. csv-table::\n   :header: device, gate, gamma\n\n";
     for (const auto& stress : stresses) {
         char gamma[32];
         std::snprintf(gamma, sizeof gamma, "%.4f", stress.gamma);
@@ -200,6 +235,7 @@ std::vector<CellTables> run_characterise(const Paths& paths, const RunConfig& co
         request.delays_only = job.delays_only;
         request.starts = job.starts;
         request.only = job.only;
+        request.parts = config.deck_parts;
         requests.push_back(request);
         models.push_back(job.models);
     }

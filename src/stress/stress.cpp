@@ -82,15 +82,39 @@ double data_delay(const CellDescription& cell, const Settings& settings)
 
 Storage storage(const CellDescription& cell)
 {
-    std::string data = cell.kind == "flip_flop" ? cell.ff.next_state : cell.latch.data_in;
-    std::string state = cell.kind == "flip_flop" ? cell.ff.state : cell.latch.state;
+    Storage out;
     auto inputs = cell.inputs();
-    if (std::find(inputs.begin(), inputs.end(), data) == inputs.end())
-        fail(cell.name + ": the stress run checks a stored value that is one input pin, not '" + data + "'");
+    if (cell.kind == "flip_flop") {
+        try {
+            out.value = Expression::parse(cell.ff.next_state);
+            if (!cell.ff.clear.empty())
+                out.clear = Expression::parse(cell.ff.clear);
+        } catch (const Error& error) {
+            fail(cell.name + ": " + error.what());
+        }
+        out.state = cell.ff.state;
+        for (const auto& name : out.value.names()) {
+            bool drawn = std::find(inputs.begin(), inputs.end(), name) != inputs.end() && !cell.pin(name).clock;
+            if (!drawn && name != out.state)
+                fail(cell.name + ": next_state '" + cell.ff.next_state + "' uses " + name +
+                     ", which is neither a drawn data pin nor the state " + out.state);
+        }
+    } else if (cell.kind == "latch") {
+        const auto& data = cell.latch.data_in;
+        if (std::find(inputs.begin(), inputs.end(), data) == inputs.end())
+            fail(cell.name + ": the stress run checks a latch whose data_in is one input pin, not '" + data + "'");
+        out.value = Expression::parse(data);
+        out.state = cell.latch.state;
+    } else {
+        fail(cell.name + " is of kind " + cell.kind + ", whose stored value the stress run cannot check");
+    }
+
     for (const auto& pin : cell.pins)
-        if (pin.direction == "output" && pin.function == state)
-            return {data, pin.name};
-    fail(cell.name + ": no output gives the state " + state);
+        if (pin.direction == "output" && pin.function == out.state) {
+            out.output = pin.name;
+            return out;
+        }
+    fail(cell.name + ": no output gives the state " + out.state);
 }
 
 std::uint64_t threshold(double probability)
@@ -227,11 +251,40 @@ void check_storage(const std::string& log_text, const std::string& source, const
                    const std::map<std::string, std::vector<int>>& draws, const Settings& settings)
 {
     Storage stored = storage(cell);
-    if (!draws.count(stored.data))
-        fail(source + ": no draws for " + stored.data);
-    const auto& bits = draws.at(stored.data);
-    if (settings.discarded < 1 || static_cast<int>(bits.size()) < settings.cycles)
-        fail(source + ": the draws of " + stored.data + " do not cover every kept cycle");
+    if (settings.discarded < 1)
+        fail(source + ": the storage check needs at least one discarded cycle");
+
+    // the drawn pins that the stored value and the clear read
+    std::set<std::string> pins = stored.value.names();
+    pins.erase(stored.state);
+    if (stored.clear)
+        for (const auto& name : stored.clear->names())
+            pins.insert(name);
+    for (const auto& pin : pins) {
+        if (!draws.count(pin))
+            fail(source + ": no draws for " + pin);
+        const auto& bits = draws.at(pin);
+        if (static_cast<int>(bits.size()) < settings.cycles)
+            fail(source + ": the draws of " + pin + " do not cover every kept cycle");
+        for (int cycle = 0; cycle < settings.cycles; ++cycle)
+            if (bits[cycle] != 0 && bits[cycle] != 1)
+                fail(source + ": the draw of " + pin + " in cycle " + std::to_string(cycle) + " is neither 0 nor 1");
+    }
+    auto levels_of = [&](int cycle) {
+        std::map<std::string, bool> levels;
+        for (const auto& pin : pins)
+            levels[pin] = draws.at(pin)[cycle] == 1;
+        return levels;
+    };
+    auto describe = [&](const std::map<std::string, bool>& levels, const std::set<std::string>& names) {
+        std::string text;
+        for (const auto& name : names)
+            text += (text.empty() ? "" : ", ") + name + "=" + (levels.at(name) ? "1" : "0");
+        return text;
+    };
+    bool uses_state = stored.value.names().count(stored.state) > 0;
+    std::set<std::string> value_pins = stored.value.names();
+    value_pins.erase(stored.state);
 
     std::vector<std::string> expected;
     for (int cycle = settings.discarded; cycle < settings.cycles; ++cycle)
@@ -239,16 +292,62 @@ void check_storage(const std::string& log_text, const std::string& source, const
             expected.push_back(low_name(side, cycle));
     auto values = spice::read_measures(log_text, source, expected);
 
+    // the state held in the cycle before, unknown until a capture decides it
+    std::optional<bool> held;
     double margin = settings.level_margin * settings.vdd;
-    for (int cycle = settings.discarded; cycle < settings.cycles; ++cycle) {
-        int want = bits[cycle - 1];
-        double low = values.at(low_name("min", cycle));
-        double high = values.at(low_name("max", cycle));
-        bool held = want ? low > settings.vdd - margin : high < margin;
-        if (!held)
-            fail(source + ": " + stored.output + " lies between " + number(low) + " and " + number(high) +
-                 " V while the clock is low in cycle " + std::to_string(cycle) + ", where it must hold " +
-                 stored.data + " = " + std::to_string(want));
+    for (int cycle = 1; cycle < settings.cycles; ++cycle) {
+        bool kept = cycle >= settings.discarded;
+        std::string where = "cycle " + std::to_string(cycle);
+
+        // the clear is asserted while the data of the cycle before are captured or while the
+        // output is measured; the check does not model it, so the state is unknown after it
+        bool cleared = false;
+        for (int draw : {cycle - 1, cycle})
+            if (stored.clear && stored.clear->evaluate(levels_of(draw))) {
+                if (kept)
+                    fail(source + ": the draws of cycle " + std::to_string(draw) + " assert the clear " +
+                         stored.clear->text() + ", which reaches the kept " + where +
+                         ", and the storage check does not cover an active clear");
+                cleared = true;
+            }
+        if (cleared) {
+            held.reset();
+            continue;
+        }
+
+        // an unknown state decides nothing unless both of its levels give the same value
+        auto levels = levels_of(cycle - 1);
+        std::optional<bool> want;
+        if (uses_state && held) {
+            levels[stored.state] = *held;
+            want = stored.value.evaluate(levels);
+        } else if (uses_state) {
+            levels[stored.state] = false;
+            bool low = stored.value.evaluate(levels);
+            levels[stored.state] = true;
+            if (stored.value.evaluate(levels) == low)
+                want = low;
+        } else {
+            want = stored.value.evaluate(levels);
+        }
+        std::string from = describe(levels, value_pins) + " drawn for cycle " + std::to_string(cycle - 1);
+        if (uses_state && held)
+            from += ", " + stored.state + "=" + (*held ? "1" : "0") + " held in cycle " + std::to_string(cycle - 1);
+
+        if (kept && !want)
+            fail(source + ": the kept " + where + " is undecided, because " + stored.value.text() + " with " + from +
+                 " depends on " + stored.state + ", which is not known in cycle " + std::to_string(cycle - 1) +
+                 " (no capture since cycle 0 or the last clear decides it)");
+        if (kept) {
+            double low = values.at(low_name("min", cycle));
+            double high = values.at(low_name("max", cycle));
+            bool right = *want ? low > settings.vdd - margin : high < margin;
+            if (!right)
+                fail(source + ": " + stored.output + " lies between " + number(low) + " and " + number(high) +
+                     " V while the clock is low in " + where + ", where it must hold " + stored.value.text() +
+                     " = " + (*want ? "1" : "0") + " (" + from + ")");
+        }
+        held = want;
     }
 }
 

@@ -2,10 +2,12 @@
 
 #include <cstdint>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
 #include "core/cell.hpp"
+#include "core/logic.hpp"
 #include "spice/netlist.hpp"
 #include "spice/runner.hpp"
 
@@ -39,13 +41,17 @@ struct DeviceStress {
     double gamma = 0;                      // share of the measured time under stress
 };
 
-// the data input whose drawn value the output holds while the clock is low, and that output
+// what the output holds while the clock is low: a flip_flop's next_state or a latch's data_in,
+// taken over the data drawn for the cycle before
 struct Storage {
-    std::string data;
+    Expression value;
+    std::string state;                     // IQ, which a flip_flop's next_state may use
     std::string output;
+    std::optional<Expression> clear;       // a flip_flop's ff.clear, where it has one
 };
 
-// a flip_flop whose next state or a latch whose data_in is one input pin; anything else throws
+// a flip_flop's next_state may use its data pins and its state, and a latch's data_in must be one
+// input pin; a garbled expression, another name or no output giving the state throws
 Storage storage(const CellDescription& cell);
 
 // a draw is 1 when the generator's word lies below probability times 2^32, which no
@@ -62,8 +68,11 @@ std::string stress_deck(const Request& request, const spice::Subcircuit& subcirc
 std::vector<DeviceStress> read_stress(const std::string& log_text, const std::string& source,
                                       const spice::Subcircuit& subcircuit);
 
-// the stored output over the low clock phase of every kept cycle against the data drawn for the
-// cycle before; a missing or unparsed level, or one further than level_margin from its rail, throws
+// the stored output over the low clock phase of every kept cycle against the value stored from
+// the draws of the cycle before, with the state as held in that cycle. The state is unknown in
+// cycle 0 and after a clear, and a kept cycle whose value depends on an unknown state, or whose
+// draws assert the clear, throws. So does a missing or unparsed level, or one further than
+// level_margin from its rail.
 void check_storage(const std::string& log_text, const std::string& source, const CellDescription& cell,
                    const std::map<std::string, std::vector<int>>& draws, const Settings& settings);
 
