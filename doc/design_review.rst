@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, and rows from 29 on were found while dfrtp_4 was built. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 28
      - Cells proven only in the release run would go stale. A change that moves the removal, recovery, latch, DE or SCE criteria passes CI, because only the CI sample is signed off there, and lib/release keeps the old values.
      - medium
-     - ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release within 0.5 ps fresh, and within 0.25 ps plus the point's recorded fit error aged (Characterisation method, Spot check). With dfrtp_4 built, the points are its clear cell_fall [2][3], recovery_rising [1][1] and removal_rising [1][1] at tt_025C_1v80. A change that moves such a point runs the release again and commits lib/release with it.
+     - ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release within 0.5 ps fresh, and within 0.25 ps plus the point's recorded fit error aged (Characterisation method, Spot check). The points are the clear cell_fall [2][3], recovery_rising [1][1] and removal_rising [1][1] of dfrtp_4, and of sdfxtp_2 SCD setup_rising rise_constraint [1][1], SCD hold_rising fall_constraint [1][1], SCE setup_rising fall_constraint [1][1] and SCE hold_rising rise_constraint [1][1], the SCE points in both side states, at tt_025C_1v80. A change that moves such a point runs the release again and commits lib/release with it.
      - ``rivet-age spot`` in .ci/run (``make spot``); the planted fault recovery_level (tests/faults/recovery_level.patch), which judges recovery by the level of Q alone and moves recovery_rising [1][1] from -205.0 to -466.7 ps fresh, so that the spot check of the fresh decks (``--fresh``) fails. A fault on the removal rule's threshold was tried first and not kept, because it moves no value: with the rail margin at 1% and at 40% of VDD in place of 10%, removal_rising [1][1] stayed at 553.65 ps fresh, since Q either holds its low rail or is captured to the high one (trial runs of 2026-12-20, not committed)
    * - 29
      - Found while building dfrtp_4: the RESET_B pulse-width search first read Q at a time that moved with the pulse width, while the parked clock edges stayed put. At the 1.5 ns slew the relaxed pulse of 3.5 ns ran past a parked rising clock edge, which captured D and set Q, so the relaxed end failed and the deck stopped (trial run of 2026-12-20).
@@ -162,5 +162,30 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - low
      - The pulse comes 1 ns (times time_scale) after CLK falls. The searched width is now 0.3445 ns, and the hand deck clears Q at it and not 0.5 ps below it.
      - tests/test_characterise.cpp (the searched RESET_B pulse width clears Q, and one 0.5 ps narrower does not)
+   * - 31
+     - Found while building sdfxtp_2: the planner took next_state as one pin, the data source drove that pin alone, and the other inputs of a scan flip-flop had no source. Each constraint of D, SCD and SCE moves the captured value only in some side states (SCE only where D and SCD differ), and a search in a state where its edge moves nothing has no output edge to time.
+     - high
+     - Every data pin has its own source, and next_state is read as an expression. The description gives each arc's side states, which the reader checks (a missing list, a pin left out or named twice, a level other than 0, 1 or opposite). The planner refuses a state in which the edge does not move the captured value. Each entry holds the worst state (Characterisation method, Data pins and side states).
+     - tests/test_sides.cpp (missing and garbled states, the refusal of D equal to SCD for SCE, the worse SCE state in both orders, the slowest delay state per table); the planted fault side_best (tests/faults/side_best.patch), which takes the best state and fails the SCE table test
+   * - 32
+     - Found by the second simulation of the SCE setup: at slew index 1 of both pins, fall_constraint, the kit gives 287.6 ps, which matches the search with D=0, SCD=1 (287.5 ps), while D=1, SCD=0 needs 316.1 ps. A table that held the kit's state would pass a scan shift 28.6 ps too late in the other.
+     - medium
+     - None in the method: the table holds the larger of the two states, which a user's STA needs, and so lies above the kit's where the kit timed the faster state. The release report's kit medians show it per arc.
+     - tests/test_second_sce.cpp (a sweep of offsets in a deck written apart from the planner finds the boundary 0.25 ps below the searched 316.1 ps); the release report's reference section
+   * - 33
+     - A hold's "opposite" level has two readings: opposite to the value the capture must keep, or to the value the late edge brings.
+     - low
+     - The opposite level is taken against the timed edge, the one the table is named for, in setup and hold alike, and the method says so. The other reading is not run.
+     - tests/test_sides.cpp (the planned names and states of sdfxtp_2)
+   * - 34
+     - The stress run's storage check does not model an asserted clear: after one, the state counts as unknown, and a kept cycle that meets an active clear stops the run.
+     - low
+     - None: no cell of the list asserts its clear in the stress run (dfrtp_4 holds RESET_B at 1), and the check stops rather than passes.
+     - tests/test_stress.cpp (a clear in a kept cycle fails, and one in a discarded cycle leaves the state unknown)
+   * - 35
+     - One deck per cell and shift held the release run on its largest deck: the fresh dfrtp_4 deck took 2139 s of the 5045 s run while other workers had finished (release run of 2026-12-20, 11:24 UTC), and sdfxtp_2 has more than twice its searches.
+     - medium
+     - ``deck_parts`` spreads each deck's points over several decks by weight, and their measures are read together. The release uses six parts and the CI sample two. The fresh dfxtp_1 deck in six parts gave tables identical to the single deck (trial run of 2026-12-20, 15:48 UTC).
+     - tests/test_sides.cpp (the spread by weight); the release run of 2026-12-20 at 15:58 UTC, which built three cells in 51 min 28 s against 84 min for two cells in one deck each (report "Release at tt_025C_1v80"); the CI sample
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -158,10 +158,10 @@ def deck_section(reports_folder, tables_folder, corner):
                          f"{deck['transients_per_constraint_point_mean']:.1f}",
                          deck["transients_per_constraint_point_max"], transients])
     text = heading("Decks", "-") + "\n"
-    text += ("Time and transients of each deck. A delay point and a clear side state take one transient each, and "
+    text += ("Time and transients of each deck. A delay point takes one transient in each of its side states (six for sdfxtp_2), a clear side state one, and "
              "the transients of the searches are counted from their mean. The capacitance transients (one per input) "
              "and the stress decks are not counted.\n\n")
-    return text + table(["Phase", "Cell", "Corner", "Shift (mV)", "ngspice (s)", "Delay points", "Clear transients",
+    return text + table(["Phase", "Cell", "Corner", "Shift (mV)", "ngspice (s)", "Delay transients", "Clear transients",
                          "Constraint points", "Mean transients", "Most transients", "Transients"], rows), seconds
 
 

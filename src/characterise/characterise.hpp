@@ -106,7 +106,7 @@ struct SweepRecord {
 struct Report {
     std::string deck;
     double seconds = 0;
-    int delay_points = 0;
+    int delay_points = 0;                  // delay transients, one per point and side state
     std::vector<SearchRecord> searches;
     std::vector<SweepRecord> sweeps;
 };
