@@ -856,7 +856,7 @@ Plan make_plan(const Request& request)
     const auto& ff = plan.cell.ff;
 
     Context context{request, plan, {}, "", read_template(request.root, "search.ctl"),
-                    read_template(request.root, "sweep.ctl"), ""};
+                    read_template(request.root, "sweep.ctl"), "", 0, {}, {}};
     for (const auto& pin : plan.cell.pins)
         if (pin.direction == "output")
             context.output = lower(pin.name);
@@ -904,13 +904,8 @@ Plan make_plan(const Request& request)
     std::string delay_template = read_template(request.root, "delay.ctl");
     std::vector<Side> delay_sides;
     auto delay_states = side_states(context, *delay_arc);
-    for (const auto& state : delay_states) {
-        Side side = make_side(state, state.moves, true, delay_states.size() > 1);
-        if (captured(context, side, true) == captured(context, side, false))
-            fail(request.cell + ": side state '" + state.text + "' of " + delay_arc->key() +
-                 " does not move the captured value, so it has nothing to time");
-        delay_sides.push_back(side);
-    }
+    for (const auto& state : delay_states)
+        delay_sides.push_back(resolve_side(context, state, state.moves, true, delay_states.size() > 1, delay_arc->key()));
     for (std::size_t i = 0; i < delay_index.index_1.size(); ++i)
         for (std::size_t j = 0; j < delay_index.index_2.size(); ++j)
             for (const auto& side : delay_sides)
