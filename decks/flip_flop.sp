@@ -15,7 +15,8 @@ vvnb vnb 0 0
 
 * each edge has its own 50% time and full ramp; a search moves the clock edge c2 or c4, the
 * capture edge c3 with the edges after it, the data edge d1 or d2, or the reset edge b2, by off.
-* The data edges move the pin whose mov_ is 1; every other data pin stands at its lev_
+* The data edges move the pin whose mov_ is 1; every other data pin stands at its lev_. Where
+* next_state reads the state, every data pin starts at its pre_ and moves to its lev_ at dp
 vclk {{clock}} 0 pwl(0 0
 + {c1-r1/2} 0 {c1+r1/2} {vdd}
 + {c2-kc2*off-r2/2} {vdd} {c2-kc2*off+r2/2} 0

@@ -88,6 +88,42 @@ The states of sdfxtp_2 (next_state ``(D&!SCE) | (SCD&SCE)``):
 
 In a hold, the timed edge is the late one, which returns the constrained pin to the level it had before the capture; rise_constraint is the hold of a rising edge. The opposite level is taken against that edge too, so the D hold of a rising edge holds SCD at 0 while the capture must keep the 0 on D. A rise_constraint of SCE is the edge that selects SCD. With D=1 and SCD=0 Q then falls at the capture, and with D=0 and SCD=1 it rises.
 
+State and data enable
+---------------------
+
+Where next_state reads the ff group's state, as edfxtp_1's ``(D&DE) | (IQ&!DE)`` does, a setup or hold state may also set ``IQ``, the value Q holds before the timed capture. The first clock edge of the transient sets it. Every data pin has a preset level ``pre_PIN`` at that edge and moves to its ``lev_PIN`` at the preset edge ``dp`` (ramp ``qp``), 0.2 ns (times time_scale) after the clock edge has reached its rail. The planner takes the preset levels that give IQ whatever the state was before, moving as few pins from their starting levels as it can. In edfxtp_1 that is DE high and D at IQ. A delay or pulse state cannot set IQ, IQ cannot be opposite, and a state that leaves IQ unset where the captured value depends on it stops the run. In a deck of a cell whose next_state does not read the state, the data sources have no preset edge.
+
+The DE states of edfxtp_1 are ``IQ=0, D=1`` and ``IQ=1, D=0``, so that D always differs from the kept Q, and each table holds the larger of the two. The planner refuses a DE state with D equal to IQ, because DE then moves nothing. Which DE edge each of the kit's tables means, and the rule it is judged by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc and table
+     - Timed DE edge
+     - At a relaxed offset
+     - Rule
+   * - DE setup_rising, rise_constraint
+     - DE rises before the clock
+     - D is taken, and Q leaves IQ
+     - push-out
+   * - DE setup_rising, fall_constraint
+     - DE falls before the clock
+     - Q is kept
+     - rail, at IQ
+   * - DE hold_rising, rise_constraint
+     - DE rises after the clock, having been low at it
+     - Q is kept
+     - rail, at IQ
+   * - DE hold_rising, fall_constraint
+     - DE falls after the clock, having been high at it
+     - D is taken, and Q leaves IQ
+     - push-out
+
+The D arcs, the CLK to Q delay and the clock's pulse width of edfxtp_1 hold DE at 1, so that the cell behaves as dfxtp_1 and no state is set. Two timings differ from the other setups and holds where the state is preset, both because the master takes the other value only while the clock is low:
+
+* In a setup, the constrained edge comes 0.5 ns (times time_scale) later, so that at the tight end the capture follows the clock's fall by more than 0.7 ns. Without it, the tight end of the DE setup fall at 10 ps slews (IQ=1) came 0.22 ns after the fall, before the master had taken D, and passed the rail rule (trial run of 2026-12-20, 20:18 UTC).
+* In a hold, the constrained pin's first edge comes after the preset edge, and the clock falls only 0.5 ns (times time_scale) after that edge has ended. With DE falling as the clock fell, the DE hold rise at [1][1] (IQ=0) came out 1.25 ps above the second simulation of the tests, whose DE falls 0.8 ns before the clock falls, and the other state (IQ=1) moved by 12.4 ps when the clock fall was moved (test runs of 2026-12-20).
+
 Deck parts
 ----------
 
@@ -195,8 +231,7 @@ Rules for parts not built yet
 These rules come from the second review of the plan and apply when their parts are built.
 
 * Latch hold_falling (dlxtp_1): an offset fails when Q leaves its held rail by more than 10% of VDD at any time after GATE falls, read as the minimum or maximum of Q over that window.
-* Data enable of edfxtp_1: for DE falling before the clock (setup) and DE rising after it (hold), Q stays at its rail, and an offset fails when Q leaves it by more than 10% of VDD after the clock edge.
-* These two and the disabling GATE edge of dlclkp_2 are to be judged by the rail rule of Constraint criteria, whose window runs from the related edge to 2 ns (times time_scale) past the read time.
+* This and the disabling GATE edge of dlclkp_2 are to be judged by the rail rule of Constraint criteria, whose window runs from the related edge to 2 ns (times time_scale) past the read time.
 * SDF: every IOPATH value, per instance and edge, is compared at every corner and age with the delay that OpenSTA computes from the same Liberty before read_sdf, within 1 ps.
 
 Fit

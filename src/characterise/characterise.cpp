@@ -20,6 +20,10 @@ namespace {
 constexpr double nano = 1e-9;
 constexpr double pico = 1e-12;
 
+// an unset preset edge lies before every other edge, which comes 0.1 ns or later
+constexpr double unset_preset = 0.05 * nano;
+constexpr double unset_preset_ramp = 0.01 * nano;
+
 // settling allowance of the output after an edge at tt: a fixed part and a part per unit load (s/F)
 constexpr double settle_fixed = 0.5 * nano;
 constexpr double settle_per_farad = 12.0 * nano / pico;
@@ -27,11 +31,15 @@ constexpr double settle_per_farad = 12.0 * nano / pico;
 // every edge of the three sources; an edge left unset is parked after the end of the transient.
 // The data edges drive the moving data pin, which starts at dlev, and every other data pin stands
 // at its held level, low unless given. The reset source exists only in a cell with a clear pin, and
-// blev below zero is its inactive level
+// blev below zero is its inactive level. In a cell whose next_state reads its own state, every data
+// pin starts at a preset level and moves to its starting one at the preset edge p, so that a first
+// capture sets the state; a pin without a preset level starts where it stands
 struct Waveform {
     double cl = 1e-15, dlev = 0, off = 0, blev = -1;
     std::string moving;                    // empty: no data pin moves
     std::map<std::string, double> held;    // V
+    std::map<std::string, double> preset;  // V
+    double p = -1, pr = 0;                 // preset edge and its ramp; unset, it lies before any other edge
     double c[5] = {-1, -1, -1, -1, -1};
     double r[5] = {0, 0, 0, 0, 0};
     double d[2] = {-1, -1};
@@ -75,11 +83,13 @@ struct Waveform {
                                    {c[3] + (kc3 + kc4) * offset, r[3]},
                                    {c[4] + kc3 * offset, r[4]}};
         std::vector<Edge> data = {{d[0] - kd1 * offset, q[0]}, {d[1] + kd2 * offset, q[1]}};
+        if (p >= 0)
+            data.insert(data.begin(), {p, pr});
         std::vector<Edge> reset = {{b[0] - kb1 * offset, s[0]}, {b[1] + kb2 * offset, s[1]}};
         check_edges(clock, data, point, reset);
     }
 
-    std::string alterparams(const std::vector<std::string>& data_pins, double reset_inactive) const
+    std::string alterparams(const std::vector<std::string>& data_pins, double reset_inactive, bool presets) const
     {
         std::string out;
         auto line = [&](const std::string& name, double value) { out += "alterparam " + name + " = " + number(value) + "\n"; };
@@ -90,10 +100,24 @@ struct Waveform {
         for (const auto& [pin, level] : held)
             if (pin == moving || std::find(data_pins.begin(), data_pins.end(), pin) == data_pins.end())
                 fail("deck plan error: " + pin + " cannot be held");
+        for (const auto& [pin, level] : preset)
+            if (!presets || std::find(data_pins.begin(), data_pins.end(), pin) == data_pins.end())
+                fail("deck plan error: " + pin + " cannot be preset");
+        if (!presets && p >= 0)
+            fail("deck plan error: a preset edge in a deck without presets");
         for (const auto& pin : data_pins) {
             auto found = held.find(pin);
-            line("lev_" + lower(pin), pin == moving ? dlev : found == held.end() ? 0.0 : found->second);
+            double level = pin == moving ? dlev : found == held.end() ? 0.0 : found->second;
+            line("lev_" + lower(pin), level);
             line("mov_" + lower(pin), pin == moving ? 1 : 0);
+            if (presets) {
+                auto set = preset.find(pin);
+                line("pre_" + lower(pin), set == preset.end() ? level : set->second);
+            }
+        }
+        if (presets) {
+            line("dp", p >= 0 ? p : unset_preset);
+            line("qp", p >= 0 ? pr : unset_preset_ramp);
         }
         for (int k = 0; k < 5; ++k) {
             line("c" + std::to_string(k + 1), c[k]);
@@ -128,6 +152,9 @@ struct SearchPoint {
     int capture = -1;                      // pulse widths: the value captured, 1 or 0
     double want = 0;                       // V at the read time
     bool aged = false;                     // started from a fresh value
+    Rule rule = Rule::push_out;
+    double read = 0, watch = 0;            // s, at offset 0
+    std::map<std::string, double> preset;  // V
 };
 
 struct DelayPoint {
@@ -293,17 +320,21 @@ struct Context {
     double reset_inactive = 0;             // V on the reset pin while it does not clear
     std::vector<std::string> data_pins;
     Expression next_state;
+    std::string state;                     // the ff group's state, IQ
+    bool presets = false;                  // next_state reads the state, so the data sources have presets
 
     bool wanted(const std::string& name) const { return request.only.empty() || request.only.count(name); }
-    std::string params(const Waveform& wave) const { return wave.alterparams(data_pins, reset_inactive); }
+    std::string params(const Waveform& wave) const { return wave.alterparams(data_pins, reset_inactive, presets); }
 };
 
-// one side state made concrete: the pin that moves, and the levels of the pins that stand still
+// one side state made concrete: the pin that moves, the levels of the pins that stand still, and
+// the value Q holds before the timed capture where the state sets it
 struct Side {
     std::string name;                      // empty where the arc has one state
     std::string text;
     std::string moving;
     std::map<std::string, bool> held;
+    int state = -1;                        // 0 or 1, or -1 where unset
 
     void apply(Waveform& wave, double vdd) const
     {
@@ -342,24 +373,85 @@ std::string side_name(const SideState& state)
     return name;
 }
 
-// the captured value with the moving pin at value; every name of next_state must have a level
+// the value next_state gives at these levels; where they leave the state unset, the value must not
+// depend on it
+bool next_value(const Context& context, std::map<std::string, bool> levels, const std::string& where)
+{
+    if (context.state.empty() || levels.count(context.state) || !context.next_state.names().count(context.state))
+        return context.next_state.evaluate(levels);
+    levels[context.state] = false;
+    bool low = context.next_state.evaluate(levels);
+    levels[context.state] = true;
+    if (context.next_state.evaluate(levels) != low)
+        fail(context.request.cell + ": " + where + " leaves " + context.state + " unset, and next_state '" +
+             context.next_state.text() + "' depends on it there");
+    return low;
+}
+
+// the captured value with the moving pin at value
 bool captured(const Context& context, const Side& side, bool value)
 {
     std::map<std::string, bool> levels = side.held;
     levels[side.moving] = value;
-    return context.next_state.evaluate(levels);
+    if (side.state >= 0)
+        levels[context.state] = side.state == 1;
+    return next_value(context, levels, "side state '" + side.text + "'");
 }
 
 // a state of the moving pin, whose edge brings edge_value; an opposite pin stands at the other level
-Side make_side(const SideState& state, const std::string& moving, bool edge_value, bool named)
+Side make_side(const Context& context, const SideState& state, const std::string& moving, bool edge_value, bool named)
 {
     Side side;
     side.name = named ? side_name(state) : "";
     side.text = state.text;
     side.moving = moving;
-    for (const auto& [pin, level] : state.levels)
+    for (const auto& [pin, level] : state.levels) {
+        if (!context.state.empty() && pin == context.state) {
+            if (level == SideLevel::opposite)
+                fail(context.request.cell + ": side state '" + state.text + "' sets " + pin + " opposite, not 0 or 1");
+            side.state = level == SideLevel::high ? 1 : 0;
+            continue;
+        }
         side.held[pin] = level == SideLevel::opposite ? !edge_value : level == SideLevel::high;
+    }
     return side;
+}
+
+// data pin levels at a first capture that set the state to the side's, whatever it was before,
+// with as few pins as may be moved from the levels they start at; none throws rivet::Error
+std::map<std::string, bool> preset_levels(const Context& context, const Side& side,
+                                          const std::map<std::string, bool>& start, const std::string& where)
+{
+    const auto& pins = context.data_pins;
+    if (pins.size() > 16)
+        fail(context.request.cell + ": too many data pins to search a preset");
+    bool found = false;
+    std::size_t best_changes = 0;
+    std::map<std::string, bool> best;
+    for (unsigned long mask = 0; mask < (1ul << pins.size()); ++mask) {
+        std::map<std::string, bool> levels;
+        std::size_t changes = 0;
+        for (std::size_t k = 0; k < pins.size(); ++k) {
+            levels[pins[k]] = (mask >> k) & 1;
+            changes += levels[pins[k]] != start.at(pins[k]);
+        }
+        std::map<std::string, bool> with = levels;
+        with[context.state] = false;
+        bool low = context.next_state.evaluate(with);
+        with[context.state] = true;
+        bool high = context.next_state.evaluate(with);
+        if (low != high || low != (side.state == 1))
+            continue;
+        if (!found || changes < best_changes) {
+            found = true;
+            best_changes = changes;
+            best = levels;
+        }
+    }
+    if (!found)
+        fail(context.request.cell + ": no levels of the data pins set " + context.state + " to " +
+             std::to_string(side.state) + " for " + where);
+    return best;
 }
 
 // as make_side; a state in which the edge does not move the captured value has nothing to time, and
@@ -367,7 +459,7 @@ Side make_side(const SideState& state, const std::string& moving, bool edge_valu
 Side resolve_side(const Context& context, const SideState& state, const std::string& moving, bool edge_value,
                   bool named, const std::string& where)
 {
-    Side side = make_side(state, moving, edge_value, named);
+    Side side = make_side(context, state, moving, edge_value, named);
     if (captured(context, side, edge_value) == captured(context, side, !edge_value))
         fail(context.request.cell + ": side state '" + state.text + "' of " + where +
              " does not move the captured value, so it has nothing to time");
@@ -451,6 +543,8 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
     if (!context.wanted(point.name))
         return;
     point.want = setup.want;
+    point.rule = setup.rule;
+    point.preset = setup.wave.preset;
 
     // a master that resolves late can move a held output after the read, so the rail is watched longer
     double watch = setup.read;
@@ -458,6 +552,8 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
         watch = setup.read + context.request.corner.time_scale * rail_watch;
         setup.stop = std::max(setup.stop, watch + context.timing.margin(0.05));
     }
+    point.read = setup.read;
+    point.watch = watch;
     double park_ramp = std::max({setup.wave.r[0], setup.wave.q[0], setup.wave.q[1], setup.wave.r[2]});
     double latest_stop = setup.stop + std::max(setup.edge_shift * setup.tight, setup.edge_shift * setup.relaxed);
     double shift = std::max(std::abs(setup.tight), std::abs(setup.relaxed));
@@ -582,6 +678,11 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
         s.relaxed = clock_ramp / 2 + constrained_ramp / 2 + timing.margin(1);
         s.tight = -(clock_ramp / 2 + constrained_ramp / 2 + timing.margin(0.5));
         constrained.edges[0] = wave.c[1] + aux / 2 + clock_ramp / 2 - s.tight + timing.margin(0.2);
+        // where the state is preset, the master takes the other value only while the clock is low,
+        // so a capture at the tight end comes 0.5 ns later, once the master has taken it; else a
+        // kept Q would pass there (edfxtp_1 DE setup fall, IQ=1, 10 ps slews, 0.22 ns after the fall)
+        if (side.state >= 0)
+            constrained.edges[0] += timing.margin(0.5);
         constrained.ramps[0] = constrained_ramp;
         wave.c[2] = constrained.edges[0];
         wave.kc3 = 1;
@@ -591,6 +692,13 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
         // edge, which follows the capture by off
         *constrained.level = rises ? vdd : 0;
         constrained.edges[0] = wave.c[0] + aux + timing.margin(0.5);
+        if (side.state >= 0) {
+            // after the preset edge, and settled while the master is still shut: with DE falling as
+            // the clock fell, the edfxtp_1 DE hold rise at [1][1] came out 1.25 ps above a second
+            // simulation in which DE fell 0.8 ns before the clock
+            constrained.edges[0] = std::max(constrained.edges[0], wave.c[0] + 2 * aux + timing.margin(0.3));
+            wave.c[1] = std::max(wave.c[1], constrained.edges[0] + aux + timing.margin(0.5));
+        }
         constrained.ramps[0] = aux;
         s.relaxed = clock_ramp / 2 + constrained_ramp / 2 + timing.margin(0.5);
         s.tight = -(clock_ramp / 2 + constrained_ramp / 2 + timing.margin(1));
@@ -609,7 +717,26 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
         s.rule = setup ? Rule::push_out : Rule::rail;
     } else {
         // the capture takes the level the constrained pin has between its edges
-        s.want = captured(context, side, wave.dlev == 0) ? vdd : 0;
+        bool taken = captured(context, side, wave.dlev == 0);
+        s.want = taken ? vdd : 0;
+        if (side.state >= 0) {
+            // the first capture at c1 sets the state, from preset levels that leave at the preset
+            // edge, before any other data edge. Where the relaxed capture keeps that state, Q has no
+            // edge to time and must stay at its rail
+            std::map<std::string, bool> start;
+            for (const auto& pin : context.data_pins) {
+                auto held = side.held.find(pin);
+                start[pin] = pin == side.moving ? wave.dlev > vdd / 2 : held != side.held.end() && held->second;
+            }
+            std::string where = arc.key() + " " + table.name + " '" + side.text + "'";
+            for (const auto& [pin, high] : preset_levels(context, side, start, where))
+                if (high != start[pin])
+                    wave.preset[pin] = high ? vdd : 0;
+            wave.p = wave.c[0] + aux + timing.margin(0.2);
+            wave.pr = aux;
+            if (taken == (side.state == 1))
+                s.rule = Rule::rail;
+        }
     }
     s.slower_ramp = std::max(clock_ramp, constrained_ramp);
     s.edge = wave.c[2];
@@ -737,7 +864,7 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
     Side side;
     bool edge_value = false, found = false;
     for (bool value : {true, false}) {
-        Side candidate = make_side(state, state.moves, value, named);
+        Side candidate = make_side(context, state, state.moves, value, named);
         if (!found && captured(context, candidate, value) == (capture == 1) &&
             captured(context, candidate, !value) != (capture == 1)) {
             side = candidate;
@@ -748,6 +875,9 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
     if (!found)
         fail(context.request.cell + ": side state '" + state.text + "' of " + arc.key() + " " + table.name +
              " cannot capture " + std::to_string(capture) + " by moving " + state.moves);
+    if (side.state >= 0)
+        fail(context.request.cell + ": pulse side state '" + state.text + "' sets " + context.state +
+             ", which only a setup or hold state may");
 
     SearchSetup s;
     Waveform& wave = s.wave;
@@ -856,7 +986,7 @@ Plan make_plan(const Request& request)
     const auto& ff = plan.cell.ff;
 
     Context context{request, plan, {}, "", read_template(request.root, "search.ctl"),
-                    read_template(request.root, "sweep.ctl"), "", 0, {}, {}};
+                    read_template(request.root, "sweep.ctl"), "", 0, {}, {}, "", false};
     for (const auto& pin : plan.cell.pins)
         if (pin.direction == "output")
             context.output = lower(pin.name);
@@ -873,10 +1003,16 @@ Plan make_plan(const Request& request)
     if (context.data_pins.empty())
         fail(request.cell + " has no data pin");
     context.next_state = Expression::parse(ff.next_state);
-    for (const auto& name : context.next_state.names())
+    context.state = ff.state;
+    for (const auto& name : context.next_state.names()) {
+        if (!ff.state.empty() && name == ff.state) {
+            context.presets = true;
+            continue;
+        }
         if (std::find(context.data_pins.begin(), context.data_pins.end(), name) == context.data_pins.end())
             fail(request.cell + ": next_state '" + ff.next_state + "' uses " + name +
-                 ", and only the data pins are characterised yet");
+                 ", which is neither a data pin nor the state " + ff.state);
+    }
     auto is_data = [&](const std::string& pin) {
         return std::find(context.data_pins.begin(), context.data_pins.end(), pin) != context.data_pins.end();
     };
@@ -906,6 +1042,10 @@ Plan make_plan(const Request& request)
     auto delay_states = side_states(context, *delay_arc);
     for (const auto& state : delay_states)
         delay_sides.push_back(resolve_side(context, state, state.moves, true, delay_states.size() > 1, delay_arc->key()));
+    for (const auto& side : delay_sides)
+        if (side.state >= 0)
+            fail(request.cell + ": delay side state '" + side.text + "' sets " + context.state +
+                 ", which only a setup or hold state may");
     for (std::size_t i = 0; i < delay_index.index_1.size(); ++i)
         for (std::size_t j = 0; j < delay_index.index_2.size(); ++j)
             for (const auto& side : delay_sides)
@@ -943,7 +1083,7 @@ Plan make_plan(const Request& request)
                 bool edge_value = table.name == "rise_constraint";
                 std::vector<Side> sides;
                 if (on_reset)
-                    sides.push_back(make_side({"", context.data_pins.front(), {}}, context.data_pins.front(), true, false));
+                    sides.push_back(make_side(context, {"", context.data_pins.front(), {}}, context.data_pins.front(), true, false));
                 for (const auto& state : states)
                     sides.push_back(resolve_side(context, state, arc.pin, edge_value, states.size() > 1,
                                                  arc.key() + " " + table.name));
@@ -984,13 +1124,19 @@ Plan make_plan(const Request& request)
         add_capacitance(context, pin, source, delay_index.index_1.front(), capacitance_template);
     }
 
-    // one source per data pin: the moving pin follows the data edges, and the others stand still
+    // one source per data pin: the moving pin follows the data edges, and the others stand still.
+    // Where next_state reads the state, each starts at its preset level and leaves it at p
     std::string data_params, data_sources;
+    if (context.presets)
+        data_params = "dp=" + number(unset_preset) + " qp=" + number(unset_preset_ramp);
     for (const auto& pin : context.data_pins) {
-        std::string name = lower(pin), lev = "lev_" + name, mov = "mov_" + name;
+        std::string name = lower(pin), lev = "lev_" + name, mov = "mov_" + name, pre = "pre_" + name;
         std::string moved = "{" + lev + "+" + mov + "*(vdd-2*" + lev + ")}";
         data_params += (data_params.empty() ? "" : " ") + lev + "=0 " + mov + "=0";
-        data_sources += "vin_" + name + " " + name + " 0 pwl(0 {" + lev + "}\n" +
+        if (context.presets)
+            data_params += " " + pre + "=0";
+        data_sources += "vin_" + name + " " + name + " 0 pwl(0 {" + (context.presets ? pre : lev) + "}\n" +
+                        (context.presets ? "+ {dp-qp/2} {" + pre + "} {dp+qp/2} {" + lev + "}\n" : "") +
                         "+ {d1-kd1*off-q1/2} {" + lev + "} {d1-kd1*off+q1/2} " + moved + "\n" +
                         "+ {d2+kd2*off-q2/2} " + moved + " {d2+kd2*off+q2/2} {" + lev + "})\n";
     }
@@ -1247,6 +1393,16 @@ std::vector<std::string> search_names(const Request& request)
     for (const auto& point : make_plan(all).searches)
         names.push_back(point.name);
     return names;
+}
+
+std::vector<PlannedSearch> planned_searches(const Request& request)
+{
+    Request all = request;
+    all.only.clear();
+    std::vector<PlannedSearch> out;
+    for (const auto& point : make_plan(all).searches)
+        out.push_back({point.name, point.rule, point.want, point.read, point.watch, point.preset});
+    return out;
 }
 
 std::vector<std::string> entry_points(const Request& request, const std::string& arc, const std::string& table,

@@ -135,6 +135,18 @@ CellTables tables_from_measures(const Request& request, const std::map<std::stri
 // names of the search points of a cell, as the deck prints them
 std::vector<std::string> search_names(const Request& request);
 
+// one planned search as its deck runs it: the rule, the level wanted, the read and the end of the
+// watch at offset 0, and the data pins that the preset edge moves, with their preset levels
+struct PlannedSearch {
+    std::string name;
+    Rule rule = Rule::push_out;
+    double want = 0;                       // V
+    double read = 0, watch = 0;            // s
+    std::map<std::string, double> preset;  // V
+};
+
+std::vector<PlannedSearch> planned_searches(const Request& request);
+
 // names of the points that fill one entry of a table (Arc::key(), table name, positions); an entry
 // that no point fills throws rivet::Error
 std::vector<std::string> entry_points(const Request& request, const std::string& arc, const std::string& table,

@@ -227,7 +227,8 @@ ArcDescription DescriptionReader::read_arc(const toml::table& table,
 }
 
 // a side state names every data pin but the moving one once; the moving pin is the constrained
-// pin of a setup or hold, and named by the state of a delay or pulse arc
+// pin of a setup or hold, and named by the state of a delay or pulse arc. A setup or hold state
+// may also name the ff group's state, the value Q holds before the timed capture
 void DescriptionReader::check_side_states(const toml::table& table, const ArcDescription& arc,
                                           const CellDescription& cell) const {
     const std::vector<std::string> data = cell.data_pins();
@@ -261,6 +262,18 @@ void DescriptionReader::check_side_states(const toml::table& table, const ArcDes
             reject(*node, "arc.side_states", "'" + state.text + "': " + mover + " is not a data pin");
         std::set<std::string> named = {mover};
         for (const auto& [pin, level] : state.levels) {
+            // the ff group's state is the value Q holds before the timed capture; only a setup or a
+            // hold sets it, by a capture of its own
+            if (!cell.ff.state.empty() && pin == cell.ff.state) {
+                if (!constraint)
+                    reject(*node, "arc.side_states", "'" + state.text + "': the state " + pin +
+                                                         " can be set only in a setup or hold state");
+                if (level == SideLevel::opposite)
+                    reject(*node, "arc.side_states", "'" + state.text + "': the state " + pin + " must be 0 or 1");
+                if (!named.insert(pin).second)
+                    reject(*node, "arc.side_states", "'" + state.text + "': " + pin + " is named twice");
+                continue;
+            }
             if (std::find(data.begin(), data.end(), pin) == data.end())
                 reject(*node, "arc.side_states", "'" + state.text + "': " + pin + " is not a data pin");
             if (!named.insert(pin).second)

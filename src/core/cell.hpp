@@ -24,7 +24,8 @@ struct PgPinDescription {
 enum class SideLevel { low = 0, high = 1, opposite = 2 };
 
 // one side state of an arc, as the description writes it: "SCE=0, SCD=opposite", or for a delay
-// or pulse arc "D moves, SCE=0, SCD=0"
+// or pulse arc "D moves, SCE=0, SCD=0"; a setup or hold state may set the ff group's state too,
+// "IQ=0, D=1"
 struct SideState {
     std::string text;
     std::string moves;                     // the moving pin, where the text names one
