@@ -75,8 +75,8 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 13
      - Second review, case 3: for edfxtp_1, DE falling before the clock (setup) and DE rising after it (hold) leave Q at its rail, so the push-out rule has no edge to time and the level read at one time misses a glitch. A probe of edfxtp_1 at tt_025C_1v80 (Probes of the second review of the plan, case 3) found no glitch, since Q moved by at most 2 mV wherever it ended at 0. It found a sliver of offsets (0.013 ps for setup, 0.002 ps for hold, at 10 ps slews) in which the master resolves late and Q rises to VDD after the read.
      - medium
-     - These DE points are to fail when Q leaves its rail by more than 10% of VDD after the clock edge, in a window that runs 2 ns past the read, so that a late edge is caught (Characterisation method, Rules for parts not built yet). Not built yet.
-     - not built yet (plan:arc:enable-recirculation)
+     - The DE setup fall_constraint and the DE hold rise_constraint are judged by the rail rule at the rail of the preset IQ, from the capture edge until 2 ns (times time_scale) past the read, in both orders of D and IQ (Characterisation method, State and data enable).
+     - tests/test_enable.cpp (the rule, rail and window of each DE table); tests/test_search.cpp (a held output 10.1% of VDD off its rail fails and 9.9% passes, and an excursion after the read inside the window fails); tests/test_second_de.cpp (at 10 ps slews the searched DE setup offset and 0.25 ps either side, watched 10 ns past the read, show no late excursion at a passing offset); the DE points of the CI spot check
    * - 14
      - Second review, case 4: the stress run changes D at the falling clock edge, which is the closing edge of dlxtp_1, so captures can depend on the data's direction and bias gamma.
      - medium
@@ -187,5 +187,16 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - medium
      - ``deck_parts`` spreads each deck's points over several decks by weight, and their measures are read together. The release uses six parts and the CI sample two. The fresh dfxtp_1 deck in six parts gave tables identical to the single deck (trial run of 2026-12-20, 15:48 UTC).
      - tests/test_sides.cpp (the spread by weight); the release run of 2026-12-20 at 15:58 UTC, which built three cells in 51 min 28 s against 84 min for two cells in one deck each (report "Release at tt_025C_1v80"); the CI sample
+
+   * - 36
+     - Found while building edfxtp_1: where the state is preset, the master takes the value to be kept off only while the clock is low, and at the tight end of a setup the capture came 0.22 ns after the clock fell. The master had not taken D yet, so Q stayed at its rail and the tight end of the DE setup fall at 10 ps slews (IQ=1) passed the rail rule, which stopped the search (trial run of 2026-12-20, 20:18 UTC).
+     - medium
+     - Where the state is preset, a setup's constrained edge comes 0.5 ns (times time_scale) later, so that the capture at the tight end follows the clock's fall by more than 0.7 ns.
+     - the fresh edfxtp_1 deck (trial run of 2026-12-20, 20:32 UTC) and the release run of 2026-12-20 at 20:46 UTC, in which every edfxtp_1 search was decided
+   * - 37
+     - Found by the second simulation of the DE hold: in the hold waveform DE left its level as the clock fell, so the master saw it move. The DE hold rise at [1][1] (IQ=0) came out 1.25 ps above a deck written apart, in which DE falls 0.8 ns before the clock, and the other state (IQ=1) moved by 12.4 ps once the fall was moved.
+     - medium
+     - Where the state is preset, the constrained pin's first edge in a hold follows the preset edge, and the clock falls 0.5 ns (times time_scale) after that edge has ended.
+     - tests/test_second_de.cpp (a sweep of offsets in 0.25 ps steps finds the boundary within 1 ps of the search; 0.09 ps below it in the test run of 2026-12-20 after the fix)
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -267,7 +267,7 @@ The increment bound is the one that a table without ageing fails, since CLK to Q
 Spot check
 ----------
 
-The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1, dfrtp_4 and sdfxtp_2 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks and compares it with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points.
+The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks and compares it with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points.
 
 .. list-table::
    :header-rows: 1
@@ -303,6 +303,14 @@ The cells outside the CI sample are characterised only in the release run, whose
    * - sdfxtp_2
      - SCE/CLK/hold_rising
      - rise_constraint
+     - [1][1], in both side states
+   * - edfxtp_1
+     - DE/CLK/setup_rising
+     - rise_constraint and fall_constraint
+     - [1][1], in both side states
+   * - edfxtp_1
+     - DE/CLK/hold_rising
+     - rise_constraint and fall_constraint
      - [1][1], in both side states
 
 The check extracts, stresses and ages each cell as a run does. It then runs one deck per cell and shift that holds only the transients of these points, first fresh and then at the shift of the age (47.81 mV), where each search starts from its fresh value as a first aged search. The fresh values are compared with the fresh library of the corner and the aged values with its 10-year library.

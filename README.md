@@ -2,7 +2,7 @@
 
 rivet-age writes timing models of sky130_fd_sc_hd cells as they will be after years of NBTI stress. It is meant for developers of ageing-aware static timing analysis, who need sequential timing after 1, 3 and 10 years from simulation rather than a chosen percentage laid on the fresh tables. The tool characterises each cell with ngspice on the netlist extracted from the kit's layout, and writes Liberty that OpenSTA and Yosys read.
 
-The present build characterises sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew on the kit's 7 by 7 grid, D setup and hold on the 3 by 3 grid, the CLK minimum pulse width and the input capacitances, for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, and for sdfxtp_2 the setup and hold of SCD and SCE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. dfxtp_1 is the CI sample. The three cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4 and sdfxtp_2 criterion outside the sample against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The stress step also runs on the latch sky130_fd_sc_hd__dlxtp_1, which is not characterised yet. The other twelve cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
+The present build characterises sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_2 and sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew on the kit's 7 by 7 grid, D setup and hold on the 3 by 3 grid, the CLK minimum pulse width and the input capacitances, for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, for sdfxtp_2 the setup and hold of SCD and SCE as well as D, and for edfxtp_1 the setup and hold of DE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable). dfxtp_1 is the CI sample. The four cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4, sdfxtp_2 and edfxtp_1 criterion outside the sample against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The stress step also runs on the latch sky130_fd_sc_hd__dlxtp_1, which is not characterised yet. The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
 
 No library is written at ss_100C_1v60. The sign-off command simulates with the kit's libs.tech/combined models, whose ss devices are faster than the ones behind the kit's ss tables, so the fresh ss tables of dfxtp_1 lie 11.99% from the kit's at the median, against the 10% bound (report "CI sample, 2026-12-19"). A model-set cross-check stands in. It simulates the fresh CLK to Q tables of dfxtp_1 at ss_100C_1v60 with both of the kit's model sets and fails the run when the libs.tech/ngspice set lies more than 10% from the kit's tables at the median (report "Device models at ss_100C_1v60"). The method is described in "Characterisation method", and the ageing step in "Ageing", both under doc/.
 
@@ -21,7 +21,7 @@ The release is run in the same way from its own configuration, and then signed o
     signoff run signoff/rivet-age.toml
     build/cmake/rivet-age spot config/ci.toml --record
 
-The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-20 at 15:58 UTC (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 51 min 28 s on 6 workers of a shared machine, each deck spread over six parts, and 4.94 CPU-hours of ngspice decks. Its sign-off ended in SIGNOFF OPEN in 6 min 29 s with every item of dfxtp_1, dfrtp_4 and sdfxtp_2 passed (264 arcs items at the four tt corners, a kit median of 3.74% for the delays and slews and 9.89% for the constraints, and six faults caught), while the thirteen cells not built and the ss corners stand on signoff/pending. Validation at 47.81 mV passed at every point of the three cells.
+The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-20 at 20:46 UTC (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 62 min 31 s on 6 workers, each deck spread over six parts, and 6.02 CPU-hours of ngspice decks, which is already past the bound of 6 for the whole release (plan:run:release). Its sign-off ended in SIGNOFF OPEN in 6 min 32 s with every item of dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 passed (348 arcs items at the four tt corners, a kit median of 4.36% for the delays and slews and 10.80% for the constraints, and six faults caught), while the twelve cells not built and the ss corners stand on signoff/pending. Validation at 47.81 mV passed at every point of the four cells.
 
 The steps of the sample can also be run one at a time:
 
@@ -66,7 +66,7 @@ The steps of the sample can also be run one at a time:
 
 On a clean clone of commit 40961f6 with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) with nothing else running, `.ci/run` took 46 min 31 s on 2026-12-20 (from 17:02 UTC) and ended in SIGNOFF OPEN. The unit tests took 101 s of it, the sample about 17 min with each deck in two parts, the spot check about 2 min, and the six sign-off faults 1340 s. That is past the bound of 40 minutes and within the hard limit of 60, and the faults, which build the tests or the tool six times without optimisation, are now the largest part. Before, commit 78813ad took 53 min 24 s in the same way on a slower afternoon, with 876 s for five faults (its fresh dfxtp_1 deck took 692 s against 376 s that morning), and commit 1798ad6 took 26 min 19 s that morning, with 28 s of tests and 351 s for four faults. The goal is 20 minutes.
 
-The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall, recovery_rising and removal_rising of dfrtp_4, and the setup and hold of SCD and of SCE of sdfxtp_2 (SCE in both of its side states), at tt_025C_1v80. A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
+The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall, recovery_rising and removal_rising of dfrtp_4, the setup and hold of SCD and of SCE of sdfxtp_2 (SCE in both of its side states), and the four DE tables of edfxtp_1 (each in both of its side states), at tt_025C_1v80. A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
 
 ## Tools
 
