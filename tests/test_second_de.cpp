@@ -12,6 +12,7 @@
 #include "spice/measures.hpp"
 #include "spice/runner.hpp"
 #include "scratch.hpp"
+#include "sweep.hpp"
 
 using namespace rivet;
 
@@ -129,30 +130,19 @@ TEST_CASE("a second simulation of the edfxtp_1 DE hold at [1][1] agrees with the
     auto samples = sweep(work, "hold", iq, -1, "0 {vdd} 1.69n {vdd} 1.71n 0 {5n-de_ramp/2} 0 {5n+de_ramp/2} {vdd}",
                          table.index_1[1], table.index_2[1], from, spacing, count, 2.05e-9);
 
+    std::vector<double> offsets_ns;
     std::vector<bool> pass;
     std::string listing;
     for (const auto& sample : samples) {
         CHECK(on_rail(sample.before, iq));
+        offsets_ns.push_back(sample.off_ns);
         pass.push_back(on_rail(sample.peak, iq));
         listing += "\n  off " + characterise::number(sample.off_ns) + " ns, Q's furthest " +
                    characterise::number(sample.peak) + " V, " + (pass.back() ? "pass" : "fail");
     }
     INFO("sweep of " << (iq ? "iq1_d0" : "iq0_d1") << ":" << listing);
 
-    // the tight end must fail and the far end pass, or the sweep decides nothing
-    CHECK(std::abs(samples.front().off_ns - (searched_ns - 0.003)) < 1e-6);
-    if (pass.front())
-        FAIL("the sweep passes 3 ps below the searched value, so it is undecided");
-    if (!pass.back())
-        FAIL("the sweep fails 3 ps above the searched value, so it is undecided");
-    std::size_t first = pass.size() - 1;
-    while (first > 0 && pass[first - 1])
-        --first;
-    double swept_ns = samples[first].off_ns;
-    INFO("least passing offset " << swept_ns << " ns, search " << searched_ns << " ns, difference "
-                                 << (swept_ns - searched_ns) * 1e3 << " ps");
-    CHECK(std::find(pass.begin(), pass.begin() + first, true) == pass.begin() + first);
-    CHECK(std::abs(swept_ns - searched_ns) <= 0.001);
+    check_sweep_boundary(offsets_ns, pass, searched_ns, 0.001);
 }
 
 TEST_CASE("probe of design review row 13: at 10 ps slews no passing DE setup offset lets Q leave its rail late",

@@ -12,6 +12,7 @@
 #include "spice/measures.hpp"
 #include "spice/runner.hpp"
 #include "scratch.hpp"
+#include "sweep.hpp"
 
 using namespace rivet;
 
@@ -139,19 +140,5 @@ TEST_CASE("a second simulation of the sdfxtp_2 SCE setup at [1][1] agrees with t
     }
     INFO("sweep of " << (d_high ? "d1_scd0" : "d0_scd1") << ":" << listing);
 
-    // the tight end must fail and the far end pass, or the sweep decides nothing
-    CHECK(std::abs(offsets_ns.front() - (searched_ns - 0.003)) < 1e-6);
-    if (pass.front())
-        FAIL("the sweep passes 3 ps below the searched value, so it is undecided");
-    if (!pass.back())
-        FAIL("the sweep fails 3 ps above the searched value, so it is undecided");
-
-    std::size_t first = pass.size() - 1;
-    while (first > 0 && pass[first - 1])
-        --first;
-    double swept_ns = offsets_ns[first];
-    INFO("least passing offset " << swept_ns << " ns, search " << searched_ns << " ns, difference "
-                                 << (swept_ns - searched_ns) * 1e3 << " ps");
-    CHECK(std::find(pass.begin(), pass.begin() + first, true) == pass.begin() + first);
-    CHECK(std::abs(swept_ns - searched_ns) <= 0.001);
+    check_sweep_boundary(offsets_ns, pass, searched_ns, 0.001);
 }

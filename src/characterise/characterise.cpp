@@ -32,14 +32,14 @@ constexpr double settle_per_farad = 12.0 * nano / pico;
 // The data edges drive the moving data pin, which starts at dlev, and every other data pin stands
 // at its held level, low unless given. The reset source exists only in a cell with a clear pin, and
 // blev below zero is its inactive level. In a cell whose next_state reads its own state, every data
-// pin starts at a preset level and moves to its starting one at the preset edge p, so that a first
+// pin starts at a preset level and moves to its starting one at the preset edge dp, so that a first
 // capture sets the state; a pin without a preset level starts where it stands
 struct Waveform {
     double cl = 1e-15, dlev = 0, off = 0, blev = -1;
     std::string moving;                    // empty: no data pin moves
     std::map<std::string, double> held;    // V
     std::map<std::string, double> preset;  // V
-    double p = -1, pr = 0;                 // preset edge and its ramp; unset, it lies before any other edge
+    double dp = -1, qp = 0;                // preset edge and its ramp; unset, it lies before any other edge
     double c[5] = {-1, -1, -1, -1, -1};
     double r[5] = {0, 0, 0, 0, 0};
     double d[2] = {-1, -1};
@@ -83,8 +83,8 @@ struct Waveform {
                                    {c[3] + (kc3 + kc4) * offset, r[3]},
                                    {c[4] + kc3 * offset, r[4]}};
         std::vector<Edge> data = {{d[0] - kd1 * offset, q[0]}, {d[1] + kd2 * offset, q[1]}};
-        if (p >= 0)
-            data.insert(data.begin(), {p, pr});
+        if (dp >= 0)
+            data.insert(data.begin(), {dp, qp});
         std::vector<Edge> reset = {{b[0] - kb1 * offset, s[0]}, {b[1] + kb2 * offset, s[1]}};
         check_edges(clock, data, point, reset);
     }
@@ -103,7 +103,7 @@ struct Waveform {
         for (const auto& [pin, level] : preset)
             if (!presets || std::find(data_pins.begin(), data_pins.end(), pin) == data_pins.end())
                 fail("deck plan error: " + pin + " cannot be preset");
-        if (!presets && p >= 0)
+        if (!presets && dp >= 0)
             fail("deck plan error: a preset edge in a deck without presets");
         for (const auto& pin : data_pins) {
             auto found = held.find(pin);
@@ -116,8 +116,8 @@ struct Waveform {
             }
         }
         if (presets) {
-            line("dp", p >= 0 ? p : unset_preset);
-            line("qp", p >= 0 ? pr : unset_preset_ramp);
+            line("dp", dp >= 0 ? dp : unset_preset);
+            line("qp", dp >= 0 ? qp : unset_preset_ramp);
         }
         for (int k = 0; k < 5; ++k) {
             line("c" + std::to_string(k + 1), c[k]);
@@ -732,8 +732,8 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
             for (const auto& [pin, high] : preset_levels(context, side, start, where))
                 if (high != start[pin])
                     wave.preset[pin] = high ? vdd : 0;
-            wave.p = wave.c[0] + aux + timing.margin(0.2);
-            wave.pr = aux;
+            wave.dp = wave.c[0] + aux + timing.margin(0.2);
+            wave.qp = aux;
             if (taken == (side.state == 1))
                 s.rule = Rule::rail;
         }
@@ -1125,7 +1125,7 @@ Plan make_plan(const Request& request)
     }
 
     // one source per data pin: the moving pin follows the data edges, and the others stand still.
-    // Where next_state reads the state, each starts at its preset level and leaves it at p
+    // Where next_state reads the state, each starts at its preset level and leaves it at dp
     std::string data_params, data_sources;
     if (context.presets)
         data_params = "dp=" + number(unset_preset) + " qp=" + number(unset_preset_ramp);
