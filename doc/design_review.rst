@@ -50,7 +50,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 8
      - The first CI sample would need 36 minutes on 2 cores for ngspice alone.
      - high
-     - The sample runs dfxtp_1 at tt_025C_1v80 fresh, at the three training shifts and directly at the 10-year shift, with the stress deck and the two delay-only decks of the ss cross-check, on two workers. Fresh searches may take 20 transients. Each fault and its clean run build only the unit tests or the tool, without optimisation, in a new folder of their copy by a relative path. On a clean clone of commit 1798ad6 with an empty HOME, pinned to 2 cores, .ci/run took 26 min 19 s (2026-12-20), of which the four faults took 351 s. With dfrtp_4's spot check and a fifth fault, a clean clone of commit 78813ad took 53 min 24 s in the same way that afternoon, with 876 s of faults, past the bound of 40 minutes and within 60. The fresh dfxtp_1 deck took 692 s in that run against 376 s in the morning, and an unchanged build of commit b255cf3 took 640 s on it at the same time, so the machine was slower. The bound of 40 minutes is not met on that afternoon's figure. With sdfxtp_2's spot points, a sixth fault and the sample's decks in two parts, a clean clone of commit 40961f6 took 46 min 31 s in the same way (17:02 UTC), with 101 s of tests, about 17 min for the sample and 1340 s of faults.
+     - The sample runs dfxtp_1 at tt_025C_1v80 fresh, at the three training shifts and directly at the 10-year shift, with the stress deck and the two delay-only decks of the ss cross-check, on two workers. Fresh searches may take 20 transients. Each fault and its clean run build only the unit tests or the tool, without optimisation, in a new folder of their copy by a relative path. On a clean clone of commit 1798ad6 with an empty HOME, pinned to 2 cores, .ci/run took 26 min 19 s (2026-12-20), of which the four faults took 351 s. With dfrtp_4's spot check and a fifth fault, a clean clone of commit 78813ad took 53 min 24 s in the same way that afternoon, with 876 s of faults, past the bound of 40 minutes and within 60. The fresh dfxtp_1 deck took 692 s in that run against 376 s in the morning, and an unchanged build of commit b255cf3 took 640 s on it at the same time, so the machine was slower. The bound of 40 minutes is not met on that afternoon's figure. With sdfxtp_2's spot points, a sixth fault and the sample's decks in two parts, a clean clone of commit 40961f6 took 46 min 31 s in the same way (17:02 UTC), with 101 s of tests, about 17 min for the sample and 1340 s of faults. With edfxtp_1's tests and spot points, a clean clone of commit 7ed8f63 took 43 min 24 s (22:08 UTC, other work on the other cores), with 169 s of tests, about 14 min for the sample, about 4 min for the spot check and 1159 s of faults.
      - .ci/run's elapsed-time line
    * - 9
      - The unseen-shift gate cannot fail, because a table with no ageing passes 5% or 2 ps.
