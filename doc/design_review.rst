@@ -197,6 +197,6 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - Found by the second simulation of the DE hold: in the hold waveform DE left its level as the clock fell, so the master saw it move. The DE hold rise at [1][1] (IQ=0) came out 1.25 ps above a deck written apart, in which DE falls 0.8 ns before the clock, and the other state (IQ=1) moved by 12.4 ps once the fall was moved.
      - medium
      - Where the state is preset, the constrained pin's first edge in a hold follows the preset edge, and the clock falls 0.5 ns (times time_scale) after that edge has ended.
-     - tests/test_second_de.cpp (a sweep of offsets in 0.25 ps steps finds the boundary within 1 ps of the search; 0.09 ps below it in the test run of 2026-12-20 after the fix)
+     - tests/test_second_de.cpp (a sweep of offsets in 0.25 ps steps finds the boundary within 1 ps of the search; 0.25 ps below it in the test run of 2026-12-20 after the fix)
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).
