@@ -76,7 +76,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - Second review, case 3: for edfxtp_1, DE falling before the clock (setup) and DE rising after it (hold) leave Q at its rail, so the push-out rule has no edge to time and the level read at one time misses a glitch. A probe of edfxtp_1 at tt_025C_1v80 (Probes of the second review of the plan, case 3) found no glitch, since Q moved by at most 2 mV wherever it ended at 0. It found a sliver of offsets (0.013 ps for setup, 0.002 ps for hold, at 10 ps slews) in which the master resolves late and Q rises to VDD after the read.
      - medium
      - The DE setup fall_constraint and the DE hold rise_constraint are judged by the rail rule at the rail of the preset IQ, from the capture edge until 2 ns (times time_scale) past the read, in both orders of D and IQ (Characterisation method, State and data enable).
-     - tests/test_enable.cpp (the rule, rail and window of each DE table); tests/test_search.cpp (a held output 10.1% of VDD off its rail fails and 9.9% passes, and an excursion after the read inside the window fails); tests/test_second_de.cpp (at 10 ps slews the searched DE setup offset and 0.25 ps either side, watched 10 ns past the read, show no late excursion at a passing offset); the DE points of the CI spot check
+     - tests/test_enable.cpp (the rule, rail and window of each DE table); tests/test_search.cpp (a held output 10.1% of VDD off its rail fails and 9.9% passes, and an excursion after the read inside the window fails); tests/test_second_de.cpp (at 10 ps slews the searched DE setup offset and 0.25 ps either side, watched 10 ns past the read, show no late excursion at a passing offset; the searched offset itself fails in that deck in both states, a listed miss that does not fail the run, and the one 0.25 ps above passes); the DE points of the CI spot check
    * - 14
      - Second review, case 4: the stress run changes D at the falling clock edge, which is the closing edge of dlxtp_1, so captures can depend on the data's direction and bias gamma.
      - medium

@@ -176,8 +176,9 @@ TEST_CASE("probe of design review row 13: at 10 ps slews no passing DE setup off
                 CHECK(on_rail(sample.late, iq));
         }
         // the probe decides something only where an offset passes: the one 0.25 ps above the search
-        // must. In its first run (2026-12-20) the searched offset itself failed in this deck in both
-        // states, so this deck's boundary lies up to 0.25 ps above the search's
+        // must. The searched offset itself failed in this deck in both states in its first run
+        // (2026-12-20), a listed miss that is reported and does not fail the run
         CHECK(on_rail(samples[2].peak, iq));
+        CHECK_NOFAIL(on_rail(samples[1].peak, iq));
     }
 }
