@@ -8,3 +8,4 @@ let c_rise_pf = abs(q_rise) / {{vdd}} * 1e12
 let c_fall_pf = abs(q_fall) / {{vdd}} * 1e12
 echo {{name}}.rise = $&c_rise_pf
 echo {{name}}.fall = $&c_fall_pf
+destroy all

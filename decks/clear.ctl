@@ -13,3 +13,4 @@ echo {{name}}.before = $&level_before
 echo {{name}}.end = $&level_end
 echo {{name}}.cell_fall = $&cell_fall_ns
 echo {{name}}.fall_transition = $&fall_transition_ns
+destroy all

@@ -22,3 +22,4 @@ echo {{name}}.cell_rise = $&cell_rise_ns
 echo {{name}}.rise_transition = $&rise_transition_ns
 echo {{name}}.cell_fall = $&cell_fall_ns
 echo {{name}}.fall_transition = $&fall_transition_ns
+destroy all

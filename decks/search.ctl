@@ -174,6 +174,8 @@ while s_stage >= 0
       break
     end
   end
+  * a tran's plot is no longer needed once it is measured, and kept plots slow every later tran
+  destroy all
   if s_count >= {{max_transients}}
     let s_error = 4
     break

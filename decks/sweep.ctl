@@ -15,6 +15,7 @@ tran {{step}} $&w_stop 0 {{step}}
 meas tran w_time when v({{output}})={{half}} cross=last from=$&w_edge to=$&w_read
 let w_reference_ns = (w_time - w_edge) * 1e9
 echo {{name}}.reference = $&w_reference_ns
+destroy all
 while w_k < {{count}}
   let w_off = {{from}} + w_k * {{spacing}}
   alterparam off = $&w_off
@@ -34,4 +35,5 @@ while w_k < {{count}}
   echo {{name}}.level.$&w_k = $&w_level
   echo {{name}}.delay.$&w_k = $&w_delay_ns
   let w_k = w_k + 1
+  destroy all
 end

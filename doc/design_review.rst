@@ -76,7 +76,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - Second review, case 3: for edfxtp_1, DE falling before the clock (setup) and DE rising after it (hold) leave Q at its rail, so the push-out rule has no edge to time and the level read at one time misses a glitch. A probe of edfxtp_1 at tt_025C_1v80 (Probes of the second review of the plan, case 3) found no glitch, since Q moved by at most 2 mV wherever it ended at 0. It found a sliver of offsets (0.013 ps for setup, 0.002 ps for hold, at 10 ps slews) in which the master resolves late and Q rises to VDD after the read.
      - medium
      - The DE setup fall_constraint and the DE hold rise_constraint are judged by the rail rule at the rail of the preset IQ, from the capture edge until 2 ns (times time_scale) past the read, in both orders of D and IQ (Characterisation method, State and data enable).
-     - tests/test_enable.cpp (the rule, rail and window of each DE table); tests/test_search.cpp (a held output 10.1% of VDD off its rail fails and 9.9% passes, and an excursion after the read inside the window fails); tests/test_second_de.cpp (at 10 ps slews the searched DE setup offset and 0.25 ps either side, watched 10 ns past the read, show no late excursion at a passing offset; the searched offset itself fails in that deck in both states, a listed miss that does not fail the run, and the one 0.25 ps above passes); the DE points of the CI spot check
+     - tests/test_enable.cpp (the rule, rail and window of each DE table); tests/test_search.cpp (a held output 10.1% of VDD off its rail fails and 9.9% passes, and an excursion after the read inside the window fails); tests/test_second_de.cpp (at 10 ps slews the searched DE setup offset and 0.25 ps either side, watched 10 ns past the read, show no late excursion at a passing offset; the searched offset itself fails in that deck in both states, a listed miss that does not fail the run; with the 20 ps step the offset 0.25 ps above fails too at IQ=0, whose boundary in that deck lies between 0 and 1 ps above the search, a second listed miss); the DE points of the CI spot check
    * - 14
      - Second review, case 4: the stress run changes D at the falling clock edge, which is the closing edge of dlxtp_1, so captures can depend on the data's direction and bias gamma.
      - medium
@@ -198,5 +198,40 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - medium
      - Where the state is preset, the constrained pin's first edge in a hold follows the preset edge, and the clock falls 0.5 ns (times time_scale) after that edge has ended.
      - tests/test_second_de.cpp (a sweep of offsets in 0.25 ps steps finds the boundary within 1 ps of the search; 0.25 ps below it in the test run of 2026-12-20 after the fix)
+   * - 38
+     - The budgets assumed 5 by 5 tables. Refined at half the bound, most constraint axes of dfxtp_1 reach their limit of 8, so a table holds 64 points where the kit has 9, and the CI sample and the release grow by up to 7.1 times in their constraint searches. A compiler cache also saves less than it seems, because it starts empty in a clean clone and a patch to a header recompiles every unit that includes it.
+     - high
+     - The grid run of dfxtp_1 measured the table sizes before any other cell is refined (report "Grid of dfxtp_1 at tt_025C_1v80"). .ci/run fills the cache with the fault copies' build type before sign-off. A search at a midpoint of a later round starts from the bilinear value of the present grid with a bracket of twice the nearest measured miss plus 4 ps. plan:budget:ci and plan:run:release carry the measured figures while they miss.
+     - the grid report; .ci/run's timing line; tests/test_second_grid.cpp (a search from the predicted bracket and one from the whole range agree at one added point)
+   * - 39
+     - A check of centres alone passes saddle-shaped grid cells. In the setup rise cell from 0.5 to 1.5 ns on both axes the axes miss by -10.0 and +11.6 ps and the centre by only +1.77 ps, and a CI pair at a third of both axes cancels in the same way.
+     - medium
+     - Refinement and the decision to leave an arc out judge every edge midpoint as well as the centre. One off-grid pair of CI lies at unequal fractions, a third into the first clock interval and a tenth into the last data interval.
+     - tests/test_grid.cpp (edge, centre and limit cases); the off-grid check of the CI sample
+   * - 40
+     - Indices per table break the derates per input-slew index. Hold rise would get 8 clock slews and hold fall 7, and the derate writer, which reads row s of every table at the first table's slews, would throw at s = 7, or with the tables in the other order drop the 1.5 ns row and report rows of different slews under one label.
+     - medium
+     - The tables of one arc share one index: a midpoint enters it where any of them misses. The derate writer refuses an arc whose tables differ in index.
+     - tests/test_grid.cpp (a group whose tables first needed different points reports each slew once, and differing indices are refused)
+   * - 41
+     - Refinement renumbers the specify point. The third slew index moves from 1.5 ns to 0.255 ns on a refined axis, where setup rise is 82.8 ps against 135.7 ps, and the rise and fall tables could name different slews.
+     - low
+     - The specify point is named by the kit's slew and load, which stay in every refined index, and the tables of an arc share one index.
+     - plan:check:hand-specify, with the Verilog view (plan:view:verilog), which is not built yet
+   * - 42
+     - The method stated two time-step rules, min(20 ps, slew/10) in the characterisation and 20 ps in the decks.
+     - low
+     - One rule, 20 ps at every slew, with tmax written on every tran line and half of it on a retry.
+     - the kit's points of the fresh dfxtp_1 library before and after (commit 63dd3c3 against the CI sample run of 2026-12-21, 03:55 UTC): delays moved by at most 0.18 ps, slews by 0.45 ps and constraints by 0.49 ps; tests/test_characterise.cpp (tmax and the retry's step on every tran line)
+   * - 43
+     - Found by the first grid run of dfxtp_1 (2026-12-21, 02:37 UTC): a round that added every midpoint that missed half the bound spent the last room of the setup clock axis on intervals that missed by 2 to 4 ps. The first interval, found one round later, then missed by 4.15 ps at a 0.07125 ns clock and a 0.01 ns data slew with the axis full, and setup_rising would have been left out of the library.
+     - medium
+     - A round adds one point per axis, the midpoint with the largest share of the bound, and the others wait. The second run (03:00 UTC) placed 0.07125 ns in place of 0.3775 ns and ended with every setup and hold midpoint within 3.06 ps.
+     - tests/test_grid.cpp (the larger miss first in both orders at the limit); the grid report of dfxtp_1
+   * - 44
+     - Found while timing the CI sample on the refined grid: ngspice keeps the plot of every transient of a deck, so a long deck grows in memory and each transient runs slower than the one before. The first part of the fresh dfxtp_1 deck of the CI sample on its refined grid (1,275 search transients) took 19 min 57 s and about 880 MB, and in a first attempt at the CI sample on the refined grid (2 cores, 03:31 UTC) the fresh deck had finished 113 of its 128 searches per part after 17 minutes, its transients slowing from about 0.6 s to 1.35 s each.
+     - high
+     - Every search pass, delay, clear and capacitance block destroys its plots once its measures are printed. The printed values do not change.
+     - tests/test_characterise.cpp (one destroy per tran of the deck's text); the comparison of the two decks; .ci/run's timing line
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

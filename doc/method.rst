@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-A cell is characterised at one corner and one threshold shift by one ngspice deck, or by that deck's points spread over several decks (see Deck parts), which rivet-age fills from the templates in decks/ and runs in batch mode. The deck carries every point of the cell: delay and slew points, clear points, constraint searches and capacitance measurements. Its control section sets the parameters of a point with ``alterparam``, reloads the circuit with ``reset``, runs the transient and prints each result as ``name = value``. The tool reads every expected name from the log. A missing or garbled value, a failed ``.measure``, an ngspice error or a source with overlapping edges stops the run, and no table or Liberty is written from that deck.
+A cell is characterised at one corner and one threshold shift by one ngspice deck, or by that deck's points spread over several decks (see Deck parts), which rivet-age fills from the templates in decks/ and runs in batch mode. The deck carries every point of the cell: delay and slew points, clear points, constraint searches and capacitance measurements. Its control section sets the parameters of a point with ``alterparam``, reloads the circuit with ``reset``, runs the transient and prints each result as ``name = value``. Once a transient's measures are printed, its plot is destroyed (``destroy all``), because ngspice otherwise keeps the plot of every transient of the deck and each later one runs slower. The first part of the fresh dfxtp_1 deck of the CI sample on its refined grid (25 delay points, 128 searches of 1,275 transients and one capacitance) took 19 min 57 s and grew to about 880 MB with every plot kept, and 6 min 10 s at about 41 MB with each destroyed, with the same 5,021 printed values (comparison of 2026-12-21, 03:49 UTC, one core each). The tool reads every expected name from the log. A missing or garbled value, a failed ``.measure``, an ngspice error or a source with overlapping edges stops the run, and no table or Liberty is written from that deck.
 
 An aged deck runs the same template on a netlist aged by one shift (see the ageing manual). Aged libraries are not simulated directly. The ageing increment of every table point is fitted against the shift over the training decks, and an aged library is the fresh one plus the fitted increment at the shift of its age (see Fit below).
 
@@ -45,7 +45,7 @@ An arc has the tables that the kit's Liberty gives it. Of the tables that its ti
 Transients
 ----------
 
-The clock and data sources are piecewise linear, with a 50% time and a full ramp for each of five clock edges and two data edges. An edge that a point does not measure takes the smallest ramp of the point, and every edge of a transient is therefore at least as slow as the fastest input of the point. The largest time step is the smaller of 20 ps and a tenth of the smallest input slew of the point. Each phase allows the output to settle for ``time_scale`` times (0.5 ns + 12 ns/pF times the load), where time_scale is 1 at tt_025C_1v80 and 2 at ss_100C_1v60. The planner refuses a transient in which two edges of one source overlap, or in which breakpoints of two sources lie within 0.1 ps of each other.
+The clock and data sources are piecewise linear, with a 50% time and a full ramp for each of five clock edges and two data edges. An edge that a point does not measure takes the smallest ramp of the point, and every edge of a transient is therefore at least as slow as the fastest input of the point. The largest time step is 20 ps at every slew, written as ``tmax`` on every ``tran`` line because ngspice would otherwise take the print step for it, and a transient that stops short runs once more with 10 ps. The breakpoints of the sources and the solver's truncation-error control set the step during an edge, so a cap tied to the slew only added time points where nothing moved. Against min(20 ps, slew/10), the kit's points of the fresh dfxtp_1 library moved by at most 0.18 ps in delays, 0.45 ps in slews and 0.49 ps in constraints, within the fresh search resolution of 0.5 ps (lib/tt_025C_1v80.lib of commit 63dd3c3 against the CI sample run of 2026-12-21, 03:55 UTC). Each phase allows the output to settle for ``time_scale`` times (0.5 ns + 12 ns/pF times the load), where time_scale is 1 at tt_025C_1v80 and 2 at ss_100C_1v60. The planner refuses a transient in which two edges of one source overlap, or in which breakpoints of two sources lie within 0.1 ps of each other.
 
 A cell with a clear pin has a third source, the reset (``vrst``). Its two edges (``b1`` and ``b2``, with ramps ``s1`` and ``s2``) leave its resting level ``blev`` for the other rail and return, and a search moves them by ``off`` times the factors ``kb1`` and ``kb2``. The ff group's clear must be one active-low pin (``!RESET_B``), and any other clear stops the run. The reset rests high, at its inactive level, in every point that does not use it. A cell without a clear pin has no reset source.
 
@@ -128,6 +128,23 @@ Deck parts
 ----------
 
 A run configuration may spread each cell's deck over ``deck_parts`` decks. The points are dealt in the deck's order to the part with the least weight so far, a search weighing 12 transients and a delay point, clear state or capacitance one. Each part is the same deck with fewer points, and the measures of all parts are read together, so the tables do not depend on the split. The fresh dfxtp_1 deck at tt_025C_1v80 in six parts gave tables identical to those of the single deck (trial run of 2026-12-20, 15:48 UTC). The release run uses six parts and the CI sample two. The heaviest decks start first. A characterisation report adds up the ngspice seconds of all parts of a deck.
+
+Grid points
+-----------
+
+A timing tool reads a table between its points, so every table with two axes, and the one-axis pulse-width tables, is refined from the kit's index before its cell is characterised. ``rivet-age grid CELL --corner CORNER`` simulates the fresh cell on the kit's index and then at the midpoint of every edge and at the centre of every grid cell, each search from the whole relaxed range. A midpoint whose bilinear value misses the simulated one by more than half the bound adds the midpoint of its interval to that axis. Half the bound is 2 ps for a constraint, and the larger of 1 ps and 2.5% of the simulated value for a delay or slew. A centre that misses while the four edges of its cell hold adds both midpoints. The new grid cells are judged in the same way, until every midpoint holds or an axis has 8 points (constraints) or 12 (delays and slews). Where more intervals miss than an axis has room for, the larger shares of the bound go first. The kit's points always stay.
+
+The tables of one arc share one index, so that the derates per input-slew index and the specify point name one slew for the whole arc. A midpoint enters the index where any table of the arc misses there, and the new cells are then judged for every table. The midpoint of an interval is rounded to 1e-9 ns (or pF), so that it survives a written index unchanged.
+
+A search at a midpoint of the second and later rounds starts from the bilinear value of the present grid, with a bracket of twice the miss measured at the nearest midpoint of the same table plus 4 ps either side, and may move it twice. Where an entry is filled by more than one search (side states or the two captures of a pulse), the searches run from the whole range, because the bracket is centred on the worst of them. The result does not depend on the start (Checks of the method).
+
+After the last round every midpoint of the present grid is judged against the whole bound (4 ps, or 2 ps and 5%). An arc with a midpoint past it is left out of the written library and listed on signoff/pending by name with the miss. The grid file, grids/CELL.CORNER.toml, names the command and the run in its first lines and gives, per arc, the index, the points added on each axis, the worst midpoint miss on the kit's index and on the written one, and the reason an arc is left out. Every deck of that cell and corner plans on it: fresh, training, validation and spot. A cell and corner without a grid file plans on the kit's index and prints that it does. The run report is build/reports/grid.CELL.CORNER.json.
+
+A round adds one point to each axis, the midpoint with the largest share of the bound, and the other midpoints that missed wait for the next round, because the cells that the new point makes may ask for a worse one. The first grid run of dfxtp_1 (2026-12-21, 02:37 UTC) added every midpoint that missed in a round. It spent the last room of the clock axis of setup_rising on intervals that missed by 2 to 4 ps and left the first interval missing 4.15 ps at a 0.07125 ns clock and a 0.01 ns data slew, so setup_rising would have been left out. Adding the worst first, the second run placed 0.07125 ns instead of 0.3775 ns on that axis.
+
+The grid run of dfxtp_1 at tt_025C_1v80 of 2026-12-21, 03:00 UTC (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80") took 13.7 min on 6 workers and 4,533 s of ngspice in six rounds. The CLK to Q tables keep the kit's 7 by 7 index, since every midpoint held its half bound (worst 8.08 ps on cell_fall, within 2.5% of the value). setup_rising and hold_rising reached 8 by 8. Their worst midpoint misses fell from 25.18, 17.14, 16.74 and 15.16 ps on the kit's index (setup rise and fall, hold rise and fall) to 2.83, 3.06, 2.14 and 2.77 ps. The CLK pulse width reached 8 points, and its fall_constraint still misses by 6.34 ps at 0.163125 ns, between 0.1325 and 0.19375 ns. From 0.19375 ns up both pulse widths are the narrowest full-swing pulse of the clock's ramp (0.3239 ns at 0.19375 ns, 2.501 ns at 1.5 ns), and below it the cell's own, so the table has a kink in that interval that halving does not remove. min_pulse_width is therefore left out of the dfxtp_1 library at tt_025C_1v80 and stands on signoff/pending with that miss.
+
+The midpoints that refine a grid do not test it. The CI sample therefore searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs placed on the written index, both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. A grid cell whose two axes miss with opposite signs cannot pass by cancelling at unequal fractions. Each value is compared with the bilinear value of build/lib/tt_025C_1v80.lib within 4 ps, and a miss fails the run (``[offgrid]`` in config/ci.toml, report build/reports/offgrid.tt_025C_1v80.json).
 
 Delay and slew
 --------------
@@ -366,5 +383,13 @@ Checks of the method
      - sta/derate_check.tcl through CTest
    * - the fitted 10-year tables against a direct run at 47.81 mV
      - ``rivet-age validate`` in the CI sample; the derate_one fault
+   * - bilinear interpolation on a table whose corners all differ, off the grid and in the last interval; the refinement rule at 2.01 and 1.99 ps, a delay judged by 1 ps and by 2.5%, a centre alone, the limit with the larger miss first in both orders, a miss past the whole bound; the grid file reader on a missing, garbled, unsorted or kit-dropping file; the shared index in the derate file
+     - tests/test_grid.cpp; the grid_ignored fault
+   * - one added point of the dfxtp_1 setup table against a deck written apart, within 0.5 ps, and the search from the predicted bracket against the one from the whole range
+     - tests/test_second_grid.cpp
+   * - fresh setup and hold of dfxtp_1 at two slew pairs between the points of the written library, within 4 ps of its bilinear value; the bound just inside and past in both signs and a missing search value
+     - the off-grid check of the CI sample; tests/test_offgrid.cpp
+   * - every tran line with tmax of 20 ps and a retry of 10 ps
+     - tests/test_characterise.cpp
    * - the kit's ss tables against both model sets, the axes read by name, the worst pick in both orders, a median just past 10%, and missing or garbled kit tables
      - tests/test_crosscheck.cpp; the cross-check of the CI sample

@@ -5,6 +5,8 @@
 #include <CLI/CLI.hpp>
 
 #include "core/config.hpp"
+#include "run/grid.hpp"
+#include "run/offgrid.hpp"
 #include "run/paths.hpp"
 #include "run/run.hpp"
 #include "run/spot.hpp"
@@ -30,6 +32,16 @@ int main(int argc, char** argv)
     characterise_command->add_option("--shift", shift_mV, "threshold shift in mV")->capture_default_str();
     characterise_command->add_option("--netlist", netlist, "netlist to simulate in place of build/netlists/CORNER/CELL.sp");
     characterise_command->add_option("--config", config_path)->capture_default_str();
+
+    auto* grid_command = app.add_subcommand("grid", "refine the index of every table of one cell at one fresh corner");
+    grid_command->add_option("cell", cell)->required();
+    grid_command->add_option("--corner", corner)->required();
+    grid_command->add_option("--config", config_path)->capture_default_str();
+    int grid_workers = 0, grid_parts = 0;
+    grid_command->add_option("--workers", grid_workers, "workers in place of the configuration's");
+    grid_command->add_option("--parts", grid_parts, "deck parts in place of the configuration's");
+    bool report_only = false;
+    grid_command->add_flag("--report", report_only, "write the short report of the last grid run again, without simulating");
 
     auto* stress_command = app.add_subcommand("stress", "stress fraction of every PMOS of one cell");
     stress_command->add_option("cell", cell)->required();
@@ -64,12 +76,26 @@ int main(int argc, char** argv)
     bool fresh_only = false;
     spot_command->add_flag("--fresh", fresh_only, "the fresh decks alone, without the stress run and the aged decks");
 
+    auto* offgrid_command = app.add_subcommand(
+        "offgrid", "constraints searched between the points of the written library, against its bilinear value");
+    offgrid_command->add_option("config", config_path)->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
         RunConfig config = read_config(paths.root + "/" + config_path);
         if (*characterise_command) {
             run::run_characterise_step(paths, config, cell, corner, shift_mV, netlist);
+        } else if (*grid_command) {
+            if (report_only)
+                run::write_grid_report(paths, cell, corner);
+            else {
+                if (grid_workers > 0)
+                    config.workers = grid_workers;
+                if (grid_parts > 0)
+                    config.deck_parts = grid_parts;
+                run::run_grid(paths, config, cell, corner);
+            }
         } else if (*stress_command) {
             run::run_stress_step(paths, config, cell);
         } else if (*age_command) {
@@ -82,6 +108,8 @@ int main(int argc, char** argv)
             run::run_cross_check_step(paths, config, corner);
         } else if (*run_command) {
             run::run_all(paths, config);
+        } else if (*offgrid_command) {
+            run::run_offgrid(paths, config, run::read_offgrid(paths.root + "/" + config_path));
         } else if (*spot_command) {
             auto spot = run::read_spot(paths.root + "/" + config_path);
             if (record)

@@ -15,17 +15,18 @@
 #include "spice/netlist.hpp"
 #include "stress/stress.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
+using rivet::test::source_dir;
 
 namespace {
 
-const std::string root = RIVET_SOURCE_DIR;
 const std::string dfxtp = "sky130_fd_sc_hd__dfxtp_1";
 
-std::string fixture() { return root + "/tests/fixtures/netlist/" + dfxtp + ".spice"; }
-std::string case_path(const std::string& name) { return root + "/tests/cases/" + name; }
+std::string fixture() { return source_dir() + "/tests/fixtures/netlist/" + dfxtp + ".spice"; }
+std::string case_path(const std::string& name) { return source_dir() + "/tests/cases/" + name; }
 
 // gate source values of an aged netlist, by device, as printed
 std::map<std::string, std::string> sources(const std::string& text)

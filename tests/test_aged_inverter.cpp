@@ -13,12 +13,13 @@
 #include "spice/netlist.hpp"
 #include "spice/runner.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
+using rivet::test::source_dir;
 
 namespace {
 
-const std::string root = RIVET_SOURCE_DIR;
 const std::string kit = "sky130_fd_sc_hd";
 const std::string inverter = "sky130_fd_sc_hd__inv_1";
 
@@ -52,9 +53,9 @@ TEST_CASE("ageing the kit's inv_1 slows its rise and leaves its fall", "[aged_in
     using characterise::number;
     double vdd = kit_library.conditions.nom_voltage;
     double ramp = slew_ns * 1e-9 / 0.6;
-    std::string models = characterise::models_block(root, kit, characterise::ModelSet::combined, "tt",
+    std::string models = characterise::models_block(source_dir(), kit, characterise::ModelSet::combined, "tt",
                                                     kit_library.conditions.nom_temperature);
-    std::ifstream template_file(root + "/tests/cases/aged_inverter/inverter.sp");
+    std::ifstream template_file(source_dir() + "/tests/cases/aged_inverter/inverter.sp");
     std::string deck((std::istreambuf_iterator<char>(template_file)), std::istreambuf_iterator<char>());
     REQUIRE(!deck.empty());
     std::vector<spice::DeckJob> jobs;

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <fstream>
 #include <set>
+#include <sstream>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -15,17 +16,11 @@
 #include "spice/runner.hpp"
 #include "stress/stress.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
-
-TEST_CASE("the simulation step is the smaller of 20 ps and a tenth of the slew", "[characterise]")
-{
-    CHECK(characterise::max_step(0.2) == 20e-12);
-    CHECK(characterise::max_step(0.2001) == 20e-12);
-    CHECK(std::abs(characterise::max_step(0.1999) - 19.99e-12) < 1e-18);
-    CHECK(std::abs(characterise::max_step(0.01) - 1e-12) < 1e-18);
-}
+using rivet::test::source_dir;
 
 TEST_CASE("a pulse width is the wider of the two captured values", "[characterise]")
 {
@@ -130,7 +125,7 @@ double swept_boundary(const characterise::SweepRecord& sweep, double degrade)
 
 TEST_CASE("a fine sweep of data offsets agrees with the searched setup within 1 ps", "[characterise][ngspice][kit]")
 {
-    std::string root = RIVET_SOURCE_DIR;
+    std::string root = source_dir();
     auto work = scratch("setup-sweep");
     std::filesystem::remove_all(work);
     std::filesystem::create_directories(work);
@@ -161,12 +156,13 @@ TEST_CASE("a fine sweep of data offsets agrees with the searched setup within 1 
     CHECK(std::abs(swept_ns - setup_ns) <= 0.001);
 }
 
-// a regression case pinned to ngspice 45: on the 10-year netlist of the CI sample, the
-// search of this point tries an offset of 837.5 ps, where the transient stops with
-// "timestep too small" at the capture edge's first breakpoint
-TEST_CASE("a transient that stops short runs once more with half the step", "[characterise][ngspice][kit]")
+// on the 10-year netlist of the CI sample this search tried an offset of 837.5 ps, where the
+// transient stopped with "timestep too small" at the capture edge's first breakpoint and ran once more
+// while the step was min(20 ps, slew/10). With the 20 ps cap it no longer stops short (test run of
+// 2026-12-21), so the case keeps the value and the retry's step is checked on the deck's text below
+TEST_CASE("the search that once stopped short at 47.81 mV still ends within its range", "[characterise][ngspice][kit]")
 {
-    std::string root = RIVET_SOURCE_DIR;
+    std::string root = source_dir();
     const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
     auto work = scratch("retry");
     std::filesystem::remove_all(work);
@@ -185,29 +181,77 @@ TEST_CASE("a transient that stops short runs once more with half the step", "[ch
     request.shift_mV = 47.81;
     request.netlist = netlist;
     request.runs_folder = (work / "runs").string();
+    request.kit_index = true;
     request.only = {"setup_rising_d_fall_constraint_0_1"};
 
     std::vector<characterise::Report> reports;
     auto tables = characterise::characterise({request}, 1, reports);
     REQUIRE(reports[0].searches.size() == 1);
-    CHECK(reports[0].searches[0].retries == 1);
+    INFO("transients run again: " << reports[0].searches[0].retries);
     double setup_ns = tables[0].arcs[1].tables[1].values[0][1];
     REQUIRE(tables[0].arcs[1].tables[1].name == "fall_constraint");
     CHECK(setup_ns > 0.30);
     CHECK(setup_ns < 0.40);
 }
 
+TEST_CASE("every transient writes the 20 ps step as tmax, a retry half of it, and its plot is destroyed", "[characterise][kit]")
+{
+    std::string root = source_dir();
+    const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
+    characterise::Request request;
+    request.root = root;
+    request.kit = "sky130_fd_sc_hd";
+    request.cell = cell;
+    request.corner.name = "tt_025C_1v80";
+    request.corner.process = "tt";
+    request.netlist = root + "/tests/fixtures/netlist/" + cell + ".spice";
+    request.runs_folder = scratch("step-runs").string();
+    request.kit_index = true;
+    // the fastest slews, where min(20 ps, slew/10) gave 1 ps, and a slow one
+    request.only = {"delay_0_0", "delay_6_6", "setup_rising_d_rise_constraint_0_0", "hold_rising_d_fall_constraint_2_2",
+                    "min_pulse_width_clk_rise_constraint_0_0_capture1", "capacitance_d"};
+    std::istringstream text(characterise::deck_text(request));
+    std::string line;
+    int plain = 0, retries = 0, destroyed = 0;
+    while (std::getline(text, line)) {
+        std::istringstream words(line);
+        std::string command, step, stop, start, tmax;
+        words >> command;
+        if (command == "destroy") {
+            std::string what;
+            words >> what;
+            destroyed += what == "all";
+        }
+        if (command != "tran")
+            continue;
+        REQUIRE(words >> step >> stop >> start >> tmax);
+        INFO(line);
+        CHECK(step == "2e-11");
+        CHECK(start == "0");
+        if (tmax == "1e-11")
+            ++retries;
+        else {
+            CHECK(tmax == "2e-11");
+            ++plain;
+        }
+    }
+    CHECK(plain >= 6);
+    CHECK(retries == 3);
+    // each block, and each pass of a search loop, lets go of its plots once measured
+    CHECK(destroyed == plain);
+}
+
 namespace {
 
 const std::string dfrtp = "sky130_fd_sc_hd__dfrtp_4";
 
-std::string dfrtp_fixture() { return std::string(RIVET_SOURCE_DIR) + "/tests/fixtures/netlist/" + dfrtp + ".spice"; }
+std::string dfrtp_fixture() { return source_dir() + "/tests/fixtures/netlist/" + dfrtp + ".spice"; }
 
 // a fresh request at tt for the named points of the dfrtp_4 fixture
 characterise::Request dfrtp_request(const std::filesystem::path& work, const std::set<std::string>& only)
 {
     characterise::Request request;
-    request.root = RIVET_SOURCE_DIR;
+    request.root = source_dir();
     request.kit = "sky130_fd_sc_hd";
     request.cell = dfrtp;
     request.corner.name = "tt_025C_1v80";
@@ -221,7 +265,7 @@ characterise::Request dfrtp_request(const std::filesystem::path& work, const std
 // a deck of tests/cases/reset/ on the kit's tt models and the dfrtp_4 fixture
 spice::DeckJob hand_deck(const std::string& name, characterise::Values values)
 {
-    std::string root = RIVET_SOURCE_DIR;
+    std::string root = source_dir();
     values["models"] = characterise::models_block(root, "sky130_fd_sc_hd", characterise::ModelSet::combined, "tt", 25);
     values["netlist"] = dfrtp_fixture();
     std::string text = characterise::read_template(root, "../tests/cases/reset/" + name + ".sp");

@@ -7,16 +7,18 @@
 
 #include "core/error.hpp"
 #include "crosscheck/crosscheck.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
+using rivet::test::source_dir;
 
 namespace {
 
 std::string case_path(const std::string& name)
 {
-    return std::string(RIVET_SOURCE_DIR) + "/tests/cases/crosscheck/" + name;
+    return source_dir() + "/tests/cases/crosscheck/" + name;
 }
 
 std::vector<crosscheck::ShippedTable> read_case(const std::string& name)

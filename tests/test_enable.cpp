@@ -12,15 +12,17 @@
 #include "core/error.hpp"
 #include "core/floor.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
+using rivet::test::source_dir;
 
 namespace {
 
 const std::string edfxtp = "sky130_fd_sc_hd__edfxtp_1";
 
-std::string enable_case(const std::string& name) { return std::string(RIVET_SOURCE_DIR) + "/tests/cases/enable/" + name; }
+std::string enable_case(const std::string& name) { return source_dir() + "/tests/cases/enable/" + name; }
 
 characterise::Request edfxtp_request(const std::string& root, const std::set<std::string>& only)
 {
@@ -30,7 +32,7 @@ characterise::Request edfxtp_request(const std::string& root, const std::set<std
     request.cell = edfxtp;
     request.corner.name = "tt_025C_1v80";
     request.corner.process = "tt";
-    request.netlist = std::string(RIVET_SOURCE_DIR) + "/tests/fixtures/netlist/" + edfxtp + ".spice";
+    request.netlist = source_dir() + "/tests/fixtures/netlist/" + edfxtp + ".spice";
     request.runs_folder = scratch("enable-runs").string();
     request.only = only;
     return request;
@@ -43,7 +45,7 @@ std::string case_root(const std::string& file)
     std::filesystem::remove_all(root);
     std::filesystem::create_directories(root / "cells");
     std::filesystem::copy_file(enable_case(file), root / "cells" / (edfxtp + ".toml"));
-    std::filesystem::create_directory_symlink(std::string(RIVET_SOURCE_DIR) + "/decks", root / "decks");
+    std::filesystem::create_directory_symlink(source_dir() + "/decks", root / "decks");
     return root.string();
 }
 
@@ -59,7 +61,7 @@ std::map<std::string, characterise::PlannedSearch> planned(const characterise::R
 
 TEST_CASE("the edfxtp_1 description sets IQ only in the DE states", "[enable]")
 {
-    auto cell = read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/" + edfxtp + ".toml");
+    auto cell = read_cell(source_dir() + "/cells/" + edfxtp + ".toml");
     CHECK(cell.data_pins() == std::vector<std::string>{"D", "DE"});
     CHECK(cell.ff.next_state == "(D&DE) | (IQ&!DE)");
     for (const auto& arc : cell.arcs) {
@@ -104,7 +106,7 @@ TEST_CASE("the deck planner refuses a DE state with D equal to Q, or with Q unse
 
 TEST_CASE("DE setup fall and DE hold rise keep Q at its rail until 2 ns past the read", "[enable]")
 {
-    auto plan = planned(edfxtp_request(RIVET_SOURCE_DIR, {}));
+    auto plan = planned(edfxtp_request(source_dir(), {}));
     // D: 2 arcs x 2 tables x 9; DE: 2 arcs x 2 tables x 9 x 2 states; pulse: 2 tables x 3 x 2 captures
     CHECK(plan.size() == 36 + 72 + 12);
 
@@ -160,7 +162,7 @@ TEST_CASE("a DE table holds the worse of its two states, in either order", "[ena
         for (const char* timing : {"setup_rising", "hold_rising"}) {
             std::string stem = std::string(timing) + "_de_" + table_name + "_2_1_";
             std::string first = stem + "iq0_d1", second = stem + "iq1_d0";
-            auto request = edfxtp_request(RIVET_SOURCE_DIR, {first, second});
+            auto request = edfxtp_request(source_dir(), {first, second});
             for (auto [a, b] : {std::pair{0.31, -0.12}, std::pair{-0.12, 0.31}}) {
                 INFO(first << " " << a << ", " << second << " " << b);
                 std::map<std::string, double> values;

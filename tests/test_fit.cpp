@@ -7,11 +7,13 @@
 
 #include "core/error.hpp"
 #include "fit/fit.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
+using rivet::test::source_dir;
 
 namespace {
 
@@ -145,5 +147,5 @@ TEST_CASE("a missing or foreign training table stops the fit", "[fit]")
     missing_search[0].searches.clear();
     CHECK_THROWS_WITH(fit::fit_cell(tables_at(0), missing_search, {20, 60, 80}), ContainsSubstring("no search"));
 
-    CHECK_THROWS_AS(read_tables(std::string(RIVET_SOURCE_DIR) + "/tests/cases/writer/garbled.json"), Error);
+    CHECK_THROWS_AS(read_tables(source_dir() + "/tests/cases/writer/garbled.json"), Error);
 }

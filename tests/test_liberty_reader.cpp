@@ -1,6 +1,7 @@
 #include "core/error.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
+#include "source_dir.hpp"
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_exception.hpp>
@@ -17,12 +18,13 @@ using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::MessageMatches;
 using Catch::Matchers::StartsWith;
 using Catch::Matchers::WithinRel;
+using rivet::test::source_dir;
 
 namespace {
 
 std::string case_path(const std::string& name)
 {
-    return std::string(RIVET_SOURCE_DIR) + "/tests/cases/liberty/" + name;
+    return source_dir() + "/tests/cases/liberty/" + name;
 }
 
 // sets PDK_ROOT for one test and puts the old value back

@@ -13,12 +13,14 @@
 #include "core/tables.hpp"
 #include "liberty/writer.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using Catch::Matchers::ContainsSubstring;
+using rivet::test::source_dir;
 
 namespace {
 
-const std::string cases = std::string(RIVET_SOURCE_DIR) + "/tests/cases/writer/";
+std::string cases() { return source_dir() + "/tests/cases/writer/"; }
 
 rivet::liberty::KitConditions sample_kit() {
     rivet::liberty::KitConditions kit;
@@ -338,10 +340,10 @@ TEST_CASE("cell tables survive a JSON round trip", "[writer]") {
 }
 
 TEST_CASE("a table whose values do not match its index is refused", "[writer]") {
-    CHECK_THROWS_MATCHES(rivet::read_tables(cases + "shape_mismatch.json"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_tables(cases() + "shape_mismatch.json"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("shape_mismatch.json") &&
                                                          ContainsSubstring("cell_rise")));
-    CHECK_THROWS_MATCHES(rivet::read_tables(cases + "missing_field.json"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_tables(cases() + "missing_field.json"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("missing_field.json") &&
                                                          ContainsSubstring("values")));
 
@@ -360,7 +362,7 @@ TEST_CASE("read_tables names a missing or garbled file", "[writer]") {
     CHECK_THROWS_MATCHES(rivet::read_tables(missing), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring(missing)));
 
-    CHECK_THROWS_MATCHES(rivet::read_tables(cases + "garbled.json"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_tables(cases() + "garbled.json"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("garbled.json")));
 
     const std::filesystem::path truncated = writer_file("truncated.json");
@@ -372,7 +374,7 @@ TEST_CASE("read_tables names a missing or garbled file", "[writer]") {
 
 TEST_CASE("read_cell reads the dfxtp_1 description", "[writer]") {
     const rivet::CellDescription cell =
-        rivet::read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/sky130_fd_sc_hd__dfxtp_1.toml");
+        rivet::read_cell(source_dir() + "/cells/sky130_fd_sc_hd__dfxtp_1.toml");
 
     CHECK(cell.name == "sky130_fd_sc_hd__dfxtp_1");
     CHECK(cell.kind == "flip_flop");
@@ -410,7 +412,7 @@ TEST_CASE("read_cell reads the dfxtp_1 description", "[writer]") {
 
 TEST_CASE("read_cell reads the clear of the dfrtp_4 description", "[writer]") {
     const rivet::CellDescription cell =
-        rivet::read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/sky130_fd_sc_hd__dfrtp_4.toml");
+        rivet::read_cell(source_dir() + "/cells/sky130_fd_sc_hd__dfrtp_4.toml");
 
     CHECK(cell.ff.clear == "!RESET_B");
     CHECK(cell.ff.clocked_on == "CLK");
@@ -428,31 +430,31 @@ TEST_CASE("read_cell reads the clear of the dfrtp_4 description", "[writer]") {
     CHECK(cell.stress_probability.at("RESET_B") == 1.0);
 
     const rivet::CellDescription plain =
-        rivet::read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/sky130_fd_sc_hd__dfxtp_1.toml");
+        rivet::read_cell(source_dir() + "/cells/sky130_fd_sc_hd__dfxtp_1.toml");
     CHECK(plain.ff.clear.empty());
 }
 
 TEST_CASE("read_cell refuses a clear on an undeclared pin", "[writer]") {
-    CHECK_THROWS_MATCHES(rivet::read_cell(cases + "ff_unknown_clear.toml"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "ff_unknown_clear.toml"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("ff_unknown_clear.toml") &&
                                                          ContainsSubstring("ff.clear") &&
                                                          ContainsSubstring("'RESET' is not a declared pin")));
 }
 
 TEST_CASE("read_cell refuses an unknown key", "[writer]") {
-    CHECK_THROWS_MATCHES(rivet::read_cell(cases + "unknown_key.toml"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "unknown_key.toml"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("unknown_key.toml") &&
                                                          ContainsSubstring("pin.drive")));
 }
 
 TEST_CASE("read_cell refuses a probability outside [0, 1]", "[writer]") {
-    CHECK_THROWS_MATCHES(rivet::read_cell(cases + "probability_above_one.toml"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "probability_above_one.toml"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("probability_above_one.toml") &&
                                                          ContainsSubstring("stress.D")));
 }
 
 TEST_CASE("read_cell refuses an arc on an undeclared pin", "[writer]") {
-    CHECK_THROWS_MATCHES(rivet::read_cell(cases + "undeclared_arc_pin.toml"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "undeclared_arc_pin.toml"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("undeclared_arc_pin.toml") &&
                                                          ContainsSubstring("arc.pin") &&
                                                          ContainsSubstring("SCD")));
@@ -460,7 +462,7 @@ TEST_CASE("read_cell refuses an arc on an undeclared pin", "[writer]") {
 
 TEST_CASE("read_cell reads the dlxtp_1 description and its latch group", "[writer]") {
     const rivet::CellDescription cell =
-        rivet::read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/sky130_fd_sc_hd__dlxtp_1.toml");
+        rivet::read_cell(source_dir() + "/cells/sky130_fd_sc_hd__dlxtp_1.toml");
 
     CHECK(cell.kind == "latch");
     CHECK(cell.pin("GATE").clock);
@@ -477,13 +479,38 @@ TEST_CASE("read_cell reads the dlxtp_1 description and its latch group", "[write
 
 TEST_CASE("read_cell refuses a latch without its group, a group of the other kind and an unknown enable",
           "[writer]") {
-    CHECK_THROWS_MATCHES(rivet::read_cell(cases + "latch_without_group.toml"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "latch_without_group.toml"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("latch_without_group.toml") &&
                                                          ContainsSubstring("missing key for a latch")));
-    CHECK_THROWS_MATCHES(rivet::read_cell(cases + "flip_flop_with_latch.toml"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "flip_flop_with_latch.toml"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("flip_flop_with_latch.toml") &&
                                                          ContainsSubstring("given for a cell of kind flip_flop")));
-    CHECK_THROWS_MATCHES(rivet::read_cell(cases + "latch_unknown_enable.toml"), rivet::Error,
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "latch_unknown_enable.toml"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("latch.enable") &&
                                                          ContainsSubstring("'G' is not a declared pin")));
+}
+
+TEST_CASE("arcs on refined indices of different sizes get a template each and keep their own index", "[writer]") {
+    auto cells = sample_cells();
+    auto& arcs = cells[0].tables.arcs;
+    // setup on a 3 by 2 index, hold on a 2 by 3 index of other values
+    for (auto& table : arcs[1].tables) {
+        table.index_1 = {0.01, 0.255, 0.5};
+        table.index_2 = {0.01, 0.5};
+        table.values = {{0.1, 0.2}, {0.3, 0.4}, {0.5, 0.6}};
+    }
+    for (auto& table : arcs[2].tables) {
+        table.index_1 = {0.01, 0.5};
+        table.index_2 = {0.01, 0.1325, 0.5};
+        table.values = {{-0.1, -0.2, -0.3}, {-0.4, -0.5, -0.6}};
+    }
+    const std::string text = rivet::liberty::write_library("sample_lib", sample_kit(), cells);
+    CHECK_THAT(text, ContainsSubstring("lu_table_template (\"constraint_template_3x2\") {"));
+    CHECK_THAT(text, ContainsSubstring("lu_table_template (\"constraint_template_2x3\") {"));
+    CHECK_THAT(text, ContainsSubstring("rise_constraint (\"constraint_template_3x2\") {\n"
+                                       "                    index_1(\"0.0100000000, 0.2550000000, 0.5000000000\");\n"
+                                       "                    index_2(\"0.0100000000, 0.5000000000\");"));
+    CHECK_THAT(text, ContainsSubstring("fall_constraint (\"constraint_template_2x3\") {\n"
+                                       "                    index_1(\"0.0100000000, 0.5000000000\");\n"
+                                       "                    index_2(\"0.0100000000, 0.1325000000, 0.5000000000\");"));
 }

@@ -6,15 +6,17 @@
 
 #include "core/error.hpp"
 #include "spice/measures.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
+using rivet::test::source_dir;
 
 namespace {
 
 std::string read_case(const std::string& name)
 {
-    std::ifstream in(std::string(RIVET_SOURCE_DIR) + "/tests/cases/measures/" + name);
+    std::ifstream in(source_dir() + "/tests/cases/measures/" + name);
     REQUIRE(in);
     std::ostringstream text;
     text << in.rdbuf();

@@ -7,15 +7,17 @@
 #include "core/config.hpp"
 #include "core/error.hpp"
 #include "nbti/law.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
 using Catch::Matchers::WithinRel;
+using rivet::test::source_dir;
 
 namespace {
 
-std::string case_path(const std::string& name) { return std::string(RIVET_SOURCE_DIR) + "/tests/cases/config/" + name; }
+std::string case_path(const std::string& name) { return source_dir() + "/tests/cases/config/" + name; }
 
 nbti::Law paper_law()
 {

@@ -3,13 +3,15 @@
 
 #include "core/error.hpp"
 #include "spice/netlist.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
+using rivet::test::source_dir;
 
 namespace {
 
-std::string case_path(const std::string& name) { return std::string(RIVET_SOURCE_DIR) + "/tests/cases/netlist/" + name; }
+std::string case_path(const std::string& name) { return source_dir() + "/tests/cases/netlist/" + name; }
 
 }
 

@@ -13,10 +13,12 @@
 #include "spice/measures.hpp"
 #include "spice/runner.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
 using characterise::number;
+using rivet::test::source_dir;
 
 namespace {
 
@@ -41,7 +43,7 @@ struct ToySearch {
 // runs each toy search through the production search template, one deck each
 std::vector<spice::DeckResult> run_toys(const std::vector<ToySearch>& toys)
 {
-    std::string root = RIVET_SOURCE_DIR;
+    std::string root = source_dir();
     std::string search = characterise::read_template(root, "search.ctl");
     std::vector<spice::DeckJob> jobs;
     for (const auto& case_ : toys) {

@@ -13,8 +13,10 @@
 #include "spice/runner.hpp"
 #include "scratch.hpp"
 #include "sweep.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
+using rivet::test::source_dir;
 
 namespace {
 
@@ -41,7 +43,7 @@ bool passes(double level, double delay_ns, double want, double reference_ns)
 TEST_CASE("a second simulation of the sdfxtp_2 SCE setup at [1][1] agrees with the search within 1 ps",
           "[second_sce][ngspice][kit]")
 {
-    std::string root = RIVET_SOURCE_DIR;
+    std::string root = source_dir();
     std::string netlist = root + "/tests/fixtures/netlist/" + sdfxtp + ".spice";
     auto work = scratch("second-sce");
     std::filesystem::remove_all(work);
@@ -106,7 +108,7 @@ TEST_CASE("a second simulation of the sdfxtp_2 SCE setup at [1][1] agrees with t
     values["count"] = std::to_string(count);
     values["want"] = characterise::number(want);
     values["before"] = characterise::number(before);
-    values["step"] = characterise::number(characterise::max_step(std::min(clock_slew_ns, sce_slew_ns)));
+    values["step"] = characterise::number(characterise::step_cap);
     std::string text = characterise::read_template(root, "../tests/cases/second_sce/setup.sp");
     spice::DeckJob job{"second_sce", characterise::fill(text, values, "tests/cases/second_sce/setup.sp")};
     auto results = spice::run_decks({job}, (work / "hand").string(), 1);

@@ -11,15 +11,17 @@
 #include "core/cell.hpp"
 #include "core/error.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
+using rivet::test::source_dir;
 
 namespace {
 
 const std::string sdfxtp = "sky130_fd_sc_hd__sdfxtp_2";
 
-std::string side_case(const std::string& name) { return std::string(RIVET_SOURCE_DIR) + "/tests/cases/sides/" + name; }
+std::string side_case(const std::string& name) { return source_dir() + "/tests/cases/sides/" + name; }
 
 characterise::Request sdfxtp_request(const std::string& root, const std::set<std::string>& only)
 {
@@ -29,7 +31,7 @@ characterise::Request sdfxtp_request(const std::string& root, const std::set<std
     request.cell = sdfxtp;
     request.corner.name = "tt_025C_1v80";
     request.corner.process = "tt";
-    request.netlist = std::string(RIVET_SOURCE_DIR) + "/tests/fixtures/netlist/" + sdfxtp + ".spice";
+    request.netlist = source_dir() + "/tests/fixtures/netlist/" + sdfxtp + ".spice";
     request.runs_folder = scratch("sides-runs").string();
     request.only = only;
     return request;
@@ -48,7 +50,7 @@ std::map<std::string, double> measures(const characterise::Request& request, con
 
 TEST_CASE("the sdfxtp_2 description gives every constraint arc its side states", "[sides]")
 {
-    auto cell = read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/" + sdfxtp + ".toml");
+    auto cell = read_cell(source_dir() + "/cells/" + sdfxtp + ".toml");
     CHECK(cell.data_pins() == std::vector<std::string>{"D", "SCD", "SCE"});
     for (const auto& arc : cell.arcs) {
         if (arc.pin == "SCE") {
@@ -66,7 +68,7 @@ TEST_CASE("the sdfxtp_2 description gives every constraint arc its side states",
     }
 
     // dfrtp_4 has one data pin, since RESET_B is its clear, and needs no side states
-    auto dfrtp = read_cell(std::string(RIVET_SOURCE_DIR) + "/cells/sky130_fd_sc_hd__dfrtp_4.toml");
+    auto dfrtp = read_cell(source_dir() + "/cells/sky130_fd_sc_hd__dfrtp_4.toml");
     CHECK(dfrtp.data_pins() == std::vector<std::string>{"D"});
 }
 
@@ -100,13 +102,13 @@ TEST_CASE("the deck planner refuses an SCE state in which D equals SCD", "[sides
     std::filesystem::remove_all(root);
     std::filesystem::create_directories(root / "cells");
     std::filesystem::copy_file(side_case("same_levels.toml"), root / "cells" / (sdfxtp + ".toml"));
-    std::filesystem::create_directory_symlink(std::string(RIVET_SOURCE_DIR) + "/decks", root / "decks");
+    std::filesystem::create_directory_symlink(source_dir() + "/decks", root / "decks");
     CHECK_THROWS_WITH(characterise::search_names(sdfxtp_request(root.string(), {})),
                       ContainsSubstring("side state 'D=1, SCD=1' of SCE/CLK/setup_rising rise_constraint") &&
                           ContainsSubstring("does not move the captured value"));
 
     // the project's own description plans both SCE states of every point, and one of each other
-    auto names = characterise::search_names(sdfxtp_request(RIVET_SOURCE_DIR, {}));
+    auto names = characterise::search_names(sdfxtp_request(source_dir(), {}));
     std::set<std::string> all(names.begin(), names.end());
     CHECK(all.count("setup_rising_sce_rise_constraint_1_1_d1_scd0"));
     CHECK(all.count("setup_rising_sce_rise_constraint_1_1_d0_scd1"));
@@ -122,7 +124,7 @@ TEST_CASE("an SCE table holds the worse of its two side states, in either order"
     for (const char* timing : {"setup_rising", "hold_rising"}) {
         std::string first = std::string(timing) + "_sce_rise_constraint_1_1_d1_scd0";
         std::string second = std::string(timing) + "_sce_rise_constraint_1_1_d0_scd1";
-        auto request = sdfxtp_request(RIVET_SOURCE_DIR, {first, second});
+        auto request = sdfxtp_request(source_dir(), {first, second});
         for (auto [a, b] : {std::pair{0.25, -0.125}, std::pair{-0.125, 0.25}}) {
             INFO(timing << " " << a << " " << b);
             characterise::Report report;
@@ -145,7 +147,7 @@ TEST_CASE("an SCE table holds the worse of its two side states, in either order"
 TEST_CASE("a delay table holds the slowest of the six side states, table by table", "[sides]")
 {
     std::set<std::string> only = {"delay_2_3_d_sce0_scd0", "delay_2_3_sce_d1_scd0"};
-    auto request = sdfxtp_request(RIVET_SOURCE_DIR, only);
+    auto request = sdfxtp_request(source_dir(), only);
     auto values = measures(request, {});
     for (const auto& name : only) {
         values[name + ".low"] = 0;

@@ -5,13 +5,15 @@
 
 #include "core/error.hpp"
 #include "run/spot.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Approx;
+using rivet::test::source_dir;
 
 namespace {
 
-std::string case_path(const std::string& name) { return std::string(RIVET_SOURCE_DIR) + "/tests/cases/spot/" + name; }
+std::string case_path(const std::string& name) { return source_dir() + "/tests/cases/spot/" + name; }
 
 run::SpotPoint clear_point(std::size_t index_1, std::size_t index_2)
 {

@@ -14,21 +14,22 @@
 #include "spice/runner.hpp"
 #include "stress/stress.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
+using rivet::test::source_dir;
 
 namespace {
 
-const std::string root = RIVET_SOURCE_DIR;
 const std::string dfxtp = "sky130_fd_sc_hd__dfxtp_1";
 const std::string dlxtp = "sky130_fd_sc_hd__dlxtp_1";
 const std::string sdfxtp = "sky130_fd_sc_hd__sdfxtp_2";
 const std::string dfrtp = "sky130_fd_sc_hd__dfrtp_4";
 
-std::string fixture(const std::string& cell = dfxtp) { return root + "/tests/fixtures/netlist/" + cell + ".spice"; }
-std::string case_path(const std::string& name) { return root + "/tests/cases/stress/" + name; }
+std::string fixture(const std::string& cell = dfxtp) { return source_dir() + "/tests/fixtures/netlist/" + cell + ".spice"; }
+std::string case_path(const std::string& name) { return source_dir() + "/tests/cases/stress/" + name; }
 
 std::string read(const std::string& path)
 {
@@ -59,7 +60,7 @@ TEST_CASE("a draw maps the generator's word to a bit by integer comparison", "[s
     CHECK_THROWS_AS(stress::threshold(-1e-9), Error);
 
     // the first words of mt19937 seeded with 1 are 1791095845 and 4282876139
-    auto cell = read_cell(root + "/cells/" + dfxtp + ".toml");
+    auto cell = read_cell(source_dir() + "/cells/" + dfxtp + ".toml");
     stress::Settings settings;
     settings.cycles = 2;
     auto draws = stress::draw_data(cell, settings);
@@ -73,7 +74,7 @@ TEST_CASE("a draw maps the generator's word to a bit by integer comparison", "[s
 
 TEST_CASE("a data pin without a probability, or a probability past 1, stops the stress run", "[stress]")
 {
-    auto cell = read_cell(root + "/cells/" + dfxtp + ".toml");
+    auto cell = read_cell(source_dir() + "/cells/" + dfxtp + ".toml");
     stress::Settings settings;
     cell.stress_probability.erase("D");
     CHECK_THROWS_WITH(stress::draw_data(cell, settings), ContainsSubstring("input D has no stress probability"));
@@ -89,9 +90,9 @@ TEST_CASE("a data pin without a probability, or a probability past 1, stops the 
 TEST_CASE("stress fractions of dfxtp_1 match the hand checks", "[stress]")
 {
     stress::Request request;
-    request.root = root;
+    request.root = source_dir();
     request.kit = "sky130_fd_sc_hd";
-    request.cell = read_cell(root + "/cells/" + dfxtp + ".toml");
+    request.cell = read_cell(source_dir() + "/cells/" + dfxtp + ".toml");
     request.cell.stress_probability["D"] = 0.25;
     request.netlist = fixture();
     auto folder = scratch("stress-hand");
@@ -158,9 +159,9 @@ TEST_CASE("the stress file is read back exactly, and a garbled one fails", "[str
 TEST_CASE("stress fractions of dlxtp_1, whose data change as the latch opens", "[stress]")
 {
     stress::Request request;
-    request.root = root;
+    request.root = source_dir();
     request.kit = "sky130_fd_sc_hd";
-    request.cell = read_cell(root + "/cells/" + dlxtp + ".toml");
+    request.cell = read_cell(source_dir() + "/cells/" + dlxtp + ".toml");
     request.netlist = fixture(dlxtp);
     auto folder = scratch("stress-latch");
     std::filesystem::remove_all(folder);
@@ -189,9 +190,9 @@ TEST_CASE("a latch's data change half a period after a flip-flop's", "[stress]")
     std::map<std::string, std::vector<int>> draws = {{"D", {1, 0, 1}}};
 
     stress::Request latch;
-    latch.root = root;
+    latch.root = source_dir();
     latch.kit = "sky130_fd_sc_hd";
-    latch.cell = read_cell(root + "/cells/" + dlxtp + ".toml");
+    latch.cell = read_cell(source_dir() + "/cells/" + dlxtp + ".toml");
     latch.netlist = fixture(dlxtp);
     latch.settings = settings;
     auto text = stress::stress_deck(latch, spice::read_subcircuit(latch.netlist, dlxtp), draws);
@@ -199,7 +200,7 @@ TEST_CASE("a latch's data change half a period after a flip-flop's", "[stress]")
     CHECK_THAT(text, ContainsSubstring("meas tran low_min_2 min v(q) from=2.01e-08 to=2.5e-08"));
 
     stress::Request flop = latch;
-    flop.cell = read_cell(root + "/cells/" + dfxtp + ".toml");
+    flop.cell = read_cell(source_dir() + "/cells/" + dfxtp + ".toml");
     flop.netlist = fixture();
     text = stress::stress_deck(flop, spice::read_subcircuit(flop.netlist, dfxtp), draws);
     CHECK_THAT(text, ContainsSubstring("vdata_d d 0 pwl(0 1.8\n+ 1e-08 1.8 1.01e-08 0\n+ 2e-08 0 2.01e-08 1.8)"));
@@ -219,7 +220,7 @@ TEST_CASE("a latch's data change half a period after a flip-flop's", "[stress]")
 
 TEST_CASE("the stored output must equal the data drawn for the cycle before", "[stress]")
 {
-    auto cell = read_cell(root + "/cells/" + dlxtp + ".toml");
+    auto cell = read_cell(source_dir() + "/cells/" + dlxtp + ".toml");
     stress::Settings settings;
     settings.cycles = 3;
     settings.discarded = 1;
@@ -242,7 +243,7 @@ TEST_CASE("the stored output must equal the data drawn for the cycle before", "[
 
     // a next state that reads the clock or the inverted state, a garbled one, a latch whose data_in
     // is no single pin, or no output that gives the state
-    auto flop = read_cell(root + "/cells/" + dfxtp + ".toml");
+    auto flop = read_cell(source_dir() + "/cells/" + dfxtp + ".toml");
     CHECK(stress::storage(flop).value.text() == "D");
     CHECK(stress::storage(flop).state == "IQ");
     CHECK(stress::storage(flop).output == "Q");
@@ -264,7 +265,7 @@ TEST_CASE("the stored output must equal the data drawn for the cycle before", "[
 
 TEST_CASE("the stored output of sdfxtp_2 follows D with SCE low and SCD with SCE high", "[stress_storage]")
 {
-    auto cell = read_cell(root + "/cells/" + sdfxtp + ".toml");
+    auto cell = read_cell(source_dir() + "/cells/" + sdfxtp + ".toml");
     stress::Settings settings;
     settings.cycles = 5;
     settings.discarded = 1;
@@ -336,7 +337,7 @@ TEST_CASE("a next state that keeps IQ is checked against the state of the cycle 
 
 TEST_CASE("a kept cycle reached by an asserted clear fails the storage check", "[stress_storage]")
 {
-    auto cell = read_cell(root + "/cells/" + dfrtp + ".toml");
+    auto cell = read_cell(source_dir() + "/cells/" + dfrtp + ".toml");
     REQUIRE(stress::storage(cell).clear);
     stress::Settings settings;
     settings.cycles = 3;
@@ -363,9 +364,9 @@ TEST_CASE("a kept cycle reached by an asserted clear fails the storage check", "
 TEST_CASE("a short stress run of sdfxtp_2 with both scan levels stores the next state", "[stress_storage]")
 {
     stress::Request request;
-    request.root = root;
+    request.root = source_dir();
     request.kit = "sky130_fd_sc_hd";
-    request.cell = read_cell(root + "/cells/" + sdfxtp + ".toml");
+    request.cell = read_cell(source_dir() + "/cells/" + sdfxtp + ".toml");
     request.cell.stress_probability["SCE"] = 0.5;
     request.netlist = fixture(sdfxtp);
     request.settings.cycles = 24;
@@ -406,7 +407,7 @@ TEST_CASE("the stress report names the inputs held at one level and the PMOS tha
     run::Paths paths;
     paths.root = folder.string();
     stress::Request request;
-    request.cell = read_cell(root + "/cells/" + sdfxtp + ".toml");
+    request.cell = read_cell(source_dir() + "/cells/" + sdfxtp + ".toml");
     auto report = [&](const std::vector<stress::DeviceStress>& stresses) {
         run::write_stress_step(paths, request, stresses);
         return read(paths.report("stress." + request.cell.name + ".rst"));

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
+#include <iostream>
 #include <map>
 
 #include "characterise/deck.hpp"
@@ -150,6 +152,7 @@ struct SearchPoint {
     std::size_t i = 0, j = 0;
     std::string name;
     int capture = -1;                      // pulse widths: the value captured, 1 or 0
+    bool alone = false;                    // the only search that fills its entry
     double want = 0;                       // V at the read time
     bool aged = false;                     // started from a fresh value
     Rule rule = Rule::push_out;
@@ -186,6 +189,7 @@ struct Plan {
     std::vector<SearchPoint> searches;
     std::vector<std::string> capacitance_pins;
     double vdd = 0;
+    std::map<std::string, std::vector<grid::StartPoint>> grid_starts;  // by arc, fresh decks only
 };
 
 namespace {
@@ -512,7 +516,7 @@ void add_delay(Context& context, const Table& index, std::size_t i, std::size_t 
     Values values = common_values(context);
     values["name"] = point.name;
     values["params"] = context.params(wave);
-    values["step"] = number(max_step(slew));
+    values["step"] = number(step_cap);
     values["stop"] = number(stop);
     values["end"] = number(stop - timing.margin(0.05));
     values["before_rise"] = number(wave.c[2] - ramp / 2);
@@ -589,11 +593,27 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
                 context.plan.expected.push_back(point.name + quantity + std::to_string(k));
     } else {
         auto start = request.starts.find(point.name);
-        point.aged = start != request.starts.end();
-        const SearchLimits& limits = !point.aged                 ? request.limits
+        bool bracketed = start != request.starts.end() && start->second.bracketed;
+        point.aged = start != request.starts.end() && !bracketed;
+        Bracket bracket{setup.tight, setup.relaxed};
+        if (bracketed)
+            bracket = {start->second.lo_ns * nano, start->second.hi_ns * nano};
+        // a fresh search at a point that a grid run added starts where that run predicted it
+        auto grid_start = context.plan.grid_starts.find(point.arc);
+        if (start == request.starts.end() && point.alone && point.capture < 0 && grid_start != context.plan.grid_starts.end()) {
+            const Table& table = find_table(find_arc(context.plan.tables, point.arc), point.table);
+            double x1 = table.index_1[point.i], x2 = table.index_2.empty() ? 0 : table.index_2[point.j];
+            for (const auto& entry : grid_start->second)
+                if (entry.table == point.table && std::abs(entry.x1 - x1) < 1e-12 && std::abs(entry.x2 - x2) < 1e-12) {
+                    bracket = refined_bracket(entry.predicted_ns * nano, entry.miss_ns * nano);
+                    bracketed = true;
+                }
+        }
+        SearchLimits refined = refined_limits();
+        const SearchLimits& limits = bracketed                   ? refined
+                                     : !point.aged               ? request.limits
                                      : start->second.predicted ? request.aged
                                                                : request.first_aged;
-        Bracket bracket{setup.tight, setup.relaxed};
         if (point.aged) {
             double fresh = start->second.fresh_ns * nano;
             bracket = start->second.predicted
@@ -742,10 +762,12 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
     s.edge = wave.c[2];
     s.read = wave.c[2] + clock_ramp / 2 + settle + timing.margin(0.2);
     s.stop = s.read + timing.margin(0.05);
-    s.step = max_step(std::min(table.index_1[i], table.index_2[j]));
+    s.step = step_cap;
 
     std::string name = search_name(arc, table.name, i, j, -1) + (side.name.empty() ? "" : "_" + side.name);
-    add_search(context, {arc.key(), table.name, i, j, name}, s);
+    SearchPoint point{arc.key(), table.name, i, j, name};
+    point.alone = side.name.empty();
+    add_search(context, point, s);
 }
 
 // a low pulse of the reset pin, of width off, which must clear Q from high and leave it low; the
@@ -786,7 +808,7 @@ void add_reset_pulse(Context& context, const Arc& arc, const Table& table, std::
     s.edge = wave.b[0];
     s.read = wave.b[1] + s.relaxed + ramp / 2 + settle + timing.margin(0.5);
     s.stop = s.read + timing.margin(0.05);
-    s.step = max_step(table.index_1[i]);
+    s.step = step_cap;
 
     add_search(context, {arc.key(), table.name, i, 0, search_name(arc, table.name, i, 0, -1)}, s);
 }
@@ -836,7 +858,7 @@ void add_clear(Context& context, const Table& index, std::size_t i, std::size_t 
     Values values = common_values(context);
     values["name"] = point.name;
     values["params"] = context.params(wave);
-    values["step"] = number(max_step(index.index_1[i]));
+    values["step"] = number(step_cap);
     values["stop"] = number(stop);
     values["edge"] = number(wave.b[0]);
     values["before"] = number(wave.b[0] - ramp / 2);
@@ -911,7 +933,7 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
     s.slower_ramp = ramp;
     s.edge = wave.c[2];
     s.stop = s.read + timing.margin(0.05);
-    s.step = max_step(table.index_1[i]);
+    s.step = step_cap;
 
     std::string name = search_name(arc, table.name, i, 0, capture) + (side.name.empty() ? "" : "_" + side.name);
     add_search(context, {arc.key(), table.name, i, 0, name, capture}, s);
@@ -952,7 +974,7 @@ void add_capacitance(Context& context, const PinDescription& pin, const std::str
     values["name"] = name;
     values["pin"] = pin.name;
     values["params"] = context.params(wave);
-    values["step"] = number(max_step(slew));
+    values["step"] = number(step_cap);
     values["stop"] = number(stop);
     values["source"] = source;
     values["rise_from"] = number(first - ramp / 2);
@@ -979,6 +1001,27 @@ Plan make_plan(const Request& request)
     plan.kit = kit_library.conditions;
     plan.vdd = plan.kit.nom_voltage;
     plan.tables = layout(plan.cell, kit_library, kit_path);
+    std::string grid_path = grid_file(request);
+    if (!grid_path.empty()) {
+        auto grid = grid::read_grid_file(grid_path);
+        if (grid.corner != request.corner.name)
+            fail(grid_path + ": the grid of corner " + grid.corner + " given for " + request.corner.name);
+        grid::apply(grid, plan.tables);
+        // an arc that the grid run left out is written nowhere, so no deck spends transients on it
+        auto& arcs = plan.tables.arcs;
+        arcs.erase(std::remove_if(arcs.begin(), arcs.end(),
+                                  [&](const Arc& arc) {
+                                      auto summary = grid.summaries.find(arc.key());
+                                      return summary != grid.summaries.end() && !summary->second.left_out.empty();
+                                  }),
+                   arcs.end());
+        if (request.shift_mV == 0)
+            for (const auto& [arc, starts] : grid.starts)
+                if (!request.indices.count(arc))
+                    plan.grid_starts[arc] = starts;
+    }
+    for (const auto& [arc, index] : request.indices)
+        grid::set_index(plan.tables, arc, index, "the index asked for " + request.cell);
     plan.tables.corner = request.corner.name;
     plan.tables.shift_mV = request.shift_mV;
     plan.tables.netlist = request.netlist;
@@ -1311,8 +1354,6 @@ Bracket predicted_bracket(double fresh_s, double increment_s)
     return {centre - half, centre + half};
 }
 
-double max_step(double slew_ns) { return std::min(20 * pico, slew_ns * nano / 10.0); }
-
 void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, const std::string& point,
                  const std::vector<Edge>& reset)
 {
@@ -1385,6 +1426,22 @@ CellTables tables_from_measures(const Request& request, const std::map<std::stri
     return assemble(make_plan(request), values, "the given measures", report);
 }
 
+std::string grid_file(const Request& request)
+{
+    if (request.kit_index)
+        return {};
+    std::string path = grid::grid_path(request.root, request.cell, request.corner.name);
+    return std::filesystem::exists(path) ? path : std::string();
+}
+
+std::string deck_text(const Request& request) { return make_plan(request).deck_text; }
+
+Bracket refined_bracket(double interpolated_s, double nearest_miss_s)
+{
+    double half = 2 * std::abs(nearest_miss_s) + 4 * pico;
+    return {interpolated_s - half, interpolated_s + half};
+}
+
 std::vector<std::string> search_names(const Request& request)
 {
     Request all = request;
@@ -1403,6 +1460,32 @@ std::vector<PlannedSearch> planned_searches(const Request& request)
     for (const auto& point : make_plan(all).searches)
         out.push_back({point.name, point.rule, point.want, point.read, point.watch, point.preset});
     return out;
+}
+
+std::vector<PointEntry> point_entries(const Request& request)
+{
+    Request all = request;
+    all.only.clear();
+    Plan plan = make_plan(all);
+    std::vector<PointEntry> out;
+    for (const auto& point : plan.searches) {
+        bool one_axis = find_table(find_arc(plan.tables, point.arc), point.table).index_2.empty();
+        out.push_back({point.name, point.arc, point.table, point.i, one_axis ? 0 : point.j});
+    }
+    for (const auto& point : plan.clears)
+        for (const auto& table : find_arc(plan.tables, plan.clear_arc).tables)
+            out.push_back({point.name, plan.clear_arc, table.name, point.i, point.j});
+    for (const auto& point : plan.delays)
+        for (const auto& table : find_arc(plan.tables, plan.delay_arc).tables)
+            out.push_back({point.name, plan.delay_arc, table.name, point.i, point.j});
+    return out;
+}
+
+CellTables planned_tables(const Request& request)
+{
+    Request all = request;
+    all.only.clear();
+    return make_plan(all).tables;
 }
 
 std::vector<std::string> entry_points(const Request& request, const std::string& arc, const std::string& table,
@@ -1496,6 +1579,11 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
     std::vector<std::size_t> owner;
     for (std::size_t k = 0; k < requests.size(); ++k) {
         plans.push_back(make_plan(requests[k]));
+        const Request& request = requests[k];
+        if (!request.kit_index && request.indices.empty() && grid_file(request).empty())
+            std::cout << request.cell << " at " << request.corner.name << " runs on the kit's index, for want of "
+                      << grid::grid_path(request.root, request.cell, request.corner.name)
+                      << " (plan:step:grid-refinement)" << std::endl;
         if (requests[k].parts <= 1) {
             parts.push_back(plans.back());
             owner.push_back(k);

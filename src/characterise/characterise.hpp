@@ -9,6 +9,7 @@
 #include "core/logic.hpp"
 #include "core/config.hpp"
 #include "characterise/deck.hpp"
+#include "characterise/grid.hpp"
 #include "core/tables.hpp"
 #include "spice/netlist.hpp"
 #include "spice/runner.hpp"
@@ -46,7 +47,10 @@ struct SearchStart {
     double fresh_ns = 0;
     bool predicted = false;
     double increment_ns = 0;
+    bool bracketed = false;                // a fresh search from the bracket below
+    double lo_ns = 0, hi_ns = 0;
 };
+
 
 struct Bracket {
     double lo = 0;                         // s
@@ -59,6 +63,14 @@ Bracket first_aged_bracket(double fresh_s, double shift_mV, double vdd, double s
 
 // a later shift: the predicted value, plus and minus a quarter of its increment or 2 ps
 Bracket predicted_bracket(double fresh_s, double increment_s);
+
+// a fresh search at a point that refines a grid starts from the bracket it is given and may move it
+// twice
+inline SearchLimits refined_limits() { return {0.5e-12, 20, 1.10, 2}; }
+
+// the bracket of such a search: the interpolated value, plus and minus twice the miss measured at
+// the nearest midpoint and 4 ps
+Bracket refined_bracket(double interpolated_s, double nearest_miss_s);
 
 // in place of a search, a fixed sweep of off at one point, for the second simulation of a setup
 struct Sweep {
@@ -80,6 +92,8 @@ struct Request {
     SearchLimits first_aged = first_aged_limits();
     SearchLimits aged = aged_limits();
     std::map<std::string, SearchStart> starts;     // by search name; a point without one searches as fresh
+    bool kit_index = false;                // plan on the kit's index even where a grid file exists
+    std::map<std::string, grid::Index> indices;    // by arc, in place of the kit's or the grid file's
     std::set<std::string> only;            // point names to keep; empty keeps every point
     bool delays_only = false;              // the delay and slew points alone
     Sweep sweep;                           // count 0 searches
@@ -132,6 +146,12 @@ std::vector<std::string> expected_measures(const Request& request);
 // the tables of a request from the measures its decks print; a missing measure throws rivet::Error
 CellTables tables_from_measures(const Request& request, const std::map<std::string, double>& values, Report& report);
 
+// the grid file that the request's cell and corner plan on, or empty where it runs on the kit's index
+std::string grid_file(const Request& request);
+
+// the whole deck of a request, in one part
+std::string deck_text(const Request& request);
+
 // names of the search points of a cell, as the deck prints them
 std::vector<std::string> search_names(const Request& request);
 
@@ -152,6 +172,19 @@ std::vector<PlannedSearch> planned_searches(const Request& request);
 std::vector<std::string> entry_points(const Request& request, const std::string& arc, const std::string& table,
                                       std::size_t index_1, std::size_t index_2);
 
+// every point of a request with the entry it fills, from one plan; a delay or clear point fills its
+// entry in every table of its arc
+struct PointEntry {
+    std::string name;
+    std::string arc;
+    std::string table;
+    std::size_t i = 0, j = 0;
+};
+std::vector<PointEntry> point_entries(const Request& request);
+
+// the empty tables that a request plans, with their indices
+CellTables planned_tables(const Request& request);
+
 struct Edge {
     double time = 0;                       // 50% point, s
     double ramp = 0;                       // full swing, s
@@ -162,8 +195,8 @@ struct Edge {
 void check_edges(const std::vector<Edge>& clock, const std::vector<Edge>& data, const std::string& point,
                  const std::vector<Edge>& reset = {});
 
-// largest simulation step for an input of this 20-80% slew, in s
-double max_step(double slew_ns);
+// largest simulation step at every slew, s; a transient that stops short runs again with half of it
+constexpr double step_cap = 20e-12;
 
 // the state of the clock and the data while the reset clears Q
 struct ClearSide {

@@ -108,9 +108,9 @@ RunConfig read_config(const std::string& path)
     } catch (const toml::parse_error& error) {
         fail(path + ":" + std::to_string(error.source().begin.line) + ": " + std::string(error.description()));
     }
-    // [spot] belongs to the spot check, which reads it on its own
+    // [spot] and [offgrid] belong to their checks, which read them on their own
     check_keys(root, {"kit", "extract_config", "workers", "deck_parts", "cells", "corner", "age", "nbti", "training_mV",
-                      "spot"},
+                      "spot", "offgrid"},
                path);
 
     RunConfig config;

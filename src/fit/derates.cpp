@@ -149,8 +149,11 @@ std::string derate_tcl(const CellTables& fresh, const CellFit& fit, const std::s
                 << table_prefix << "increment_ps " << list(increment_rows) << "\n";
         }
 
-        // per input-slew index of the related pin
+        // per input-slew index of the related pin, which every table of the arc shares
         const Table& first = arc.tables.front();
+        for (const auto& table : arc.tables)
+            if (table.index_1 != first.index_1 || table.index_2 != first.index_2)
+                fail(fit.cell + ": the tables of " + arc.key() + " have different indices");
         out << arc_prefix << "slews " << numbers(slews(first), "%.10g") << "\n";
         if (constraint) {
             std::vector<double> greatest, least;

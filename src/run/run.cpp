@@ -7,6 +7,7 @@
 
 #include "core/error.hpp"
 #include "run/crosscheck.hpp"
+#include "run/offgrid.hpp"
 #include "run/steps.hpp"
 #include "run/validate.hpp"
 #include "run/write.hpp"
@@ -155,6 +156,8 @@ void run_all(const Paths& paths, const RunConfig& config)
     for (const auto& target : config.corners)
         if (!target.cross_check.empty())
             run_cross_check(paths, config, target);
+    if (has_offgrid(config.path))
+        run_offgrid(paths, config, read_offgrid(config.path));
 }
 
 }

@@ -175,14 +175,16 @@ bool SpotCheck::passed() const
            std::abs(simulated_ps - written_ps) <= allowed_ps;
 }
 
-double library_value(const std::string& path, const SpotPoint& point)
+Table library_table(const std::string& path, const std::string& cell_name, const std::string& arc,
+                    const std::string& table_name)
 {
-    auto parts = split(point.arc, '/');
+    auto parts = split(arc, '/');
     if (parts.size() != 3)
-        fail(point.label() + ": the arc must be written PIN/RELATED_PIN/TIMING_TYPE");
+        fail(arc + ": the arc must be written PIN/RELATED_PIN/TIMING_TYPE");
+    std::string label = cell_name + " " + arc + " " + table_name;
     liberty::Group library = liberty::parse_file(path);
     for (const auto* cell : library.find_groups("cell")) {
-        if (cell->args.empty() || cell->args.front() != point.cell)
+        if (cell->args.empty() || cell->args.front() != cell_name)
             continue;
         for (const auto* pin : cell->find_groups("pin")) {
             if (pin->args.empty() || pin->args.front() != parts[0])
@@ -192,26 +194,47 @@ double library_value(const std::string& path, const SpotPoint& point)
                 const auto* type = timing->find_simple("timing_type");
                 if (!related || !type || related->value != parts[1] || type->value != parts[2])
                     continue;
-                auto tables = timing->find_groups(point.table);
+                auto tables = timing->find_groups(table_name);
                 if (tables.size() != 1)
-                    fail(path + ": " + point.label() + " has " + std::to_string(tables.size()) + " tables");
-                const auto* values = tables.front()->find_complex("values");
-                if (!values)
-                    fail(path + ": " + point.label() + " has no values");
-                bool two_axes = tables.front()->find_complex("index_2") != nullptr;
-                std::size_t row = two_axes ? point.index_1 : 0;
-                std::size_t column = two_axes ? point.index_2 : point.index_1;
-                if (row >= values->values.size())
-                    fail(path + ": " + point.label() + " lies outside the table");
-                liberty::ComplexAttribute line{values->name, {values->values[row]}, values->line};
-                auto numbers = liberty::number_list(line, path);
-                if (column >= numbers.size() || (!two_axes && point.index_2 != 0))
-                    fail(path + ": " + point.label() + " lies outside the table");
-                return numbers[column] * 1e3;
+                    fail(path + ": " + label + " has " + std::to_string(tables.size()) + " tables");
+                const auto* group = tables.front();
+                const auto* values = group->find_complex("values");
+                const auto* index_1 = group->find_complex("index_1");
+                const auto* index_2 = group->find_complex("index_2");
+                if (!values || !index_1)
+                    fail(path + ": " + label + " has no values or no index_1");
+                Table out;
+                out.name = table_name;
+                out.index_1 = liberty::number_list(*index_1, path);
+                if (index_2)
+                    out.index_2 = liberty::number_list(*index_2, path);
+                for (const auto& row : values->values)
+                    out.values.push_back(liberty::number_list({values->name, {row}, values->line}, path));
+                std::size_t rows = index_2 ? out.index_1.size() : 1;
+                std::size_t columns = index_2 ? out.index_2.size() : out.index_1.size();
+                if (out.values.size() != rows)
+                    fail(path + ":" + std::to_string(values->line) + ": " + label + " has " +
+                         std::to_string(out.values.size()) + " rows, not " + std::to_string(rows));
+                for (const auto& row : out.values)
+                    if (row.size() != columns)
+                        fail(path + ":" + std::to_string(values->line) + ": " + label + " has a row of " +
+                             std::to_string(row.size()) + " values, not " + std::to_string(columns));
+                return out;
             }
         }
     }
-    fail(path + ": no " + point.label());
+    fail(path + ": no " + label);
+}
+
+double library_value(const std::string& path, const SpotPoint& point)
+{
+    Table table = library_table(path, point.cell, point.arc, point.table);
+    bool two_axes = !table.index_2.empty();
+    std::size_t row = two_axes ? point.index_1 : 0;
+    std::size_t column = two_axes ? point.index_2 : point.index_1;
+    if (row >= table.values.size() || column >= table.values[row].size() || (!two_axes && point.index_2 != 0))
+        fail(path + ": " + point.label() + " lies outside the table");
+    return table.values[row][column] * 1e3;
 }
 
 std::vector<double> read_spot_errors(const std::string& path, const std::vector<SpotPoint>& points)

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "core/config.hpp"
+#include "core/tables.hpp"
 #include "run/paths.hpp"
 
 namespace rivet::run {
@@ -46,6 +47,10 @@ struct SpotCheck {
 
     bool passed() const;
 };
+
+// one table of a written library, with its index; a missing cell, arc or table, or values that do not
+// fill the index, throws
+Table library_table(const std::string& path, const std::string& cell, const std::string& arc, const std::string& table);
 
 // the entry of a written library at an index point; a missing cell, arc, table or entry throws
 double library_value(const std::string& path, const SpotPoint& point);

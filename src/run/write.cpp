@@ -1,11 +1,14 @@
 #include "run/write.hpp"
 
+#include <algorithm>
 #include <cstdio>
+#include <filesystem>
 #include <iostream>
 #include <vector>
 
 #include <nlohmann/json.hpp>
 
+#include "characterise/grid.hpp"
 #include "core/cell.hpp"
 #include "core/error.hpp"
 #include "core/floor.hpp"
@@ -50,6 +53,26 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
                 std::cout << "setup floor: " << cell << " " << point.arc << " " << point.table << " ["
                           << point.index_1 << "][" << point.index_2 << "] raised by "
                           << (point.fresh_ns - point.aged_ns) * 1e3 << " ps" << std::endl;
+            }
+        }
+
+        // an arc whose grid still misses its bound at the limit of its axes stays out of the library
+        std::string grid_path = grid::grid_path(paths.root, cell, corner.base.name);
+        if (std::filesystem::exists(grid_path)) {
+            auto grid = grid::read_grid_file(grid_path);
+            for (const auto& [arc, summary] : grid.summaries) {
+                if (summary.left_out.empty())
+                    continue;
+                auto& arcs = entry.tables.arcs;
+                arcs.erase(std::remove_if(arcs.begin(), arcs.end(), [&](const Arc& entry_arc) { return entry_arc.key() == arc; }),
+                           arcs.end());
+                auto& described = entry.description.arcs;
+                described.erase(std::remove_if(described.begin(), described.end(), [&](const ArcDescription& wanted) {
+                                    return wanted.pin + "/" + wanted.related_pin + "/" + wanted.timing_type == arc;
+                                }),
+                                described.end());
+                std::cout << "left out of " << paths.library(corner.name) << ": " << cell << " " << arc << ", "
+                          << summary.left_out << " (" << grid_path << ")" << std::endl;
             }
         }
         cells.push_back(entry);

@@ -2,7 +2,7 @@
 
 rivet-age writes timing models of sky130_fd_sc_hd cells as they will be after years of NBTI stress. It is meant for developers of ageing-aware static timing analysis, who need sequential timing after 1, 3 and 10 years from simulation rather than a chosen percentage laid on the fresh tables. The tool characterises each cell with ngspice on the netlist extracted from the kit's layout, and writes Liberty that OpenSTA and Yosys read.
 
-The present build characterises sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_2 and sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew on the kit's 7 by 7 grid, D setup and hold on the 3 by 3 grid, the CLK minimum pulse width and the input capacitances, for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, for sdfxtp_2 the setup and hold of SCD and SCE as well as D, and for edfxtp_1 the setup and hold of DE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable). dfxtp_1 is the CI sample. The four cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4, sdfxtp_2 and edfxtp_1 criterion outside the sample against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The stress step also runs on the latch sky130_fd_sc_hd__dlxtp_1, which is not characterised yet. The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
+The present build characterises sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_2 and sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew on the kit's 7 by 7 grid, D setup and hold on the 3 by 3 grid, the CLK minimum pulse width and the input capacitances, with dfxtp_1 on a refined grid (below), for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, for sdfxtp_2 the setup and hold of SCD and SCE as well as D, and for edfxtp_1 the setup and hold of DE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable). dfxtp_1 is the CI sample. Its tables at tt_025C_1v80 are written on the refined grid of grids/sky130_fd_sc_hd__dfxtp_1.tt_025C_1v80.toml, which `rivet-age grid` made by halving the intervals whose midpoints missed the bilinear value of the table (Characterisation method, Grid points). Setup and hold there have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss fell from 25.18 ps to 3.06 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC). The CLK pulse width still missed by 6.34 ps at its limit of 8 points, so the libraries of the sample leave min_pulse_width of dfxtp_1 out, and signoff/pending lists it. The other cells, and dfxtp_1 in lib/release, are still on the kit's grid (plan:step:grid-refinement). The four cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4, sdfxtp_2 and edfxtp_1 criterion outside the sample against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The stress step also runs on the latch sky130_fd_sc_hd__dlxtp_1, which is not characterised yet. The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
 
 No library is written at ss_100C_1v60. The sign-off command simulates with the kit's libs.tech/combined models, whose ss devices are faster than the ones behind the kit's ss tables, so the fresh ss tables of dfxtp_1 lie 11.99% from the kit's at the median, against the 10% bound (report "CI sample, 2026-12-19"). A model-set cross-check stands in. It simulates the fresh CLK to Q tables of dfxtp_1 at ss_100C_1v60 with both of the kit's model sets and fails the run when the libs.tech/ngspice set lies more than 10% from the kit's tables at the median (report "Device models at ss_100C_1v60"). The method is described in "Characterisation method", and the ageing step in "Ageing", both under doc/.
 
@@ -22,6 +22,12 @@ The release is run in the same way from its own configuration, and then signed o
     build/cmake/rivet-age spot config/ci.toml --record
 
 The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-20 at 20:46 UTC (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 62 min 31 s on 6 workers, each deck spread over six parts, and 6.02 CPU-hours of ngspice decks, which is already past the bound of 6 for the whole release (plan:run:release). Its sign-off ended in SIGNOFF OPEN in 6 min 32 s with every item of dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 passed (348 arcs items at the four tt corners, a kit median of 4.36% for the delays and slews and 10.80% for the constraints, and six faults caught), while the twelve cells not built and the ss corners stand on signoff/pending. Validation at 47.81 mV passed at every point of the four cells.
+
+The grid of a cell is refined before its cell is characterised, and the grid file is committed. A cell and corner without one run on the kit's index and say so:
+
+    build/cmake/rivet-age grid sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --workers 6 --parts 6
+
+The grid run of dfxtp_1 ran with config/ci.toml and 6 workers and 6 deck parts (a copy of the file with those two values). `--report` writes its short report again from build/reports/grid.CELL.CORNER.json.
 
 The steps of the sample can also be run one at a time:
 
@@ -52,6 +58,9 @@ The steps of the sample can also be run one at a time:
 | build/crosscheck/CORNER/MODELS/CELL.json | delay tables of the model-set cross-check (MODELS is combined or ngspice), never written into a library |
 | build/reports/crosscheck.CORNER.json | the cross-check against the kit's tables: median per model set, median and worst point per table, every point |
 | build/derates/CORNER/CELL.AGE.tcl | Tcl dictionary rivet_age_derates: b1 and b2 of every point, the increment at the age, late and early ratios per input-slew index |
+| grids/CELL.CORNER.toml | refined index of every table of a cell at a fresh corner, with the worst midpoint miss and the search starts of the added points, written by `rivet-age grid` and committed |
+| build/reports/grid.CELL.CORNER.json, .rst | the grid run: every value simulated, the rounds, the index and the worst midpoint miss per table before and after |
+| build/reports/offgrid.CORNER.json | the off-grid setup and hold of the CI sample against the written library's bilinear value |
 | build/reports/characterise.*.json | ngspice time per deck and transients per constraint point, for the fresh, first-shift and later decks |
 | build/reports/validate.CORNER.json, validate_CORNER.rst | the fitted tables against the direct run at each validated age |
 | build/reports/floor.CORNER.json | aged setup points raised to the fresh value |
@@ -62,11 +71,28 @@ The steps of the sample can also be run one at a time:
 
 ## CI
 
-`.ci/run` installs the Debian packages it needs, runs the unit tests (`make test`), the CI sample with its model-set cross-check (`make sample`), the spot check (`make spot`) and `signoff run signoff/ci.toml` whole, and then prints signoff/pending and its own elapsed time. It fails when a test, the sample, the cross-check or the spot check fails, when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, or when an accuracy gate (reference, goals, arcs) stands on the pending list.
+`.ci/run` installs the Debian packages it needs, runs the unit tests (`make test`), the CI sample with its model-set cross-check and its off-grid check (`make sample`), the spot check (`make spot`) and `signoff run signoff/ci.toml` whole, and then prints signoff/pending and its own elapsed time. It fails when a test, the sample, the cross-check, the off-grid check or the spot check fails, when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, or when an accuracy gate (reference, goals, arcs) stands on the pending list.
 
 On a clean clone of commit 7ed8f63 with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) while a build and unit tests ran on other cores, `.ci/run` took 43 min 24 s on 2026-12-20 (from 22:08 UTC) and ended in SIGNOFF OPEN. The unit tests took 169 s of it, the sample about 14 min with each deck in two parts, the spot check about 4 min, and the six sign-off faults 1159 s. That is past the bound of 40 minutes and within the hard limit of 60, and the faults, which build the tests or the tool six times without optimisation, are the largest part. Before, commit 40961f6 took 46 min 31 s in the same way with nothing else running, with 1340 s for the six faults, commit 78813ad took 53 min 24 s on a slower afternoon, with 876 s for five faults (its fresh dfxtp_1 deck took 692 s against 376 s that morning), and commit 1798ad6 took 26 min 19 s that morning, with 28 s of tests and 351 s for four faults. The goal is 20 minutes.
 
 The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall, recovery_rising and removal_rising of dfrtp_4, the setup and hold of SCD and of SCE of sdfxtp_2 (SCE in both of its side states), and the four DE tables of edfxtp_1 (each in both of its side states), at tt_025C_1v80. A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
+
+The off-grid check is an accuracy gate. It searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs that no grid run used, placed on the written index: both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. Each value must lie within 4 ps of the bilinear value of the freshly written build/lib/tt_025C_1v80.lib, and a miss fails the sample (`[offgrid]` in config/ci.toml).
+
+In the CI sample run of 2026-12-21 at 03:55 UTC (2 cores), the eight values missed by at most 2.35 ps:
+
+| Arc | Table | Clock, ns | Data, ns | Searched, ps | Library, ps | Miss, ps |
+| --- | --- | --- | --- | --- | --- | --- |
+| setup_rising | rise_constraint | 0.03042 | 0.05083 | 79.11 | 78.50 | +0.62 |
+| setup_rising | rise_constraint | 0.03042 | 1.27500 | 237.44 | 236.93 | +0.50 |
+| setup_rising | fall_constraint | 0.03042 | 0.05083 | 122.63 | 124.98 | -2.35 |
+| setup_rising | fall_constraint | 0.03042 | 1.27500 | 595.05 | 594.89 | +0.16 |
+| hold_rising | rise_constraint | 0.03042 | 0.05083 | -39.58 | -38.68 | -0.91 |
+| hold_rising | rise_constraint | 0.03042 | 1.05000 | -150.08 | -150.06 | -0.02 |
+| hold_rising | fall_constraint | 0.03042 | 0.05083 | -43.18 | -45.06 | +1.89 |
+| hold_rising | fall_constraint | 0.03042 | 1.05000 | -387.39 | -387.07 | -0.33 |
+
+`.ci/run` also installs Debian's ccache and points every build at one cache in build/ccache. The sign-off command copies the project to /var/tmp/signoff-*/ for each fault, so CCACHE_BASEDIR is /var/tmp, and a build without optimisation fills the cache before sign-off, so that a fault copy recompiles only the units its patch reaches. The tests find the source tree at run time (RIVET_SOURCE_DIR from CTest, or the current folder), since an absolute path in a compile definition would differ in every copy.
 
 ## Tools
 
