@@ -82,15 +82,8 @@ std::vector<Sample> sweep(const std::filesystem::path& work, const std::string& 
     values["window"] = characterise::number(window_s);
     values["peak"] = iq ? "min" : "max";
     values["step"] = characterise::number(characterise::step_cap);
-    std::string text = characterise::read_template(root, "../tests/cases/second_de/enable.sp");
-    spice::DeckJob job{name, characterise::fill(text, values, "tests/cases/second_de/enable.sp")};
-    auto results = spice::run_decks({job}, (work / name).string(), 1);
-
-    std::vector<std::string> names;
-    for (int k = 0; k < count; ++k)
-        for (const char* quantity : {"off.", "before.", "peak.", "late."})
-            names.push_back("sweep." + std::string(quantity) + std::to_string(k));
-    auto measured = spice::read_measures(results[0].log, results[0].log_path, names);
+    auto measured = run_hand_deck(root, "tests/cases/second_de/enable.sp", values, (work / name).string(), {},
+                                  {"off", "before", "peak", "late"}, count);
     std::vector<Sample> out;
     for (int k = 0; k < count; ++k) {
         std::string index = std::to_string(k);

@@ -130,15 +130,9 @@ TEST_CASE("an added point of the dfxtp_1 setup table agrees with a deck written 
     values["count"] = std::to_string(count);
     values["before"] = characterise::number(before);
     values["step"] = characterise::number(characterise::step_cap);
-    std::string text = characterise::read_template(root, "../tests/cases/second_grid/setup.sp");
-    spice::DeckJob job{"second_grid", characterise::fill(text, values, "tests/cases/second_grid/setup.sp")};
-    auto results = spice::run_decks({job}, (work / "hand").string(), 1);
-
-    std::vector<std::string> names = {"relaxed.before", "relaxed.level", "relaxed.delay"};
-    for (int k = 0; k < count; ++k)
-        for (const char* quantity : {"off.", "before.", "level.", "delay."})
-            names.push_back("sweep." + std::string(quantity) + std::to_string(k));
-    auto measured = spice::read_measures(results[0].log, results[0].log_path, names);
+    auto measured = run_hand_deck(root, "tests/cases/second_grid/setup.sp", values, (work / "hand").string(),
+                                  {"relaxed.before", "relaxed.level", "relaxed.delay"},
+                                  {"off", "before", "level", "delay"}, count);
 
     double reference_ns = measured["relaxed.delay"];
     INFO("relaxed level " << measured["relaxed.level"] << " V, delay " << reference_ns << " ns");

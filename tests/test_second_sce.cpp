@@ -109,15 +109,9 @@ TEST_CASE("a second simulation of the sdfxtp_2 SCE setup at [1][1] agrees with t
     values["want"] = characterise::number(want);
     values["before"] = characterise::number(before);
     values["step"] = characterise::number(characterise::step_cap);
-    std::string text = characterise::read_template(root, "../tests/cases/second_sce/setup.sp");
-    spice::DeckJob job{"second_sce", characterise::fill(text, values, "tests/cases/second_sce/setup.sp")};
-    auto results = spice::run_decks({job}, (work / "hand").string(), 1);
-
-    std::vector<std::string> names = {"relaxed.before", "relaxed.level", "relaxed.delay"};
-    for (int k = 0; k < count; ++k)
-        for (const char* quantity : {"off.", "before.", "level.", "delay."})
-            names.push_back("sweep." + std::string(quantity) + std::to_string(k));
-    auto measured = spice::read_measures(results[0].log, results[0].log_path, names);
+    auto measured = run_hand_deck(root, "tests/cases/second_sce/setup.sp", values, (work / "hand").string(),
+                                  {"relaxed.before", "relaxed.level", "relaxed.delay"},
+                                  {"off", "before", "level", "delay"}, count);
 
     // the relaxed capture sets the reference delay, and Q started at the opposite value
     double reference_ns = measured["relaxed.delay"];
