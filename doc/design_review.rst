@@ -199,27 +199,27 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - Where the state is preset, the constrained pin's first edge in a hold follows the preset edge, and the clock falls 0.5 ns (times time_scale) after that edge has ended.
      - tests/test_second_de.cpp (a sweep of offsets in 0.25 ps steps finds the boundary within 1 ps of the search; 0.25 ps below it in the test run of 2026-12-20 after the fix)
    * - 38
-     - The budgets assumed 5 by 5 tables. Refined at half the bound, most constraint axes of dfxtp_1 reach their limit of 8, so a table holds 64 points where the kit has 9, and the CI sample and the release grow by up to 7.1 times in their constraint searches. A compiler cache also saves less than it seems, because it starts empty in a clean clone and a patch to a header recompiles every unit that includes it.
+     - Review of the grid plan (2026-12-21): The budgets assumed 5 by 5 tables. Refined at half the bound, most constraint axes of dfxtp_1 reach their limit of 8, so a table holds 64 points where the kit has 9, and the CI sample and the release grow by up to 7.1 times in their constraint searches. A compiler cache also saves less than it seems, because it starts empty in a clean clone and a patch to a header recompiles every unit that includes it.
      - high
-     - The grid run of dfxtp_1 measured the table sizes before any other cell is refined (report "Grid of dfxtp_1 at tt_025C_1v80"). .ci/run fills the cache with the fault copies' build type before sign-off. A search at a midpoint of a later round starts from the bilinear value of the present grid with a bracket of twice the nearest measured miss plus 4 ps. plan:budget:ci and plan:run:release carry the measured figures while they miss.
+     - The grid run of dfxtp_1 measured the table sizes before any other cell is refined: 8 by 8 for setup and hold, 8 for the pulse width and the kit's 7 by 7 for CLK to Q (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80"). .ci/run fills the cache with the fault copies' build type before sign-off. A search at a midpoint of a later round starts from the bilinear value of the present grid with a bracket of twice the nearest measured miss plus 4 ps, and a fresh search at an added point starts from the bilinear value of the grid that point refined, with twice the miss measured there plus 4 ps (the grid file keeps both). plan:budget:ci and plan:run:release carry the measured figures while they miss.
      - the grid report; .ci/run's timing line; tests/test_second_grid.cpp (a search from the predicted bracket and one from the whole range agree at one added point)
    * - 39
-     - A check of centres alone passes saddle-shaped grid cells. In the setup rise cell from 0.5 to 1.5 ns on both axes the axes miss by -10.0 and +11.6 ps and the centre by only +1.77 ps, and a CI pair at a third of both axes cancels in the same way.
+     - Review of the grid plan (2026-12-21): A check of centres alone passes saddle-shaped grid cells. In the setup rise cell from 0.5 to 1.5 ns on both axes the axes miss by -10.0 and +11.6 ps and the centre by only +1.77 ps, and a CI pair at a third of both axes cancels in the same way.
      - medium
      - Refinement and the decision to leave an arc out judge every edge midpoint as well as the centre. One off-grid pair of CI lies at unequal fractions, a third into the first clock interval and a tenth into the last data interval.
      - tests/test_grid.cpp (edge, centre and limit cases); the off-grid check of the CI sample
    * - 40
-     - Indices per table break the derates per input-slew index. Hold rise would get 8 clock slews and hold fall 7, and the derate writer, which reads row s of every table at the first table's slews, would throw at s = 7, or with the tables in the other order drop the 1.5 ns row and report rows of different slews under one label.
+     - Review of the grid plan (2026-12-21): Indices per table break the derates per input-slew index. Hold rise would get 8 clock slews and hold fall 7, and the derate writer, which reads row s of every table at the first table's slews, would throw at s = 7, or with the tables in the other order drop the 1.5 ns row and report rows of different slews under one label.
      - medium
      - The tables of one arc share one index: a midpoint enters it where any of them misses. The derate writer refuses an arc whose tables differ in index.
      - tests/test_grid.cpp (a group whose tables first needed different points reports each slew once, and differing indices are refused)
    * - 41
-     - Refinement renumbers the specify point. The third slew index moves from 1.5 ns to 0.255 ns on a refined axis, where setup rise is 82.8 ps against 135.7 ps, and the rise and fall tables could name different slews.
+     - Review of the grid plan (2026-12-21): Refinement renumbers the specify point. The third slew index moves from 1.5 ns to 0.255 ns on a refined axis, where setup rise is 82.8 ps against 135.7 ps, and the rise and fall tables could name different slews.
      - low
      - The specify point is named by the kit's slew and load, which stay in every refined index, and the tables of an arc share one index.
      - plan:check:hand-specify, with the Verilog view (plan:view:verilog), which is not built yet
    * - 42
-     - The method stated two time-step rules, min(20 ps, slew/10) in the characterisation and 20 ps in the decks.
+     - Review of the grid plan (2026-12-21): The method stated two time-step rules, min(20 ps, slew/10) in the characterisation and 20 ps in the decks.
      - low
      - One rule, 20 ps at every slew, with tmax written on every tran line and half of it on a retry.
      - the kit's points of the fresh dfxtp_1 library before and after (commit 63dd3c3 against the CI sample run of 2026-12-21, 03:55 UTC): delays moved by at most 0.18 ps, slews by 0.45 ps and constraints by 0.49 ps; tests/test_characterise.cpp (tmax and the retry's step on every tran line)

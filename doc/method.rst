@@ -132,15 +132,15 @@ A run configuration may spread each cell's deck over ``deck_parts`` decks. The p
 Grid points
 -----------
 
-A timing tool reads a table between its points, so every table with two axes, and the one-axis pulse-width tables, is refined from the kit's index before its cell is characterised. ``rivet-age grid CELL --corner CORNER`` simulates the fresh cell on the kit's index and then at the midpoint of every edge and at the centre of every grid cell, each search from the whole relaxed range. A midpoint whose bilinear value misses the simulated one by more than half the bound adds the midpoint of its interval to that axis. Half the bound is 2 ps for a constraint, and the larger of 1 ps and 2.5% of the simulated value for a delay or slew. A centre that misses while the four edges of its cell hold adds both midpoints. The new grid cells are judged in the same way, until every midpoint holds or an axis has 8 points (constraints) or 12 (delays and slews). Where more intervals miss than an axis has room for, the larger shares of the bound go first. The kit's points always stay.
+A timing tool reads a table between its points, so every table with two axes, and the one-axis pulse-width tables, is refined from the kit's index before its cell is characterised. ``rivet-age grid CELL --corner CORNER`` simulates the fresh cell on the kit's index and at the midpoint of every edge and the centre of every grid cell, each search of this first round from the whole relaxed range. A midpoint whose bilinear value misses the simulated one by more than half the bound adds the midpoint of its interval to that axis. Half the bound is 2 ps for a constraint, and the larger of 1 ps and 2.5% of the simulated value for a delay or slew. A centre that misses while the four edges of its cell hold adds both midpoints. The new grid cells are judged in the same way, until every midpoint holds or an axis has 8 points (constraints) or 12 (delays and slews). The kit's points always stay.
+
+A round adds one point to each axis, the midpoint with the largest share of the bound, and the other midpoints that missed wait for the next round, because the cells that the new point makes may ask for a worse one. The first grid run of dfxtp_1 (2026-12-21, 02:37 UTC) added every midpoint that missed in a round. It spent the last room of the clock axis of setup_rising on intervals that missed by 2 to 4 ps and left the first interval missing 4.15 ps at a 0.07125 ns clock and a 0.01 ns data slew, so setup_rising would have been left out. Adding the worst first, the second run placed 0.07125 ns instead of 0.3775 ns on that axis.
 
 The tables of one arc share one index, so that the derates per input-slew index and the specify point name one slew for the whole arc. A midpoint enters the index where any table of the arc misses there, and the new cells are then judged for every table. The midpoint of an interval is rounded to 1e-9 ns (or pF), so that it survives a written index unchanged.
 
 A search at a midpoint of the second and later rounds starts from the bilinear value of the present grid, with a bracket of twice the miss measured at the nearest midpoint of the same table plus 4 ps either side, and may move it twice. Where an entry is filled by more than one search (side states or the two captures of a pulse), the searches run from the whole range, because the bracket is centred on the worst of them. The result does not depend on the start (Checks of the method).
 
-After the last round every midpoint of the present grid is judged against the whole bound (4 ps, or 2 ps and 5%). An arc with a midpoint past it is left out of the written library and listed on signoff/pending by name with the miss. The grid file, grids/CELL.CORNER.toml, names the command and the run in its first lines and gives, per arc, the index, the points added on each axis, the worst midpoint miss on the kit's index and on the written one, and the reason an arc is left out. Every deck of that cell and corner plans on it: fresh, training, validation and spot. A cell and corner without a grid file plans on the kit's index and prints that it does. The run report is build/reports/grid.CELL.CORNER.json.
-
-A round adds one point to each axis, the midpoint with the largest share of the bound, and the other midpoints that missed wait for the next round, because the cells that the new point makes may ask for a worse one. The first grid run of dfxtp_1 (2026-12-21, 02:37 UTC) added every midpoint that missed in a round. It spent the last room of the clock axis of setup_rising on intervals that missed by 2 to 4 ps and left the first interval missing 4.15 ps at a 0.07125 ns clock and a 0.01 ns data slew, so setup_rising would have been left out. Adding the worst first, the second run placed 0.07125 ns instead of 0.3775 ns on that axis.
+After the last round every midpoint of the present grid is judged against the whole bound (4 ps, or 2 ps and 5%). An arc with a midpoint past it is left out of the written library and listed on signoff/pending by name with the miss. The grid file, grids/CELL.CORNER.toml, names the command and the run in its first lines and gives, per arc, the index, the points added on each axis, the worst midpoint miss on the kit's index and on the written one, the reason an arc is left out, and for every added point the bilinear value of the grid it refined and the miss measured there. Every deck of that cell and corner plans on it: fresh, training, validation and spot. A fresh search at an added point starts from that bilinear value with twice that miss plus 4 ps either side, and a kit point searches its whole relaxed range. An arc that is left out is planned in no deck. A cell and corner without a grid file plans on the kit's index and prints that it does. The run report is build/reports/grid.CELL.CORNER.json.
 
 The grid run of dfxtp_1 at tt_025C_1v80 of 2026-12-21, 03:00 UTC (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80") took 13.7 min on 6 workers and 4,533 s of ngspice in six rounds. The CLK to Q tables keep the kit's 7 by 7 index, since every midpoint held its half bound (worst 8.08 ps on cell_fall, within 2.5% of the value). setup_rising and hold_rising reached 8 by 8. Their worst midpoint misses fell from 25.18, 17.14, 16.74 and 15.16 ps on the kit's index (setup rise and fall, hold rise and fall) to 2.83, 3.06, 2.14 and 2.77 ps. The CLK pulse width reached 8 points, and its fall_constraint still misses by 6.34 ps at 0.163125 ns, between 0.1325 and 0.19375 ns. From 0.19375 ns up both pulse widths are the narrowest full-swing pulse of the clock's ramp (0.3239 ns at 0.19375 ns, 2.501 ns at 1.5 ns), and below it the cell's own, so the table has a kink in that interval that halving does not remove. min_pulse_width is therefore left out of the dfxtp_1 library at tt_025C_1v80 and stands on signoff/pending with that miss.
 

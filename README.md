@@ -73,7 +73,7 @@ The steps of the sample can also be run one at a time:
 
 `.ci/run` installs the Debian packages it needs, runs the unit tests (`make test`), the CI sample with its model-set cross-check and its off-grid check (`make sample`), the spot check (`make spot`) and `signoff run signoff/ci.toml` whole, and then prints signoff/pending and its own elapsed time. It fails when a test, the sample, the cross-check, the off-grid check or the spot check fails, when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, or when an accuracy gate (reference, goals, arcs) stands on the pending list.
 
-On a clean clone of commit 7ed8f63 with an empty HOME, pinned to 2 cores (`taskset -c 0,1`) while a build and unit tests ran on other cores, `.ci/run` took 43 min 24 s on 2026-12-20 (from 22:08 UTC) and ended in SIGNOFF OPEN. The unit tests took 169 s of it, the sample about 14 min with each deck in two parts, the spot check about 4 min, and the six sign-off faults 1159 s. That is past the bound of 40 minutes and within the hard limit of 60, and the faults, which build the tests or the tool six times without optimisation, are the largest part. Before, commit 40961f6 took 46 min 31 s in the same way with nothing else running, with 1340 s for the six faults, commit 78813ad took 53 min 24 s on a slower afternoon, with 876 s for five faults (its fresh dfxtp_1 deck took 692 s against 376 s that morning), and commit 1798ad6 took 26 min 19 s that morning, with 28 s of tests and 351 s for four faults. The goal is 20 minutes.
+On a clean clone of commit 9f8215b with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 58 min 56 s on 2026-12-21 (from 04:35 UTC) and ended in SIGNOFF OPEN. The build took about 3 min, the unit tests 132 s, the sample 39 min 25 s on the refined grid of dfxtp_1 (fresh decks 11.5 min, first shift 9 min, the three later shifts and the 47.81 mV deck 18.5 min), the spot check 4 min, the build that fills the compiler cache 3 min, and the sign-off 11 min, of which the seven faults took 402 s against 1,159 s for six faults without the cache (commit 7ed8f63, 43 min 24 s in all, the sample then about 14 min on the kit's grid). That is past the bound of 40 minutes and past the 50 minutes that leave room for a slower machine under the hard limit of 60 (plan:budget:ci). The sample on the refined grid is the largest part: its five decks run 256 constraint searches each where the kit's grid had 36. On the CI of the issue tracker, commit 63dd3c3 took 31 min 11 s where the same measurement here gave 43 min 51 s. The goal is 20 minutes.
 
 The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall, recovery_rising and removal_rising of dfrtp_4, the setup and hold of SCD and of SCE of sdfxtp_2 (SCE in both of its side states), and the four DE tables of edfxtp_1 (each in both of its side states), at tt_025C_1v80. A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
 
