@@ -233,5 +233,25 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - high
      - Every search pass, delay, clear and capacitance block destroys its plots once its measures are printed. The printed values do not change.
      - tests/test_characterise.cpp (one destroy per tran of the deck's text); the comparison of the two decks; .ci/run's timing line
+   * - 45
+     - Raised with the grids of dfrtp_4, sdfxtp_2 and edfxtp_1: the spot points were named by table positions. On a refined grid, position [1][1] of a constraint table moves from the kit's 0.5 and 0.5 ns to the second point of each refined axis, so the spot check would compare the spot deck and lib/release at different slews whenever the two were planned on different grid files, and a change of the grid file alone would move every spot point.
+     - medium
+     - A spot point is named by the values of its table's Liberty index variables, found by value on the index the spot deck plans and on the library's index. A value on neither fails with the file and line of the point.
+     - tests/test_spot.cpp (a point found on a refined index, refused off it, garbled or missing); the planted fault spot_axes_swapped
+   * - 46
+     - Raised with the grids of dfrtp_4, sdfxtp_2 and edfxtp_1: the off-grid gate searched only the setup and hold of dfxtp_1. The recovery, removal, SCE and DE tables of the release cells were checked at grid points alone, so a grid that missed between its points would pass CI.
+     - medium
+     - CI searches one off-grid point of each of these timing_types, fresh, in the worse side state, at slews that lie on no index of the release library or grid file and at no midpoint of one, and fails when a value lies more than 4 ps from the bilinear value of lib/release.
+     - the off-grid points of the spot check (``[[spot.offgrid]]`` in config/ci.toml); tests/test_spot.cpp (a slew on the grid or at a midpoint refused, the interpolation in the last interval of both axes)
+   * - 47
+     - Found by the grid run of dfrtp_4 (2026-12-21, 07:43 UTC): recovery_rising misses its midpoint at a 1.25 ns clock and a 0.19375 ns RESET_B slew by -4.96 ps with both axes at 8 points, so the arc is left out at tt_025C_1v80 and no deck plans it. The spot point of recovery then had no table to fill, and the planted fault recovery_level, which only that spot point caught, would have gone uncaught.
+     - medium
+     - The recovery spot point is dropped, and recovery_rising of dfrtp_4 stands on signoff/pending with its miss. The fault is caught by a unit test of the rules the dfrtp_4 plan gives its recovery (push-out of the captured 1) and removal (the kept 0 at its rail) searches, which needs no simulation.
+     - tests/test_characterise.cpp (the planned rules of recovery and removal); the planted fault recovery_level
+   * - 48
+     - Found when the grid file of dfrtp_4 was first placed in the tree: the unit tests that check the method at the kit's points of dfrtp_4 planned on the grid file of the source tree, so the recovery and RESET_B pulse-width cases found no search to run (0 of 1), and the named points [1][1] of the side-state cases would have moved to other slews with the grid files of sdfxtp_2 and edfxtp_1.
+     - low
+     - The requests of these cases plan on the kit's index (kit_index), whatever grid file the cell has. The cases of the grid step keep planning on the grid files.
+     - the unit tests with the four grid files in the tree
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -284,7 +284,7 @@ The increment bound is the one that a table without ageing fails, since CLK to Q
 Spot check
 ----------
 
-The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks and compares it with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points.
+The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks and compares it with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points. A point is named by the values of its table's index variables, in Liberty's names (input_net_transition and total_output_net_capacitance for a delay, related_pin_transition and constrained_pin_transition for a constraint), not by positions, because a grid run renumbers the index. The check finds each value on the index the spot deck plans and on the index of the library, and fails with the file and line of the point when a value is on neither, when the point names a variable its table lacks or leaves one out, or when a value is not a number from 0. Every point below lies on the kit's index, which a refined grid keeps.
 
 .. list-table::
    :header-rows: 1
@@ -292,43 +292,43 @@ The cells outside the CI sample are characterised only in the release run, whose
    * - Cell
      - Arc
      - Table
-     - Index
+     - Slews (and load), ns (pF)
    * - dfrtp_4
      - Q/RESET_B/clear
      - cell_fall
-     - [2][3]
-   * - dfrtp_4
-     - RESET_B/CLK/recovery_rising
-     - rise_constraint
-     - [1][1]
+     - input_net_transition 0.0531329, total_output_net_capacitance 0.0166006
    * - dfrtp_4
      - RESET_B/CLK/removal_rising
      - rise_constraint
-     - [1][1]
+     - 0.5 and 0.5
    * - sdfxtp_2
      - SCD/CLK/setup_rising
      - rise_constraint
-     - [1][1]
+     - 0.5 and 0.5
    * - sdfxtp_2
      - SCD/CLK/hold_rising
      - fall_constraint
-     - [1][1]
+     - 0.5 and 0.5
    * - sdfxtp_2
      - SCE/CLK/setup_rising
      - fall_constraint
-     - [1][1], in both side states
+     - 0.5 and 0.5, in both side states
    * - sdfxtp_2
      - SCE/CLK/hold_rising
      - rise_constraint
-     - [1][1], in both side states
+     - 0.5 and 0.5, in both side states
    * - edfxtp_1
      - DE/CLK/setup_rising
      - rise_constraint and fall_constraint
-     - [1][1], in both side states
+     - 0.5 and 0.5, in both side states
    * - edfxtp_1
      - DE/CLK/hold_rising
      - rise_constraint and fall_constraint
-     - [1][1], in both side states
+     - 0.5 and 0.5, in both side states
+
+The constraint slews are related_pin_transition, then constrained_pin_transition.
+
+The recovery point of dfrtp_4 (0.5 and 0.5 ns) was dropped when the grid run of dfrtp_4 left recovery_rising out at tt_025C_1v80 (Grid points), because no deck plans a left-out arc. The planted fault recovery_level is caught instead by the unit test of the rules that the dfrtp_4 plan gives its recovery and removal searches.
 
 The check extracts, stresses and ages each cell as a run does. It then runs one deck per cell and shift that holds only the transients of these points, first fresh and then at the shift of the age (47.81 mV), where each search starts from its fresh value as a first aged search. The fresh values are compared with the fresh library of the corner and the aged values with its 10-year library.
 
@@ -342,7 +342,9 @@ The check extracts, stresses and ages each cell as a run does. It then runs one 
    * - 10 years
      - 0.25 ps, the resolution of an aged search, plus the point's recorded fit error
 
-The fit error of a point is the written 10-year value less the release run's direct value at 47.81 mV. ``rivet-age spot config/ci.toml --record`` writes it from the release run's library and tables in build/, after each release run. Every value goes to build/reports/spot.tt_025C_1v80.json, and a value outside its allowance fails the check and CI with it. The planted fault recovery_level, which judges recovery by the level of Q alone, must make the check fail. Its command runs ``rivet-age spot config/ci.toml --fresh``, the fresh decks alone without the stress run and the aged decks, because the fault moves the fresh recovery value. A fault on the threshold of the removal rule would not do, because it moves no value. Q either holds its low rail or is captured to the high one, and removal_rising [1][1] stayed at 553.65 ps fresh with the rail margin at 1% and at 40% of VDD (trial runs of 2026-12-20). The rail rule's margin is checked on the toy cell instead. A change that moves a spot point runs the release again and commits lib/release with it.
+An ``[[spot.offgrid]]`` entry names a constraint arc of a cell outside the sample, its tables and one pair of related_pin_transition and constrained_pin_transition. Before anything runs, the check refuses a slew that lies on the index of the release library or of the cell's grid file, or at the midpoint of an interval of either, since a grid run simulated those. It then searches each table fresh at that pair, with every side state of the arc and the worse one written, in one set of decks after the spot decks, and compares the value with the bilinear value of the fresh release library within 4 ps, the bound of the off-grid check of the sample (Grid points). A miss fails the check, and every value goes to build/reports/offgrid_spot.tt_025C_1v80.json. The off-grid points are searched only when every spot value has passed. config/ci.toml names no such entry yet, because lib/release still holds dfrtp_4, sdfxtp_2 and edfxtp_1 on the kit's grid.
+
+The fit error of a point is the written 10-year value less the release run's direct value at 47.81 mV. ``rivet-age spot config/ci.toml --record`` writes it from the release run's library and tables in build/, after each release run. Every value goes to build/reports/spot.tt_025C_1v80.json, and a value outside its allowance fails the check and CI with it. The planted fault recovery_level, which judges recovery by the level of Q alone, made this check fail while the spot points held recovery; its command ran ``rivet-age spot config/ci.toml --fresh``, the fresh decks alone, because the fault moves the fresh recovery value. It now runs the unit test of the planned rules of dfrtp_4 (above). A fault on the threshold of the removal rule would not do for the spot check, because it moves no value. Q either holds its low rail or is captured to the high one, and removal_rising at 0.5 and 0.5 ns (then named [1][1]) stayed at 553.65 ps fresh with the rail margin at 1% and at 40% of VDD (trial runs of 2026-12-20). The rail rule's margin is checked on the toy cell instead. A change that moves a spot point runs the release again and commits lib/release with it.
 
 Input capacitance
 -----------------
@@ -373,6 +375,12 @@ Checks of the method
      - tests/test_age.cpp
    * - one clear, recovery and removal point of dfrtp_4, fresh and at 10 years, against lib/release
      - ``rivet-age spot`` in CI; its planted fault
+   * - a spot point named by its slews and load found on a refined index and on the library's, and refused off the index, with a variable its table lacks or leaves out, or with a garbled, negative or missing value, naming the file and line
+     - tests/test_spot.cpp; the planted fault spot_axes_swapped
+   * - an off-grid spot slew refused on an index, on a grid file's index and at a midpoint of either; the interpolation of the release table in the last interval of both axes against a hand calculation
+     - tests/test_spot.cpp
+   * - the worse side state of SCE and DE written at a point a grid run added, with unequal values in both orders
+     - tests/test_sides.cpp, tests/test_enable.cpp
    * - an exact quadratic to 1e-9, the residual of noise normal to the fit, refused shifts, missing or foreign training tables
      - tests/test_fit.cpp
    * - each validation bound just inside and just past, the worst pick in both orders, tables that do not line up

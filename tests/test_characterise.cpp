@@ -259,6 +259,8 @@ characterise::Request dfrtp_request(const std::filesystem::path& work, const std
     request.netlist = dfrtp_fixture();
     request.runs_folder = (work / "runs").string();
     request.only = only;
+    // these cases test the method at the kit's points, whatever grid file the cell has
+    request.kit_index = true;
     return request;
 }
 
@@ -367,6 +369,26 @@ TEST_CASE("the clear delay and transition at slew 2 and load 3 agree with a hand
                   << fall_transition.values[2][3] << " and " << transition_ns << " ns");
     CHECK(std::abs(cell_fall.values[2][3] - delay_ns) <= 0.001);
     CHECK(std::abs(fall_transition.values[2][3] - transition_ns) <= 0.001);
+}
+
+TEST_CASE("recovery is judged by the push-out of the captured 1, and removal by the kept 0 at its rail", "[reset]")
+{
+    std::size_t recoveries = 0, removals = 0;
+    for (const auto& search : characterise::planned_searches(dfrtp_request(scratch("reset-rules"), {}))) {
+        INFO(search.name);
+        if (search.name.rfind("recovery_rising_", 0) == 0) {
+            CHECK(search.rule == characterise::Rule::push_out);
+            CHECK(search.want == 1.8);
+            ++recoveries;
+        } else if (search.name.rfind("removal_rising_", 0) == 0) {
+            CHECK(search.rule == characterise::Rule::rail);
+            CHECK(search.want == 0.0);
+            ++removals;
+        }
+    }
+    // one search a point of the kit's 3 by 3 index
+    CHECK(recoveries == 9);
+    CHECK(removals == 9);
 }
 
 TEST_CASE("a recovery point of the dfrtp_4 gives a finite value", "[characterise][ngspice][kit]")

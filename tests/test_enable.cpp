@@ -34,6 +34,7 @@ characterise::Request edfxtp_request(const std::string& root, const std::set<std
     request.corner.process = "tt";
     request.netlist = source_dir() + "/tests/fixtures/netlist/" + edfxtp + ".spice";
     request.runs_folder = scratch("enable-runs").string();
+    request.kit_index = true;              // the method at the kit's points, whatever grid file the cell has
     request.only = only;
     return request;
 }
@@ -226,4 +227,39 @@ TEST_CASE("an aged DE setup is never below the fresh one, in either order", "[en
 
     // the DE hold is never floored
     CHECK(aged.arcs[1].tables[1].values[1][0] == 0.310);
+}
+
+TEST_CASE("at a point a grid run added, a DE table still holds the worse state, in either order", "[enable][grid]")
+{
+    for (const char* timing : {"setup_rising", "hold_rising"}) {
+        std::string arc = std::string("DE/CLK/") + timing;
+        auto request = edfxtp_request(source_dir(), {});
+        request.indices[arc] = {{0.01, 0.5, 1.0, 1.5}, {0.01, 0.255, 0.5, 1.5}};
+        std::vector<std::string> names;
+        for (const auto& entry : characterise::point_entries(request))
+            if (entry.arc == arc && entry.table == "rise_constraint" && entry.i == 2 && entry.j == 1)
+                names.push_back(entry.name);
+        REQUIRE(names.size() == 2);
+        request.only = {names[0], names[1]};
+        for (auto [a, b] : {std::pair{0.23, -0.04}, std::pair{-0.04, 0.23}}) {
+            INFO(timing << " " << names[0] << " " << a << ", " << names[1] << " " << b);
+            std::map<std::string, double> values;
+            for (const auto& name : characterise::expected_measures(request))
+                values[name] = 0;
+            values[names[0]] = a;
+            values[names[1]] = b;
+            characterise::Report report;
+            auto tables = characterise::tables_from_measures(request, values, report);
+            bool found = false;
+            for (const auto& entry : tables.arcs)
+                if (entry.key() == arc)
+                    for (const auto& table : entry.tables)
+                        if (table.name == "rise_constraint") {
+                            CHECK(table.index_2 == std::vector<double>{0.01, 0.255, 0.5, 1.5});
+                            CHECK(table.values[2][1] == 0.23);
+                            found = true;
+                        }
+            CHECK(found);
+        }
+    }
 }

@@ -44,6 +44,7 @@ CellTables search_both(const std::filesystem::path& work, const std::string& fir
     request.corner.process = "tt";
     request.netlist = netlist();
     request.runs_folder = (work / "runs").string();
+    request.kit_index = true;              // the kit's index, whatever grid file the cell has
     request.only = {first, second};
     std::vector<characterise::Report> reports;
     auto tables = characterise::characterise({request}, 1, reports);

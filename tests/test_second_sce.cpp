@@ -58,6 +58,7 @@ TEST_CASE("a second simulation of the sdfxtp_2 SCE setup at [1][1] agrees with t
     request.corner.process = "tt";
     request.netlist = netlist;
     request.runs_folder = (work / "runs").string();
+    request.kit_index = true;              // [1][1] of the kit's index, whatever grid file the cell has
     const std::string d1_scd0 = "setup_rising_sce_fall_constraint_1_1_d1_scd0";
     const std::string d0_scd1 = "setup_rising_sce_fall_constraint_1_1_d0_scd1";
     request.only = {d1_scd0, d0_scd1};

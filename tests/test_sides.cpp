@@ -33,6 +33,7 @@ characterise::Request sdfxtp_request(const std::string& root, const std::set<std
     request.corner.process = "tt";
     request.netlist = source_dir() + "/tests/fixtures/netlist/" + sdfxtp + ".spice";
     request.runs_folder = scratch("sides-runs").string();
+    request.kit_index = true;              // the method at the kit's points, whatever grid file the cell has
     request.only = only;
     return request;
 }
@@ -191,4 +192,35 @@ TEST_CASE("points are spread over parts by weight, the lightest part first", "[s
     CHECK(characterise::split_points({{"a", 1}}, 3).size() == 1);
     CHECK_THROWS(characterise::split_points({{"a", 0}}, 2));
     CHECK_THROWS(characterise::split_points({{"a", 1}}, 0));
+}
+
+TEST_CASE("at a point a grid run added, an SCE table still holds the worse side state, in either order", "[sides][grid]")
+{
+    for (const char* timing : {"setup_rising", "hold_rising"}) {
+        std::string arc = std::string("SCE/CLK/") + timing;
+        auto request = sdfxtp_request(source_dir(), {});
+        // 0.255 ns and 1 ns are midpoints of the kit's intervals, as a grid run adds them
+        request.indices[arc] = {{0.01, 0.255, 0.5, 1.5}, {0.01, 0.5, 1.0, 1.5}};
+        std::vector<std::string> names;
+        for (const auto& entry : characterise::point_entries(request))
+            if (entry.arc == arc && entry.table == "fall_constraint" && entry.i == 1 && entry.j == 2)
+                names.push_back(entry.name);
+        REQUIRE(names.size() == 2);
+        request.only = {names[0], names[1]};
+        for (auto [a, b] : {std::pair{0.19, -0.07}, std::pair{-0.07, 0.19}}) {
+            INFO(timing << " " << names[0] << " " << a << ", " << names[1] << " " << b);
+            characterise::Report report;
+            auto tables = characterise::tables_from_measures(request, measures(request, {{names[0], a}, {names[1], b}}), report);
+            bool found = false;
+            for (const auto& entry : tables.arcs)
+                if (entry.key() == arc)
+                    for (const auto& table : entry.tables)
+                        if (table.name == "fall_constraint") {
+                            CHECK(table.index_1 == std::vector<double>{0.01, 0.255, 0.5, 1.5});
+                            CHECK(table.values[1][2] == 0.19);
+                            found = true;
+                        }
+            CHECK(found);
+        }
+    }
 }

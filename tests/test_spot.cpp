@@ -2,27 +2,45 @@
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "core/error.hpp"
+#include "characterise/grid.hpp"
+#include "run/offgrid.hpp"
 #include "run/spot.hpp"
 #include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
 using rivet::test::source_dir;
 
 namespace {
 
 std::string case_path(const std::string& name) { return source_dir() + "/tests/cases/spot/" + name; }
 
-run::SpotPoint clear_point(std::size_t index_1, std::size_t index_2)
+run::SpotPoint clear_point(double slew_ns, double load_pF)
 {
-    return {"sky130_fd_sc_hd__dfrtp_4", "Q/RESET_B/clear", "cell_fall", index_1, index_2};
+    return {"sky130_fd_sc_hd__dfrtp_4", "Q/RESET_B/clear", "cell_fall",
+            {{"input_net_transition", slew_ns}, {"total_output_net_capacitance", load_pF}}, "here"};
 }
 
 run::SpotCheck check(bool aged, double simulated_ps, double written_ps, double fit_error_ps)
 {
-    return {clear_point(1, 2), aged, simulated_ps, written_ps, run::spot_allowance_ps(aged, fit_error_ps)};
+    return {clear_point(0.05, 0.05), aged, simulated_ps, written_ps, run::spot_allowance_ps(aged, fit_error_ps)};
+}
+
+// a clear table on an index that a grid run refined, every entry different
+Table refined_clear()
+{
+    Table table;
+    table.name = "cell_fall";
+    table.index_1_variable = "input_net_transition";
+    table.index_2_variable = "total_output_net_capacitance";
+    table.index_1 = {0.01, 0.03, 0.05};
+    table.index_2 = {0.0005, 0.00275, 0.005, 0.05};
+    table.values = {{1, 2, 3, 4}, {5, 6, 7, 8}, {9, 10, 11, 12}};
+    return table;
 }
 
 }
@@ -48,30 +66,68 @@ TEST_CASE("a spot value passes within the search resolution, plus the fit's erro
     CHECK_THROWS_AS(run::spot_allowance_ps(true, std::nan("")), Error);
 }
 
-TEST_CASE("a written library gives the entry at both positions of a table, and refuses a garbled one", "[spot]")
+TEST_CASE("a written library gives the entry at both values of a table, and refuses a garbled one", "[spot]")
 {
-    // every entry differs, so a swapped position shows
-    CHECK(run::library_value(case_path("release.lib"), clear_point(1, 2)) == Approx(203.0));
-    CHECK(run::library_value(case_path("release.lib"), clear_point(0, 1)) == Approx(102.0));
-    run::SpotPoint pulse{"sky130_fd_sc_hd__dfrtp_4", "RESET_B/RESET_B/min_pulse_width", "fall_constraint", 2, 0};
+    // every entry differs, so a swapped axis shows
+    CHECK(run::library_value(case_path("release.lib"), clear_point(0.05, 0.05)) == Approx(203.0));
+    CHECK(run::library_value(case_path("release.lib"), clear_point(0.01, 0.005)) == Approx(102.0));
+    run::SpotPoint pulse{"sky130_fd_sc_hd__dfrtp_4", "RESET_B/RESET_B/min_pulse_width", "fall_constraint",
+                         {{"related_pin_transition", 1.5}}, "here"};
     CHECK(run::library_value(case_path("release.lib"), pulse) == Approx(2501.0));
 
-    CHECK_THROWS_AS(run::library_value(case_path("release.lib"), clear_point(2, 0)), Error);
-    CHECK_THROWS_AS(run::library_value(case_path("release.lib"), clear_point(0, 3)), Error);
-    CHECK_THROWS_AS(run::library_value(case_path("garbled.lib"), clear_point(1, 1)), Error);
-    CHECK_THROWS_AS(run::library_value(case_path("short_row.lib"), clear_point(1, 2)), Error);
-    CHECK_THROWS_AS(run::library_value(case_path("missing.lib"), clear_point(1, 2)), Error);
-    run::SpotPoint other{"sky130_fd_sc_hd__dfrtp_4", "Q/CLK/rising_edge", "cell_fall", 0, 0};
+    // the load and the slew swapped are off the index
+    CHECK_THROWS_AS(run::library_value(case_path("release.lib"), clear_point(0.005, 0.05)), Error);
+    CHECK_THROWS_AS(run::library_value(case_path("release.lib"), clear_point(0.05, 0.5)), Error);
+    CHECK_THROWS_AS(run::library_value(case_path("garbled.lib"), clear_point(0.05, 0.005)), Error);
+    CHECK_THROWS_AS(run::library_value(case_path("short_row.lib"), clear_point(0.05, 0.05)), Error);
+    CHECK_THROWS_AS(run::library_value(case_path("missing.lib"), clear_point(0.05, 0.05)), Error);
+    CHECK_THROWS_WITH(run::library_value(case_path("no_template.lib"), clear_point(0.05, 0.05)),
+                      ContainsSubstring("no template delay_template_2x3"));
+    run::SpotPoint other{"sky130_fd_sc_hd__dfrtp_4", "Q/CLK/rising_edge", "cell_fall",
+                         {{"input_net_transition", 0.01}, {"total_output_net_capacitance", 0.0005}}, "here"};
     CHECK_THROWS_AS(run::library_value(case_path("release.lib"), other), Error);
+}
+
+TEST_CASE("a spot point named by its slew and load finds its entry on a refined index", "[spot]")
+{
+    Table table = refined_clear();
+    auto spot = run::read_spot(case_path("spot.toml"));
+    REQUIRE(spot.points.size() == 1);
+    // (0.05, 0.05) was [1][2] on the kit's index of the case library, and is [2][3] here
+    CHECK(run::point_position(table, spot.points[0]) == std::pair<std::size_t, std::size_t>{2, 3});
+    CHECK(run::point_values(table, spot.points[0]) == std::pair<double, double>{0.05, 0.05});
+    CHECK(run::point_position(table, clear_point(0.03, 0.00275)) == std::pair<std::size_t, std::size_t>{1, 1});
+    CHECK(run::point_position(table, clear_point(0.01, 0.005)) == std::pair<std::size_t, std::size_t>{0, 2});
+
+    // a slew off the index fails with the file and line of the point
+    auto off = run::read_spot(case_path("spot_off_index.toml"));
+    CHECK_THROWS_WITH(run::point_position(table, off.points[0]),
+                      ContainsSubstring("spot_off_index.toml:7") && ContainsSubstring("input_net_transition 0.04"));
+    // a variable the table lacks, or one left out
+    auto wrong = run::read_spot(case_path("spot_wrong_variable.toml"));
+    CHECK_THROWS_WITH(run::point_position(table, wrong.points[0]), ContainsSubstring("spot_wrong_variable.toml:7"));
+    auto one = run::read_spot(case_path("spot_one_variable.toml"));
+    CHECK_THROWS_WITH(run::point_position(table, one.points[0]),
+                      ContainsSubstring("no value of total_output_net_capacitance"));
+    Table bare = table;
+    bare.index_1_variable.clear();
+    CHECK_THROWS_AS(run::point_position(bare, spot.points[0]), Error);
 }
 
 TEST_CASE("the spot configuration and the recorded fit errors are read whole, or refused", "[spot]")
 {
     auto spot = run::read_spot(case_path("spot.toml"));
     REQUIRE(spot.points.size() == 1);
-    CHECK(spot.points[0].label() == clear_point(1, 2).label());
+    CHECK(spot.points[0].label() == clear_point(0.05, 0.05).label());
+    CHECK(spot.points[0].label() ==
+          "sky130_fd_sc_hd__dfrtp_4 Q/RESET_B/clear cell_fall at input_net_transition 0.05, total_output_net_capacitance 0.05");
     CHECK(spot.age == "10y");
-    CHECK_THROWS_AS(run::read_spot(case_path("spot_bad_index.toml")), Error);
+    // the positions of the kit's index are no longer a name
+    CHECK_THROWS_WITH(run::read_spot(case_path("spot_index_key.toml")), ContainsSubstring("unknown key 'index'"));
+    CHECK_THROWS_WITH(run::read_spot(case_path("spot_garbled_slew.toml")),
+                      ContainsSubstring("spot_garbled_slew.toml:11") && ContainsSubstring("input_net_transition"));
+    CHECK_THROWS_AS(run::read_spot(case_path("spot_negative_slew.toml")), Error);
+    CHECK_THROWS_WITH(run::read_spot(case_path("spot_no_slew.toml")), ContainsSubstring("names no value"));
     CHECK_THROWS_AS(run::read_spot(case_path("spot_no_errors.toml")), Error);
     CHECK_THROWS_AS(run::read_spot(case_path("missing.toml")), Error);
 
@@ -80,4 +136,53 @@ TEST_CASE("the spot configuration and the recorded fit errors are read whole, or
     CHECK(errors[0] == Approx(-0.3));
     CHECK_THROWS_AS(run::read_spot_errors(case_path("errors_missing.toml"), spot.points), Error);
     CHECK_THROWS_AS(run::read_spot_errors(case_path("errors_garbled.toml"), spot.points), Error);
+}
+
+TEST_CASE("a slew is off the grid inside an interval and away from its midpoint", "[spot][offgrid]")
+{
+    std::vector<double> index{0.01, 0.5, 1.5};
+    CHECK(run::off_grid(index, 0.3));
+    CHECK(run::off_grid(index, 1.2));
+    CHECK(run::off_grid(index, 0.5 + 2e-9));
+    CHECK_FALSE(run::off_grid(index, 0.5));
+    CHECK_FALSE(run::off_grid(index, 0.5 + 5e-10));
+    CHECK_FALSE(run::off_grid(index, 1.0));            // the midpoint a grid run judges
+    CHECK_FALSE(run::off_grid(index, 0.255));
+    CHECK_FALSE(run::off_grid(index, 0.005));
+    CHECK_FALSE(run::off_grid(index, 1.6));
+    CHECK_FALSE(run::off_grid({0.5}, 0.5));
+}
+
+TEST_CASE("an off-grid spot point takes the release table and refuses a slew that a grid run used", "[spot][offgrid]")
+{
+    std::string root = source_dir() + "/tests/cases/spot";
+    std::string library = case_path("offgrid.lib");
+    auto entries = [&](const std::string& name) {
+        auto spot = run::read_spot(case_path(name));
+        return run::spot_offgrid_entries(root, library, spot.corner, spot.offgrid);
+    };
+
+    auto good = entries("spot_offgrid.toml");
+    REQUIRE(good.size() == 2);
+    CHECK(good[0].table.name == "rise_constraint");
+    CHECK(good[1].table.name == "fall_constraint");
+    CHECK(good[0].clock_ns == 1.2);
+    CHECK(good[0].data_ns == 0.9);
+    // the last interval of both axes, by hand: t = 0.7 along the clock, u = 0.4 along the data;
+    // with the axes swapped the value would be 0.3376 ns
+    CHECK(grid::interpolate(good[0].table, good[0].clock_ns, good[0].data_ns) == Approx(0.3676).margin(1e-12));
+    CHECK(grid::interpolate(good[1].table, good[1].clock_ns, good[1].data_ns) ==
+          Approx(0.3 * 0.6 * 0.27 + 0.3 * 0.4 * 0.29 + 0.7 * 0.6 * 0.38 + 0.7 * 0.4 * 0.42).margin(1e-12));
+
+    CHECK_THROWS_WITH(entries("offgrid_on_grid.toml"), ContainsSubstring("offgrid_on_grid.toml:14"));
+    // 0.75 ns lies between the library's points, but is the midpoint of an interval of the grid file
+    CHECK_THROWS_WITH(entries("offgrid_grid_midpoint.toml"), ContainsSubstring("interval's midpoint"));
+    CHECK_THROWS_WITH(entries("offgrid_lib_midpoint.toml"), ContainsSubstring("interval's midpoint"));
+    CHECK_THROWS_WITH(entries("offgrid_one_axis.toml"), ContainsSubstring("not a table of related_pin_transition"));
+    CHECK_THROWS_WITH(run::read_spot(case_path("offgrid_bad_table.toml")), ContainsSubstring("offgrid_bad_table.toml:17"));
+    CHECK_THROWS_WITH(run::read_spot(case_path("offgrid_garbled.toml")), ContainsSubstring("related_pin_transition"));
+    CHECK_THROWS_WITH(run::read_spot(case_path("offgrid_no_slew.toml")),
+                      ContainsSubstring("constrained_pin_transition must be"));
+    auto spot = run::read_spot(case_path("spot_offgrid.toml"));
+    CHECK_THROWS_AS(run::spot_offgrid_entries(root, case_path("missing.lib"), spot.corner, spot.offgrid), Error);
 }

@@ -165,6 +165,57 @@ def deck_section(reports_folder, tables_folder, corner):
                          "Constraint points", "Mean transients", "Most transients", "Transients"], rows), seconds
 
 
+def cost_section(reports_folder, corner, cells):
+    """ngspice time and transients per search of each cell at the release corner, by phase"""
+    per_cell = {cell: {} for cell in cells}
+    for phase, name in DECK_REPORTS:
+        for deck in read_json(reports_folder / name):
+            if deck["cell"] not in per_cell or deck["corner"] != corner:
+                continue
+            entry = per_cell[deck["cell"]].setdefault(phase, [0.0, 0, 0.0])
+            entry[0] += deck["ngspice_seconds"]
+            entry[1] += deck["constraint_points"]
+            entry[2] += deck["constraint_points"] * deck["transients_per_constraint_point_mean"]
+    rows = []
+    for cell in cells:
+        phases = per_cell[cell]
+        missing = [phase for phase, _ in DECK_REPORTS if phase not in phases]
+        if missing:
+            fail(f"no deck of {cell} at {corner} in the phases {missing}")
+        seconds = sum(entry[0] for entry in phases.values())
+        means = []
+        for phase, _ in DECK_REPORTS:
+            _, searches, transients = phases[phase]
+            means.append(f"{transients / searches:.1f}" if searches else "no search")
+        rows.append([short(cell), f"{seconds / 3600:.2f}", phases["fresh"][1]] + means)
+    text = heading("Cost per cell", "-") + "\n"
+    text += (f"ngspice time of each cell's decks at {corner} over every shift, its searches per shift, and the mean "
+             "transients per search of the fresh decks, of the first training shift (the first aged searches, "
+             "bracketed from the fresh values) and of the later shifts. The workers ran the cells side by side, so "
+             "the wall time is given for the whole run only.\n\n")
+    return text + table(["Cell", "ngspice (h)", "Searches per shift", "Transients per search, fresh",
+                         "first aged", "later aged"], rows)
+
+
+def points_section(tables_folder, corner, cells):
+    """the written index of every arc of each cell, from the fresh tables of the run"""
+    rows = []
+    for cell in cells:
+        tables = read_json(tables_folder / corner / "0mV" / (cell + ".json"))
+        for arc in tables["arcs"]:
+            sizes = set()
+            for entry in arc["tables"]:
+                size = f"{len(entry['index_1'])}"
+                if entry.get("index_2"):
+                    size += f" by {len(entry['index_2'])}"
+                sizes.add(size)
+            rows.append([short(cell), f"{arc['pin']}/{arc['related_pin']}/{arc['timing_type']}",
+                         ", ".join(entry["name"] for entry in arc["tables"]), " and ".join(sorted(sizes))])
+    text = heading("Points per table", "-") + "\n"
+    text += "The index each fresh table was characterised on, index_1 by index_2, for every table of the arc.\n\n"
+    return text + table(["Cell", "Arc", "Tables", "Points"], rows)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_025C_1v80")
@@ -190,11 +241,13 @@ def main():
              f"``signoff run signoff/rivet-age.toml``. The release holds {', '.join(arguments.cells)}. "
              f"The run took {arguments.elapsed / 60:.0f} min of wall time, and its decks "
              f"{seconds / 3600:.2f} CPU-hours of ngspice, against the bound of 6 and the goal of 2 for the whole "
-             f"release. The stress decks and the sign-off are not in that figure. {arguments.note}\n\n")
+             f"release (Specification, Budgets). The stress decks and the sign-off are not in that figure. {arguments.note}\n\n")
     text += signoff_section(signoff, arguments.cells) + "\n"
     reference = root / "build" / "signoff" / "rivet-age" / "models" / f"reference.{arguments.corner}.csv"
     text += reference_section(reference, arguments.cells) + "\n"
     text += validation_section(validation, arguments.cells) + "\n"
+    text += cost_section(reports, arguments.corner, arguments.cells) + "\n"
+    text += points_section(root / "build" / "tables", arguments.corner, arguments.cells) + "\n"
     text += decks
     Path(arguments.out).write_text(text)
     print("wrote " + arguments.out)

@@ -145,14 +145,7 @@ void run_grid(const Paths& paths, const RunConfig& config, const std::string& ce
     CornerConfig corner = config.corner(corner_name);
     prepare_fresh_netlist(paths, corner.name, cell);
 
-    characterise::Request base;
-    base.root = fs::absolute(paths.root).lexically_normal().string();
-    base.kit = config.kit;
-    base.cell = cell;
-    base.corner = corner;
-    base.netlist = fs::absolute(paths.netlist(corner.name, cell)).lexically_normal().string();
-    base.runs_folder = fs::absolute(paths.build() + "/runs").lexically_normal().string();
-    base.parts = config.deck_parts;
+    characterise::Request base = fresh_request(paths, config, cell, corner.name);
     base.kit_index = true;
 
     // one group per arc, on the kit's index

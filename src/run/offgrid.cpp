@@ -151,75 +151,76 @@ double searched_value(const CellTables& tables, const std::string& arc, const st
     fail(tables.cell + ": no table " + arc + " " + table + " in the search results");
 }
 
-std::vector<OffgridCheck> run_offgrid(const Paths& paths, const RunConfig& config, const OffgridConfig& offgrid)
+bool off_grid(const std::vector<double>& index, double slew)
 {
-    CornerConfig corner = config.corner(offgrid.corner);
-    std::string library = paths.root + "/" + offgrid.library;
-    characterise::Request request;
-    request.root = fs::absolute(paths.root).lexically_normal().string();
-    request.kit = config.kit;
-    request.cell = offgrid.cell;
-    request.corner = corner;
-    request.netlist = fs::absolute(paths.netlist(corner.name, offgrid.cell)).lexically_normal().string();
-    request.runs_folder = fs::absolute(paths.build() + "/runs").lexically_normal().string();
-    request.parts = config.deck_parts;
+    constexpr double tolerance = 1e-9;
+    for (std::size_t k = 0; k + 1 < index.size(); ++k)
+        if (slew > index[k] + tolerance && slew < index[k + 1] - tolerance)
+            return std::abs(slew - grid::midpoint(index[k], index[k + 1])) > tolerance;
+    return false;
+}
 
-    // the slews of each pair on the written index of each arc, and the library's tables
-    struct Entry {
-        std::string arc;
-        Table table;
-        double clock_ns, data_ns;
-    };
-    std::vector<Entry> entries;
-    for (const auto& arc : offgrid.arcs) {
-        std::vector<double> clocks, datas;
-        for (const char* name : {"rise_constraint", "fall_constraint"}) {
-            Table table = library_table(library, offgrid.cell, arc, name);
-            if (table.index_2.empty())
-                fail(library + ": " + arc + " " + name + " has one axis; the off-grid check needs two");
-            for (const auto& pair : offgrid.pairs) {
-                double clock = index_slew(table.index_1, pair.clock), data = index_slew(table.index_2, pair.data);
-                entries.push_back({arc, table, clock, data});
-                clocks.push_back(clock);
-                datas.push_back(data);
+std::vector<OffgridCheck> search_offgrid(const Paths& paths, const RunConfig& config, const std::string& corner_name,
+                                         const std::vector<OffgridEntry>& entries, const std::string& report_name)
+{
+    CornerConfig corner = config.corner(corner_name);
+    std::vector<std::string> cells;
+    for (const auto& entry : entries)
+        if (std::find(cells.begin(), cells.end(), entry.cell) == cells.end())
+            cells.push_back(entry.cell);
+
+    // one request per cell, whose index of each arc holds the slews of its entries only
+    std::vector<characterise::Request> requests;
+    for (const auto& cell : cells) {
+        characterise::Request request = fresh_request(paths, config, cell, corner.name);
+        std::map<std::string, std::pair<std::vector<double>, std::vector<double>>> slews;
+        for (const auto& entry : entries)
+            if (entry.cell == cell) {
+                slews[entry.arc].first.push_back(entry.clock_ns);
+                slews[entry.arc].second.push_back(entry.data_ns);
             }
+        for (const auto& [arc, pair] : slews)
+            request.indices[arc] = {unique_sorted(pair.first), unique_sorted(pair.second)};
+        std::map<std::tuple<std::string, std::string, std::size_t, std::size_t>, std::vector<std::string>> names;
+        for (const auto& point : characterise::point_entries(request))
+            names[{point.arc, point.table, point.i, point.j}].push_back(point.name);
+        for (const auto& entry : entries) {
+            if (entry.cell != cell)
+                continue;
+            const auto& index = request.indices.at(entry.arc);
+            auto found = names.find({entry.arc, entry.table.name, position(index.index_1, entry.clock_ns),
+                                     position(index.index_2, entry.data_ns)});
+            if (found == names.end())
+                fail(cell + ": no search fills " + entry.arc + " " + entry.table.name);
+            request.only.insert(found->second.begin(), found->second.end());
         }
-        request.indices[arc] = {unique_sorted(clocks), unique_sorted(datas)};
-    }
-    std::map<std::tuple<std::string, std::string, std::size_t, std::size_t>, std::vector<std::string>> names;
-    for (const auto& point : characterise::point_entries(request))
-        names[{point.arc, point.table, point.i, point.j}].push_back(point.name);
-    for (const auto& entry : entries) {
-        const auto& index = request.indices.at(entry.arc);
-        auto found = names.find({entry.arc, entry.table.name, position(index.index_1, entry.clock_ns),
-                                 position(index.index_2, entry.data_ns)});
-        if (found == names.end())
-            fail(offgrid.cell + ": no search fills " + entry.arc + " " + entry.table.name);
-        request.only.insert(found->second.begin(), found->second.end());
+        requests.push_back(request);
     }
 
     std::vector<characterise::Report> reports;
-    auto tables = characterise::characterise({request}, config.workers, reports).front();
+    auto results = characterise::characterise(requests, config.workers, reports);
 
     std::vector<OffgridCheck> checks;
     nlohmann::json out = nlohmann::json::array();
-    bool failed = false;
     for (const auto& entry : entries) {
-        const auto& index = request.indices.at(entry.arc);
+        std::size_t k = std::find(cells.begin(), cells.end(), entry.cell) - cells.begin();
+        const auto& index = requests[k].indices.at(entry.arc);
         OffgridCheck check;
+        check.cell = entry.cell;
         check.arc = entry.arc;
         check.table = entry.table.name;
         check.clock_ns = entry.clock_ns;
         check.data_ns = entry.data_ns;
-        check.direct_ps = 1e3 * searched_value(tables, entry.arc, entry.table.name, position(index.index_1, entry.clock_ns),
+        check.direct_ps = 1e3 * searched_value(results[k], entry.arc, entry.table.name,
+                                               position(index.index_1, entry.clock_ns),
                                                position(index.index_2, entry.data_ns));
         check.interpolated_ps = 1e3 * grid::interpolate(entry.table, entry.clock_ns, entry.data_ns);
         checks.push_back(check);
-        failed = failed || !check.passed();
-        std::printf("off-grid %s %s at %.5f / %.5f ns: searched %.2f ps, library %.2f ps, miss %+.2f ps%s\n",
-                    check.arc.c_str(), check.table.c_str(), check.clock_ns, check.data_ns, check.direct_ps,
-                    check.interpolated_ps, check.miss_ps(), check.passed() ? "" : "  MISSED");
-        out.push_back({{"arc", check.arc},
+        std::printf("off-grid %s %s %s at %.5f / %.5f ns: searched %.2f ps, library %.2f ps, miss %+.2f ps%s\n",
+                    check.cell.c_str(), check.arc.c_str(), check.table.c_str(), check.clock_ns, check.data_ns,
+                    check.direct_ps, check.interpolated_ps, check.miss_ps(), check.passed() ? "" : "  MISSED");
+        out.push_back({{"cell", check.cell},
+                       {"arc", check.arc},
                        {"table", check.table},
                        {"related_pin_transition_ns", check.clock_ns},
                        {"constrained_pin_transition_ns", check.data_ns},
@@ -231,9 +232,28 @@ std::vector<OffgridCheck> run_offgrid(const Paths& paths, const RunConfig& confi
     }
     std::fflush(stdout);
     fs::create_directories(paths.build() + "/reports");
-    std::ofstream(paths.report("offgrid." + corner.name + ".json")) << out.dump(2) << "\n";
-    if (failed)
-        fail("the off-grid check missed " + library + " by more than 4 ps (build/reports/offgrid." + corner.name + ".json)");
+    std::ofstream(paths.report(report_name + ".json")) << out.dump(2) << "\n";
+    return checks;
+}
+
+std::vector<OffgridCheck> run_offgrid(const Paths& paths, const RunConfig& config, const OffgridConfig& offgrid)
+{
+    std::string library = paths.root + "/" + offgrid.library;
+    std::vector<OffgridEntry> entries;
+    for (const auto& arc : offgrid.arcs)
+        for (const char* name : {"rise_constraint", "fall_constraint"}) {
+            Table table = library_table(library, offgrid.cell, arc, name);
+            if (table.index_2.empty())
+                fail(library + ": " + arc + " " + name + " has one axis; the off-grid check needs two");
+            for (const auto& pair : offgrid.pairs)
+                entries.push_back({offgrid.cell, arc, table, index_slew(table.index_1, pair.clock),
+                                   index_slew(table.index_2, pair.data)});
+        }
+    auto checks = search_offgrid(paths, config, offgrid.corner, entries, "offgrid." + offgrid.corner);
+    for (const auto& check : checks)
+        if (!check.passed())
+            fail("the off-grid check missed " + library + " by more than 4 ps (build/reports/offgrid." + offgrid.corner +
+                 ".json)");
     return checks;
 }
 

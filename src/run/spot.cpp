@@ -16,6 +16,8 @@
 #include "core/tables.hpp"
 #include "core/text.hpp"
 #include "liberty/parser.hpp"
+#include "characterise/grid.hpp"
+#include "run/offgrid.hpp"
 #include "run/steps.hpp"
 #include "stress/stress.hpp"
 
@@ -64,16 +66,16 @@ std::string text_field(const toml::table& table, const char* key, const std::str
     return *value;
 }
 
-std::pair<std::size_t, std::size_t> index_field(const toml::table& table, const std::string& where)
+const std::set<std::string>& index_variables()
 {
-    auto* list = table["index"].as_array();
-    if (!list || list->size() != 2)
-        fail(where + ": 'index' must be a list of two table positions");
-    auto first = (*list)[0].value<std::int64_t>();
-    auto second = (*list)[1].value<std::int64_t>();
-    if (!first || !second || *first < 0 || *second < 0)
-        fail(where + ": 'index' must hold two positions from 0");
-    return {static_cast<std::size_t>(*first), static_cast<std::size_t>(*second)};
+    static const std::set<std::string> names = {"input_net_transition", "total_output_net_capacitance",
+                                                "related_pin_transition", "constrained_pin_transition"};
+    return names;
+}
+
+std::string line_of(const std::string& path, const toml::node& node)
+{
+    return node.source().begin ? path + ":" + std::to_string(node.source().begin.line) : path;
 }
 
 void check_keys(const toml::table& table, const std::set<std::string>& known, const std::string& where)
@@ -83,13 +85,29 @@ void check_keys(const toml::table& table, const std::set<std::string>& known, co
             fail(where + ": unknown key '" + std::string(key.str()) + "'");
 }
 
-SpotPoint read_point(const toml::table& table, const std::string& where)
+// cell, arc and table, and the value of each index variable the point names; other keys are the caller's
+SpotPoint read_point(const toml::table& table, const std::string& path, const std::set<std::string>& others)
 {
     SpotPoint point;
-    point.cell = text_field(table, "cell", where);
-    point.arc = text_field(table, "arc", where);
-    point.table = text_field(table, "table", where);
-    std::tie(point.index_1, point.index_2) = index_field(table, where);
+    point.where = line_of(path, table);
+    point.cell = text_field(table, "cell", point.where);
+    point.arc = text_field(table, "arc", point.where);
+    point.table = text_field(table, "table", point.where);
+    for (const auto& [key, node] : table) {
+        std::string name(key.str());
+        if (name == "cell" || name == "arc" || name == "table" || others.count(name))
+            continue;
+        if (!index_variables().count(name))
+            fail(line_of(path, node) + ": unknown key '" + name + "'; a point is named by the Liberty variables of its "
+                 "table's index");
+        auto value = node.value<double>();
+        if (!value || !std::isfinite(*value) || *value < 0)
+            fail(line_of(path, node) + ": " + name + " must be a number from 0, in ns or pF");
+        point.at.push_back({name, *value});
+    }
+    if (point.at.empty())
+        fail(point.where + ": the point names no value of its table's index");
+    std::sort(point.at.begin(), point.at.end());
     return point;
 }
 
@@ -102,12 +120,10 @@ double table_value(const CellTables& tables, const SpotPoint& point)
         const Table* table = arc.find(point.table);
         if (!table)
             break;
-        bool two_axes = !table->index_2.empty();
-        std::size_t row = two_axes ? point.index_1 : 0;
-        std::size_t column = two_axes ? point.index_2 : point.index_1;
-        if (row >= table->values.size() || column >= table->values[row].size() || (!two_axes && point.index_2 != 0))
-            fail(point.label() + " lies outside the characterised table");
-        double value = table->values[row][column];
+        auto [row, column] = point_position(*table, point);
+        if (table->index_2.empty())
+            std::swap(row, column);
+        double value = table->values.at(row).at(column);
         if (!std::isfinite(value))
             fail(point.label() + " has no characterised value");
         return value * 1e3;
@@ -132,7 +148,55 @@ void write_spot_report(const std::string& path, const std::vector<SpotCheck>& ch
 
 std::string SpotPoint::label() const
 {
-    return cell + " " + arc + " " + table + " [" + std::to_string(index_1) + "][" + std::to_string(index_2) + "]";
+    std::string values;
+    for (const auto& [name, value] : at) {
+        char text[40];
+        std::snprintf(text, sizeof text, "%.9g", value);
+        values += (values.empty() ? " at " : ", ") + name + " " + text;
+    }
+    return cell + " " + arc + " " + table + values;
+}
+
+std::pair<double, double> point_values(const Table& table, const SpotPoint& point)
+{
+    if (table.index_1_variable.empty() || (!table.index_2.empty() && table.index_2_variable.empty()))
+        fail(point.where + ": " + point.label() + ": the table names no variables for its index");
+    std::vector<std::string> variables{table.index_1_variable};
+    if (!table.index_2.empty())
+        variables.push_back(table.index_2_variable);
+    for (const auto& [name, value] : point.at)
+        if (std::find(variables.begin(), variables.end(), name) == variables.end())
+            fail(point.where + ": " + point.label() + ": " + name + " is not a variable of the table's index");
+    std::vector<double> values;
+    for (const auto& variable : variables) {
+        auto found = std::find_if(point.at.begin(), point.at.end(), [&](const auto& entry) { return entry.first == variable; });
+        if (found == point.at.end())
+            fail(point.where + ": " + point.label() + ": no value of " + variable);
+        values.push_back(found->second);
+    }
+    return {values[0], values.size() > 1 ? values[1] : 0.0};
+}
+
+std::pair<std::size_t, std::size_t> point_position(const Table& table, const SpotPoint& point)
+{
+    auto [x1, x2] = point_values(table, point);
+    auto find = [&](const std::vector<double>& index, double value, const std::string& variable) {
+        for (std::size_t k = 0; k < index.size(); ++k)
+            if (std::abs(index[k] - value) <= 1e-9)
+                return k;
+        std::string values;
+        for (double entry : index) {
+            char text[40];
+            std::snprintf(text, sizeof text, "%.9g", entry);
+            values += (values.empty() ? "" : ", ") + std::string(text);
+        }
+        char text[40];
+        std::snprintf(text, sizeof text, "%.9g", value);
+        fail(point.where + ": " + variable + " " + text + " of " + point.label() + " is not on the index (" + values + ")");
+    };
+    std::size_t i = find(table.index_1, x1, table.index_1_variable);
+    std::size_t j = table.index_2.empty() ? 0 : find(table.index_2, x2, table.index_2_variable);
+    return {i, j};
 }
 
 SpotConfig read_spot(const std::string& config_path)
@@ -142,7 +206,7 @@ SpotConfig read_spot(const std::string& config_path)
     if (!table)
         fail(config_path + ": no [spot] table");
     std::string where = config_path + " [spot]";
-    check_keys(*table, {"corner", "age", "library", "errors", "point"}, where);
+    check_keys(*table, {"corner", "age", "library", "errors", "point", "offgrid"}, where);
 
     SpotConfig spot;
     spot.corner = text_field(*table, "corner", where);
@@ -156,8 +220,40 @@ SpotConfig read_spot(const std::string& config_path)
         auto* entry = node.as_table();
         if (!entry)
             fail(where + ": every point must be a [[spot.point]] table");
-        check_keys(*entry, {"cell", "arc", "table", "index"}, where + " point");
-        spot.points.push_back(read_point(*entry, where + " point"));
+        spot.points.push_back(read_point(*entry, config_path, {}));
+    }
+    if (table->contains("offgrid")) {
+        auto* entries = (*table)["offgrid"].as_array();
+        if (!entries || entries->empty())
+            fail(where + ": offgrid must be [[spot.offgrid]] tables");
+        for (const auto& node : *entries) {
+            auto* entry = node.as_table();
+            if (!entry)
+                fail(where + ": every off-grid point must be a [[spot.offgrid]] table");
+            SpotOffgrid out;
+            out.where = line_of(config_path, *entry);
+            check_keys(*entry, {"cell", "arc", "tables", "related_pin_transition", "constrained_pin_transition"},
+                       out.where);
+            out.cell = text_field(*entry, "cell", out.where);
+            out.arc = text_field(*entry, "arc", out.where);
+            auto* tables = (*entry)["tables"].as_array();
+            if (!tables || tables->empty())
+                fail(out.where + ": 'tables' must list rise_constraint or fall_constraint");
+            for (const auto& name : *tables) {
+                auto text = name.value<std::string>();
+                if (!text || (*text != "rise_constraint" && *text != "fall_constraint"))
+                    fail(line_of(config_path, name) + ": a table must be rise_constraint or fall_constraint");
+                out.tables.push_back(*text);
+            }
+            for (auto [key, value] : {std::pair<const char*, double*>{"related_pin_transition", &out.related_ns},
+                                      {"constrained_pin_transition", &out.constrained_ns}}) {
+                auto number = (*entry)[key].value<double>();
+                if (!number || !std::isfinite(*number) || *number <= 0)
+                    fail(out.where + ": " + key + " must be a slew above 0, in ns");
+                *value = *number;
+            }
+            spot.offgrid.push_back(out);
+        }
     }
     return spot;
 }
@@ -205,6 +301,18 @@ Table library_table(const std::string& path, const std::string& cell_name, const
                     fail(path + ": " + label + " has no values or no index_1");
                 Table out;
                 out.name = table_name;
+                if (group->args.empty())
+                    fail(path + ":" + std::to_string(group->line) + ": " + label + " names no template");
+                for (const auto* lu : library.find_groups("lu_table_template"))
+                    if (!lu->args.empty() && lu->args.front() == group->args.front()) {
+                        if (const auto* variable = lu->find_simple("variable_1"))
+                            out.index_1_variable = variable->value;
+                        if (const auto* variable = lu->find_simple("variable_2"))
+                            out.index_2_variable = variable->value;
+                    }
+                if (out.index_1_variable.empty())
+                    fail(path + ":" + std::to_string(group->line) + ": " + label + ": no template " +
+                         group->args.front() + " with variable_1");
                 out.index_1 = liberty::number_list(*index_1, path);
                 if (index_2)
                     out.index_2 = liberty::number_list(*index_2, path);
@@ -229,12 +337,43 @@ Table library_table(const std::string& path, const std::string& cell_name, const
 double library_value(const std::string& path, const SpotPoint& point)
 {
     Table table = library_table(path, point.cell, point.arc, point.table);
-    bool two_axes = !table.index_2.empty();
-    std::size_t row = two_axes ? point.index_1 : 0;
-    std::size_t column = two_axes ? point.index_2 : point.index_1;
-    if (row >= table.values.size() || column >= table.values[row].size() || (!two_axes && point.index_2 != 0))
-        fail(path + ": " + point.label() + " lies outside the table");
-    return table.values[row][column] * 1e3;
+    auto [row, column] = point_position(table, point);
+    if (table.index_2.empty())
+        std::swap(row, column);
+    return table.values.at(row).at(column) * 1e3;
+}
+
+std::vector<OffgridEntry> spot_offgrid_entries(const std::string& root, const std::string& library,
+                                               const std::string& corner, const std::vector<SpotOffgrid>& offgrid)
+{
+    std::vector<OffgridEntry> out;
+    for (const auto& point : offgrid) {
+        std::string grid_path = grid::grid_path(root, point.cell, corner);
+        std::vector<grid::Index> indices;
+        if (std::filesystem::exists(grid_path)) {
+            auto file = grid::read_grid_file(grid_path);
+            if (file.groups.count(point.arc))
+                indices.push_back(file.groups.at(point.arc));
+        }
+        for (const auto& name : point.tables) {
+            Table table = library_table(library, point.cell, point.arc, name);
+            if (table.index_2.empty() || table.index_1_variable != "related_pin_transition" ||
+                table.index_2_variable != "constrained_pin_transition")
+                fail(point.where + ": " + library + " " + point.arc + " " + name +
+                     " is not a table of related_pin_transition by constrained_pin_transition");
+            std::vector<grid::Index> all = indices;
+            all.push_back({table.index_1, table.index_2});
+            for (const auto& index : all) {
+                char text[120];
+                std::snprintf(text, sizeof text, "%.9g and %.9g ns", point.related_ns, point.constrained_ns);
+                if (!off_grid(index.index_1, point.related_ns) || !off_grid(index.index_2, point.constrained_ns))
+                    fail(point.where + ": " + point.cell + " " + point.arc + " at " + text +
+                         " is on a grid point or an interval's midpoint, where a grid run simulates");
+            }
+            out.push_back({point.cell, point.arc, table, point.related_ns, point.constrained_ns});
+        }
+    }
+    return out;
 }
 
 std::vector<double> read_spot_errors(const std::string& path, const std::vector<SpotPoint>& points)
@@ -248,8 +387,7 @@ std::vector<double> read_spot_errors(const std::string& path, const std::vector<
         auto* entry = node.as_table();
         if (!entry)
             fail(path + ": every point must be a [[point]] table");
-        check_keys(*entry, {"cell", "arc", "table", "index", "fit_error_ps"}, path + " point");
-        SpotPoint read = read_point(*entry, path + " point");
+        SpotPoint read = read_point(*entry, path, {"fit_error_ps"});
         auto error = (*entry)["fit_error_ps"].value<double>();
         if (!error || !std::isfinite(*error))
             fail(path + ": " + read.label() + " has no fit_error_ps");
@@ -270,6 +408,11 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
     if (fresh_corner.age || !aged_corner.age)
         fail(config.path + ": the spot check needs a fresh corner and one of its ages");
     auto errors = read_spot_errors(paths.root + "/" + spot.errors, spot.points);
+    // the off-grid entries are placed before anything runs, so that a slew on the grid fails at once;
+    // the report of an earlier run goes, so that none stands for a run that stopped before them
+    std::filesystem::remove(paths.report("offgrid_spot." + spot.corner + ".json"));
+    auto offgrid_entries = spot_offgrid_entries(
+        paths.root, paths.root + "/" + spot.library + "/" + fresh_corner.name + ".lib", spot.corner, spot.offgrid);
 
     std::vector<std::string> cells;
     for (const auto& point : spot.points)
@@ -289,17 +432,21 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
         prepare_fresh_netlist(paths, spot.corner, cell);
         Job job(cell, spot.corner, 0, paths.netlist(spot.corner, cell));
         job.tables = spot_tables(cell, 0);
-        characterise::Request names;
-        names.root = absolute(paths.root);
-        names.kit = config.kit;
-        names.cell = cell;
-        names.corner = config.corner(spot.corner);
-        names.netlist = absolute(job.netlist);
-        for (const auto& point : spot.points)
-            if (point.cell == cell)
-                for (const auto& name : characterise::entry_points(names, point.arc, point.table, point.index_1,
-                                                                   point.index_2))
-                    job.only.insert(name);
+        characterise::Request names = fresh_request(paths, config, cell, spot.corner);
+        CellTables planned = characterise::planned_tables(names);
+        for (const auto& point : spot.points) {
+            if (point.cell != cell)
+                continue;
+            const Table* table = nullptr;
+            for (const auto& arc : planned.arcs)
+                if (arc.key() == point.arc)
+                    table = arc.find(point.table);
+            if (!table)
+                fail(point.where + ": " + cell + " plans no " + point.arc + " " + point.table);
+            auto [i, j] = point_position(*table, point);
+            for (const auto& name : characterise::entry_points(names, point.arc, point.table, i, j))
+                job.only.insert(name);
+        }
         fresh_jobs.push_back(job);
         if (fresh_only)
             continue;
@@ -352,8 +499,22 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
     }
     if (failed > 0)
         fail("spot check failed at " + std::to_string(failed) + " of " + std::to_string(checks.size()) +
-             " values against " + spot.library);
-    std::cout << "spot check passed at " << checks.size() << " values" << std::endl;
+             " values against " + spot.library + "; the off-grid points were not searched");
+
+    // constraints between the release library's points, fresh, within the off-grid bound
+    std::vector<OffgridCheck> offgrid_checks;
+    if (!spot.offgrid.empty())
+        offgrid_checks = search_offgrid(paths, config, spot.corner, offgrid_entries, "offgrid_spot." + spot.corner);
+
+    int missed = 0;
+    for (const auto& check : offgrid_checks)
+        missed += check.passed() ? 0 : 1;
+    if (missed > 0)
+        fail("spot check failed at the off-grid points: " + std::to_string(missed) + " of " +
+             std::to_string(offgrid_checks.size()) + " miss " + spot.library + " by more than 4 ps (build/reports/offgrid_spot." +
+             spot.corner + ".json)");
+    std::cout << "spot check passed at " << checks.size() << " values, and the off-grid check at "
+              << offgrid_checks.size() << std::endl;
 }
 
 void record_spot_errors(const Paths& paths, const RunConfig& config, const SpotConfig& spot)
@@ -366,8 +527,13 @@ void record_spot_errors(const Paths& paths, const RunConfig& config, const SpotC
         double written = library_value(paths.library(aged_corner.name), point);
         double direct = table_value(read_tables(paths.tables(spot.corner, aged_corner.shift_mV, point.cell)), point);
         out << "\n[[point]]\ncell = \"" << point.cell << "\"\narc = \"" << point.arc << "\"\ntable = \"" << point.table
-            << "\"\nindex = [" << point.index_1 << ", " << point.index_2 << "]\nfit_error_ps = "
-            << fixed(written - direct) << "\n";
+            << "\"\n";
+        for (const auto& [name, value] : point.at) {
+            char text[40];
+            std::snprintf(text, sizeof text, "%.9g", value);
+            out << name << " = " << text << "\n";
+        }
+        out << "fit_error_ps = " << fixed(written - direct) << "\n";
     }
     std::string path = paths.root + "/" + spot.errors;
     write_text_file(path, out.str());

@@ -9,15 +9,36 @@
 
 namespace rivet::run {
 
-// one table entry of a cell that the CI sample does not characterise
+// one table entry of a cell that the CI sample does not characterise, named by the values of the
+// table's index variables, so that a refined grid cannot move it
 struct SpotPoint {
     std::string cell;
     std::string arc;                       // Q/RESET_B/clear
     std::string table;                     // cell_fall
-    std::size_t index_1 = 0;
-    std::size_t index_2 = 0;
+    std::vector<std::pair<std::string, double>> at;   // Liberty index variable and value, ns or pF
+    std::string where;                     // file and line the point was read from
 
     std::string label() const;
+};
+
+// the values of the point along index_1 and index_2 of a table, by the table's own variables (0 on
+// index_2 of a one-axis table); a variable the table lacks, one the point leaves out, or an index
+// without variables throws naming where the point was read
+std::pair<double, double> point_values(const Table& table, const SpotPoint& point);
+
+// the positions of the point on the table's index; a value that is not on the index throws naming where
+// the point was read
+std::pair<std::size_t, std::size_t> point_position(const Table& table, const SpotPoint& point);
+
+// a constraint arc of a cell outside the sample, searched fresh at a slew pair between the points of
+// the release library and compared with its bilinear value
+struct SpotOffgrid {
+    std::string cell;
+    std::string arc;                       // SCE/CLK/setup_rising
+    std::vector<std::string> tables;       // rise_constraint, fall_constraint
+    double related_ns = 0;                 // related_pin_transition
+    double constrained_ns = 0;             // constrained_pin_transition
+    std::string where;                     // file and line
 };
 
 // [spot] of a run configuration: the points, the age they are also simulated at, the committed
@@ -28,6 +49,7 @@ struct SpotConfig {
     std::string library;                   // folder of CORNER.lib and CORNER_AGE.lib
     std::string errors;                    // the written aged value less the release's direct run, per point
     std::vector<SpotPoint> points;
+    std::vector<SpotOffgrid> offgrid;      // [[spot.offgrid]]
 };
 
 SpotConfig read_spot(const std::string& config_path);
@@ -48,12 +70,19 @@ struct SpotCheck {
     bool passed() const;
 };
 
-// one table of a written library, with its index; a missing cell, arc or table, or values that do not
-// fill the index, throws
+// one table of a written library, with its index and the variables of its template; a missing cell,
+// arc, table or template, or values that do not fill the index, throws
 Table library_table(const std::string& path, const std::string& cell, const std::string& arc, const std::string& table);
 
-// the entry of a written library at an index point; a missing cell, arc, table or entry throws
+// the entry of a written library at the point, ps; a missing cell, arc, table or entry throws
 double library_value(const std::string& path, const SpotPoint& point);
+
+// the library's table of each off-grid spot entry with its slews; a table on one axis, a slew on the
+// library's index or on the cell's grid file (or at the midpoint of an interval of either, where a grid
+// run judges) throws naming where the entry was read
+struct OffgridEntry;
+std::vector<OffgridEntry> spot_offgrid_entries(const std::string& root, const std::string& library,
+                                               const std::string& corner, const std::vector<SpotOffgrid>& offgrid);
 
 // the fit's error of each point, as recorded from the release run
 std::vector<double> read_spot_errors(const std::string& path, const std::vector<SpotPoint>& points);

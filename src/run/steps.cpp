@@ -106,6 +106,20 @@ void prepare_fresh_netlist(const Paths& paths, const std::string& corner, const 
     fs::copy_file(source, target, fs::copy_options::overwrite_existing);
 }
 
+characterise::Request fresh_request(const Paths& paths, const RunConfig& config, const std::string& cell,
+                                    const std::string& corner)
+{
+    characterise::Request request;
+    request.root = absolute(paths.root);
+    request.kit = config.kit;
+    request.cell = cell;
+    request.corner = config.corner(corner);
+    request.netlist = absolute(paths.netlist(corner, cell));
+    request.runs_folder = absolute(paths.build() + "/runs");
+    request.parts = config.deck_parts;
+    return request;
+}
+
 std::string shift_note(const RunConfig& config, const LibraryCorner& corner)
 {
     char text[100];

@@ -36,6 +36,11 @@ struct Job {
 // the fresh corner simulates the extracted netlist unchanged
 void prepare_fresh_netlist(const Paths& paths, const std::string& corner, const std::string& cell);
 
+// the request of one fresh cell at a corner of the configuration, on its netlist in build/netlists,
+// its runs in build/runs and the configuration's deck parts
+characterise::Request fresh_request(const Paths& paths, const RunConfig& config, const std::string& cell,
+                                    const std::string& corner);
+
 std::string shift_note(const RunConfig& config, const LibraryCorner& corner);
 
 stress::Request stress_request(const Paths& paths, const RunConfig& config, const std::string& cell);

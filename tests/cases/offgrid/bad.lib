@@ -1,4 +1,10 @@
 library ("case") {
+    lu_table_template ("constraint_template_3x3") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("0.0100000000, 0.5000000000, 1.5000000000");
+        index_2("0.0100000000, 0.5000000000, 1.5000000000");
+    }
     cell ("sky130_fd_sc_hd__dfxtp_1") {
         pin ("D") {
             timing () {

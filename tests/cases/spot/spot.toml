@@ -8,4 +8,5 @@ errors = "lib/release/spot_errors.tt_025C_1v80.toml"
 cell = "sky130_fd_sc_hd__dfrtp_4"
 arc = "Q/RESET_B/clear"
 table = "cell_fall"
-index = [1, 2]
+input_net_transition = 0.05
+total_output_net_capacitance = 0.05
