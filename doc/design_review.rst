@@ -253,5 +253,10 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - low
      - The requests of these cases plan on the kit's index (kit_index), whatever grid file the cell has. The cases of the grid step keep planning on the grid files.
      - the unit tests with the four grid files in the tree
+   * - 49
+     - Found by the grid runs of edfxtp_1 (2026-12-21, 08:20 UTC) and sdfxtp_2 (07:43 UTC): at the limit of 8 points an axis, every constraint arc of edfxtp_1 still misses the whole bound, as do the D hold and the SCE setup and hold of sdfxtp_2, so its D and DE setup and hold and its CLK pulse width are left out at tt_025C_1v80 and the cell keeps only CLK to Q. D setup fall misses by -4.66 ps at a 0.3775 ns clock and a 0.1325 ns data slew, because the rule that adds the worst midpoint of each axis first spent four of the five added data points above 0.255 ns and none between 0.01 and 0.255 ns, where the last miss lies. DE setup fall misses by -9.36 ps at 0.75 and 0.75 ns on a kink that runs along the diagonal of the table, where Q kept at its rail stops falling with the clock slew, which no added row or column follows.
+     - high
+     - None in this issue. The limit of 8 points and the order of the added points are the rule of the grid step (Characterisation method, Grid points), which the issue keeps for every cell. Each arc stands on signoff/pending by name with its miss, and the four DE and two SCE spot points were dropped with their arcs. A rule that places points by the worst miss left after them, or a limit set per arc from the measured misses, is a change of the method for a later issue.
+     - the grid report of edfxtp_1; signoff/pending
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -12,11 +12,11 @@
 #include <toml++/toml.hpp>
 
 #include "characterise/characterise.hpp"
+#include "characterise/grid.hpp"
 #include "core/error.hpp"
 #include "core/tables.hpp"
 #include "core/text.hpp"
 #include "liberty/parser.hpp"
-#include "characterise/grid.hpp"
 #include "run/offgrid.hpp"
 #include "run/steps.hpp"
 #include "stress/stress.hpp"
