@@ -359,8 +359,10 @@ Checks of the method
      - tests/test_characterise.cpp
    * - recovery raised to fresh and removal left alone, on unequal pairs in both orders
      - tests/test_age.cpp
-   * - one clear, recovery and removal point of dfrtp_4, fresh and at 10 years, against lib/release
-     - ``rivet-age spot`` in CI; its planted fault
+   * - one clear and removal point of dfrtp_4 and one SCD setup and hold point of sdfxtp_2, fresh and at 10 years, against lib/release
+     - ``rivet-age spot`` in CI
+   * - the push-out rule of every recovery search and the rail rule of every removal search that the dfrtp_4 plan holds
+     - tests/test_characterise.cpp; the planted fault recovery_level
    * - a spot point named by its slews and load found on a refined index and on the library's, and refused off the index, with a variable its table lacks or leaves out, or with a garbled, negative or missing value, naming the file and line
      - tests/test_spot.cpp; the planted fault spot_axes_swapped
    * - an off-grid spot slew refused on an index, on a grid file's index and at a midpoint of either; the interpolation of the release table in the last interval of both axes against a hand calculation
