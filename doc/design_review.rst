@@ -241,7 +241,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 46
      - Raised with the grids of dfrtp_4, sdfxtp_2 and edfxtp_1: the off-grid gate searched only the setup and hold of dfxtp_1. The recovery, removal, SCE and DE tables of the release cells were checked at grid points alone, so a grid that missed between its points would pass CI.
      - medium
-     - CI searches one off-grid point of each of these timing_types, fresh, in the worse side state, at slews that lie on no index of the release library or grid file and at no midpoint of one, and fails when a value lies more than 4 ps from the bilinear value of lib/release.
+     - CI searches one off-grid point of removal_rising of dfrtp_4 and of the SCD setup_rising and hold_rising of sdfxtp_2, fresh, in the worse side state, at slews that lie on no index of the release library or grid file and at no midpoint of one, and fails when a value lies more than 4 ps from the bilinear value of lib/release. The worst of the five values missed by -1.87 ps (spot run of 2026-12-21, 13:20 UTC, against the lib/release of the release run of 2026-12-21). recovery_rising, the SCE tables and the DE tables have no such point, because the grid runs left them out of lib/release, and each stands on signoff/pending with its miss.
      - the off-grid points of the spot check (``[[spot.offgrid]]`` in config/ci.toml); tests/test_spot.cpp (a slew on the grid or at a midpoint refused, the interpolation in the last interval of both axes)
    * - 47
      - Found by the grid run of dfrtp_4 (2026-12-21, 07:43 UTC): recovery_rising misses its midpoint at a 1.25 ns clock and a 0.19375 ns RESET_B slew by -4.96 ps with both axes at 8 points, so the arc is left out at tt_025C_1v80 and no deck plans it. The spot point of recovery then had no table to fill, and the planted fault recovery_level, which only that spot point caught, would have gone uncaught.

@@ -328,7 +328,7 @@ The check extracts, stresses and ages each cell as a run does. It then runs one 
    * - 10 years
      - 0.25 ps, the resolution of an aged search, plus the point's recorded fit error
 
-An ``[[spot.offgrid]]`` entry names a constraint arc of a cell outside the sample, its tables and one pair of related_pin_transition and constrained_pin_transition. Before anything runs, the check refuses a slew that lies on the index of the release library or of the cell's grid file, or at the midpoint of an interval of either, since a grid run simulated those. It then searches each table fresh at that pair, with every side state of the arc and the worse one written, in one set of decks after the spot decks, and compares the value with the bilinear value of the fresh release library within 4 ps, the bound of the off-grid check of the sample (Grid points). A miss fails the check, and every value goes to build/reports/offgrid_spot.tt_025C_1v80.json. The off-grid points are searched only when every spot value has passed. config/ci.toml names no such entry yet, because lib/release still holds dfrtp_4, sdfxtp_2 and edfxtp_1 on the kit's grid.
+An ``[[spot.offgrid]]`` entry names a constraint arc of a cell outside the sample, its tables and one pair of related_pin_transition and constrained_pin_transition. Before anything runs, the check refuses a slew that lies on the index of the release library or of the cell's grid file, or at the midpoint of an interval of either, since a grid run simulated those. It then searches each table fresh at that pair, with every side state of the arc and the worse one written, in one set of decks after the spot decks, and compares the value with the bilinear value of the fresh release library within 4 ps, the bound of the off-grid check of the sample (Grid points). A miss fails the check, and every value goes to build/reports/offgrid_spot.tt_025C_1v80.json. The off-grid points are searched only when every spot value has passed. config/ci.toml names three: removal_rising of dfrtp_4 at a related_pin_transition of 0.0508333 ns and a constrained_pin_transition of 0.0304167 ns, and setup_rising and hold_rising of SCD of sdfxtp_2, rise and fall, at 0.0304167 and 0.0916667 ns. Each pair lies a third into the first interval of both refined axes, where the tables curve most. recovery_rising of dfrtp_4, the SCE tables of sdfxtp_2 and the DE tables of edfxtp_1 have no off-grid point, because their grid runs left them out of lib/release (signoff/pending). In a copy of the tree with the lib/release of the release run of 2026-12-21 (spot run of 2026-12-21, 13:20 UTC, on 4 cores, 2 min 32 s with the spot points), the searched values missed the bilinear value by -1.87 ps for removal and by +1.37 and +0.18 ps for SCD setup rise and fall and -0.22 and +0.06 ps for SCD hold rise and fall.
 
 The fit error of a point is the written 10-year value less the release run's direct value at 47.81 mV. ``rivet-age spot config/ci.toml --record`` writes it from the release run's library and tables in build/, after each release run. Every value goes to build/reports/spot.tt_025C_1v80.json, and a value outside its allowance fails the check and CI with it. The planted fault recovery_level, which judges recovery by the level of Q alone, made this check fail while the spot points held recovery; its command ran ``rivet-age spot config/ci.toml --fresh``, the fresh decks alone, because the fault moves the fresh recovery value. It now runs the unit test of the planned rules of dfrtp_4 (above). A fault on the threshold of the removal rule would not do for the spot check, because it moves no value. Q either holds its low rail or is captured to the high one, and removal_rising at 0.5 and 0.5 ns (then named [1][1]) stayed at 553.65 ps fresh with the rail margin at 1% and at 40% of VDD (trial runs of 2026-12-20). The rail rule's margin is checked on the toy cell instead. A change that moves a spot point runs the release again and commits lib/release with it.
 
