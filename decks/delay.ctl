@@ -1,4 +1,4 @@
-* {{name}}: captures 1 at c3 and 0 at c5
+* {{name}}: {{timed}}
 {{params}}
 reset
 tran {{step}} {{stop}} 0 {{step}}

@@ -480,14 +480,33 @@ TEST_CASE("read_cell reads the dlxtp_1 description and its latch group", "[write
 TEST_CASE("read_cell refuses a latch without its group, a group of the other kind and an unknown enable",
           "[writer]") {
     CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "latch_without_group.toml"), rivet::Error,
-                         Catch::Matchers::MessageMatches(ContainsSubstring("latch_without_group.toml") &&
+                         Catch::Matchers::MessageMatches(ContainsSubstring("latch_without_group.toml:2") &&
                                                          ContainsSubstring("missing key for a latch")));
     CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "flip_flop_with_latch.toml"), rivet::Error,
                          Catch::Matchers::MessageMatches(ContainsSubstring("flip_flop_with_latch.toml") &&
                                                          ContainsSubstring("given for a cell of kind flip_flop")));
     CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "latch_unknown_enable.toml"), rivet::Error,
-                         Catch::Matchers::MessageMatches(ContainsSubstring("latch.enable") &&
+                         Catch::Matchers::MessageMatches(ContainsSubstring("latch_unknown_enable.toml:39") &&
+                                                         ContainsSubstring("latch.enable") &&
                                                          ContainsSubstring("'G' is not a declared pin")));
+    CHECK_THROWS_MATCHES(rivet::read_cell(cases() + "latch_garbled.toml"), rivet::Error,
+                         Catch::Matchers::MessageMatches(ContainsSubstring("latch_garbled.toml:39") &&
+                                                         ContainsSubstring("latch.enable: must be a string")));
+}
+
+TEST_CASE("a latch is written with its latch group and no ff group", "[writer]") {
+    auto cells = sample_cells();
+    auto& cell = cells[0];
+    cell.description.kind = "latch";
+    cell.description.ff = {};
+    cell.description.latch = {"IQ", "IQ_N", "CLK", "D"};
+    const std::string text = rivet::liberty::write_library("sample_lib", sample_kit(), cells);
+
+    CHECK_THAT(text, ContainsSubstring("latch (\"IQ\",\"IQ_N\") {\n"
+                                       "            data_in : \"D\";\n"
+                                       "            enable : \"CLK\";\n"
+                                       "        }"));
+    CHECK_THAT(text, !ContainsSubstring("ff ("));
 }
 
 TEST_CASE("arcs on refined indices of different sizes get a template each and keep their own index", "[writer]") {

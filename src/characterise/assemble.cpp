@@ -44,6 +44,19 @@ CellTables assemble(const Plan& plan, std::map<std::string, double> values, cons
             tables.notes.push_back(note);
     }
 
+    // a latch's D to Q has one side state
+    for (const auto& point : plan.transparent) {
+        check_settled(point.name, values[point.name + ".low"], values[point.name + ".high"],
+                      values[point.name + ".end"], plan.vdd);
+        Arc& arc = find_arc(tables, plan.transparent_arc);
+        for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+            if (!(values[point.name + "." + name] > 0))
+                fail(source + ": " + point.name + "." + name + " is not positive");
+            find_table(arc, name).values[point.i][point.j] = values[point.name + "." + name];
+        }
+        ++report.delay_points;
+    }
+
     // the clear tables hold the slowest side state of each point, table by table
     std::map<std::string, std::vector<const ClearPoint*>> sides;
     for (const auto& point : plan.clears) {

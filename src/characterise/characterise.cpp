@@ -96,7 +96,7 @@ std::vector<PlannedSearch> planned_searches(const Request& request)
     all.only.clear();
     std::vector<PlannedSearch> out;
     for (const auto& point : make_plan(all).searches)
-        out.push_back({point.name, point.rule, point.want, point.read, point.watch, point.preset});
+        out.push_back({point.name, point.rule, point.want, point.read, point.watch, point.edge, point.preset});
     return out;
 }
 
@@ -116,6 +116,9 @@ std::vector<PointEntry> point_entries(const Request& request)
     for (const auto& point : plan.delays)
         for (const auto& table : find_arc(plan.tables, plan.delay_arc).tables)
             out.push_back({point.name, plan.delay_arc, table.name, point.i, point.j});
+    for (const auto& point : plan.transparent)
+        for (const auto& table : find_arc(plan.tables, plan.transparent_arc).tables)
+            out.push_back({point.name, plan.transparent_arc, table.name, point.i, point.j});
     return out;
 }
 
@@ -144,6 +147,10 @@ std::vector<std::string> entry_points(const Request& request, const std::string&
                 names.push_back(point.name);
     if (arc == plan.delay_arc)
         for (const auto& point : plan.delays)
+            if (point.i == index_1 && point.j == index_2)
+                names.push_back(point.name);
+    if (arc == plan.transparent_arc)
+        for (const auto& point : plan.transparent)
             if (point.i == index_1 && point.j == index_2)
                 names.push_back(point.name);
     if (names.empty())
@@ -177,6 +184,8 @@ std::vector<std::pair<std::string, double>> weighted_points(const Plan& plan)
 {
     std::vector<std::pair<std::string, double>> out;
     for (const auto& point : plan.delays)
+        out.push_back({point.name, 1});
+    for (const auto& point : plan.transparent)
         out.push_back({point.name, 1});
     for (const auto& point : plan.clears)
         out.push_back({point.name, 1});

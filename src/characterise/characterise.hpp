@@ -155,13 +155,15 @@ std::string deck_text(const Request& request);
 // names of the search points of a cell, as the deck prints them
 std::vector<std::string> search_names(const Request& request);
 
-// one planned search as its deck runs it: the rule, the level wanted, the read and the end of the
-// watch at offset 0, and the data pins that the preset edge moves, with their preset levels
+// one planned search as its deck runs it: the rule, the level wanted, the timed edge, the read and
+// the end of the watch at offset 0, and the data pins that the preset edge moves, with their preset
+// levels
 struct PlannedSearch {
     std::string name;
     Rule rule = Rule::push_out;
     double want = 0;                       // V
     double read = 0, watch = 0;            // s
+    double edge = 0;                       // s
     std::map<std::string, double> preset;  // V
 };
 

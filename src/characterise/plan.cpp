@@ -37,7 +37,8 @@ std::vector<std::string> table_names(const std::string& timing_type)
         timing_type == "clear")
         return {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
     if (timing_type == "setup_rising" || timing_type == "hold_rising" || timing_type == "recovery_rising" ||
-        timing_type == "removal_rising" || timing_type == "min_pulse_width")
+        timing_type == "removal_rising" || timing_type == "setup_falling" || timing_type == "hold_falling" ||
+        timing_type == "min_pulse_width")
         return {"rise_constraint", "fall_constraint"};
     fail("timing type " + timing_type + " is not characterised yet");
 }
@@ -45,7 +46,7 @@ std::vector<std::string> table_names(const std::string& timing_type)
 std::pair<std::string, std::string> variables(const std::string& timing_type)
 {
     if (timing_type == "setup_rising" || timing_type == "hold_rising" || timing_type == "recovery_rising" ||
-        timing_type == "removal_rising")
+        timing_type == "removal_rising" || timing_type == "setup_falling" || timing_type == "hold_falling")
         return {"related_pin_transition", "constrained_pin_transition"};
     if (timing_type == "min_pulse_width")
         return {"related_pin_transition", ""};
@@ -225,7 +226,7 @@ Plan make_plan(const Request& request)
     Plan plan;
     plan.request = request;
     plan.cell = read_cell(request.root + "/cells/" + request.cell + ".toml");
-    if (plan.cell.kind != "flip_flop")
+    if (plan.cell.kind != "flip_flop" && plan.cell.kind != "latch")
         fail("cell " + request.cell + " is of kind " + plan.cell.kind + ", which is not characterised yet");
 
     std::string kit_path = liberty::kit_liberty_path(request.kit, request.corner.name);
@@ -258,7 +259,13 @@ Plan make_plan(const Request& request)
     plan.tables.shift_mV = request.shift_mV;
     plan.tables.netlist = request.netlist;
     auto subcircuit = spice::read_subcircuit(request.netlist, request.cell);
-    const auto& ff = plan.cell.ff;
+    // a latch is planned as a flip-flop whose clock is its enable and whose next state is its data
+    bool latch = plan.cell.kind == "latch";
+    FlipFlopDescription ff = plan.cell.ff;
+    if (latch) {
+        const auto& group = plan.cell.latch;
+        ff = {group.state, group.state_inverted, group.enable, group.data_in, ""};
+    }
 
     Context context{request, plan, {}, "", read_template(request.root, "search.ctl"),
                     read_template(request.root, "sweep.ctl"), "", 0, {}, {}, "", false};
@@ -288,6 +295,8 @@ Plan make_plan(const Request& request)
             fail(request.cell + ": next_state '" + ff.next_state + "' uses " + name +
                  ", which is neither a data pin nor the state " + ff.state);
     }
+    if (latch && context.data_pins.size() != 1)
+        fail(request.cell + ": a latch is characterised only with one data pin");
     auto is_data = [&](const std::string& pin) {
         return std::find(context.data_pins.begin(), context.data_pins.end(), pin) != context.data_pins.end();
     };
@@ -326,6 +335,19 @@ Plan make_plan(const Request& request)
             for (const auto& side : delay_sides)
                 add_delay(context, delay_index, i, j, side, delay_template);
 
+    // data to output through the open latch
+    for (const auto& arc : plan.tables.arcs) {
+        if (arc.timing_type != "combinational")
+            continue;
+        if (!latch || arc.related_pin != ff.next_state || arc.timing_sense != "positive_unate")
+            fail(request.cell + ": " + arc.key() + " is characterised only as the positive_unate D to Q of a latch");
+        plan.transparent_arc = arc.key();
+        const Table& index = arc.tables.front();
+        for (std::size_t i = 0; i < index.index_1.size(); ++i)
+            for (std::size_t j = 0; j < index.index_2.size(); ++j)
+                add_transparent(context, index, i, j, delay_template);
+    }
+
     // reset to output, at every side state
     std::string clear_template = read_template(request.root, "clear.ctl");
     for (const auto& arc : plan.tables.arcs) {
@@ -344,7 +366,17 @@ Plan make_plan(const Request& request)
 
     // constraints
     for (const auto& arc : plan.tables.arcs) {
-        if (arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising" ||
+        bool closing = arc.timing_type == "setup_falling" || arc.timing_type == "hold_falling";
+        if (closing != latch && (closing || arc.timing_type.find("_rising") != std::string::npos))
+            fail(request.cell + ": " + arc.key() + " does not belong to a " + plan.cell.kind);
+        if (closing) {
+            if (arc.related_pin != ff.clocked_on || !is_data(arc.pin))
+                fail(request.cell + ": " + arc.key() + " is not between the latch's enable and its data pin");
+            for (const auto& table : arc.tables)
+                for (std::size_t i = 0; i < table.index_1.size(); ++i)
+                    for (std::size_t j = 0; j < table.index_2.size(); ++j)
+                        add_latch_setup_hold(context, arc, table, i, j);
+        } else if (arc.timing_type == "setup_rising" || arc.timing_type == "hold_rising" ||
             arc.timing_type == "recovery_rising" || arc.timing_type == "removal_rising") {
             bool on_reset = arc.timing_type == "recovery_rising" || arc.timing_type == "removal_rising";
             if (arc.related_pin != ff.clocked_on || (on_reset ? arc.pin != reset_pin : !is_data(arc.pin)))
@@ -375,6 +407,11 @@ Plan make_plan(const Request& request)
             auto states = arc.pin == reset_pin ? std::vector<SideState>{} : side_states(context, arc);
             for (const auto& table : arc.tables)
                 for (std::size_t i = 0; i < table.index_1.size(); ++i) {
+                    if (latch) {
+                        for (int capture : {1, 0})
+                            add_latch_pulse(context, arc, table, i, capture);
+                        continue;
+                    }
                     if (arc.pin == reset_pin) {
                         add_reset_pulse(context, arc, table, i);
                         continue;

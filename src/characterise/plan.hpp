@@ -152,7 +152,7 @@ struct SearchPoint {
     double want = 0;                       // V at the read time
     bool aged = false;                     // started from a fresh value
     Rule rule = Rule::push_out;
-    double read = 0, watch = 0;            // s, at offset 0
+    double edge = 0, read = 0, watch = 0;  // s, at offset 0
     std::map<std::string, double> preset;  // V
 };
 
@@ -178,6 +178,8 @@ struct Plan {
     CellTables tables;                     // indices filled, values zero
     std::vector<DelayPoint> delays;
     std::string delay_arc;
+    std::vector<DelayPoint> transparent;   // a latch's D to Q
+    std::string transparent_arc;
     std::vector<ClearPoint> clears;
     std::string clear_arc;
     std::vector<SearchPoint> searches;
@@ -258,10 +260,14 @@ Side resolve_side(const Context& context, const SideState& state, const std::str
                   bool named, const std::string& where);
 Plan make_plan(const Request& request);
 
-// the waveforms of a flip-flop's arcs
+// the waveforms of a flip-flop's arcs; a delay point's output rises after rise_edge and falls after
+// fall_edge, and timed names them in its deck
+void add_delay_measures(Context& context, const std::string& name, const Waveform& wave, double stop, double ramp,
+                        double rise_edge, double fall_edge, const std::string& timed, const std::string& delay_template);
 void add_delay(Context& context, const Table& index, std::size_t i, std::size_t j, const Side& side,
                const std::string& delay_template);
 void add_search(Context& context, SearchPoint point, SearchSetup setup);
+std::string search_name(const Arc& arc, const std::string& table, std::size_t i, std::size_t j, int capture);
 void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::size_t i, std::size_t j,
                     const Side& side);
 void add_reset_pulse(Context& context, const Arc& arc, const Table& table, std::size_t i);
@@ -271,6 +277,12 @@ void add_pulse(Context& context, const Arc& arc, const Table& table, std::size_t
                bool named);
 void add_capacitance(Context& context, const PinDescription& pin, const std::string& source, double slew,
                      const std::string& capacitance_template);
+
+// the waveforms of a latch's arcs
+void add_transparent(Context& context, const Table& index, std::size_t i, std::size_t j,
+                     const std::string& delay_template);
+void add_latch_setup_hold(Context& context, const Arc& arc, const Table& table, std::size_t i, std::size_t j);
+void add_latch_pulse(Context& context, const Arc& arc, const Table& table, std::size_t i, int capture);
 
 // the tables of a plan from the measures of its decks, which source names in messages
 CellTables assemble(const Plan& plan, std::map<std::string, double> values, const std::string& source, Report& report);

@@ -13,6 +13,11 @@ Values common_values(const Context& context)
     return {{"output", context.output}, {"half", number(context.plan.vdd / 2)}};
 }
 
+Source data_source(Waveform& wave) { return {wave.d, wave.q, &wave.dlev}; }
+Source reset_source(Waveform& wave) { return {wave.b, wave.s, &wave.blev}; }
+
+}
+
 std::string search_name(const Arc& arc, const std::string& table, std::size_t i, std::size_t j, int capture)
 {
     std::string name = lower(arc.timing_type) + "_" + lower(arc.pin) + "_" + table + "_" + std::to_string(i) + "_" +
@@ -20,9 +25,29 @@ std::string search_name(const Arc& arc, const std::string& table, std::size_t i,
     return capture < 0 ? name : name + "_capture" + std::to_string(capture);
 }
 
-Source data_source(Waveform& wave) { return {wave.d, wave.q, &wave.dlev}; }
-Source reset_source(Waveform& wave) { return {wave.b, wave.s, &wave.blev}; }
-
+void add_delay_measures(Context& context, const std::string& name, const Waveform& wave, double stop, double ramp,
+                        double rise_edge, double fall_edge, const std::string& timed, const std::string& delay_template)
+{
+    const auto& kit = context.plan.kit;
+    double vdd = context.plan.vdd;
+    Values values = common_values(context);
+    values["name"] = name;
+    values["timed"] = timed;
+    values["params"] = context.params(wave);
+    values["step"] = number(step_cap);
+    values["stop"] = number(stop);
+    values["end"] = number(stop - context.timing.margin(0.05));
+    values["before_rise"] = number(rise_edge - ramp / 2);
+    values["before_fall"] = number(fall_edge - ramp / 2);
+    values["rise_edge"] = number(rise_edge);
+    values["fall_edge"] = number(fall_edge);
+    values["rise_low"] = number(vdd * kit.slew_lower_threshold_pct_rise / 100);
+    values["rise_high"] = number(vdd * kit.slew_upper_threshold_pct_rise / 100);
+    values["fall_low"] = number(vdd * kit.slew_lower_threshold_pct_fall / 100);
+    values["fall_high"] = number(vdd * kit.slew_upper_threshold_pct_fall / 100);
+    context.control += fill(delay_template, values, "decks/delay.ctl") + "\n";
+    for (const char* suffix : {".low", ".high", ".end", ".cell_rise", ".rise_transition", ".cell_fall", ".fall_transition"})
+        context.plan.expected.push_back(name + suffix);
 }
 
 void add_delay(Context& context, const Table& index, std::size_t i, std::size_t j, const Side& side,
@@ -62,24 +87,8 @@ void add_delay(Context& context, const Table& index, std::size_t i, std::size_t 
     wave.park(stop, stop, ramp);
     wave.check(0, point.name);
 
-    double vdd = context.plan.vdd;
-    Values values = common_values(context);
-    values["name"] = point.name;
-    values["params"] = context.params(wave);
-    values["step"] = number(step_cap);
-    values["stop"] = number(stop);
-    values["end"] = number(stop - timing.margin(0.05));
-    values["before_rise"] = number(wave.c[2] - ramp / 2);
-    values["before_fall"] = number(wave.c[4] - ramp / 2);
-    values["rise_edge"] = number(wave.c[2]);
-    values["fall_edge"] = number(wave.c[4]);
-    values["rise_low"] = number(vdd * kit.slew_lower_threshold_pct_rise / 100);
-    values["rise_high"] = number(vdd * kit.slew_upper_threshold_pct_rise / 100);
-    values["fall_low"] = number(vdd * kit.slew_lower_threshold_pct_fall / 100);
-    values["fall_high"] = number(vdd * kit.slew_upper_threshold_pct_fall / 100);
-    context.control += fill(delay_template, values, "decks/delay.ctl") + "\n";
-    for (const char* suffix : {".low", ".high", ".end", ".cell_rise", ".rise_transition", ".cell_fall", ".fall_transition"})
-        context.plan.expected.push_back(point.name + suffix);
+    add_delay_measures(context, point.name, wave, stop, ramp, wave.c[2], wave.c[4], "captures 1 at c3 and 0 at c5",
+                       delay_template);
     context.plan.delays.push_back(point);
 }
 
@@ -97,6 +106,7 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
         watch = setup.read + context.request.corner.time_scale * rail_watch;
         setup.stop = std::max(setup.stop, watch + context.timing.margin(0.05));
     }
+    point.edge = setup.edge;
     point.read = setup.read;
     point.watch = watch;
     double park_ramp = std::max({setup.wave.r[0], setup.wave.q[0], setup.wave.q[1], setup.wave.r[2]});

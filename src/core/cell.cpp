@@ -334,8 +334,9 @@ LatchDescription DescriptionReader::read_latch(const toml::table& table,
 void DescriptionReader::read_state(const toml::table& document, const char* group,
                                    const std::string& kind, CellDescription& cell) const {
     const toml::node* node = document.get(group);
+    // a missing group is placed at the kind that asks for it
     if (cell.kind == kind && !node)
-        reject(document, group, "missing key for a " + kind);
+        reject(*document.get("kind"), group, "missing key for a " + kind);
     if (!node)
         return;
     if (cell.kind != kind)

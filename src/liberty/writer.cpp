@@ -119,7 +119,7 @@ void check_cell(const LibraryCell& cell, const KitConditions& kit) {
         fail(owner + ": tables belong to cell " + cell.tables.cell);
     if (!std::isfinite(cell.area) || cell.area <= 0)
         fail(owner + ": area " + number(cell.area) + " is not a positive number");
-    if (description.kind != "flip_flop" && description.kind != "combinational")
+    if (description.kind != "flip_flop" && description.kind != "latch" && description.kind != "combinational")
         fail(owner + ": kind '" + description.kind + "' cannot be written");
 
     for (const PgPinDescription& pg_pin : description.pg_pins) {
@@ -316,6 +316,13 @@ void write_cell(TextWriter& out, const LibraryCell& cell) {
             out.simple(3, "clear", in_quotes(ff.clear));
         out.simple(3, "clocked_on", in_quotes(ff.clocked_on));
         out.simple(3, "next_state", in_quotes(ff.next_state));
+        out.line(2, "}");
+    }
+    if (description.kind == "latch") {
+        const LatchDescription& latch = description.latch;
+        out.line(2, "latch (" + in_quotes(latch.state) + "," + in_quotes(latch.state_inverted) + ") {");
+        out.simple(3, "data_in", in_quotes(latch.data_in));
+        out.simple(3, "enable", in_quotes(latch.enable));
         out.line(2, "}");
     }
 
