@@ -258,5 +258,15 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - high
      - None in this issue. The limit of 8 points and the order of the added points are the rule of the grid step (Characterisation method, Grid points), which the issue keeps for every cell. Each arc stands on signoff/pending by name with its miss, and the four DE and two SCE spot points were dropped with their arcs. A rule that places points by the worst miss left after them, or a limit set per arc from the measured misses, is a change of the method for a later issue.
      - the grid report of edfxtp_1; signoff/pending
+   * - 50
+     - Found by a direct run of the dlxtp_1 GATE pulse (tests/test_latch.cpp, 2026-12-21, 14:31 UTC): the case asked that a pulse 0.5 ps narrower than the searched one fail to leave Q holding the new value. At 0.01 ns the narrower pulse of 177.65 ps still holds the 1, and it fails only by its delay, 10.4% over that of a wide pulse, because the push-out of the criterion binds before the holding does.
+     - low
+     - None. The pulse criterion is the one asked for (the narrowest pulse that passes D, holds it and delays GATE to Q by at most 10% more than a wide pulse), and the test checks that the narrower pulse fails it. The holding case stays in as a listed miss (CHECK_NOFAIL).
+     - tests/test_latch.cpp; signoff/pending (plan:check:latch-pulse-hold)
+   * - 51
+     - Found by trial runs of dlxtp_1 (2026-12-21, 14:15 UTC on the kit's index, 14:38 UTC on the refined grid): the latch's setup and hold boundaries move with the shift in a way that the aged searches and the fit do not follow. At a 1.0 ns GATE and a 0.75 ns D slew the hold fall is 57.82, 56.76, 62.79 and 64.57 ps at 0, 20, 60 and 80 mV (each searched over the whole range), so the 80 mV search, bracketed on the line through the 20 mV increment, moved its bracket twice and stopped. At 0.5 and 0.5 ns on the kit's index the setup fall is 13.81, 17.24, 14.58, 14.78 and 15.10 ps at 0, 20, 47.81, 60 and 80 mV (the 0 and 20 mV values confirmed by sweeps of 0.5 ps steps), and the fit missed the direct 10-year increment by 2.02 ps against 1 ps.
+     - high
+     - None in this change: dlxtp_1 stays out of config/release.toml and lib/release. A later change must bracket an aged latch search from the nearest shift already run, or fall back to the whole range when its bracket misses, and must judge whether a quadratic through zero can hold a boundary that first falls and then rises with the shift.
+     - the trial runs named here; signoff/pending (plan:cell:sky130_fd_sc_hd__dlxtp_1)
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -153,6 +153,8 @@ Delay and slew
 
 One transient per index pair of input slew and load captures a 1 and then a 0. The flip-flop first captures a 0, the data rises after the falling clock edge, the second rising edge is timed for cell_rise and rise_transition, the data falls, and the third rising edge is timed for cell_fall and fall_transition. Delays run from the clock's 50% point to the output's, and transitions between the 20% and 80% points. The output must sit within 10% of its rail before each timed edge and at the end, or the run stops. The last phase runs 0.5 ns (times time_scale) past the settling allowance, because the fall of dfrtp_4 at 10 ps and 0.5 fF takes 465 ps to its 50% point and was still at 0.92 V at the end of the shorter phase (release run of 2026-12-20, first attempt). The fresh dfxtp_1 library is unchanged by it.
 
+The latch dlxtp_1 times GATE to Q (rising_edge) with the same transient, GATE in the place of the clock. D moves while GATE is low, so that each rising GATE edge passes a new value. Its D to Q arc (combinational, positive_unate) has a transient of its own: GATE rises once and stays high, D rises and then falls with the point's slew, and the delays run from the D edge's 50% point. Q is given 1 ns (times time_scale) past the settling allowance before it is checked at its high rail, because its rise at a 10 ps slew and 61 fF was still at 1.55 V without it (trial run of 2026-12-21, 14:16 UTC).
+
 Clear
 -----
 
@@ -233,6 +235,20 @@ The rail rule watches past the read because a master that resolves late can move
      - D is high, Q captured high and CLK low for 1 ns (times time_scale), then a low reset pulse of width off, after which Q must be low at the read
      - level
      - as the clock pulse
+   * - setup_falling (dlxtp_1)
+     - GATE is high and Q follows D at its old value, D moves at a fixed time, and GATE falls off after it, after which Q must hold the new value
+     - push-out, with the delay timed from the D edge
+     - GATE and D half-ramps plus 1 ns, and minus the half-ramps and 0.5 ns
+   * - hold_falling (dlxtp_1)
+     - GATE is high and Q follows D at its old value, GATE falls at a fixed time, and D moves off after it
+     - rail, watched from the GATE fall
+     - half-ramps plus 0.5 ns, and minus half-ramps and 1 ns
+   * - min_pulse_width (GATE), rise_constraint
+     - GATE opens and shuts on the old D, D moves while GATE is low, and a high pulse of width off must pass the new value to Q
+     - push-out, with the delay timed from the GATE rise
+     - as the clock pulse
+
+The latch's constraints act on the closing edge of GATE, and its index_1 is the GATE slew and its index_2 the D slew. Setup keeps the D edge fixed and moves the GATE fall, so that the D to Q delay is timed from a fixed edge, and hold keeps the GATE fall fixed and moves the D edge. The latch hold is judged by the rail rule, as the second review of the plan asked (case 2), because Q can cross half the supply and recover before the read. On the fixture netlist of dlxtp_1 at tt_025C_1v80 (kit's index, trial runs of 2026-12-21 about 14:05 UTC), the rail rule placed the hold of a rising D 1.87 ps later than the level rule at 0.01 ns slews and 3.57 ps later at 1.5 ns slews, where the review had measured 1.9 and 3.7 ps. The GATE pulse is searched with a 1 and with a 0 passed, and the table holds the wider. At 0.01 ns its boundary is set by the push-out: a pulse 0.5 ps narrower than the searched 178.15 ps still leaves Q holding the 1, with a delay 10.4% over that of a wide pulse (tests/test_latch.cpp).
 
 Recovery and removal are timed like setup and hold, with RESET_B as the constrained pin. Their index_1 is the CLK slew and their index_2 the RESET_B slew. A removal offset fails when the capture sets Q against the reset. The RESET_B pulse width is the narrowest low pulse that clears Q from high and leaves it low.
 
@@ -249,8 +265,7 @@ Rules for parts not built yet
 
 These rules come from the second review of the plan and apply when their parts are built.
 
-* Latch hold_falling (dlxtp_1): an offset fails when Q leaves its held rail by more than 10% of VDD at any time after GATE falls, read as the minimum or maximum of Q over that window.
-* This and the disabling GATE edge of dlclkp_2 are to be judged by the rail rule of Constraint criteria, whose window runs from the related edge to 2 ns (times time_scale) past the read time.
+* The disabling GATE edge of dlclkp_2 is to be judged by the rail rule of Constraint criteria, whose window runs from the related edge to 2 ns (times time_scale) past the read time, as the latch hold of dlxtp_1 is.
 * SDF: every IOPATH value, per instance and edge, is compared at every corner and age with the delay that OpenSTA computes from the same Liberty before read_sdf, within 1 ps.
 
 Fit
