@@ -144,7 +144,7 @@ After the last round every midpoint of the present grid is judged against the wh
 
 The grid run of dfxtp_1 at tt_025C_1v80 of 2026-12-21, 03:00 UTC (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80") took 13.7 min on 6 workers and 4,533 s of ngspice in six rounds. The CLK to Q tables keep the kit's 7 by 7 index, since every midpoint held its half bound (worst 8.08 ps on cell_fall, within 2.5% of the value). setup_rising and hold_rising reached 8 by 8. Their worst midpoint misses fell from 25.18, 17.14, 16.74 and 15.16 ps on the kit's index (setup rise and fall, hold rise and fall) to 2.83, 3.06, 2.14 and 2.77 ps. The CLK pulse width reached 8 points, and its fall_constraint still misses by 6.34 ps at 0.163125 ns, between 0.1325 and 0.19375 ns. From 0.19375 ns up both pulse widths are the narrowest full-swing pulse of the clock's ramp (0.3239 ns at 0.19375 ns, 2.501 ns at 1.5 ns), and below it the cell's own, so the table has a kink in that interval that halving does not remove. min_pulse_width is therefore left out of the dfxtp_1 library at tt_025C_1v80 and stands on signoff/pending with that miss.
 
-The grid runs of dfrtp_4 (07:43 UTC, 61.8 min on 3 workers, 10,800 s of ngspice) and edfxtp_1 (08:20 UTC, 89.2 min on 5 workers, 26,338 s) of 2026-12-21 refined every constraint axis to the limit of 8 points (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80"). CLK to Q kept the kit's 7 by 7 index in both, and the clear arc of dfrtp_4 reached 9 by 9, its worst midpoint falling from 20.03 to 6.46 ps, within 5% of the value. The D setup and hold and the removal of dfrtp_4 hold the whole bound, their worst misses falling from between 16.30 and 25.85 ps on the kit's index to between 2.39 and 3.95 ps. Its recovery_rising still misses by -4.96 ps (43.96 ps on the kit's index), and its two pulse widths by -8.78 and -4.88 ps, so those three arcs are left out. edfxtp_1 keeps no constraint arc: D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and the CLK pulse width by -7.32 ps (design review row 49). The edfxtp_1 searches took 8,965 transients in the last round against 3,035 for dfrtp_4, because every DE entry is searched in both of its side states from the whole range. The grid run of sdfxtp_2 (07:43 UTC, 159.0 min on 3 workers, 28,370 s, report "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80") kept CLK to Q on the kit's index and brought D setup and SCD setup and hold within the bound (worst 3.72 ps, against 16.22 to 24.89 ps on the kit's index). Its D hold (-4.13 ps), SCE setup (-7.12 ps) and hold (-5.63 ps) and CLK pulse width (-4.15 ps) still miss and are left out.
+The grid runs of dfrtp_4 (07:43 UTC, 61.8 min on 3 workers, 10,800 s of ngspice) and edfxtp_1 (08:20 UTC, 89.2 min on 5 workers, 26,338 s) of 2026-12-21 refined every constraint axis to the limit of 8 points (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80"). CLK to Q kept the kit's 7 by 7 index in both, and the clear arc of dfrtp_4 reached 9 by 9, its worst midpoint falling from 20.03 to 6.46 ps, within 5% of the value. The D setup and hold and the removal of dfrtp_4 hold the whole bound, their worst misses falling from between 16.30 and 25.85 ps on the kit's index to between 2.39 and 3.95 ps. Its recovery_rising still misses by -4.96 ps (43.96 ps on the kit's index), and its two pulse widths by -8.78 and -4.88 ps, so those three arcs are left out. edfxtp_1 keeps no constraint arc: D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and the CLK pulse width by -7.32 ps (design review row 49). The edfxtp_1 searches took 8,965 transients in the last round against 3,035 for dfrtp_4, because every DE entry is searched in both of its side states from the whole range. The grid run of sdfxtp_2 (07:43 UTC, 159.0 min on 3 workers, 28,370 s, report "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80") kept CLK to Q on the kit's index and brought D setup and SCD setup and hold within the bound (worst 3.72 ps, against 16.22 to 24.89 ps on the kit's index). Its D hold (-4.13 ps), SCE setup (-7.12 ps) and hold (-5.63 ps) and CLK pulse width (-4.15 ps) still miss and are left out. The grid run of the latch dlxtp_1 (14:28 UTC, 8.1 min on 5 workers, 2,263 s, report "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80") kept both delay arcs on the kit's 7 by 7 index and brought hold_falling to 8 by 8 within the bound. Its setup_falling (-4.04 ps) and GATE pulse width (-4.63 ps) still miss and are left out.
 
 The midpoints that refine a grid do not test it. The CI sample therefore searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs placed on the written index, both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. A grid cell whose two axes miss with opposite signs cannot pass by cancelling at unequal fractions. Each value is compared with the bilinear value of build/lib/tt_025C_1v80.lib within 4 ps, and a miss fails the run (``[offgrid]`` in config/ci.toml, report build/reports/offgrid.tt_025C_1v80.json).
 
