@@ -268,5 +268,10 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - high
      - None in this change: dlxtp_1 stays out of config/release.toml and lib/release. A later change must bracket an aged latch search from the nearest shift already run, or fall back to the whole range when its bracket misses, and must judge whether a quadratic through zero can hold a boundary that first falls and then rises with the shift.
      - the trial runs named here; signoff/pending (plan:cell:sky130_fd_sc_hd__dlxtp_1)
+   * - 52
+     - Found by the CI of commit 422287c (2026-12-21, from 14:57 UTC): the split of the characterisation into plan.cpp, waveforms.cpp and assemble.cpp left the planted faults recovery_level, side_best and grid_ignored as patches of src/characterise/characterise.cpp, so the fault run could not apply them and the sign-off failed. The unit tests and the deck comparison had passed, because neither applies the patches.
+     - medium
+     - Each patch now changes the same line in the file that holds it. In copies of the tree, each patched copy failed its command's tests with the message its [[fault]] entry expects (2026-12-21, 16:00 UTC).
+     - the sign-off faults check in CI
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).
