@@ -264,7 +264,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - None. The pulse criterion is the one asked for (the narrowest pulse that passes D, holds it and delays GATE to Q by at most 10% more than a wide pulse), and the test checks that the narrower pulse fails it. The holding case stays in as a listed miss (CHECK_NOFAIL).
      - tests/test_latch.cpp; signoff/pending (plan:check:latch-pulse-hold)
    * - 51
-     - Found by trial runs of dlxtp_1 (2026-12-21, 14:15 UTC on the kit's index, 14:38 UTC on the refined grid): the latch's setup and hold boundaries move with the shift in a way that the aged searches and the fit do not follow. At a 1.0 ns GATE and a 0.75 ns D slew the hold fall is 57.82, 56.76, 62.79 and 64.57 ps at 0, 20, 60 and 80 mV (each searched over the whole range), so the 80 mV search, bracketed on the line through the 20 mV increment, moved its bracket twice and stopped. At 0.5 and 0.5 ns on the kit's index the setup fall is 13.81, 17.24, 14.58, 14.78 and 15.10 ps at 0, 20, 47.81, 60 and 80 mV (the 0 and 20 mV values confirmed by sweeps of 0.5 ps steps), and the fit missed the direct 10-year increment by 2.02 ps against 1 ps.
+     - Found by trial runs of dlxtp_1 (2026-12-21, 14:15 UTC on the kit's index, 14:38 UTC on the refined grid): the latch's setup and hold boundaries move with the shift in a way that the aged searches and the fit do not follow. At a 1.0 ns GATE and a 0.75 ns D slew the hold fall is 57.85, 55.69, 55.96, 56.77, 57.58, 61.09, 61.63, 62.70, 63.51, 64.32 and 66.21 ps at 0, 5, 10, 20, 30, 40, 47.81, 60, 70, 80 and 100 mV, each searched over the whole range by the deck's own search block (scratch runs of 16:03 UTC, the netlists other than 20, 60 and 80 mV made by scaling the 20 mV sources), so the 80 mV search, bracketed on the line through the 20 mV increment, moved its bracket twice and stopped. The same searches with reltol 1e-5 and a 2 ps step gave the same values, and the fresh value is 54.63 ps when ngspice reads the models without ngbehavior=hsa, which the runner sets. At 0.5 and 0.5 ns on the kit's index the setup fall is 13.81, 17.24, 14.58, 14.78 and 15.10 ps at 0, 20, 47.81, 60 and 80 mV (the 0 and 20 mV values confirmed by sweeps of 0.5 ps steps), and the fit missed the direct 10-year increment by 2.02 ps against 1 ps.
      - high
      - None in this change: dlxtp_1 stays out of config/release.toml and lib/release. A later change must bracket an aged latch search from the nearest shift already run, or fall back to the whole range when its bracket misses, and must judge whether a quadratic through zero can hold a boundary that first falls and then rises with the shift.
      - the trial runs named here; signoff/pending (plan:cell:sky130_fd_sc_hd__dlxtp_1)
