@@ -119,16 +119,16 @@ while s_stage >= 0
         end
       else
         * the boundary lies above the bracket: move it up by its width, and the old upper
-        * end, which failed, becomes the lower one
-        if s_widened >= {{widenings}}
-          let s_error = 6
-          break
-        end
+        * end, which failed, becomes the lower one. Past the allowed moves the bracket runs
+        * from that end to the relaxed end, which passed at stage 0
         let s_widened = s_widened + 1
         let s_width = s_hi - s_lo
         let s_lo = s_hi
         let s_lo_failed = 1
         let s_hi = s_hi + s_width
+        if s_widened > {{widenings}}
+          let s_hi = {{relaxed}}
+        end
         if s_hi >= {{relaxed}}
           let s_hi = {{relaxed}}
           let s_stage = 3
@@ -148,14 +148,15 @@ while s_stage >= 0
             let s_limited = 1
             break
           end
-          if s_widened >= {{widenings}}
-            let s_error = 6
-            break
-          end
+          * the boundary lies below the bracket: move it down by its width, and past the
+          * allowed moves try the tight end
           let s_widened = s_widened + 1
           let s_width = s_hi - s_lo
           let s_hi = s_lo
           let s_lo = s_lo - s_width
+          if s_widened > {{widenings}}
+            let s_lo = {{tight}}
+          end
           if s_lo < {{tight}}
             let s_lo = {{tight}}
           end

@@ -231,11 +231,12 @@ TEST_CASE("aged brackets follow the fresh value, the ramp and the predicted incr
     CHECK(std::abs(small.hi - 106e-12) < 1e-18);
 }
 
-TEST_CASE("an aged search narrows to 0.25 ps from its bracket and may move it twice", "[search][ngspice]")
+TEST_CASE("an aged search narrows to 0.25 ps from its bracket, moves it twice and then runs on to the range's end", "[search][ngspice]")
 {
     characterise::Bracket bracket{1.000e-9, 1.0079e-9};
     auto results = run_toys({aged_toy("inside", bracket, 1.0031e-9), aged_toy("above_once", bracket, 1.0123e-9),
-                             aged_toy("below_twice", bracket, 0.9871e-9), aged_toy("above_thrice", bracket, 1.0330e-9)});
+                             aged_toy("below_twice", bracket, 0.9871e-9), aged_toy("above_thrice", bracket, 1.0330e-9),
+                             aged_toy("below_far", bracket, 0.5003e-9)});
 
     // the reference, both ends and five halvings of 7.9 ps
     auto inside = spice::read_measures(results[0].log, results[0].log_path, outputs("inside"));
@@ -256,10 +257,37 @@ TEST_CASE("an aged search narrows to 0.25 ps from its bracket and may move it tw
     CHECK(below["below_twice.widened"] == 2);
     CHECK(below["below_twice.transients"] <= 12);
 
-    // a third move is not allowed, and the search fails
-    CHECK_THROWS_AS(spice::read_measures(results[3].log, results[3].log_path, outputs("above_thrice")), Error);
-    auto thrice = spice::read_measures(results[3].log, results[3].log_path, outputs("above_thrice", false));
-    CHECK(thrice["above_thrice.error"] == 6);
+    // a third miss above runs the bracket from the failed end, 1.0237 ns, to the relaxed end of 2 ns:
+    // the reference, the upper end, its two moves and twelve halvings of 976 ps
+    auto thrice = spice::read_measures(results[3].log, results[3].log_path, outputs("above_thrice"));
+    CHECK(thrice["above_thrice.error"] == 0);
+    CHECK(thrice["above_thrice"] >= 1.0330);
+    CHECK(thrice["above_thrice"] <= 1.0330 + 0.00025);
+    CHECK(thrice["above_thrice.widened"] == 3);
+    CHECK(thrice["above_thrice.transients"] == 16);
+
+    // a third pass below runs it from the tight end, 0, which fails, to the last passing end,
+    // 0.9842 ns: the reference, both ends, two moves, the tight end and twelve halvings of 984 ps
+    auto far = spice::read_measures(results[4].log, results[4].log_path, outputs("below_far"));
+    CHECK(far["below_far.error"] == 0);
+    CHECK(far["below_far"] >= 0.5003);
+    CHECK(far["below_far"] <= 0.5003 + 0.00025);
+    CHECK(far["below_far.widened"] == 3);
+    CHECK(far["below_far.transients"] == 18);
+}
+
+// the count still ends a search that runs on to the end of its range: with the aged count cut to
+// 15, the same miss above needs 16 transients and fails
+TEST_CASE("an aged search that runs on to the range's end fails at its count", "[search][ngspice]")
+{
+    ToySearch toy = aged_toy("past_count", {1.000e-9, 1.0079e-9}, 1.0330e-9);
+    toy.limits = characterise::aged_limits();
+    toy.limits->max_transients = 15;
+    auto results = run_toys({toy});
+    CHECK_THROWS_AS(spice::read_measures(results[0].log, results[0].log_path, outputs("past_count")), Error);
+    auto values = spice::read_measures(results[0].log, results[0].log_path, outputs("past_count", false));
+    CHECK(values["past_count.error"] == 4);
+    CHECK(values["past_count.transients"] == 15);
 }
 
 // The first aged search at ss_100C_1v60 and a 5 ns slew spans 248 ps at the first training
@@ -270,7 +298,7 @@ TEST_CASE("the first aged search at ss, 5 ns and 20 mV ends within 20 transients
     auto bracket = characterise::first_aged_bracket(1e-9, 20, 1.6, 5e-9 / 0.6);
     ToySearch toy = aged_toy("first_ss", bracket, 1.04e-9);
     toy.limits = characterise::first_aged_limits();
-    REQUIRE(toy.limits->max_transients == 20);
+    REQUIRE(toy.limits->max_transients == 22);
     REQUIRE(toy.limits->tolerance == 0.25e-12);
     REQUIRE(toy.limits->widenings == 2);
     auto results = run_toys({toy});

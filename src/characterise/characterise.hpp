@@ -17,7 +17,8 @@
 namespace rivet::characterise {
 
 // limits of the specification for one constraint search; a fresh search brackets the whole
-// relaxed range, an aged one starts near the value it expects and may move its bracket twice
+// relaxed range, an aged one starts near the value it expects and may move its bracket twice, after
+// which its bracket runs on to the end of the range on the side that the moves have shown
 struct SearchLimits {
     double tolerance = 0.5e-12;            // s
     int max_transients = 20;
@@ -36,10 +37,12 @@ constexpr double level_margin = 0.1;
 // a held output is watched this long past the read at tt, s, and longer by the corner's time scale
 constexpr double rail_watch = 2e-9;
 
-inline SearchLimits aged_limits() { return {0.25e-12, 12, 1.10, 2}; }
+// an aged search takes the reference, both ends and two moves, five transients, before its bracket
+// runs on to the end of the range, and narrowing up to 4 ns to 0.25 ps takes the tight end and 14 more
+inline SearchLimits aged_limits() { return {0.25e-12, 22, 1.10, 2}; }
 
 // the first aged search of a point has no prediction, and its bracket at a slow ramp is wide
-inline SearchLimits first_aged_limits() { return {0.25e-12, 20, 1.10, 2}; }
+inline SearchLimits first_aged_limits() { return {0.25e-12, 22, 1.10, 2}; }
 
 // where an aged search starts: the fresh value of the point, and the increment that the shifts
 // already run predict, if any
