@@ -56,6 +56,10 @@ TEST_CASE("aged corners need two training shifts, and validate only ages they li
     CHECK(config.corner("tt_025C_1v80").validate.empty());
     CHECK_THROWS_WITH(read_config(case_path("one_training_shift.toml")), ContainsSubstring("at least two shifts"));
     CHECK_THROWS_WITH(read_config(case_path("validate_unlisted_age.toml")), ContainsSubstring("does not list"));
+    CHECK_FALSE(read_config(source_dir() + "/tests/cases/leave_out/failing.toml").corner("tt_025C_1v80").leave_out_misses);
+    CHECK(read_config(source_dir() + "/tests/cases/leave_out/release.toml").corner("tt_025C_1v80").leave_out_misses);
+    CHECK_THROWS_WITH(read_config(case_path("leave_out_text.toml")), ContainsSubstring("must be true or false"));
+    CHECK_THROWS_WITH(read_config(case_path("leave_out_unvalidated.toml")), ContainsSubstring("needs an age to validate"));
 }
 
 TEST_CASE("a deck template is filled exactly", "[config]")

@@ -166,3 +166,35 @@ TEST_CASE("tables that do not line up, or lack a value, fail the validation", "[
     stranger.cell = "case__dff_2";
     CHECK_THROWS_AS(fit::validate(fresh, cell(0.31, 0.061, 0.108), stranger, bounds), Error);
 }
+
+TEST_CASE("an arc misses when any of its points fails, and keeps its worst point, in either order", "[validate]")
+{
+    auto point = [](const std::string& arc, double value_error, double increment_error) {
+        fit::PointCheck out = check(value_error, 4, increment_error, 1);
+        out.arc = arc;
+        return out;
+    };
+    fit::Validation validation;
+    auto held = point("D/GATE/hold_falling", 0.5, 1.2);      // 120% of its increment limit
+    auto worse = point("D/GATE/hold_falling", 4.4, 0.1);     // 110% of its value limit
+    auto worst = point("D/GATE/hold_falling", 0.2, -1.67);   // 167%
+    auto inside = point("Q/D/combinational", 3.9, 0.99);     // within both
+    validation.points = {held, inside, worst, worse};
+    auto misses = fit::missed_arcs(validation);
+    REQUIRE(misses.size() == 1);
+    CHECK(misses[0].arc == "D/GATE/hold_falling");
+    CHECK(misses[0].failed == 3);
+    CHECK(misses[0].worst.increment_error_ps == -1.67);
+
+    validation.points = {worse, worst, held, inside};
+    misses = fit::missed_arcs(validation);
+    REQUIRE(misses.size() == 1);
+    CHECK(misses[0].worst.increment_error_ps == -1.67);
+
+    // a value error just past 4 ps alone makes a miss, and one just inside none
+    validation.points = {point("Q/GATE/rising_edge", 4.01, 0), point("Q/D/combinational", 3.99, 0)};
+    misses = fit::missed_arcs(validation);
+    REQUIRE(misses.size() == 1);
+    CHECK(misses[0].arc == "Q/GATE/rising_edge");
+    CHECK(fit::missed_arcs(fit::Validation{}).empty());
+}

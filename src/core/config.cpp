@@ -152,7 +152,7 @@ RunConfig read_config(const std::string& path)
         auto* table = node.as_table();
         if (!table)
             fail(path + ": [[corner]] must be a table");
-        check_keys(*table, {"name", "time_scale", "ages", "no_library", "cross_check", "validate"},
+        check_keys(*table, {"name", "time_scale", "ages", "no_library", "cross_check", "validate", "leave_out_misses"},
                    path + " [[corner]]");
         CornerConfig corner;
         auto name = (*table)["name"].value<std::string>();
@@ -178,6 +178,14 @@ RunConfig read_config(const std::string& path)
         for (const auto& age_name : corner.validate)
             if (std::find(corner.ages.begin(), corner.ages.end(), age_name) == corner.ages.end())
                 fail(owner + " validates age '" + age_name + "', which it does not list");
+        if ((*table).contains("leave_out_misses")) {
+            auto leave = (*table)["leave_out_misses"].value<bool>();
+            if (!leave || !(*table)["leave_out_misses"].is_boolean())
+                fail(owner + ": 'leave_out_misses' must be true or false");
+            if (*leave && corner.validate.empty())
+                fail(owner + ": 'leave_out_misses' needs an age to validate");
+            corner.leave_out_misses = *leave;
+        }
         corner.cross_check = string_list(*table, "cross_check", owner);
         config.corners.push_back(corner);
     }

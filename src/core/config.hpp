@@ -20,6 +20,9 @@ struct CornerConfig {
     std::string no_library;                // reason the corner and its ages write no Liberty; empty writes it
     std::vector<std::string> cross_check;  // cells whose delay tables are compared across the kit's model sets
     std::vector<std::string> validate;     // ages whose shift is also simulated directly, to judge the fit
+    // an arc whose fit misses at a validated age is left out of every aged library and derate file of
+    // the corner, and signoff/pending must name it, in place of failing the run
+    bool leave_out_misses = false;
 };
 
 // a corner of a library: a fresh corner, or a fresh corner at an age

@@ -155,4 +155,23 @@ Validation validate(const CellTables& fresh, const CellTables& fitted, const Cel
     return out;
 }
 
+std::vector<ArcMiss> missed_arcs(const Validation& validation)
+{
+    std::vector<ArcMiss> out;
+    for (const auto& point : validation.points) {
+        if (point.value_use() <= 1 && point.increment_use() <= 1)
+            continue;
+        auto use = [](const PointCheck& check) { return std::max(check.value_use(), check.increment_use()); };
+        auto found = std::find_if(out.begin(), out.end(), [&](const ArcMiss& miss) { return miss.arc == point.arc; });
+        if (found == out.end()) {
+            out.push_back({point.arc, 1, point});
+            continue;
+        }
+        ++found->failed;
+        if (use(point) > use(found->worst))
+            found->worst = point;
+    }
+    return out;
+}
+
 }

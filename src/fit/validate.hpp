@@ -63,4 +63,15 @@ const PointCheck& worst_increment(const std::vector<PointCheck>& points);
 // direct run at the same shift; tables that differ in layout throw
 Validation validate(const CellTables& fresh, const CellTables& fitted, const CellTables& direct, const Bounds& bounds);
 
+// an arc with at least one failed point: how many failed, and the point that uses the greatest share
+// of either of its limits, the first of equals
+struct ArcMiss {
+    std::string arc;                       // D/GATE/hold_falling
+    int failed = 0;
+    PointCheck worst;
+};
+
+// the arcs of a validation that failed, in the order of their first point
+std::vector<ArcMiss> missed_arcs(const Validation& validation);
+
 }

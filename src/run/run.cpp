@@ -148,11 +148,12 @@ void run_all(const Paths& paths, const RunConfig& config)
     }
     run_characterise(paths, config, later, "characterise.later_shifts.json");
 
-    for (const auto& target : corners)
-        run_write(paths, config, target.name);
+    // validation comes first, since it names the arcs that a corner leaves out of its aged libraries
     for (const auto& target : config.corners)
         if (!target.validate.empty() && target.no_library.empty())
             run_validate(paths, config, target.name);
+    for (const auto& target : corners)
+        run_write(paths, config, target.name);
     for (const auto& target : config.corners)
         if (!target.cross_check.empty())
             run_cross_check(paths, config, target);

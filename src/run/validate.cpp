@@ -1,6 +1,8 @@
 #include "run/validate.hpp"
 
+#include <algorithm>
 #include <cstdio>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <vector>
@@ -35,6 +37,58 @@ std::string point_text(const fit::PointCheck& point)
 
 }
 
+std::string pending_key(const std::string& cell, const std::string& corner, const std::string& arc)
+{
+    return "plan:validate:" + cell + "/" + corner + "/" + arc;
+}
+
+std::vector<std::string> pending_keys(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        fail("cannot read the pending list " + path);
+    std::vector<std::string> out;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string key;
+        if (words >> key && key[0] != '#')
+            out.push_back(key);
+    }
+    return out;
+}
+
+std::vector<std::string> left_out_arcs(const Paths& paths, const RunConfig& config, const std::string& corner_name,
+                                       const std::string& cell)
+{
+    if (!config.corner(corner_name).leave_out_misses)
+        return {};
+    std::string path = paths.report("validate." + corner_name + ".json");
+    std::ifstream in(path);
+    if (!in)
+        fail("cannot read " + path + ", which names the arcs left out of the aged libraries of " + corner_name +
+             "; run rivet-age validate --corner " + corner_name + " first");
+    nlohmann::json report;
+    try {
+        report = nlohmann::json::parse(in);
+    } catch (const std::exception& error) {
+        fail(path + ": " + error.what());
+    }
+    if (!report.contains("left_out") || !report["left_out"].is_array() || !report.contains("passed") ||
+        !report["passed"].is_boolean())
+        fail(path + ": no list of arcs left out, or no verdict");
+    if (!report["passed"].get<bool>())
+        fail(path + ": the validation of " + corner_name + " failed, so no aged library is written");
+    std::vector<std::string> out;
+    for (const auto& entry : report["left_out"]) {
+        if (!entry.contains("cell") || !entry.contains("arc") || !entry["cell"].is_string() || !entry["arc"].is_string())
+            fail(path + ": an arc left out lacks its cell or arc");
+        if (entry["cell"] == cell)
+            out.push_back(entry["arc"]);
+    }
+    return out;
+}
+
 void run_validate(const Paths& paths, const RunConfig& config, const std::string& corner_name)
 {
     const CornerConfig& corner = config.corner(corner_name);
@@ -55,6 +109,8 @@ void run_validate(const Paths& paths, const RunConfig& config, const std::string
          << "The worst point of a class is the one that uses the greatest share of its limit.\n";
     bool passed = true;
     std::vector<std::string> misses;
+    report["left_out"] = nlohmann::json::array();
+    std::vector<std::string> left_out;     // pending keys of the arcs left out
     for (const auto& age_name : corner.validate) {
         LibraryCorner target = config.library_corner(corner_name + "_" + age_name);
         for (const auto& cell : config.cells) {
@@ -93,12 +149,60 @@ void run_validate(const Paths& paths, const RunConfig& config, const std::string
                     misses.push_back(cell + " " + age_name + " " + summary.klass);
             }
             report["checks"].push_back(check);
+            if (!corner.leave_out_misses)
+                continue;
+            for (const auto& miss : fit::missed_arcs(validation)) {
+                std::string key = pending_key(cell, corner_name, miss.arc);
+                const auto& w = miss.worst;
+                char line[300];
+                std::snprintf(line, sizeof line,
+                              "%s: %d points failed; worst %s [%zu][%zu], value %+.3f ps of %.3f ps allowed, "
+                              "increment %+.3f ps of %.3f ps allowed (direct increment %.3f ps)",
+                              key.c_str(), miss.failed, w.table.c_str(), w.i, w.j, w.value_error_ps, w.value_limit_ps,
+                              w.increment_error_ps, w.increment_limit_ps, w.direct_ps - w.fresh_ps);
+                std::cout << "left out of the aged libraries of " << corner_name << ": " << line << std::endl;
+                text << "\nLeft out of every aged library and derate file of " << corner_name << ": " << line
+                     << ".\n";
+                if (std::find(left_out.begin(), left_out.end(), key) == left_out.end()) {
+                    left_out.push_back(key);
+                    report["left_out"].push_back({{"cell", cell}, {"arc", miss.arc}, {"age", age_name},
+                                                  {"failed", miss.failed}, {"worst", check_json(w)}});
+                }
+            }
         }
     }
-    text << "\nVerdict: " << (passed ? "every point passed." : "failed.") << "\n";
+    // the pending list must name every arc left out here, and no arc of these cells that passed
+    std::vector<std::string> unlisted, stale;
+    if (corner.leave_out_misses) {
+        auto keys = pending_keys(paths.root + "/signoff/pending");
+        for (const auto& key : left_out)
+            if (std::find(keys.begin(), keys.end(), key) == keys.end())
+                unlisted.push_back(key);
+        for (const auto& key : keys)
+            for (const auto& cell : config.cells)
+                if (key.rfind(pending_key(cell, corner_name, ""), 0) == 0 &&
+                    std::find(left_out.begin(), left_out.end(), key) == left_out.end())
+                    stale.push_back(key);
+        passed = unlisted.empty() && stale.empty();
+    }
+    text << "\nVerdict: "
+         << (!passed             ? "failed."
+             : left_out.empty() ? "every point passed."
+                                : "every point of the arcs kept passed, and " + std::to_string(left_out.size()) +
+                                      " arcs that missed are left out of the aged libraries.")
+         << "\n";
+    report["passed"] = passed;
     write_text_file(paths.report("validate." + corner_name + ".json"), report.dump(2) + "\n");
     write_text_file(paths.report("validate_" + corner_name + ".rst"), text.str());
     std::cout << "wrote " << paths.report("validate." + corner_name + ".json") << std::endl;
+    if (!unlisted.empty() || !stale.empty()) {
+        std::string list;
+        for (const auto& key : unlisted)
+            list += (list.empty() ? "" : "; ") + key + " is left out but not on signoff/pending";
+        for (const auto& key : stale)
+            list += (list.empty() ? "" : "; ") + key + " is on signoff/pending but passed";
+        fail("validation at " + corner_name + " failed: " + list);
+    }
     if (!passed) {
         std::string list;
         for (const auto& miss : misses)

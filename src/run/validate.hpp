@@ -1,13 +1,27 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "core/config.hpp"
 #include "run/paths.hpp"
 
 namespace rivet::run {
 
-// the fitted tables of each validated age against its direct run, before the setup floor
+// the fitted tables of each validated age against its direct run, before the setup floor. An arc
+// that misses fails the run, or, at a corner that leaves out its misses, is left out of its aged
+// libraries, which fails the run unless signoff/pending names it under pending_key
 void run_validate(const Paths& paths, const RunConfig& config, const std::string& corner_name);
+
+// plan:validate:CELL/CORNER/PIN/RELATED_PIN/TIMING_TYPE
+std::string pending_key(const std::string& cell, const std::string& corner, const std::string& arc);
+
+// the first word of every row of a pending list; a missing file throws
+std::vector<std::string> pending_keys(const std::string& path);
+
+// the arcs of a cell that the last validation of the corner left out, from its report; a corner that
+// leaves out no misses has none, and a missing or garbled report throws
+std::vector<std::string> left_out_arcs(const Paths& paths, const RunConfig& config, const std::string& corner_name,
+                                       const std::string& cell);
 
 }

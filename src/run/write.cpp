@@ -19,8 +19,26 @@
 #include "liberty/kit.hpp"
 #include "liberty/writer.hpp"
 #include "run/steps.hpp"
+#include "run/validate.hpp"
 
 namespace rivet::run {
+
+namespace {
+
+// drops an arc from a cell's tables and its description
+void drop_arc(liberty::LibraryCell& entry, const std::string& arc)
+{
+    auto& arcs = entry.tables.arcs;
+    arcs.erase(std::remove_if(arcs.begin(), arcs.end(), [&](const Arc& entry_arc) { return entry_arc.key() == arc; }),
+               arcs.end());
+    auto& described = entry.description.arcs;
+    described.erase(std::remove_if(described.begin(), described.end(), [&](const ArcDescription& wanted) {
+                        return wanted.pin + "/" + wanted.related_pin + "/" + wanted.timing_type == arc;
+                    }),
+                    described.end());
+}
+
+}
 
 void run_write(const Paths& paths, const RunConfig& config, const std::string& corner_name)
 {
@@ -37,6 +55,13 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
         entry.area = liberty::read_lef_area(lef, cell);
         entry.tables = read_tables(paths.tables(corner.base.name, 0, cell));
         if (corner.age) {
+            // an arc whose fit missed at a validated age stays out of every aged library and derate file
+            for (const auto& arc : left_out_arcs(paths, config, corner.base.name, cell)) {
+                drop_arc(entry, arc);
+                std::cout << "left out of " << paths.library(corner.name) << ": " << cell << " " << arc
+                          << ", whose fit missed (" << paths.report("validate." + corner.base.name + ".json") << ")"
+                          << std::endl;
+            }
             // the aged tables are the fresh ones plus the fitted increment at the age's shift
             auto fresh = entry.tables;
             auto fitted = fit_cell(paths, config, corner.base.name, cell);
@@ -63,14 +88,7 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
             for (const auto& [arc, summary] : grid.summaries) {
                 if (summary.left_out.empty())
                     continue;
-                auto& arcs = entry.tables.arcs;
-                arcs.erase(std::remove_if(arcs.begin(), arcs.end(), [&](const Arc& entry_arc) { return entry_arc.key() == arc; }),
-                           arcs.end());
-                auto& described = entry.description.arcs;
-                described.erase(std::remove_if(described.begin(), described.end(), [&](const ArcDescription& wanted) {
-                                    return wanted.pin + "/" + wanted.related_pin + "/" + wanted.timing_type == arc;
-                                }),
-                                described.end());
+                drop_arc(entry, arc);
                 std::cout << "left out of " << paths.library(corner.name) << ": " << cell << " " << arc << ", "
                           << summary.left_out << " (" << grid_path << ")" << std::endl;
             }
