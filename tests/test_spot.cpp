@@ -136,6 +136,25 @@ TEST_CASE("the spot configuration and the recorded fit errors are read whole, or
     CHECK(errors[0] == Approx(-0.3));
     CHECK_THROWS_AS(run::read_spot_errors(case_path("errors_missing.toml"), spot.points), Error);
     CHECK_THROWS_AS(run::read_spot_errors(case_path("errors_garbled.toml"), spot.points), Error);
+
+    // a point checked fresh only gives its reason, and needs no fit error
+    auto fresh_only = run::read_spot(case_path("spot_fresh_only.toml"));
+    REQUIRE(fresh_only.points.size() == 2);
+    CHECK(fresh_only.points[0].fresh_only.empty());
+    CHECK(fresh_only.points[1].fresh_only == "its fit misses at 10 years, so the aged libraries leave it out");
+    auto some = run::read_spot_errors(case_path("errors.toml"), fresh_only.points);
+    CHECK(some[0] == Approx(-0.3));
+    CHECK(std::isnan(some[1]));
+    CHECK_THROWS_WITH(run::read_spot(case_path("spot_fresh_only_empty.toml")), ContainsSubstring("spot_fresh_only_empty.toml:14"));
+    CHECK_THROWS_WITH(run::read_spot(case_path("spot_fresh_only_number.toml")), ContainsSubstring("must give its reason"));
+
+    // the aged library must lack it: the case library holds the clear of dfrtp_4 and no dlxtp_1
+    auto held = fresh_only.points[0];
+    held.fresh_only = "a reason that no longer holds";
+    CHECK_THROWS_WITH(run::check_fresh_only(case_path("release.lib"), held), ContainsSubstring("holds it"));
+    CHECK_NOTHROW(run::check_fresh_only(case_path("release.lib"), fresh_only.points[1]));
+    CHECK_THROWS_AS(run::check_fresh_only(case_path("missing.lib"), fresh_only.points[1]), Error);
+    CHECK_THROWS_AS(run::check_fresh_only(case_path("unclosed.lib"), fresh_only.points[1]), Error);
 }
 
 TEST_CASE("a slew is off the grid inside an interval and away from its midpoint", "[spot][offgrid]")

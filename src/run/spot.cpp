@@ -220,7 +220,13 @@ SpotConfig read_spot(const std::string& config_path)
         auto* entry = node.as_table();
         if (!entry)
             fail(where + ": every point must be a [[spot.point]] table");
-        spot.points.push_back(read_point(*entry, config_path, {}));
+        spot.points.push_back(read_point(*entry, config_path, {"fresh_only"}));
+        if (entry->contains("fresh_only")) {
+            auto reason = (*entry)["fresh_only"].value<std::string>();
+            if (!reason || reason->empty())
+                fail(spot.points.back().where + ": 'fresh_only' must give its reason as a string");
+            spot.points.back().fresh_only = *reason;
+        }
     }
     if (table->contains("offgrid")) {
         auto* entries = (*table)["offgrid"].as_array();
@@ -343,6 +349,22 @@ double library_value(const std::string& path, const SpotPoint& point)
     return table.values.at(row).at(column) * 1e3;
 }
 
+void check_fresh_only(const std::string& aged_library, const SpotPoint& point)
+{
+    if (point.fresh_only.empty())
+        return;
+    liberty::Group library = liberty::parse_file(aged_library);
+    bool written = true;
+    try {
+        library_value(aged_library, point);
+    } catch (const Error&) {
+        written = false;
+    }
+    if (written)
+        fail(point.where + ": " + point.label() + " is checked fresh only (" + point.fresh_only + "), but " +
+             aged_library + " holds it");
+}
+
 std::vector<OffgridEntry> spot_offgrid_entries(const std::string& root, const std::string& library,
                                                const std::string& corner, const std::vector<SpotOffgrid>& offgrid)
 {
@@ -396,7 +418,7 @@ std::vector<double> read_spot_errors(const std::string& path, const std::vector<
                 out[k] = *error;
     }
     for (std::size_t k = 0; k < points.size(); ++k)
-        if (!std::isfinite(out[k]))
+        if (!std::isfinite(out[k]) && points[k].fresh_only.empty())
             fail(path + ": no fit error for " + points[k].label());
     return out;
 }
@@ -428,12 +450,14 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
     std::vector<stress::Prepared> stress_decks;
     std::vector<spice::DeckJob> stress_jobs;
     std::vector<Job> fresh_jobs;
+    std::vector<std::set<std::string>> aged_only;
     for (const auto& cell : cells) {
         prepare_fresh_netlist(paths, spot.corner, cell);
         Job job(cell, spot.corner, 0, paths.netlist(spot.corner, cell));
         job.tables = spot_tables(cell, 0);
         characterise::Request names = fresh_request(paths, config, cell, spot.corner);
         CellTables planned = characterise::planned_tables(names);
+        aged_only.emplace_back();
         for (const auto& point : spot.points) {
             if (point.cell != cell)
                 continue;
@@ -444,8 +468,11 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
             if (!table)
                 fail(point.where + ": " + cell + " plans no " + point.arc + " " + point.table);
             auto [i, j] = point_position(*table, point);
-            for (const auto& name : characterise::entry_points(names, point.arc, point.table, i, j))
+            for (const auto& name : characterise::entry_points(names, point.arc, point.table, i, j)) {
                 job.only.insert(name);
+                if (point.fresh_only.empty())
+                    aged_only.back().insert(name);
+            }
         }
         fresh_jobs.push_back(job);
         if (fresh_only)
@@ -459,17 +486,22 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
     auto fresh = run_characterise(paths, config, fresh_jobs, "characterise.spot.fresh.json", stress_jobs,
                                   &stress_results);
     std::vector<Job> aged_jobs;
+    std::vector<std::string> aged_cells;
     for (std::size_t k = 0; k < stress_requests.size(); ++k) {
         write_stress_step(paths, stress_requests[k],
                           stress::finish_stress(stress_requests[k], stress_decks[k], stress_results.at(k)));
         run_age_step(paths, config, cells[k]);
         Job job = fresh_jobs[k];
+        job.only = aged_only[k];
+        if (job.only.empty())
+            continue;
         job.shift_mV = aged_corner.shift_mV;
         job.netlist = paths.netlist(aged_corner.name, cells[k]);
         job.tables = spot_tables(cells[k], aged_corner.shift_mV);
         for (const auto& [name, value] : fresh[k].searches)
             job.starts[name] = {value, false, 0};
         aged_jobs.push_back(job);
+        aged_cells.push_back(cells[k]);
     }
     std::vector<CellTables> aged;
     if (!fresh_only)
@@ -483,10 +515,19 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
         const SpotPoint& point = spot.points[p];
         std::size_t k = std::find(cells.begin(), cells.end(), point.cell) - cells.begin();
         checks.push_back({point, false, table_value(fresh[k], point), library_value(fresh_library, point),
-                          spot_allowance_ps(false, errors[p])});
-        if (!fresh_only)
-            checks.push_back({point, true, table_value(aged[k], point), library_value(aged_library, point),
+                          spot_allowance_ps(false, 0)});
+        if (!point.fresh_only.empty()) {
+            check_fresh_only(aged_library, point);
+            std::cout << "fresh only: " << point.label() << ": " << point.fresh_only << std::endl;
+            continue;
+        }
+        if (!fresh_only) {
+            std::size_t a = std::find_if(aged_cells.begin(), aged_cells.end(),
+                                         [&](const std::string& name) { return name == point.cell; }) -
+                            aged_cells.begin();
+            checks.push_back({point, true, table_value(aged.at(a), point), library_value(aged_library, point),
                               spot_allowance_ps(true, errors[p])});
+        }
     }
     write_spot_report(paths.report("spot." + spot.corner + ".json"), checks);
 
@@ -524,6 +565,8 @@ void record_spot_errors(const Paths& paths, const RunConfig& config, const SpotC
     out << "# generated by `rivet-age spot CONFIG --record` from the release run: the written " << spot.age
         << " value\n# less the direct run at its shift (" << fixed(aged_corner.shift_mV) << " mV), at each spot point\n";
     for (const auto& point : spot.points) {
+        if (!point.fresh_only.empty())
+            continue;
         double written = library_value(paths.library(aged_corner.name), point);
         double direct = table_value(read_tables(paths.tables(spot.corner, aged_corner.shift_mV, point.cell)), point);
         out << "\n[[point]]\ncell = \"" << point.cell << "\"\narc = \"" << point.arc << "\"\ntable = \"" << point.table

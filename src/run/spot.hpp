@@ -17,6 +17,7 @@ struct SpotPoint {
     std::string table;                     // cell_fall
     std::vector<std::pair<std::string, double>> at;   // Liberty index variable and value, ns or pF
     std::string where;                     // file and line the point was read from
+    std::string fresh_only;                // why the point has no aged value; empty checks both ages
 
     std::string label() const;
 };
@@ -76,6 +77,10 @@ Table library_table(const std::string& path, const std::string& cell, const std:
 
 // the entry of a written library at the point, ps; a missing cell, arc, table or entry throws
 double library_value(const std::string& path, const SpotPoint& point);
+
+// a point checked fresh only must be missing from the aged library; one that it holds, or a library
+// that cannot be read, throws
+void check_fresh_only(const std::string& aged_library, const SpotPoint& point);
 
 // the library's table of each off-grid spot entry with its slews; a table on one axis, a slew on the
 // library's index or on the cell's grid file (or at the midpoint of an interval of either, where a grid
