@@ -352,3 +352,30 @@ TEST_CASE("a second simulation of the dlxtp_1 hold at the slowest slews agrees w
     }
     check_sweep_boundary(offsets_ns, pass, searched_ns, 0.001);
 }
+
+// the planner refuses a constraint on the wrong edge for the cell's kind, and a D to Q arc that is
+// not the positive_unate one of a latch; each case description stands under the name of a kit cell
+// that has the table, so that the kit's index does not refuse it first
+TEST_CASE("the planner refuses arcs that do not belong to the cell's kind", "[latch]")
+{
+    auto root = scratch("plan-refusals");
+    std::filesystem::remove_all(root);
+    std::filesystem::create_directories(root / "cells");
+    std::filesystem::copy(source_dir() + "/decks", root / "decks");
+    auto refused = [&](const std::string& case_name, const std::string& cell) {
+        std::filesystem::copy_file(source_dir() + "/tests/cases/plan_refusals/" + case_name, root / "cells" / (cell + ".toml"),
+                                   std::filesystem::copy_options::overwrite_existing);
+        auto request = latch_request();
+        request.root = root.string();
+        request.cell = cell;
+        request.netlist = source_dir() + "/tests/fixtures/netlist/" + cell + ".spice";
+        return request;
+    };
+    CHECK_THROWS_WITH(characterise::deck_text(refused("latch_rising.toml", "sky130_fd_sc_hd__dfxtp_1")),
+                      ContainsSubstring("D/CLK/setup_rising does not belong to a latch"));
+    CHECK_THROWS_WITH(characterise::deck_text(refused("flip_flop_falling.toml", dlxtp)),
+                      ContainsSubstring("D/GATE/setup_falling does not belong to a flip_flop"));
+    CHECK_THROWS_WITH(characterise::deck_text(refused("latch_negative.toml", dlxtp)),
+                      ContainsSubstring("Q/D/combinational is characterised only as the positive_unate D to Q of a latch"));
+    std::filesystem::remove_all(root);
+}
