@@ -35,6 +35,21 @@ TEST_CASE("a delay transient must sit within 10% of its rails before each edge",
     CHECK_THROWS_WITH(characterise::check_settled("p", 0.1801, 1.6201, 0.1799, vdd), ContainsSubstring("p did not settle"));
     CHECK_THROWS_AS(characterise::check_settled("p", 0.1799, 1.6199, 0.1799, vdd), Error);
     CHECK_THROWS_AS(characterise::check_settled("p", 0.1799, 1.6201, 0.1801, vdd), Error);
+    CHECK_THROWS_AS(characterise::check_settled("p", std::nan(""), 1.6201, 0.1799, vdd), Error);
+}
+
+// the latch's D to Q fall from 1.70 V at 160 fF was 39 ps fast, so its start levels must lie within
+// 1% of VDD, 18 mV, while its end level keeps the 10% of the other delays
+TEST_CASE("the latch's D to Q must start each timed edge within 1% of its rail", "[characterise]")
+{
+    double vdd = 1.8;
+    double m = characterise::transparent_start_margin;
+    CHECK_NOTHROW(characterise::check_settled("t", 0.0179, 1.7821, 0.1799, vdd, m));
+    CHECK_THROWS_WITH(characterise::check_settled("t", 0.0181, 1.7821, 0.0, vdd, m), ContainsSubstring("t did not settle"));
+    CHECK_THROWS_AS(characterise::check_settled("t", 0.0, 1.7819, 0.0, vdd, m), Error);
+    CHECK_THROWS_AS(characterise::check_settled("t", 0.0, 1.70266, 0.0, vdd, m), Error);
+    CHECK_THROWS_AS(characterise::check_settled("t", 0.0, 1.8, 0.1801, vdd, m), Error);
+    CHECK_THROWS_AS(characterise::check_settled("t", 0.0, std::nan(""), 0.0, vdd, m), Error);
 }
 
 TEST_CASE("the clear table takes the slowest side state", "[characterise]")

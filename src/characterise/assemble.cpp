@@ -47,7 +47,7 @@ CellTables assemble(const Plan& plan, std::map<std::string, double> values, cons
     // a latch's D to Q has one side state
     for (const auto& point : plan.transparent) {
         check_settled(point.name, values[point.name + ".low"], values[point.name + ".high"],
-                      values[point.name + ".end"], plan.vdd);
+                      values[point.name + ".end"], plan.vdd, transparent_start_margin);
         Arc& arc = find_arc(tables, plan.transparent_arc);
         for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
             if (!(values[point.name + "." + name] > 0))
@@ -171,9 +171,9 @@ void check_cleared(const std::string& point, double before, double end, double v
         fail(point + ": Q stood at " + number(end) + " V at the end, so the reset did not clear it");
 }
 
-void check_settled(const std::string& point, double low, double high, double end, double vdd)
+void check_settled(const std::string& point, double low, double high, double end, double vdd, double start_margin)
 {
-    if (low > 0.1 * vdd || high < 0.9 * vdd || end > 0.1 * vdd)
+    if (!(low <= start_margin * vdd) || !(high >= (1 - start_margin) * vdd) || !(end <= level_margin * vdd))
         fail(point + " did not settle at the rails (" + number(low) + ", " + number(high) + ", " + number(end) +
              " V), so its phases are too short");
 }

@@ -224,7 +224,12 @@ void check_cleared(const std::string& point, double before, double end, double v
 // a pulse must capture either value, so the table holds the wider of the two
 double worst_pulse(double capture_one_ns, double capture_zero_ns);
 
-// a delay transient is usable only when the output sat at its rails before each edge
-void check_settled(const std::string& point, double low, double high, double end, double vdd);
+// a delay transient is usable only when the output sat at its rails before each edge, within the
+// share of VDD given, and reached its end level within the level margin
+void check_settled(const std::string& point, double low, double high, double end, double vdd,
+                   double start_margin = level_margin);
+
+// the latch's D to Q starts each timed edge within 1% of VDD of its rail
+constexpr double transparent_start_margin = 0.01;
 
 }

@@ -24,10 +24,11 @@ void add_transparent(Context& context, const Table& index, std::size_t i, std::s
     wave.cl = load;
     wave.c[0] = 0.1 * nano + ramp;
     wave.r[0] = ramp;
-    // the flip-flop's delay transient gives Q a nanosecond more than the settling allowance before
-    // it is read, and the latch's rise at 10 ps and 61 fF was at 1.55 V without it
+    // Q must sit at its rail before D falls, since a fall timed from a level short of it is fast: with
+    // D high for one settling allowance and a nanosecond, Q stood at 1.70 V at 160 fF and its fall
+    // was 717.1 ps against 756.3 ps with D held 5 ns longer, when Q stood 0.06 mV short of it
     wave.d[0] = wave.c[0] + ramp + settle;
-    wave.d[1] = wave.d[0] + ramp + settle + timing.margin(1);
+    wave.d[1] = wave.d[0] + ramp + 3 * settle + timing.margin(1);
     wave.q[0] = wave.q[1] = ramp;
     double stop = wave.d[1] + ramp / 2 + settle + timing.margin(0.5);
     wave.park(stop, stop, ramp);
