@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 are kept for the architecture's review of the search starts, which comes with that change; rows 58 to 60 were found when dlxtp_1 joined the release. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -266,12 +266,27 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 51
      - Found by trial runs of dlxtp_1 (2026-12-21, 14:15 UTC on the kit's index, 14:38 UTC on the refined grid): the latch's setup and hold boundaries move with the shift in a way that the aged searches and the fit do not follow. At a 1.0 ns GATE and a 0.75 ns D slew the hold fall is 57.85, 55.69, 55.96, 56.77, 57.58, 61.09, 61.63, 62.70, 63.51, 64.32 and 66.21 ps at 0, 5, 10, 20, 30, 40, 47.81, 60, 70, 80 and 100 mV, each searched over the whole range by the deck's own search block (scratch runs of 16:03 UTC, the netlists other than 20, 60 and 80 mV made by scaling the 20 mV sources), so the 80 mV search, bracketed on the line through the 20 mV increment, moved its bracket twice and stopped. The same searches with reltol 1e-5 and a 2 ps step gave the same values, and the fresh value is 54.63 ps when ngspice reads the models without ngbehavior=hsa, which the runner sets. At 0.5 and 0.5 ns on the kit's index the setup fall is 13.81, 17.24, 14.58, 14.78 and 15.10 ps at 0, 20, 47.81, 60 and 80 mV (the 0 and 20 mV values confirmed by sweeps of 0.5 ps steps), and the fit missed the direct 10-year increment by 2.02 ps against 1 ps.
      - high
-     - None in this change: dlxtp_1 stays out of config/release.toml and lib/release. A later change must bracket an aged latch search from the nearest shift already run, or fall back to the whole range when its bracket misses, and must judge whether a quadratic through zero can hold a boundary that first falls and then rises with the shift.
-     - the trial runs named here; signoff/pending (plan:cell:sky130_fd_sc_hd__dlxtp_1)
+     - An aged search whose bracket still misses after two moves now goes on to the end of the range (row 58), so every aged search of dlxtp_1 ends. A quadratic through zero does not hold such a boundary: the fit of hold_falling misses the direct run at 47.81 mV at 7 of 128 points, so hold_falling is left out of the aged libraries and derate files of tt_025C_1v80 and stands on signoff/pending (row 59). The setup fall is left out at tt_025C_1v80 by its grid (grid run of 2026-12-21, 14:28 UTC), so its aged values are not judged.
+     - the trial runs named here; the release run of 2026-12-21 from 20:03 UTC; signoff/pending (plan:validate:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D/GATE/hold_falling)
    * - 52
      - Found by the CI of commit 422287c (2026-12-21, from 14:57 UTC): the split of the characterisation into plan.cpp, waveforms.cpp and assemble.cpp left the planted faults recovery_level, side_best and grid_ignored as patches of src/characterise/characterise.cpp, so the fault run could not apply them and the sign-off failed. The unit tests and the deck comparison had passed, because neither applies the patches.
      - medium
      - Each patch now changes the same line in the file that holds it. In copies of the tree, each patched copy failed its command's tests with the message its [[fault]] entry expects (2026-12-21, 16:00 UTC).
      - the sign-off faults check in CI
+   * - 58
+     - Found by the trial run of dlxtp_1 on its refined grid (2026-12-21, 14:38 UTC) and row 51: an aged search whose bracket missed after its two moves stopped the deck, and with it the run, although the boundary lay inside the relaxed range. The hold fall at a 1.0 ns GATE and a 0.75 ns D slew lies at 64.32 ps at 80 mV, and the line through its 20 mV increment (-1.08 ps) put the bracket at 51.5 to 55.5 ps, so two moves of 4 ps reached 63.5 ps. The architecture's rule (Constraint criteria: an aged search may widen its bracket twice, and a point that cannot be bracketed within the counts fails the run) made one non-monotone point stop the release.
+     - high
+     - After the second move, an end that still misses sends the bracket on to the end of the range on the side it has shown: from the last failing end to the relaxed end, or from the tight end, which runs next, to the last passing end (Characterisation method, Constraint criteria). Every aged search may take 22 transients, where later aged searches had 12 and the first 20, because the fallback needs the five transients before it, the tight end and 14 halvings of up to 4 ns. A search that never moves more than twice runs exactly as before. In the release run of 2026-12-21 from 20:03 UTC no bracket of the four flip-flops moved, their tables in lib/release are unchanged line for line and their derate files byte for byte, and of dlxtp_1's searches that one alone went on to the range's end, ending at 64.30 ps in 17 transients, as in the trial run of dlxtp_1 alone (19:52 UTC).
+     - tests/test_search.cpp (a third miss above and below on the toy cell, each ending within 0.25 ps of its boundary in a counted number of transients, and the same miss above failing at a count of 15); the release run of 2026-12-21 from 20:03 UTC
+   * - 59
+     - Found by the trial run of dlxtp_1 alone (2026-12-21, 19:52 UTC), and the same in the release run from 20:03 UTC: the fit of its hold_falling misses the direct run at 47.81 mV at 7 of 128 points, worst the fall_constraint increment at 0.75 and 0.75 ns by -2.07 ps against 1 ps, because the boundary first falls and then rises with the shift (row 51). Validation failed the whole run, so the delay arcs of the latch, which met every bound, and the four flip-flops could not be released either, and the rule of the work asks that an arc whose model misses be left out and listed with its error.
+     - medium
+     - A corner of a run configuration may set ``leave_out_misses`` (tt_025C_1v80 of config/release.toml; the CI sample does not). Validation then runs before the libraries are written, and each arc with a missed point is left out of every aged library and derate file of the corner, and kept in the fresh library, whose tables are simulated directly. The run fails unless signoff/pending names each such arc as ``plan:validate:CELL/CORNER/ARC``, and fails on such a row for an arc of a cell it ran that passed. A spot point of an arc left out of the aged libraries is checked fresh only (``fresh_only`` with its reason), and the spot check fails when the aged library holds it after all.
+     - tests/test_leave_out.cpp (the non-monotone hold of row 51 on hand tables, its fit's miss of -1.671 ps against the hand calculation, a missing, a stale and a listed pending row, a corner that does not leave out its misses, and a missing or garbled report); tests/test_spot.cpp (fresh-only points); the release run of 2026-12-21 from 20:03 UTC
+   * - 60
+     - Found by the sign-off of the release run of 2026-12-21 (20:03 UTC): its arcs check simulated the D to Q fall of dlxtp_1 at a 53.13 ps slew and 160.2 fF from D=1 and GATE=1 at 757.1 ps, and the table gave 717.1 ps (-5.3%, 37.9 ps allowed). The transient had held D high for one settling allowance and a nanosecond, so Q stood at 1.70 V when D fell; held 5 ns longer, Q starts from its rail and the fall is 756.3 ps. The delay check accepted a start level 10% off the rail. The release logs show the same short phase in the CLK to Q transients of dfxtp_1 and edfxtp_1 and the GATE to Q of dlxtp_1 at 0.160 pF, which start their fall 4.5 to 5.3% short of VDD and are 3.9 to 4.5% fast (signoff/pending, plan:check:delay-start-level); the arcs check passed them, since it did not sample that load.
+     - high
+     - The latch's D to Q holds D high for three settling allowances and a nanosecond, and a D to Q transient whose start levels lie more than 1% of VDD off their rails stops the run. The latch's D to Q tables at every shift were run again with this change, after the release run, and written into lib/release with the other cells' tables of that run. The flip-flop delay transients keep their phases until their next release run, because the same change alters every delay table of the four flip-flops, lib/ and lib/release; the miss stands on signoff/pending with its measured size.
+     - tests/test_characterise.cpp (start levels just inside and just past 1% of VDD, and a missing level); the rerun of dlxtp_1 of 2026-12-21 from 21:23 UTC; the sign-off arcs check of the release
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -256,7 +256,7 @@ Setup, hold, recovery and removal keep the constrained edge fixed and move the c
 
 A search first runs the relaxed end, which must pass and gives the reference delay, then the tight end, which must fail, and then halves the bracket until it is 0.5 ps wide. A fresh search starts from the whole range between its ends, and it may take 20 transients in all. A search that exceeds that count, whose relaxed end fails or whose tight end passes prints ``failed``, and the run stops. The value written is the passing end of the last bracket.
 
-An aged search starts near the value it expects. The first training shift of a cell starts each point from its fresh value, with a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side, because at a slow ramp the ageing moves the switching point along the ramp. Every later shift starts from the fresh value plus the increment that the first training shift predicts (a line through zero), with a bracket of a quarter of that increment or 2 ps either side, whichever is larger. The relaxed end still runs first for the reference delay, then the two ends of the bracket. An end that passes where it must fail, or the reverse, moves the bracket by its own width, at most twice in all. The search then halves the bracket to 0.25 ps. The first aged search of a point has no prediction, and its bracket at a slow ramp is wide (at 20 mV it spans 95.6 ps at tt_025C_1v80 and a 1.5 ns slew, and 248 ps at ss_100C_1v60 and a 5 ns slew), so it may take 20 transients in all, as a fresh search does. Every later aged search takes at most 12. Each point's searched value is kept in the tables' ``searches`` by its deck name, because a pulse-width table keeps only the wider of its two captures.
+An aged search starts near the value it expects. The first training shift of a cell starts each point from its fresh value, with a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side, because at a slow ramp the ageing moves the switching point along the ramp. Every later shift starts from the fresh value plus the increment that the first training shift predicts (a line through zero), with a bracket of a quarter of that increment or 2 ps either side, whichever is larger. The relaxed end still runs first for the reference delay, then the two ends of the bracket. An end that passes where it must fail, or the reverse, moves the bracket by its own width, twice at most. An end that still misses after the second move sends the bracket on to the end of the range on the side it has shown: from the last failing end to the relaxed end, which passed first, or from the tight end, which runs next, to the last passing end. The search then halves the bracket to 0.25 ps. A start that misses therefore costs transients and never ends the search. Every aged search may take 22 transients: the reference, both ends and two moves are five, and narrowing a range of up to 4 ns to 0.25 ps takes the tight end and 14 halvings more. Before this rule an aged search stopped after its second move, and later aged searches had a count of 12 and the first aged search one of 20. The fallback was added for dlxtp_1, whose hold fall at a 1.0 ns GATE and a 0.75 ns D slew first falls and then rises with the shift (design review row 51): the line through its 20 mV increment put the 80 mV bracket near 53.5 ps, and the boundary lies at 64.32 ps. In the release run of 2026-12-21 (20:03 UTC), as in the trial run of dlxtp_1 alone before it (19:52 UTC), the aged decks of dlxtp_1 at 60, 80 and 47.81 mV moved brackets 26, 31 and 21 times and no bracket of the four flip-flops moved. One search went on to the range's end, that hold fall at 80 mV, which ended at 64.30 ps in 17 transients. The first aged search of a point has no prediction, and its bracket at a slow ramp is wide (at 20 mV it spans 95.6 ps at tt_025C_1v80 and a 1.5 ns slew, and 248 ps at ss_100C_1v60 and a 5 ns slew). Each point's searched value is kept in the tables' ``searches`` by its deck name, because a pulse-width table keeps only the wider of its two captures.
 
 ngspice can stop a transient short with "timestep too small" at an ordinary clock breakpoint. The search notices a transient whose last time point falls short of its stop time and runs it once more with half the largest step. A second stop ends the search as failed. Such runs are counted as ``transients_run_again`` in the characterisation reports (build/reports/characterise.*.json) and are not counted against a search's limit.
 
@@ -280,7 +280,7 @@ Each aged library comes with a derate file, build/derates/CORNER/CELL.AGE.tcl, w
 Validation
 ----------
 
-Each age listed under ``validate`` of a corner (the 10-year age in the CI sample) is also simulated directly, and ``rivet-age validate`` compares every point of the fitted tables, before the floor, with that run. It fails, and the run with it, when any point misses a bound.
+Each age listed under ``validate`` of a corner (the 10-year age in the CI sample) is also simulated directly, and ``rivet-age validate`` compares every point of the fitted tables, before the floor, with that run. It fails, and the run with it, when any point misses a bound. A corner whose run configuration sets ``leave_out_misses`` (tt_025C_1v80 of the release, never the CI sample) leaves each arc with a missed point out of every aged library and derate file of the corner instead, and keeps it in the fresh library, whose tables are simulated directly. The report names each such arc with its failed points and the point that uses the greatest share of a limit (``left_out`` in build/reports/validate.CORNER.json). The run then fails unless signoff/pending has a row ``plan:validate:CELL/CORNER/ARC`` for each arc left out, and fails as well on such a row for an arc of a cell it ran that passed. Validation therefore runs before the libraries are written, and ``rivet-age write`` of an aged corner that leaves out its misses reads the arcs from that report and refuses to write when the report is missing or its validation failed.
 
 .. list-table::
    :header-rows: 1

@@ -128,8 +128,24 @@ def validation_section(report, cells):
     text = heading("Validation at the unseen shift", "-") + "\n"
     text += ("The fitted tables, before the floor, against a direct run at the shift of each validated age. The worst "
              "point of a class uses the greatest share of its limit.\n\n")
-    return text + table(["Cell", "Age", "Class", "Points", "Failed", "Worst value error", "Worst increment error"],
-                        rows)
+    text += table(["Cell", "Age", "Class", "Points", "Failed", "Worst value error", "Worst increment error"], rows)
+    if "left_out" not in report:
+        fail("the validation report has no list of the arcs left out")
+    left_out = [entry for entry in report["left_out"] if entry["cell"] in cells]
+    if not left_out:
+        return text + "\nNo arc was left out of the aged libraries.\n"
+    text += ("\nThe corner leaves out its misses, so each arc with a failed point is left out of every aged library and "
+             "derate file of the corner and kept in the fresh library, and stands on signoff/pending. The worst point "
+             "uses the greatest share of either limit.\n\n")
+    rows = []
+    for entry in left_out:
+        worst = entry["worst"]
+        rows.append([short(entry["cell"]), entry["arc"], entry["age"], entry["failed"],
+                     f"{worst['table']} [{worst['index_1']}][{worst['index_2']}]",
+                     f"{worst['value_error_ps']:+.3f} of {worst['value_limit_ps']:.3f} ps",
+                     f"{worst['increment_error_ps']:+.3f} of {worst['increment_limit_ps']:.3f} ps"])
+    return text + table(["Cell", "Arc left out", "Age", "Failed points", "Worst point", "Value error",
+                         "Increment error"], rows)
 
 
 def deck_section(reports_folder, tables_folder, corner):

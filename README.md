@@ -2,7 +2,7 @@
 
 rivet-age writes timing models of sky130_fd_sc_hd cells as they will be after years of NBTI stress. It is meant for developers of ageing-aware static timing analysis, who need sequential timing after 1, 3 and 10 years from simulation rather than a chosen percentage laid on the fresh tables. The tool characterises each cell with ngspice on the netlist extracted from the kit's layout, and writes Liberty that OpenSTA and Yosys read.
 
-The present build characterises sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_2 and sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew, D setup and hold, the CLK minimum pulse width and the input capacitances, for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, for sdfxtp_2 the setup and hold of SCD and SCE as well as D, and for edfxtp_1 the setup and hold of DE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable). dfxtp_1 is the CI sample. Every table of the four cells at tt_025C_1v80 is planned on a refined grid, grids/CELL.tt_025C_1v80.toml, which `rivet-age grid` made by halving the intervals whose midpoints missed the bilinear value of the table (Characterisation method, Grid points). Setup and hold of dfxtp_1 there have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss fell from 25.18 ps to 3.06 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC); the grid runs of the other three cells are reported in the same way (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and so on, runs of 2026-12-21). An arc that still misses at the limit of 8 points an axis is left out of every deck and library at tt_025C_1v80 and stands on signoff/pending with its miss: the CLK pulse width of dfxtp_1 (-6.34 ps); the recovery_rising of dfrtp_4 (-4.96 ps) and its CLK and RESET_B pulse widths (-8.78 and -4.88 ps); the D hold, SCE setup and hold and CLK pulse width of sdfxtp_2 (-4.13, -7.12, -5.63 and -4.15 ps); and every constraint arc of edfxtp_1, whose D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and CLK pulse width by -7.32 ps, so that edfxtp_1 keeps only CLK to Q at tt_025C_1v80 (design review row 49). The release run of 2026-12-21 (10:44 UTC) wrote lib/release on these grids, without the left-out arcs. The four cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4 and sdfxtp_2 criterion outside the sample that the grid runs kept against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The latch sky130_fd_sc_hd__dlxtp_1 is planned (D to Q, GATE to Q, setup_falling and hold_falling on the closing edge of GATE, and the GATE pulse) and its grid at tt_025C_1v80 is committed (report "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC), which left out its setup_falling (-4.04 ps) and GATE pulse (-4.63 ps). It is not in the release yet, because its aged hold searches do not follow a boundary that first falls and then rises with the shift (design review row 51). The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
+The present build characterises the flip-flops sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_2 and sky130_fd_sc_hd__edfxtp_1 and the latch sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew, D setup and hold, the CLK minimum pulse width and the input capacitances, for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, for sdfxtp_2 the setup and hold of SCD and SCE as well as D, and for edfxtp_1 the setup and hold of DE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable). dfxtp_1 is the CI sample. Every table of the five cells at tt_025C_1v80 is planned on a refined grid, grids/CELL.tt_025C_1v80.toml, which `rivet-age grid` made by halving the intervals whose midpoints missed the bilinear value of the table (Characterisation method, Grid points). Setup and hold of dfxtp_1 there have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss fell from 25.18 ps to 3.06 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC); the grid runs of the other three cells are reported in the same way (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and so on, runs of 2026-12-21). An arc that still misses at the limit of 8 points an axis is left out of every deck and library at tt_025C_1v80 and stands on signoff/pending with its miss: the CLK pulse width of dfxtp_1 (-6.34 ps); the recovery_rising of dfrtp_4 (-4.96 ps) and its CLK and RESET_B pulse widths (-8.78 and -4.88 ps); the D hold, SCE setup and hold and CLK pulse width of sdfxtp_2 (-4.13, -7.12, -5.63 and -4.15 ps); and every constraint arc of edfxtp_1, whose D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and CLK pulse width by -7.32 ps, so that edfxtp_1 keeps only CLK to Q at tt_025C_1v80 (design review row 49). The release run of 2026-12-21 (20:03 UTC) wrote lib/release on these grids, without the left-out arcs. The five cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4 and sdfxtp_2 criterion outside the sample that the grid runs kept against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The latch sky130_fd_sc_hd__dlxtp_1 is in the release too: D to Q through the open latch and GATE to Q at all four tt ages, and hold_falling, judged by whether Q leaves its held rail after GATE falls, in the fresh library only. Its grid at tt_025C_1v80 (report "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC) left out its setup_falling (-4.04 ps) and GATE pulse (-4.63 ps), and the fit of its hold misses the direct 10-year run at 7 of 128 points by up to -2.07 ps against 1 ps, because that boundary first falls and then rises with the shift, so the aged libraries leave hold_falling out (design review rows 51 and 59). Each of these stands on signoff/pending with its miss. The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
 
 No library is written at ss_100C_1v60. The sign-off command simulates with the kit's libs.tech/combined models, whose ss devices are faster than the ones behind the kit's ss tables, so the fresh ss tables of dfxtp_1 lie 11.99% from the kit's at the median, against the 10% bound (report "CI sample, 2026-12-19"). A model-set cross-check stands in. It simulates the fresh CLK to Q tables of dfxtp_1 at ss_100C_1v60 with both of the kit's model sets and fails the run when the libs.tech/ngspice set lies more than 10% from the kit's tables at the median (report "Device models at ss_100C_1v60"). The method is described in "Characterisation method", and the ageing step in "Ageing", both under doc/.
 
@@ -13,7 +13,7 @@ On a fresh machine of this kind, from the project's root:
     make sample      # installs missing Debian packages, builds, and runs the CI sample (config/ci.toml)
     make test        # installs missing Debian packages, builds, and runs the unit tests through CTest
 
-The sample then goes to sign-off with `signoff run signoff/ci.toml`, which also plants the eight faults of tests/faults/ in copies of the project. `make spot` runs the spot check of the cells outside the sample against lib/release. `.ci/run` does all four, prints signoff/pending and its own elapsed time.
+The sample then goes to sign-off with `signoff run signoff/ci.toml`, which also plants the nine faults of tests/faults/ in copies of the project. `make spot` runs the spot check of the cells outside the sample against lib/release. `.ci/run` does all four, prints signoff/pending and its own elapsed time.
 
 The release is run in the same way from its own configuration, and then signed off with all sixteen cells of the user's list:
 
@@ -39,14 +39,14 @@ The steps of the sample can also be run one at a time:
     build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --shift 60
     build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --shift 80
     build/cmake/rivet-age characterise sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80_10y
+    build/cmake/rivet-age validate --corner tt_025C_1v80
     build/cmake/rivet-age write --corner tt_025C_1v80
     build/cmake/rivet-age write --corner tt_025C_1v80_1y
     build/cmake/rivet-age write --corner tt_025C_1v80_3y
     build/cmake/rivet-age write --corner tt_025C_1v80_10y
-    build/cmake/rivet-age validate --corner tt_025C_1v80
     build/cmake/rivet-age crosscheck --corner ss_100C_1v60
 
-`characterise` simulates build/netlists/CORNER/CELL.sp, which for a fresh corner is the extracted netlist unchanged and for an aged corner the netlist that `age` wrote. `--shift S` with a fresh corner writes and simulates a netlist aged by S mV. `--netlist FILE` simulates another netlist, for example the kit's plain one or an own extraction. An aged run starts its searches from the fresh tables, and from the training shifts below it, when those exist. `write` of an aged corner fits the training shifts, writes the fresh tables plus the fitted increment, raises every aged setup below the fresh one to the fresh value, lists the raised points, and writes the derate file. `validate` compares the fitted tables of each age listed under `validate` with its direct run, and fails when a point misses its bound. `run` does all of this in order, with the first training shift before the others.
+`characterise` simulates build/netlists/CORNER/CELL.sp, which for a fresh corner is the extracted netlist unchanged and for an aged corner the netlist that `age` wrote. `--shift S` with a fresh corner writes and simulates a netlist aged by S mV. `--netlist FILE` simulates another netlist, for example the kit's plain one or an own extraction. An aged run starts its searches from the fresh tables, and from the training shifts below it, when those exist. `validate` compares the fitted tables of each age listed under `validate` with its direct run, and fails when a point misses its bound; at a corner that sets `leave_out_misses` (tt_025C_1v80 of config/release.toml) it names each arc with a missed point instead, which the aged libraries of that corner leave out and signoff/pending must list as `plan:validate:CELL/CORNER/ARC` (Characterisation method, Validation). `write` of an aged corner fits the training shifts, writes the fresh tables plus the fitted increment, raises every aged setup below the fresh one to the fresh value, lists the raised points, and writes the derate file. `run` does all of this in order, with the first training shift before the others.
 
 | Output | Content |
 | --- | --- |
