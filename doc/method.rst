@@ -301,7 +301,7 @@ The increment bound is the one that a table without ageing fails, since CLK to Q
 Spot check
 ----------
 
-The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks and compares it with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points. A point is named by the values of its table's index variables, in Liberty's names (input_net_transition and total_output_net_capacitance for a delay, related_pin_transition and constrained_pin_transition for a constraint), not by positions, because a grid run renumbers the index. The check finds each value on the index the spot deck plans and on the index of the library, and fails with the file and line of the point when a value is on neither, when the point names a variable its table lacks or leaves one out, or when a value is not a number from 0. Every point below lies on the kit's index, which a refined grid keeps.
+The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1, dfrtp_4, sdfxtp_2, edfxtp_1 and dlxtp_1 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks and compares it with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points. A point is named by the values of its table's index variables, in Liberty's names (input_net_transition and total_output_net_capacitance for a delay, related_pin_transition and constrained_pin_transition for a constraint), not by positions, because a grid run renumbers the index. The check finds each value on the index the spot deck plans and on the index of the library, and fails with the file and line of the point when a value is on neither, when the point names a variable its table lacks or leaves one out, or when a value is not a number from 0. Every point below lies on the kit's index, which a refined grid keeps.
 
 .. list-table::
    :header-rows: 1
@@ -326,8 +326,16 @@ The cells outside the CI sample are characterised only in the release run, whose
      - SCD/CLK/hold_rising
      - fall_constraint
      - 0.5 and 0.5
+   * - dlxtp_1
+     - Q/D/combinational
+     - cell_rise
+     - input_net_transition 0.122474, total_output_net_capacitance 0.0234143
+   * - dlxtp_1
+     - D/GATE/hold_falling
+     - rise_constraint
+     - 1.5 and 1.5, fresh only
 
-The constraint slews are related_pin_transition, then constrained_pin_transition.
+The constraint slews are related_pin_transition, then constrained_pin_transition. A point may be checked fresh only, with its reason given as ``fresh_only``: the hold of dlxtp_1, whose arc the aged libraries leave out because its fit missed (Validation). The check then fails when the 10-year library holds that point after all, so that the reason cannot outlive its cause, and such a point needs no fit error. The hold of dlxtp_1 stands at the slowest slews, where Q leaves its held rail and comes back before the read, so that a hold judged by the level at the read alone lies 3.57 ps lower (-32.59 against -29.02 ps); the planted fault latch_hold_level does that, and its command runs ``rivet-age spot tests/cases/spot/latch_hold_fault.toml --fresh``, a spot configuration of that point alone.
 
 The recovery point of dfrtp_4, the two SCE points of sdfxtp_2 and the four DE points of edfxtp_1 (each at 0.5 and 0.5 ns, SCE and DE in both side states) were dropped when the grid runs of those cells left recovery_rising and the SCE and DE setup and hold out at tt_025C_1v80 (Grid points), because no deck plans a left-out arc. The planted fault recovery_level is caught instead by the unit test of the rules that the dfrtp_4 plan gives its recovery and removal searches.
 
@@ -368,8 +376,14 @@ Checks of the method
      - signoff, arcs check
    * - medians against the kit's tables
      - signoff, reference check and goals
-   * - aged brackets, their moves and the 12-transient limit, on the toy cell, and the first aged search at ss_100C_1v60, 5 ns and 20 mV within 20 transients
+   * - aged brackets, their two moves, the run on to the range's end above and below after them, and the count that still ends such a search, on the toy cell, and the first aged search at ss_100C_1v60, 5 ns and 20 mV within 20 transients
      - tests/test_search.cpp
+   * - an arc whose fit misses left out where the corner leaves out its misses, its miss against a hand fit of the non-monotone hold of design review row 51, and the run failing on a missing or stale pending row, on a corner that does not leave out, and on a missing or garbled validation report
+     - tests/test_leave_out.cpp
+   * - a spot point checked fresh only: its reason read or refused, no fit error needed, and refused while the aged library holds it
+     - tests/test_spot.cpp
+   * - the start levels of the latch's D to Q within 1% of VDD, just inside and just past, and a missing level
+     - tests/test_characterise.cpp
    * - the clear of dfrtp_4 at slew index 2 and load index 3 against a hand deck at its slowest side state, within 1 ps, the four side states, the slowest pick, and Q's levels before and after the clear
      - tests/test_characterise.cpp
    * - recovery raised to fresh and removal left alone, on unequal pairs in both orders

@@ -2,7 +2,7 @@
 
 rivet-age writes timing models of sky130_fd_sc_hd cells as they will be after years of NBTI stress. It is meant for developers of ageing-aware static timing analysis, who need sequential timing after 1, 3 and 10 years from simulation rather than a chosen percentage laid on the fresh tables. The tool characterises each cell with ngspice on the netlist extracted from the kit's layout, and writes Liberty that OpenSTA and Yosys read.
 
-The present build characterises the flip-flops sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_2 and sky130_fd_sc_hd__edfxtp_1 and the latch sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew, D setup and hold, the CLK minimum pulse width and the input capacitances, for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, for sdfxtp_2 the setup and hold of SCD and SCE as well as D, and for edfxtp_1 the setup and hold of DE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable). dfxtp_1 is the CI sample. Every table of the five cells at tt_025C_1v80 is planned on a refined grid, grids/CELL.tt_025C_1v80.toml, which `rivet-age grid` made by halving the intervals whose midpoints missed the bilinear value of the table (Characterisation method, Grid points). Setup and hold of dfxtp_1 there have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss fell from 25.18 ps to 3.06 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC); the grid runs of the other three cells are reported in the same way (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and so on, runs of 2026-12-21). An arc that still misses at the limit of 8 points an axis is left out of every deck and library at tt_025C_1v80 and stands on signoff/pending with its miss: the CLK pulse width of dfxtp_1 (-6.34 ps); the recovery_rising of dfrtp_4 (-4.96 ps) and its CLK and RESET_B pulse widths (-8.78 and -4.88 ps); the D hold, SCE setup and hold and CLK pulse width of sdfxtp_2 (-4.13, -7.12, -5.63 and -4.15 ps); and every constraint arc of edfxtp_1, whose D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and CLK pulse width by -7.32 ps, so that edfxtp_1 keeps only CLK to Q at tt_025C_1v80 (design review row 49). The release run of 2026-12-21 (20:03 UTC) wrote lib/release on these grids, without the left-out arcs. The five cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4 and sdfxtp_2 criterion outside the sample that the grid runs kept against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The latch sky130_fd_sc_hd__dlxtp_1 is in the release too: D to Q through the open latch and GATE to Q at all four tt ages, and hold_falling, judged by whether Q leaves its held rail after GATE falls, in the fresh library only. Its grid at tt_025C_1v80 (report "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC) left out its setup_falling (-4.04 ps) and GATE pulse (-4.63 ps), and the fit of its hold misses the direct 10-year run at 7 of 128 points by up to -2.07 ps against 1 ps, because that boundary first falls and then rises with the shift, so the aged libraries leave hold_falling out (design review rows 51 and 59). Each of these stands on signoff/pending with its miss. The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
+The present build characterises the flip-flops sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_2 and sky130_fd_sc_hd__edfxtp_1 and the latch sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew, D setup and hold, the CLK minimum pulse width and the input capacitances, for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, for sdfxtp_2 the setup and hold of SCD and SCE as well as D, and for edfxtp_1 the setup and hold of DE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable). dfxtp_1 is the CI sample. Every table of the five cells at tt_025C_1v80 is planned on a refined grid, grids/CELL.tt_025C_1v80.toml, which `rivet-age grid` made by halving the intervals whose midpoints missed the bilinear value of the table (Characterisation method, Grid points). Setup and hold of dfxtp_1 there have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss fell from 25.18 ps to 3.06 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC); the grid runs of the other three cells are reported in the same way (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and so on, runs of 2026-12-21). An arc that still misses at the limit of 8 points an axis is left out of every deck and library at tt_025C_1v80 and stands on signoff/pending with its miss: the CLK pulse width of dfxtp_1 (-6.34 ps); the recovery_rising of dfrtp_4 (-4.96 ps) and its CLK and RESET_B pulse widths (-8.78 and -4.88 ps); the D hold, SCE setup and hold and CLK pulse width of sdfxtp_2 (-4.13, -7.12, -5.63 and -4.15 ps); and every constraint arc of edfxtp_1, whose D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and CLK pulse width by -7.32 ps, so that edfxtp_1 keeps only CLK to Q at tt_025C_1v80 (design review row 49). The release run of 2026-12-21 (20:03 UTC) wrote lib/release on these grids, without the left-out arcs. The five cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4, sdfxtp_2 and dlxtp_1 criterion outside the sample that the grid runs kept against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The latch sky130_fd_sc_hd__dlxtp_1 is in the release too: D to Q through the open latch and GATE to Q at all four tt ages, and hold_falling, judged by whether Q leaves its held rail after GATE falls, in the fresh library only. Its grid at tt_025C_1v80 (report "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC) left out its setup_falling (-4.04 ps) and GATE pulse (-4.63 ps), and the fit of its hold misses the direct 10-year run at 7 of 128 points by up to -2.07 ps against 1 ps, because that boundary first falls and then rises with the shift, so the aged libraries leave hold_falling out (design review rows 51 and 59). Each of these stands on signoff/pending with its miss. The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
 
 No library is written at ss_100C_1v60. The sign-off command simulates with the kit's libs.tech/combined models, whose ss devices are faster than the ones behind the kit's ss tables, so the fresh ss tables of dfxtp_1 lie 11.99% from the kit's at the median, against the 10% bound (report "CI sample, 2026-12-19"). A model-set cross-check stands in. It simulates the fresh CLK to Q tables of dfxtp_1 at ss_100C_1v60 with both of the kit's model sets and fails the run when the libs.tech/ngspice set lies more than 10% from the kit's tables at the median (report "Device models at ss_100C_1v60"). The method is described in "Characterisation method", and the ageing step in "Ageing", both under doc/.
 
@@ -21,7 +21,7 @@ The release is run in the same way from its own configuration, and then signed o
     signoff run signoff/rivet-age.toml
     build/cmake/rivet-age spot config/ci.toml --record
 
-The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-21 at 10:44 UTC on the refined grids (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 64 min 9 s on 6 workers, each deck spread over six parts, and 6.23 CPU-hours of ngspice decks, past the bound of 6 for the whole release (plan:run:release): sdfxtp_2 took 2.73 hours, dfrtp_4 2.21, dfxtp_1 1.16 and edfxtp_1, which keeps no constraint arc at tt, 0.06. A fresh search took 10.0 transients on average, a first aged one 11.6 to 11.7 and a later aged one 7.6 to 7.9. Its sign-off, run after lib/release was copied from that run's build/ (2026-12-21, 13:20 UTC, 23 min 31 s on 4 cores), ended in SIGNOFF OPEN with every item of dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 passed (rebuilt 8 of 8, 252 arcs items at the four tt corners, a kit median of 4.22% for the delays and slews and 8.40% for the constraints, and eight faults caught), while the twelve cells not built and the ss corners stand on signoff/pending. Validation at 47.81 mV passed at every point of the four cells, the worst by -0.87 ps (hold of dfxtp_1).
+The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-21 at 20:03 UTC on the refined grids (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 65 min 29 s on 6 workers, each deck spread over six parts, and 6.37 CPU-hours of ngspice decks, past the bound of 6 for the whole release (plan:run:release): sdfxtp_2 took 2.77 hours, dfrtp_4 1.93, dfxtp_1 1.19, dlxtp_1 0.42 and edfxtp_1, which keeps no constraint arc at tt, 0.06. A fresh search took 9.9 to 10.0 transients on average, a first aged one 11.6 to 11.7 and a later aged one 7.5 to 8.2. The first sign-off of that run found the D to Q fall of dlxtp_1 at 160 fF 5.3% fast, because its transient let D fall before Q had reached its rail (design review row 60). The decks of dlxtp_1 ran again with that fixed (21:25 UTC, 9 min 42 s, 0.68 CPU-hours beside that sign-off), which changed only its D to Q tables, and lib/release holds the release run's tables of the four flip-flops with the rerun's of dlxtp_1. The libraries' tables and the derate files of the four flip-flops are line for line those of the release run of 10:44 UTC that lib/release held before. The sign-off of that lib/release, run after it was copied from build/ (2026-12-21, 21:43 UTC, 18 min 58 s on 6 cores, beside a CI of the project on the other two), ended in SIGNOFF OPEN with every item of the five cells passed (rebuilt 9 of 9, 326 arcs items at the four tt corners, logic 20 of 20, a kit median of 4.66% for the delays and slews and 9.03% for the constraints, and nine faults caught), while the eleven cells not built and the ss corners stand on signoff/pending. Validation at 47.81 mV passed at every point of the four flip-flops, the worst by -0.87 ps (hold of dfxtp_1), and of the delays and slews of dlxtp_1, and missed at 7 of 128 points of the hold of dlxtp_1, which the aged libraries therefore leave out (plan:validate:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D/GATE/hold_falling).
 
 The grid of a cell is refined before its cell is characterised, and the grid file is committed. A cell and corner without one run on the kit's index and say so:
 
@@ -76,7 +76,7 @@ The steps of the sample can also be run one at a time:
 
 On a clean clone of commit 9f8215b with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 58 min 56 s on 2026-12-21 (from 04:35 UTC) and ended in SIGNOFF OPEN. The build took about 3 min, the unit tests 132 s, the sample 39 min 25 s on the refined grid of dfxtp_1 (fresh decks 11.5 min, first shift 9 min, the three later shifts and the 47.81 mV deck 18.5 min), the spot check 4 min, the build that fills the compiler cache 3 min, and the sign-off 11 min, of which the seven faults took 402 s against 1,159 s for six faults without the cache (commit 7ed8f63, 43 min 24 s in all, the sample then about 14 min on the kit's grid). That is past the bound of 40 minutes and past the 50 minutes that leave room for a slower machine under the hard limit of 60 (plan:budget:ci). The sample on the refined grid is the largest part: its five decks run 256 constraint searches each where the kit's grid had 36. On the CI of the issue tracker, commit 63dd3c3 took 31 min 11 s where the same measurement here gave 43 min 51 s. The goal is 20 minutes.
 
-The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall and removal_rising of dfrtp_4 and the setup and hold of SCD of sdfxtp_2, at tt_025C_1v80. The recovery of dfrtp_4, the SCE tables of sdfxtp_2 and the DE tables of edfxtp_1 lost their spot points when their grid runs left those arcs out. Each point is named in config/ci.toml by its slews (and load, for the clear delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each lies on the kit's index, which every refined grid keeps. The spot check can also search ``[[spot.offgrid]]`` points, constraints between the points of lib/release compared with its bilinear value within 4 ps. config/ci.toml names three, each with both slews a third into the first interval of the refined axes: removal_rising of dfrtp_4 and the setup and hold of SCD of sdfxtp_2, rise and fall. Against the lib/release of the release run of 2026-12-21 they missed by -1.87 ps (removal) and by +1.37, +0.18, -0.22 and +0.06 ps (SCD), and the spot values by at most 0.11 ps aged and 0 ps fresh (spot run of 2026-12-21, 13:20 UTC, 2 min 32 s on 4 cores). recovery_rising, the SCE tables and the DE tables have none, because the grid runs left them out of lib/release. A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
+The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall and removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2, and the D to Q cell_rise and the hold_falling rise_constraint of dlxtp_1, the hold at the slowest slews (1.5 and 1.5 ns), where judging Q by its level at the read alone moves the boundary by 3.57 ps (the planted fault latch_hold_level), at tt_025C_1v80. The hold of dlxtp_1 is checked fresh only (``fresh_only`` with its reason), because the aged libraries leave it out, and the spot check fails if the 10-year library holds it after all. The recovery of dfrtp_4, the SCE tables of sdfxtp_2, the DE tables of edfxtp_1 and the setup_falling and GATE pulse of dlxtp_1 have no spot point, because their grid runs left those arcs out. Each point is named in config/ci.toml by its slews (and load, for the clear delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each lies on the kit's index, which every refined grid keeps. The spot check can also search ``[[spot.offgrid]]`` points, constraints between the points of lib/release compared with its bilinear value within 4 ps. config/ci.toml names four, each with both slews a third into the first interval of the refined axes: removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2 and the hold_falling of dlxtp_1, rise and fall. Against the lib/release of the release run of 2026-12-21 (20:03 UTC) they missed by -1.87 ps (removal), by +1.37, +0.18, -0.22 and +0.06 ps (SCD) and by -0.75 and -0.30 ps (latch hold), and the spot values by at most 0.11 ps aged and 0 ps fresh (spot run of 2026-12-21, 21:38 UTC, 2 min 25 s on 2 cores beside the release's sign-off). A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
 
 The off-grid check is an accuracy gate. It searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs that no grid run used, placed on the written index: both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. Each value must lie within 4 ps of the bilinear value of the freshly written build/lib/tt_025C_1v80.lib, and a miss fails the sample (`[offgrid]` in config/ci.toml).
 
