@@ -284,7 +284,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - A corner of a run configuration may set ``leave_out_misses`` (tt_025C_1v80 of config/release.toml; the CI sample does not). Validation then runs before the libraries are written, and each arc with a missed point is left out of every aged library and derate file of the corner, and kept in the fresh library, whose tables are simulated directly. The run fails unless signoff/pending names each such arc as ``plan:validate:CELL/CORNER/ARC``, and fails on such a row for an arc of a cell it ran that passed. A spot point of an arc left out of the aged libraries is checked fresh only (``fresh_only`` with its reason), and the spot check fails when the aged library holds it after all.
      - tests/test_leave_out.cpp (the non-monotone hold of row 51 on hand tables, its fit's miss of -1.671 ps against the hand calculation, a missing, a stale and a listed pending row, a corner that does not leave out its misses, and a missing or garbled report); tests/test_spot.cpp (fresh-only points); the release run of 2026-12-21 from 20:03 UTC
    * - 60
-     - Found by the sign-off of the release run of 2026-12-21 (20:03 UTC): its arcs check simulated the D to Q fall of dlxtp_1 at a 53.13 ps slew and 160.2 fF from D=1 and GATE=1 at 757.1 ps, and the table gave 717.1 ps (-5.3%, 37.9 ps allowed). The transient had held D high for one settling allowance and a nanosecond, so Q stood at 1.70 V when D fell; held 5 ns longer, Q starts from its rail and the fall is 756.3 ps. The delay check accepted a start level 10% off the rail. The release logs show the same short phase in the CLK to Q transients of dfxtp_1 and edfxtp_1 and the GATE to Q of dlxtp_1 at 0.160 pF, which start their fall 4.5 to 5.3% short of VDD and are 3.9 to 4.5% fast (signoff/pending, plan:check:delay-start-level); the arcs check passed them, since it did not sample that load.
+     - Found by the sign-off of the release run of 2026-12-21 (20:03 UTC): its arcs check simulated the D to Q fall of dlxtp_1 at a 53.13 ps slew and 160.2 fF from D=1 and GATE=1 at 757.1 ps, and the table gave 717.1 ps (-5.3%, 37.9 ps allowed). The transient had held D high for one settling allowance and a nanosecond, so Q stood at 1.70 V when D fell; held 5 ns longer, Q starts from its rail and the fall is 756.3 ps (the release deck's transient run again, 2026-12-21, 21:20 UTC). The delay check accepted a start level 10% off the rail. The release logs show the same short phase in the CLK to Q transients of dfxtp_1 and edfxtp_1 and the GATE to Q of dlxtp_1 at 0.160 pF, which start their fall 4.5 to 5.3% short of VDD and are 3.9 to 4.5% fast (signoff/pending, plan:check:delay-start-level); the arcs check passed them, since it did not sample that load.
      - high
      - The latch's D to Q holds D high for three settling allowances and a nanosecond, and a D to Q transient whose start levels lie more than 1% of VDD off their rails stops the run. The latch's D to Q tables at every shift were run again with this change, after the release run, and written into lib/release with the other cells' tables of that run. The flip-flop delay transients keep their phases until their next release run, because the same change alters every delay table of the four flip-flops, lib/ and lib/release; the miss stands on signoff/pending with its measured size.
      - tests/test_characterise.cpp (start levels just inside and just past 1% of VDD, and a missing level); the rerun of dlxtp_1 of 2026-12-21 from 21:23 UTC; the sign-off arcs check of the release

@@ -335,7 +335,7 @@ The cells outside the CI sample are characterised only in the release run, whose
      - rise_constraint
      - 1.5 and 1.5, fresh only
 
-The constraint slews are related_pin_transition, then constrained_pin_transition. A point may be checked fresh only, with its reason given as ``fresh_only``: the hold of dlxtp_1, whose arc the aged libraries leave out because its fit missed (Validation). The check then fails when the 10-year library holds that point after all, so that the reason cannot outlive its cause, and such a point needs no fit error. The hold of dlxtp_1 stands at the slowest slews, where Q leaves its held rail and comes back before the read, so that a hold judged by the level at the read alone lies 3.57 ps lower (-32.59 against -29.02 ps); the planted fault latch_hold_level does that, and its command runs ``rivet-age spot tests/cases/spot/latch_hold_fault.toml --fresh``, a spot configuration of that point alone.
+The constraint slews are related_pin_transition, then constrained_pin_transition. A point may be checked fresh only, with its reason given as ``fresh_only``: the hold of dlxtp_1, whose arc the aged libraries leave out because its fit missed (Validation). The check then fails when the 10-year library holds that point after all, so that the reason cannot outlive its cause, and such a point needs no fit error. The hold of dlxtp_1 stands at the slowest slews, where Q leaves its held rail and comes back before the read, so that a hold judged by the level at the read alone lies 3.57 ps lower (-32.59 against -29.02 ps, the planted fault's command run on a patched copy, 2026-12-21, 21:16 UTC); the planted fault latch_hold_level does that, and its command runs ``rivet-age spot tests/cases/spot/latch_hold_fault.toml --fresh``, a spot configuration of that point alone.
 
 The recovery point of dfrtp_4, the two SCE points of sdfxtp_2 and the four DE points of edfxtp_1 (each at 0.5 and 0.5 ns, SCE and DE in both side states) were dropped when the grid runs of those cells left recovery_rising and the SCE and DE setup and hold out at tt_025C_1v80 (Grid points), because no deck plans a left-out arc. The planted fault recovery_level is caught instead by the unit test of the rules that the dfrtp_4 plan gives its recovery and removal searches.
 
