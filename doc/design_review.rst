@@ -287,6 +287,6 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - Found by the sign-off of the release run of 2026-12-21 (20:03 UTC): its arcs check simulated the D to Q fall of dlxtp_1 at a 53.13 ps slew and 160.2 fF from D=1 and GATE=1 at 757.1 ps, and the table gave 717.1 ps (-5.3%, 37.9 ps allowed). The transient had held D high for one settling allowance and a nanosecond, so Q stood at 1.70 V when D fell; held 5 ns longer, Q starts from its rail and the fall is 756.3 ps (the release deck's transient run again, 2026-12-21, 21:20 UTC). The delay check accepted a start level 10% off the rail. The release logs show the same short phase in the CLK to Q transients of dfxtp_1 and edfxtp_1 and the GATE to Q of dlxtp_1 at 0.160 pF, which start their fall 4.5 to 5.3% short of VDD and are 3.9 to 4.5% fast (signoff/pending, plan:check:delay-start-level); the arcs check passed them, since it did not sample that load.
      - high
      - The latch's D to Q holds D high for three settling allowances and a nanosecond, and a D to Q transient whose start levels lie more than 1% of VDD off their rails stops the run. The latch's D to Q tables at every shift were run again with this change, after the release run, and written into lib/release with the other cells' tables of that run. The flip-flop delay transients keep their phases until their next release run, because the same change alters every delay table of the four flip-flops, lib/ and lib/release; the miss stands on signoff/pending with its measured size.
-     - tests/test_characterise.cpp (start levels just inside and just past 1% of VDD, and a missing level); the rerun of dlxtp_1 of 2026-12-21 from 21:23 UTC; the sign-off arcs check of the release
+     - tests/test_characterise.cpp (start levels just inside and just past 1% of VDD, and a missing level); tests/test_latch.cpp (the D to Q fall at a 0.0531 ns slew and 0.160 pF against a deck written apart, in which D stands at 1 for 20 ns with GATE open, within 1 ps); the rerun of dlxtp_1 of 2026-12-21 from 21:25 UTC; the sign-off arcs check of the release
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

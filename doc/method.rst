@@ -382,8 +382,8 @@ Checks of the method
      - tests/test_leave_out.cpp
    * - a spot point checked fresh only: its reason read or refused, no fit error needed, and refused while the aged library holds it
      - tests/test_spot.cpp
-   * - the start levels of the latch's D to Q within 1% of VDD, just inside and just past, and a missing level
-     - tests/test_characterise.cpp
+   * - the start levels of the latch's D to Q within 1% of VDD, just inside and just past, and a missing level; its fall at the heaviest load against a deck written apart, within 1 ps
+     - tests/test_characterise.cpp; tests/test_latch.cpp
    * - the clear of dfrtp_4 at slew index 2 and load index 3 against a hand deck at its slowest side state, within 1 ps, the four side states, the slowest pick, and Q's levels before and after the clear
      - tests/test_characterise.cpp
    * - recovery raised to fresh and removal left alone, on unequal pairs in both orders

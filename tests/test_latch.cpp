@@ -265,6 +265,40 @@ TEST_CASE("a second simulation of the dlxtp_1 D to Q delay agrees with the table
     CHECK(std::abs(measured["hand.delay"] - written_ns) <= 0.001);
 }
 
+// the fall at the heaviest load, which the release's sign-off found 5.3% fast while the transient let D
+// fall before Q had reached its rail (design review row 60), against a deck in which D stands at 1
+// for 20 ns with GATE open
+TEST_CASE("a second simulation of the dlxtp_1 D to Q fall at the heaviest load agrees with the table within 1 ps",
+          "[latch][ngspice][kit]")
+{
+    auto work = fresh_folder("latch-transparent-fall");
+    auto tables = run_points(work, {"transparent_2_6"});
+    const Table* fall = nullptr;
+    for (const auto& arc : tables.arcs)
+        if (arc.key() == "Q/D/combinational")
+            fall = arc.find("cell_fall");
+    REQUIRE(fall);
+    double slew_ns = fall->index_1[2], load_pf = fall->index_2[6];
+    double written_ns = fall->values[2][6];
+    REQUIRE(load_pf > 0.16);
+
+    double ramp = ramp_of(slew_ns);
+    double g1 = 0.1e-9 + ramp, t_d = g1 + ramp + 20e-9;
+    auto values = hand_values();
+    values["ramp"] = characterise::number(ramp);
+    values["g1"] = characterise::number(g1);
+    values["t_d"] = characterise::number(t_d);
+    values["load"] = characterise::number(load_pf * 1e-12);
+    values["stop"] = characterise::number(t_d + ramp + 4e-9);
+    values["before"] = characterise::number(t_d - ramp / 2 - 0.1e-9);
+    auto measured = run_hand_deck(source_dir(), "tests/cases/latch/transparent_fall.sp", values, (work / "hand").string(),
+                                  {"hand.before", "hand.delay"}, {}, 0);
+    INFO("slew " << slew_ns << " ns, load " << load_pf << " pF, written " << written_ns << " ns, hand "
+                 << measured["hand.delay"] << " ns");
+    CHECK(measured["hand.before"] > 0.999 * vdd);
+    CHECK(std::abs(measured["hand.delay"] - written_ns) <= 0.001);
+}
+
 TEST_CASE("a GATE pulse 0.5 ps narrower than the searched one fails the pulse criterion", "[latch][ngspice][kit]")
 {
     auto work = fresh_folder("latch-pulse");

@@ -74,7 +74,7 @@ The steps of the sample can also be run one at a time:
 
 `.ci/run` installs the Debian packages it needs, runs the unit tests (`make test`), the CI sample with its model-set cross-check and its off-grid check (`make sample`), the spot check (`make spot`) and `signoff run signoff/ci.toml` whole, and then prints signoff/pending and its own elapsed time. It fails when a test, the sample, the cross-check, the off-grid check or the spot check fails, when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, or when an accuracy gate (reference, goals, arcs) stands on the pending list.
 
-On a clean clone of commit 9f8215b with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 58 min 56 s on 2026-12-21 (from 04:35 UTC) and ended in SIGNOFF OPEN. The build took about 3 min, the unit tests 132 s, the sample 39 min 25 s on the refined grid of dfxtp_1 (fresh decks 11.5 min, first shift 9 min, the three later shifts and the 47.81 mV deck 18.5 min), the spot check 4 min, the build that fills the compiler cache 3 min, and the sign-off 11 min, of which the seven faults took 402 s against 1,159 s for six faults without the cache (commit 7ed8f63, 43 min 24 s in all, the sample then about 14 min on the kit's grid). That is past the bound of 40 minutes and past the 50 minutes that leave room for a slower machine under the hard limit of 60 (plan:budget:ci). The sample on the refined grid is the largest part: its five decks run 256 constraint searches each where the kit's grid had 36. On the CI of the issue tracker, commit 63dd3c3 took 31 min 11 s where the same measurement here gave 43 min 51 s. The goal is 20 minutes.
+On a clean clone of commit cd1c660 with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 58 min 18 s on 2026-12-21 (from 22:04 UTC, while another clean-clone CI ran on two other cores until 22:43 UTC) and ended in SIGNOFF OPEN, with the unit tests in 144 s, the spot check at 11 values and 7 off-grid points, and the nine faults in 379 s. Before dlxtp_1 joined the spot check and the faults, a clean clone of commit 9f8215b took 58 min 56 s in the same way on 2026-12-21 (from 04:35 UTC) and ended in SIGNOFF OPEN. The build took about 3 min, the unit tests 132 s, the sample 39 min 25 s on the refined grid of dfxtp_1 (fresh decks 11.5 min, first shift 9 min, the three later shifts and the 47.81 mV deck 18.5 min), the spot check 4 min, the build that fills the compiler cache 3 min, and the sign-off 11 min, of which the seven faults took 402 s against 1,159 s for six faults without the cache (commit 7ed8f63, 43 min 24 s in all, the sample then about 14 min on the kit's grid). That is past the bound of 40 minutes and past the 50 minutes that leave room for a slower machine under the hard limit of 60 (plan:budget:ci). The sample on the refined grid is the largest part: its five decks run 256 constraint searches each where the kit's grid had 36. On the CI of the issue tracker, commit 63dd3c3 took 31 min 11 s where the same measurement here gave 43 min 51 s. The goal is 20 minutes.
 
 The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall and removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2, and the D to Q cell_rise and the hold_falling rise_constraint of dlxtp_1, the hold at the slowest slews (1.5 and 1.5 ns), where judging Q by its level at the read alone moves the boundary by 3.57 ps (the planted fault latch_hold_level, its command run on a patched copy, 2026-12-21, 21:16 UTC), at tt_025C_1v80. The hold of dlxtp_1 is checked fresh only (``fresh_only`` with its reason), because the aged libraries leave it out, and the spot check fails if the 10-year library holds it after all. The recovery of dfrtp_4, the SCE tables of sdfxtp_2, the DE tables of edfxtp_1 and the setup_falling and GATE pulse of dlxtp_1 have no spot point, because their grid runs left those arcs out. Each point is named in config/ci.toml by its slews (and load, for the clear delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each lies on the kit's index, which every refined grid keeps. The spot check can also search ``[[spot.offgrid]]`` points, constraints between the points of lib/release compared with its bilinear value within 4 ps. config/ci.toml names four, each with both slews a third into the first interval of the refined axes: removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2 and the hold_falling of dlxtp_1, rise and fall. Against the lib/release of the release run of 2026-12-21 (20:03 UTC) they missed by -1.87 ps (removal), by +1.37, +0.18, -0.22 and +0.06 ps (SCD) and by -0.75 and -0.30 ps (latch hold), and the spot values by at most 0.11 ps aged and 0 ps fresh (spot run of 2026-12-21, 21:38 UTC, 2 min 25 s on 2 cores beside the release's sign-off). A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
 
