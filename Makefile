@@ -1,5 +1,5 @@
 BUILD := build/cmake
-PACKAGES := cmake g++ make tcl libeigen3-dev libtomlplusplus-dev libcli11-dev nlohmann-json3-dev catch2
+PACKAGES := cmake g++ make tcl python3 libeigen3-dev libtomlplusplus-dev libcli11-dev nlohmann-json3-dev catch2
 
 .PHONY: packages tool test sample spot clean
 

@@ -1,4 +1,5 @@
-* {{name}}: least passing off in [{{tight}}, {{relaxed}}], searched from [{{start_lo}}, {{start_hi}}], rule {{rule}}
+* {{name}}: least passing off in [{{tight}}, {{relaxed}}], searched from [{{start_lo}}, {{start_hi}}], then
+* [{{fall_lo}}, {{fall_hi}}], rule {{rule}}, lazy ends {{lazy_ends}}, reference {{reference}}
 {{params}}
 * every tran makes a new current plot, so the loop's vectors live in const
 setplot const
@@ -23,16 +24,39 @@ let s_error = 0
 let s_limited = 0
 let s_retries = 0
 let s_last = 0
+let s_known = 0
+let s_hi_passed = 0
+let s_span = 0
 if s_lo < {{tight}}
   let s_lo = {{tight}}
 end
 if s_hi > {{relaxed}}
   let s_hi = {{relaxed}}
 end
+let s_span = s_hi - s_lo
 
 * stage 0 times the relaxed end for the reference delay, 1 tries the upper end of the bracket,
-* 2 the lower end, and 3 halves a bracket whose ends are known
+* 2 the lower end, and 3 halves a bracket whose ends are known. A search that takes the reference
+* of an earlier one, or whose rule needs none, tries the relaxed end only when its bracket reaches it.
+* With lazy ends the bracket is halved first, and an end is tried only once the halving reaches it
+if {{times_reference}} = 1
+  let {{reference}} = 0
+else
+  let s_stage = 1
+  if {{lazy_ends}} = 1
+    let s_stage = 3
+  end
+  if {{rule}} = 0
+    let s_reference = {{reference}}
+    if s_reference <= 0
+      let s_error = 7
+    end
+  end
+end
 while s_stage >= 0
+  if s_error > 0
+    break
+  end
   if s_stage = 0
     let s_off = {{relaxed}}
   else
@@ -92,6 +116,7 @@ while s_stage >= 0
         let s_delay = s_time - s_edge
         if s_stage = 0
           let s_reference = s_delay
+          let {{reference}} = s_delay
         end
         if s_delay <= {{degrade}} * s_reference
           let s_pass = 1
@@ -100,19 +125,29 @@ while s_stage >= 0
     end
   end
 
-  if s_stage = 0
+  if s_off >= {{relaxed}}
     if s_pass = 0
       let s_error = 2
       break
     end
+    let s_known = 1
+    if s_hi >= {{relaxed}}
+      let s_hi_passed = 1
+    end
+  end
+  if s_stage = 0
     if s_hi >= {{relaxed}}
       let s_stage = 2
     else
       let s_stage = 1
     end
+    if {{lazy_ends}} = 1
+      let s_stage = 3
+    end
   else
     if s_stage = 1
       if s_pass = 1
+        let s_hi_passed = 1
         let s_stage = 2
         if s_lo_failed = 1
           let s_stage = 3
@@ -120,23 +155,33 @@ while s_stage >= 0
       else
         * the boundary lies above the bracket: move it up by its width, and the old upper
         * end, which failed, becomes the lower one. Past the allowed moves the bracket runs
-        * from that end to the relaxed end, which passed at stage 0
+        * from that end to the upper fallback end, and past that to the relaxed end
         let s_widened = s_widened + 1
-        let s_width = s_hi - s_lo
+        let s_width = s_span
         let s_lo = s_hi
         let s_lo_failed = 1
+        let s_hi_passed = 0
         let s_hi = s_hi + s_width
         if s_widened > {{widenings}}
           let s_hi = {{relaxed}}
+          if s_widened = {{widenings}} + 1
+            if {{fall_hi}} > s_lo
+              let s_hi = {{fall_hi}}
+            end
+          end
         end
         if s_hi >= {{relaxed}}
           let s_hi = {{relaxed}}
-          let s_stage = 3
+          if s_known = 1
+            let s_hi_passed = 1
+            let s_stage = 3
+          end
         end
       end
     else
       if s_stage = 2
         if s_pass = 0
+          let s_lo_failed = 1
           let s_stage = 3
         else
           if s_lo <= {{tight}}
@@ -149,13 +194,20 @@ while s_stage >= 0
             break
           end
           * the boundary lies below the bracket: move it down by its width, and past the
-          * allowed moves try the tight end
+          * allowed moves try the lower fallback end, and past that the tight end
           let s_widened = s_widened + 1
-          let s_width = s_hi - s_lo
+          let s_width = s_span
           let s_hi = s_lo
+          let s_hi_passed = 1
+          let s_lo_failed = 0
           let s_lo = s_lo - s_width
           if s_widened > {{widenings}}
             let s_lo = {{tight}}
+            if s_widened = {{widenings}} + 1
+              if {{fall_lo}} < s_hi
+                let s_lo = {{fall_lo}}
+              end
+            end
           end
           if s_lo < {{tight}}
             let s_lo = {{tight}}
@@ -164,15 +216,27 @@ while s_stage >= 0
       else
         if s_pass = 1
           let s_hi = s_off
+          let s_hi_passed = 1
         else
           let s_lo = s_off
+          let s_lo_failed = 1
         end
       end
     end
   end
+  * a bracket set from a start and its offset below differs from the tolerance by rounding.
+  * An end that no transient has tried yet is tried before the search ends
   if s_stage = 3
-    if s_hi - s_lo <= {{tolerance}}
-      break
+    if s_hi - s_lo <= {{tolerance}} * 1.000001
+      if s_hi_passed = 0
+        let s_stage = 1
+      else
+        if s_lo_failed = 0
+          let s_stage = 2
+        else
+          break
+        end
+      end
     end
   end
   * a tran's plot is no longer needed once it is measured, and kept plots slow every later tran

@@ -67,10 +67,10 @@ rivet::CellDescription sample_description() {
                     {"VPB", "nwell", ""},
                     {"VNB", "pwell", ""}};
     cell.ff = {"IQ", "IQ_N", "CLK", "D", ""};
-    cell.arcs = {{"Q", "CLK", "rising_edge", "non_unate"},
-                 {"D", "CLK", "setup_rising", ""},
-                 {"D", "CLK", "hold_rising", ""},
-                 {"CLK", "CLK", "min_pulse_width", ""}};
+    cell.arcs = {{"Q", "CLK", "rising_edge", "non_unate", {}},
+                 {"D", "CLK", "setup_rising", "", {}},
+                 {"D", "CLK", "hold_rising", "", {}},
+                 {"CLK", "CLK", "min_pulse_width", "", {}}};
     cell.stress_probability = {{"D", 0.5}};
     return cell;
 }

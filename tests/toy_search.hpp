@@ -33,6 +33,11 @@ struct ToySearch {
     std::map<std::string, double> params = {};   // a deck other than search/toy.sp takes these in place of lvl, slope and gate
     std::optional<characterise::SearchLimits> limits = std::nullopt;   // in place of the fresh or aged ones
     double edge = 1e-9, read = 2.5e-9;     // s; the watch of the rail rule ends 2 ns past the read
+    double fall_lo = -1;                   // fallback bracket; below zero it is the whole range
+    double fall_hi = -1;
+    std::string reference = "r_toy";      // a shared reference of that name, which the toy times unless
+    bool times_reference = true;           // told that an earlier toy of its deck did
+    bool lazy_ends = false;                // halve before trying the bracket's ends
 };
 
 // runs each toy search through the production search template, one deck each
@@ -81,7 +86,12 @@ inline std::vector<spice::DeckResult> run_toys(const std::vector<ToySearch>& toy
             {"tolerance", number(limits.tolerance)},
             {"max_transients", std::to_string(limits.max_transients)},
             {"retry_step", "5e-13"},
-            {"tight_may_pass", case_.tight_may_pass ? "1" : "0"}};
+            {"tight_may_pass", case_.tight_may_pass ? "1" : "0"},
+            {"fall_lo", number(case_.fall_lo < 0 ? case_.tight : case_.fall_lo)},
+            {"fall_hi", number(case_.fall_hi < 0 ? case_.relaxed : case_.fall_hi)},
+            {"reference", case_.reference},
+            {"lazy_ends", case_.lazy_ends ? "1" : "0"},
+            {"times_reference", case_.times_reference && case_.rule == characterise::Rule::push_out ? "1" : "0"}};
         std::string control = characterise::fill(search, values, "decks/search.ctl");
         std::string toy = characterise::read_template(root, "../tests/cases/" + case_.deck);
         jobs.push_back({case_.name, characterise::fill(toy, {{"control", control}}, case_.deck)});

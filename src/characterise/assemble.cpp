@@ -112,7 +112,7 @@ CellTables assemble(const Plan& plan, std::map<std::string, double> values, cons
         bool limited = values[point.name + ".limited"] != 0;
         report.searches.push_back({point.name, static_cast<int>(values[point.name + ".transients"]), limited,
                                    static_cast<int>(values[point.name + ".retries"]),
-                                   static_cast<int>(values[point.name + ".widened"]), point.aged});
+                                   static_cast<int>(values[point.name + ".widened"]), point.aged, point.start});
         tables.searches[point.name] = value;
         if (limited)
             tables.notes.push_back(point.name + " is the narrowest full-swing pulse at its slew, and the cell passes it");

@@ -2,12 +2,14 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <iostream>
 #include <map>
 
 #include "characterise/deck.hpp"
 #include "characterise/plan.hpp"
+#include "characterise/starts.hpp"
 #include "core/cell.hpp"
 #include "core/error.hpp"
 #include "core/text.hpp"
@@ -23,6 +25,7 @@ using detail::find_arc;
 using detail::find_table;
 using detail::make_plan;
 using detail::Plan;
+using detail::SearchPoint;
 using detail::nano;
 using detail::pico;
 
@@ -46,6 +49,14 @@ Bracket first_aged_bracket(double fresh_s, double shift_mV, double vdd, double s
 {
     double half = 20 * pico + shift_mV * 1e-3 / vdd * slower_ramp_s;
     return {fresh_s - half, fresh_s + half};
+}
+
+std::string start_key(const std::string& arc, const std::string& table, const std::string& state, double x1_ns,
+                      double x2_ns)
+{
+    char slews[64];
+    std::snprintf(slews, sizeof slews, "%.9g/%.9g", x1_ns, x2_ns);
+    return arc + "/" + table + "/" + state + "/" + slews;
 }
 
 Bracket predicted_bracket(double fresh_s, double increment_s)
@@ -207,18 +218,13 @@ double weight(const Plan& plan)
 
 }
 
-std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers, std::vector<Report>& reports,
+namespace {
+
+// the decks of every request, split into parts, run side by side
+std::vector<CellTables> run_requests(const std::vector<Request>& requests, int workers, std::vector<Report>& reports,
                                      const std::vector<spice::DeckJob>& others,
                                      std::vector<spice::DeckResult>* others_results)
 {
-    if (requests.empty()) {
-        if (!others.empty())
-            fail("other decks run only beside a characterisation");
-        return {};
-    }
-    if (!others.empty() && !others_results)
-        fail("the results of the other decks have nowhere to go");
-
     // each request's points may be spread over several decks, which run side by side and whose
     // measures are read together; the points of a part are the same decks' points, run alone
     std::vector<Plan> plans;
@@ -284,6 +290,177 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
             reports[k].deck += " and " + std::to_string(count - 1) + " other parts";
         out.push_back(assemble(plans[k], values, source, reports[k]));
     }
+    return out;
+}
+
+bool on_index(const std::vector<double>& index, double x)
+{
+    for (double value : index)
+        if (std::abs(value - x) <= 1e-9 * std::max(1.0, std::abs(x)))
+            return true;
+    return false;
+}
+
+// a search lies on the kit's index when both its slews are among the kit's own
+bool at_kit_point(const Plan& plan, const SearchPoint& point)
+{
+    const Table& table = find_table(find_arc(const_cast<Plan&>(plan).tables, point.arc), point.table);
+    const Table& kit = find_table(find_arc(const_cast<Plan&>(plan).kit_tables, point.arc), point.table);
+    if (!on_index(kit.index_1, table.index_1[point.i]))
+        return false;
+    return table.index_2.empty() || on_index(kit.index_2, table.index_2[point.j]);
+}
+
+std::string point_key(Plan& plan, const SearchPoint& point)
+{
+    const Table& table = find_table(find_arc(plan.tables, point.arc), point.table);
+    return start_key(point.arc, point.table, point.state, table.index_1[point.i],
+                     table.index_2.empty() ? 0 : table.index_2[point.j]);
+}
+
+// an added point of the first shift starts from its fresh value plus the bilinear value of the
+// increments that the kit points around it took in the earlier wave
+std::map<std::string, SearchStart> neighbour_starts(Plan& plan, const Request& request, const std::set<std::string>& added,
+                                                    const CellTables& kit_wave)
+{
+    std::map<std::string, std::string> names;
+    for (const auto& point : plan.searches)
+        names[point_key(plan, point)] = point.name;
+    std::map<std::string, SearchStart> out;
+    for (const auto& point : plan.searches) {
+        if (!added.count(point.name))
+            continue;
+        auto own = request.starts.find(point.name);
+        if (own == request.starts.end())
+            fail(request.cell + ": " + point.name + " has no fresh value to start the first shift from");
+        Table increments = find_table(find_arc(plan.kit_tables, point.arc), point.table);
+        std::size_t rows = increments.index_2.empty() ? 1 : increments.index_1.size();
+        std::size_t columns = increments.index_2.empty() ? increments.index_1.size() : increments.index_2.size();
+        for (std::size_t r = 0; r < rows; ++r)
+            for (std::size_t c = 0; c < columns; ++c) {
+                double x1 = increments.index_2.empty() ? increments.index_1[c] : increments.index_1[r];
+                double x2 = increments.index_2.empty() ? 0 : increments.index_2[c];
+                auto name = names.find(start_key(point.arc, point.table, point.state, x1, x2));
+                if (name == names.end())
+                    fail(request.cell + ": no kit point of " + point.name + " at " + number(x1) + ", " + number(x2));
+                auto aged = kit_wave.searches.find(name->second);
+                auto fresh = request.starts.find(name->second);
+                if (aged == kit_wave.searches.end() || fresh == request.starts.end())
+                    fail(request.cell + ": " + name->second + " has no value to take the increment of");
+                increments.values[r][c] = aged->second - fresh->second.fresh_ns;
+            }
+        const Table& table = find_table(find_arc(plan.tables, point.arc), point.table);
+        double x1 = table.index_1[point.i], x2 = table.index_2.empty() ? 0 : table.index_2[point.j];
+        SearchStart start;
+        start.fresh_ns = own->second.fresh_ns;
+        start.increment_ns = grid::interpolate(increments, x1, x2);
+        start.neighbours = true;
+        out[point.name] = start;
+    }
+    return out;
+}
+
+// the second wave fills the entries that the first left empty
+void merge_wave(CellTables& tables, const CellTables& wave, Report& report, const Report& wave_report)
+{
+    for (auto& arc : tables.arcs)
+        for (auto& table : arc.tables) {
+            const Table* other = nullptr;
+            for (const auto& candidate : wave.arcs)
+                if (candidate.key() == arc.key())
+                    other = candidate.find(table.name);
+            for (std::size_t r = 0; r < table.values.size(); ++r)
+                for (std::size_t c = 0; c < table.values[r].size(); ++c) {
+                    if (std::isfinite(table.values[r][c]))
+                        continue;
+                    if (!other || !std::isfinite(other->values.at(r).at(c)))
+                        fail(tables.cell + ": " + arc.key() + " " + table.name + " [" + std::to_string(r) + "][" +
+                             std::to_string(c) + "] has no value from either wave");
+                    table.values[r][c] = other->values[r][c];
+                }
+        }
+    for (const auto& [name, value] : wave.searches)
+        tables.searches[name] = value;
+    tables.notes.insert(tables.notes.end(), wave.notes.begin(), wave.notes.end());
+    report.seconds += wave_report.seconds;
+    report.delay_points += wave_report.delay_points;
+    report.searches.insert(report.searches.end(), wave_report.searches.begin(), wave_report.searches.end());
+    report.deck += ", then the added points' wave in " + wave_report.deck;
+}
+
+}
+
+std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers, std::vector<Report>& reports,
+                                     const std::vector<spice::DeckJob>& others,
+                                     std::vector<spice::DeckResult>* others_results)
+{
+    if (requests.empty()) {
+        if (!others.empty())
+            fail("other decks run only beside a characterisation");
+        return {};
+    }
+    if (!others.empty() && !others_results)
+        fail("the results of the other decks have nowhere to go");
+
+    // fresh searches take the start file's values, and a first shift on a grid runs its kit points
+    // as an earlier wave
+    std::vector<Request> first = requests;
+    std::vector<std::string> notes(requests.size());
+    std::map<std::size_t, std::set<std::string>> added;
+    std::map<std::size_t, Plan> full;
+    for (std::size_t k = 0; k < first.size(); ++k) {
+        Request& request = first[k];
+        if (request.shift_mV == 0 && request.sweep.count == 0 && request.own_starts.empty()) {
+            if (request.start_file) {
+                auto own = own_starts(request);
+                request.own_starts = own.by_key;
+                notes[k] = own.note;
+            } else {
+                notes[k] = "the run asked for no start file";
+            }
+        }
+        if (!request.neighbour_wave)
+            continue;
+        Plan plan = make_plan(request);
+        std::set<std::string> names;
+        for (const auto& point : plan.searches)
+            if (!at_kit_point(plan, point))
+                names.insert(point.name);
+        if (names.empty())
+            continue;
+        std::set<std::string> rest;
+        for (const auto& [name, weight] : weighted_points(plan))
+            if (!names.count(name))
+                rest.insert(name);
+        request.only = rest;
+        added[k] = names;
+        full.emplace(k, std::move(plan));
+    }
+    for (std::size_t k = 0; k < first.size(); ++k)
+        if (!notes[k].empty())
+            std::cout << first[k].cell << " at " << first[k].corner.name << ", fresh: " << notes[k] << std::endl;
+
+    auto out = run_requests(first, workers, reports, others, others_results);
+    for (std::size_t k = 0; k < reports.size(); ++k)
+        reports[k].start_note = notes[k];
+    if (added.empty())
+        return out;
+
+    std::vector<Request> second;
+    std::vector<std::size_t> owner;
+    for (auto& [k, names] : added) {
+        Request request = requests[k];
+        request.only = names;
+        request.neighbour_wave = false;
+        for (auto& [name, start] : neighbour_starts(full.at(k), requests[k], names, out[k]))
+            request.starts[name] = start;
+        second.push_back(request);
+        owner.push_back(k);
+    }
+    std::vector<Report> second_reports;
+    auto wave = run_requests(second, workers, second_reports, {}, nullptr);
+    for (std::size_t w = 0; w < wave.size(); ++w)
+        merge_wave(out[owner[w]], wave[w], reports[owner[w]], second_reports[w]);
     return out;
 }
 

@@ -52,6 +52,8 @@ struct SearchStart {
     double increment_ns = 0;
     bool bracketed = false;                // a fresh search from the bracket below
     double lo_ns = 0, hi_ns = 0;
+    bool neighbours = false;               // first shift at an added point: the increment is the
+                                           // bilinear value of the kit points' increments
 };
 
 
@@ -59,6 +61,11 @@ struct Bracket {
     double lo = 0;                         // s
     double hi = 0;
 };
+
+// the key of a search in a start file: its arc, table and slews, and the side state and capture
+// that its name adds
+std::string start_key(const std::string& arc, const std::string& table, const std::string& state, double x1_ns,
+                      double x2_ns);
 
 // the first aged search of a point: the fresh value, plus and minus 20 ps and the share dVth/VDD
 // of the slower pin's full-swing ramp, since ageing moves the switching point along a slow ramp
@@ -95,6 +102,10 @@ struct Request {
     SearchLimits first_aged = first_aged_limits();
     SearchLimits aged = aged_limits();
     std::map<std::string, SearchStart> starts;     // by search name; a point without one searches as fresh
+    std::map<std::string, double> own_starts;      // fresh searches: values of the start file by start_key, ns
+    bool start_file = true;                // fresh searches take the start file's values where its hashes match
+    bool neighbour_wave = false;           // first aged shift: kit points run first, and added points
+                                           // start from their neighbours' increments
     bool kit_index = false;                // plan on the kit's index even where a grid file exists
     std::map<std::string, grid::Index> indices;    // by arc, in place of the kit's or the grid file's
     std::set<std::string> only;            // point names to keep; empty keeps every point
@@ -110,6 +121,7 @@ struct SearchRecord {
     int retries = 0;                       // transients run again with half the step
     int widened = 0;                       // times an aged bracket was moved
     bool aged = false;                     // started from a fresh value
+    std::string start;                     // where the search started, as the run report names it
 };
 
 struct SweepRecord {
@@ -122,6 +134,7 @@ struct SweepRecord {
 
 struct Report {
     std::string deck;
+    std::string start_note;                // which start file the fresh searches took, or why none
     double seconds = 0;
     int delay_points = 0;                  // delay transients, one per point and side state
     std::vector<SearchRecord> searches;

@@ -75,6 +75,7 @@ void add_latch_setup_hold(Context& context, const Arc& arc, const Table& table, 
         s.read = wave.c[1] + s.relaxed + gate_ramp / 2 + settle + timing.margin(0.2);
         s.want = rises ? vdd : 0;
         s.rule = Rule::push_out;
+        s.timed_from_constrained = true;
     } else {
         s.relaxed = gate_ramp / 2 + data_ramp / 2 + timing.margin(0.5);
         s.tight = -(gate_ramp / 2 + data_ramp / 2 + timing.margin(1));

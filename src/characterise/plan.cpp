@@ -234,6 +234,7 @@ Plan make_plan(const Request& request)
     plan.kit = kit_library.conditions;
     plan.vdd = plan.kit.nom_voltage;
     plan.tables = layout(plan.cell, kit_library, kit_path);
+    plan.kit_tables = plan.tables;
     std::string grid_path = grid_file(request);
     if (!grid_path.empty()) {
         auto grid = grid::read_grid_file(grid_path);
@@ -268,7 +269,7 @@ Plan make_plan(const Request& request)
     }
 
     Context context{request, plan, {}, "", read_template(request.root, "search.ctl"),
-                    read_template(request.root, "sweep.ctl"), "", 0, {}, {}, "", false};
+                    read_template(request.root, "sweep.ctl"), "", 0, {}, {}, "", false, {}};
     for (const auto& pin : plan.cell.pins)
         if (pin.direction == "output")
             context.output = lower(pin.name);

@@ -143,14 +143,21 @@ struct Waveform {
 };
 
 struct SearchPoint {
+    SearchPoint(std::string arc, std::string table, std::size_t i, std::size_t j, std::string name, int capture = -1)
+        : arc(std::move(arc)), table(std::move(table)), i(i), j(j), name(std::move(name)), capture(capture)
+    {
+    }
+
     std::string arc;
     std::string table;
     std::size_t i = 0, j = 0;
     std::string name;
     int capture = -1;                      // pulse widths: the value captured, 1 or 0
+    std::string state;                     // what the name adds to the table entry: capture and side state
     bool alone = false;                    // the only search that fills its entry
     double want = 0;                       // V at the read time
     bool aged = false;                     // started from a fresh value
+    std::string start;                     // where the search started, as the run report names it
     Rule rule = Rule::push_out;
     double edge = 0, read = 0, watch = 0;  // s, at offset 0
     std::map<std::string, double> preset;  // V
@@ -186,6 +193,7 @@ struct Plan {
     std::vector<std::string> capacitance_pins;
     double vdd = 0;
     std::map<std::string, std::vector<grid::StartPoint>> grid_starts;  // by arc, fresh decks only
+    CellTables kit_tables;                 // the kit's indices, before a grid file refines them
 };
 
 struct Timing {
@@ -209,6 +217,7 @@ struct Context {
     Expression next_state;
     std::string state;                     // the ff group's state, IQ
     bool presets = false;                  // next_state reads the state, so the data sources have presets
+    std::map<std::string, int> references; // shared reference delays timed so far in the deck, by key
 
     bool wanted(const std::string& name) const { return request.only.empty() || request.only.count(name); }
     std::string params(const Waveform& wave) const { return wave.alterparams(data_pins, reset_inactive, presets); }
@@ -238,6 +247,8 @@ struct SearchSetup {
     int edge_shift = 0;                    // edge, read and stop move by this times off
     bool tight_may_pass = false;
     Rule rule = Rule::push_out;
+    bool timed_from_constrained = false;   // the delay runs from the constrained edge, so the
+                                           // reference belongs to the point alone
 };
 
 // one edge source of the waveform: the data or the reset

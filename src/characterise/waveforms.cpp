@@ -96,6 +96,8 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
 {
     if (!context.wanted(point.name))
         return;
+    const Arc& arc = find_arc(context.plan.tables, point.arc);
+    point.state = point.name.substr(search_name(arc, point.table, point.i, point.j, -1).size());
     point.want = setup.want;
     point.rule = setup.rule;
     point.preset = setup.wave.preset;
@@ -143,34 +145,83 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
             for (const char* quantity : {".off.", ".level.", ".delay."})
                 context.plan.expected.push_back(point.name + quantity + std::to_string(k));
     } else {
+        const Table& table = find_table(find_arc(context.plan.tables, point.arc), point.table);
+        double x1 = table.index_1[point.i], x2 = table.index_2.empty() ? 0 : table.index_2[point.j];
         auto start = request.starts.find(point.name);
         bool bracketed = start != request.starts.end() && start->second.bracketed;
         point.aged = start != request.starts.end() && !bracketed;
         Bracket bracket{setup.tight, setup.relaxed};
-        if (bracketed)
+        Bracket fallback{setup.tight, setup.relaxed};
+        point.start = point.aged ? "fresh value" : "whole range";
+        if (bracketed) {
             bracket = {start->second.lo_ns * nano, start->second.hi_ns * nano};
+            point.start = "bracket";
+        }
         // a fresh search at a point that a grid run added starts where that run predicted it
         auto grid_start = context.plan.grid_starts.find(point.arc);
         if (start == request.starts.end() && point.alone && point.capture < 0 && grid_start != context.plan.grid_starts.end()) {
-            const Table& table = find_table(find_arc(context.plan.tables, point.arc), point.table);
-            double x1 = table.index_1[point.i], x2 = table.index_2.empty() ? 0 : table.index_2[point.j];
             for (const auto& entry : grid_start->second)
                 if (entry.table == point.table && std::abs(entry.x1 - x1) < 1e-12 && std::abs(entry.x2 - x2) < 1e-12) {
                     bracket = refined_bracket(entry.predicted_ns * nano, entry.miss_ns * nano);
                     bracketed = true;
+                    point.start = "grid";
                 }
         }
         SearchLimits refined = refined_limits();
-        const SearchLimits& limits = bracketed                   ? refined
-                                     : !point.aged               ? request.limits
-                                     : start->second.predicted ? request.aged
-                                                               : request.first_aged;
+        SearchLimits limits = bracketed                   ? refined
+                              : !point.aged               ? request.limits
+                              : start->second.predicted ? request.aged
+                                                        : request.first_aged;
+
+        // a fresh search with its own last value tries it and the offset below, and past them runs
+        // on to the end of the range on the side they have shown
+        auto own = request.own_starts.find(start_key(point.arc, point.table, point.state, x1, x2));
+        if (start == request.starts.end() && own != request.own_starts.end()) {
+            bracket = {own->second * nano - request.limits.tolerance, own->second * nano};
+            limits = request.limits;
+            limits.widenings = 0;
+            point.start = "start file";
+        }
         if (point.aged) {
             double fresh = start->second.fresh_ns * nano;
-            bracket = start->second.predicted
-                          ? predicted_bracket(fresh, start->second.increment_ns * nano)
-                          : first_aged_bracket(fresh, request.shift_mV, vdd, setup.slower_ramp);
+            Bracket ramp = first_aged_bracket(fresh, request.shift_mV, vdd, setup.slower_ramp);
+            if (start->second.neighbours) {
+                bracket = predicted_bracket(fresh, start->second.increment_ns * nano);
+                fallback = ramp;
+                limits.widenings = 0;
+                point.start = "neighbours";
+            } else if (start->second.predicted) {
+                bracket = predicted_bracket(fresh, start->second.increment_ns * nano);
+                point.start = "prediction";
+            } else {
+                bracket = ramp;
+                point.start = "ramp";
+            }
         }
+
+        // the reference delay is shared by the searches whose timed transient runs through the same
+        // edges: one clock slew, output edge and load in the deck, or one point where the delay runs
+        // from the constrained edge
+        std::string reference_key = point.arc + "/" + point.table + "/" + point.state + "/" + std::to_string(point.i);
+        if (setup.timed_from_constrained)
+            reference_key += "/" + std::to_string(point.j);
+        bool times_reference = false;
+        auto reference = context.references.find(reference_key);
+        if (setup.rule == Rule::push_out && reference == context.references.end()) {
+            int id = static_cast<int>(context.references.size());
+            reference = context.references.emplace(reference_key, id).first;
+            times_reference = true;
+        }
+        values["reference"] = reference == context.references.end() ? "s_reference" : "r_shared_" + std::to_string(reference->second);
+        values["times_reference"] = times_reference ? "1" : "0";
+        // a narrow aged bracket is halved before its ends are tried, since they seldom miss; where one
+        // does, the halvings already run come on top of the count
+        bool lazy = point.start == "prediction" || point.start == "neighbours";
+        if (lazy)
+            limits.max_transients += static_cast<int>(std::ceil(std::log2((bracket.hi - bracket.lo) / limits.tolerance) - 1e-9));
+        values["lazy_ends"] = lazy ? "1" : "0";
+        values["fall_lo"] = number(fallback.lo);
+        values["fall_hi"] = number(fallback.hi);
         values["rule"] = std::to_string(static_cast<int>(setup.rule));
         values["watch"] = number(watch);
         values["peak"] = setup.want > vdd / 2 ? "min" : "max";

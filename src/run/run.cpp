@@ -36,6 +36,7 @@ void run_characterise_step(const Paths& paths, const RunConfig& config, const st
     }
     double shift = target.age ? target.shift_mV : shift_mV;
     Job job(cell, target.base.name, shift, path);
+    job.writes_starts = shift == 0 && netlist.empty();
 
     // an aged search starts from the fresh tables, and from the training shifts below it
     if (shift != 0 && fs::exists(paths.tables(target.base.name, 0, cell))) {
@@ -45,6 +46,7 @@ void run_characterise_step(const Paths& paths, const RunConfig& config, const st
                 below.push_back(training);
         job = aged_job(paths, cell, target.base.name, shift, path,
                        read_shifts(paths, target.base.name, cell, below));
+        job.neighbour_wave = below.empty();
     }
     run_characterise(paths, config, {job},
                      "characterise." + cell + "." + target.base.name + "." + shift_folder(shift) + ".json");
@@ -97,6 +99,7 @@ void run_all(const Paths& paths, const RunConfig& config)
             if (!target.age) {
                 prepare_fresh_netlist(paths, target.name, name);
                 jobs.emplace_back(name, target.base.name, 0, paths.netlist(target.name, name));
+                jobs.back().writes_starts = true;
             }
     for (const auto& target : config.corners)
         for (auto& job : cross_check_jobs(paths, target))
@@ -125,6 +128,7 @@ void run_all(const Paths& paths, const RunConfig& config)
             std::string netlist = paths.training_netlist(target.name, lowest, name);
             write_aged_netlist(paths, name, lowest, netlist);
             first.push_back(aged_job(paths, name, target.name, lowest, netlist, {}));
+            first.back().neighbour_wave = true;
         }
     }
     run_characterise(paths, config, first, "characterise.first_shift.json");

@@ -25,11 +25,6 @@ namespace rivet::run {
 
 namespace {
 
-std::string absolute(const std::string& path)
-{
-    return std::filesystem::absolute(path).lexically_normal().string();
-}
-
 std::string fixed(double value)
 {
     char buffer[64];

@@ -26,6 +26,8 @@ struct Job {
     std::string tables;                    // where the tables go; empty for build/tables/
     std::map<std::string, characterise::SearchStart> starts;
     std::set<std::string> only;            // point names to keep; empty keeps every point
+    bool neighbour_wave = false;           // the first aged shift, whose added points start from the kit points
+    bool writes_starts = false;            // a fresh run on the cell's grid, which keeps its values as starts
 
     Job(std::string cell, std::string corner, double shift_mV, std::string netlist)
         : cell(std::move(cell)), corner(std::move(corner)), shift_mV(shift_mV), netlist(std::move(netlist))
