@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 are kept for the architecture's review of the search starts, which comes with that change; rows 58 to 60 were found when dlxtp_1 joined the release. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, and rows 58 to 60 were found when dlxtp_1 joined the release. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +273,31 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - medium
      - Each patch now changes the same line in the file that holds it. In copies of the tree, each patched copy failed its command's tests with the message its [[fault]] entry expects (2026-12-21, 16:00 UTC).
      - the sign-off faults check in CI
+   * - 53
+     - A start taken from a table value lies on the wrong side for every search that is not its entry's worst. The SCE setup fall of sdfxtp_2 at 0.5 and 0.5 ns needs 316.1 ps in one side state and 287.5 ps in the other, and a table keeps only the larger, so the second search started at 316.1 ps would pass at both tries and its bracket, moved by its own width, would not reach its boundary. Every SCE and DE entry and every pulse width fails the same way.
+     - high
+     - Starts come from a start file, grids/CELL.CORNER.starts.toml, which a fresh run of the cell on its grid writes with the result of every search under its arc, table, side state or capture and slews, never from a library's tables (Characterisation method, Starts).
+     - tests/test_starts.cpp: from a start file, the SCE setup fall at 0.5 and 0.5 ns ends at 316.1 ps (D=1, SCD=0) and 287.5 ps (D=0, SCD=1) in three transients each with no move; a planner case gives every search of sdfxtp_2 a value of its own and finds each two-search entry started from two different values
+   * - 54
+     - A stale start cannot recover. A pair of tries 0.5 ps apart, moved by its own width, reaches about 1 ps, while the rail rule moved a hold of dlxtp_1 by 1.9 to 3.7 ps and a plain netlist given by --netlist moves CLK to Q by 30 to 65%.
+     - high
+     - A started search tries its value and the offset 0.5 ps below. When the value fails it goes on between the value and the relaxed end, and when the offset passes between the tight end and the offset, within the fresh count of 20. The start file records content hashes of the netlist, the model files (every nested include) and the deck templates, and a run that differs in any of them, a --netlist run among them, takes no start and prints why. An added point of the first shift falls back to the ramp bracket when its start misses.
+     - tests/test_starts.cpp: starts 30 ps above and below the dfxtp_1 setup rise at 0.5 and 0.5 ns end 0.25 and 0.16 ps from the whole-range result of 98.47 ps, in 16 and 14 transients; a file with another netlist, other models, another template, another corner, a garbled or a missing file gives no start and says why; toy searches from a start and from a neighbour start with their fallbacks, each with its counted transients
+   * - 55
+     - One reference per clock slew is wrong for the latch's setup. dlxtp_1 setup_falling times D to Q from the D edge, which the kit gives as 195.7 ps at a 0.01 ns D slew and 531.1 ps at 1.5 ns, so a reference timed at one D slew and reused at the other puts the 10% line wrong by hundreds of picoseconds.
+     - high
+     - A reference is shared only by the searches of one arc, table, side state and clock slew in one deck part, whose delay runs from the capture edge at the deck's lightest load. A search timed from its constrained edge (the latch's setup_falling) times its own. A search that reuses a reference tries the relaxed end only when its bracket reaches it, and a reference that was never timed fails the deck.
+     - tests/test_starts.cpp: the planner gives setup_falling at D slews of 0.01 and 1.5 ns under a 0.5 ns GATE slew a reference each, and two dfxtp_1 setups at one clock slew one between them; the latch's search at 1.5 ns passes at its relaxed end; tests/test_reference.cpp: a dfxtp_1 setup on a shared reference equals, within 0.05 ps, a hand deck written apart that times its own (0.154419 ns both)
+   * - 56
+     - The budgets did not hold when recomputed. A later aged search keeps its bracket of at least 4 ps and takes two ends and four halvings to 0.25 ps, the first shift's neighbour start needs the increments of the kit points before any part runs an added point, and over the CI sample's five decks a point would take about 29.4 transients against 44.5, putting .ci/run near 46 minutes on 2 cores.
+     - medium
+     - The kit points of the first shift run as an earlier wave, and each added point starts from its fresh value plus the bilinear value of its neighbours' increments. Where a measurement showed the later brackets wider than 4 ps, because a quarter of a large predicted increment sets them, predicted and neighbour brackets are halved before their ends are tried (lazy ends), and a miss costs the halvings already run on top of the count. The bounds of 40 minutes and 6 CPU-hours stay, and plan:budget:ci and plan:run:release carry the measured figures while they miss.
+     - the run reports' transients per search by start (build/reports/characterise.*.json); the CI sample figures in the README; .ci/run's timing line on 2 cores; the release report's figures by phase come with the release of the grid issue
+   * - 57
+     - A resumed grid would differ from a run from the kit's index, because tables that stopped at 8 points with misses over the refining threshold would grow in a run from scratch and not in a resume.
+     - medium
+     - Past 8 points an axis gains a point only where a midpoint misses the whole bound, the limits are written into the grid file, and a resume continues every group the rule would still refine.
+     - not built in this change: the grid issue brings the test that a resumed dfxtp_1 grid file plans the same points as a plan from the kit's index with the same misses, and its grid reports
    * - 58
      - Found by the trial run of dlxtp_1 on its refined grid (2026-12-21, 14:38 UTC) and row 51: an aged search whose bracket missed after its two moves stopped the deck, and with it the run, although the boundary lay inside the relaxed range. The hold fall at a 1.0 ns GATE and a 0.75 ns D slew lies at 64.32 ps at 80 mV, and the line through its 20 mV increment (-1.08 ps) put the bracket at 51.5 to 55.5 ps, so two moves of 4 ps reached 63.5 ps. The architecture's rule (Constraint criteria: an aged search may widen its bracket twice, and a point that cannot be bracketed within the counts fails the run) made one non-monotone point stop the release.
      - high

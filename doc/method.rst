@@ -254,11 +254,22 @@ Recovery and removal are timed like setup and hold, with RESET_B as the constrai
 
 Setup, hold, recovery and removal keep the constrained edge fixed and move the capture edge, so that each transient ends a little after the capture. A clock pulse width is searched with a 1 and with a 0 captured, and the table holds the wider. A pulse cannot be narrower than its own edges, so where the cell passes the full-swing pulse, that width is written and listed in the tables' notes. This holds for the clock and the reset pulse alike.
 
-A search first runs the relaxed end, which must pass and gives the reference delay, then the tight end, which must fail, and then halves the bracket until it is 0.5 ps wide. A fresh search starts from the whole range between its ends, and it may take 20 transients in all. A search that exceeds that count, whose relaxed end fails or whose tight end passes prints ``failed``, and the run stops. The value written is the passing end of the last bracket.
+A search from the whole range first runs the relaxed end, which must pass and gives the reference delay, then the tight end, which must fail, and then halves the bracket until it is 0.5 ps wide. A fresh search without a start (see Starts and shared references) takes the whole range between its ends, and it may take 20 transients in all. A search that exceeds that count, whose relaxed end fails or whose tight end passes prints ``failed``, and the run stops. The value written is the passing end of the last bracket.
 
 An aged search starts near the value it expects. The first training shift of a cell starts each point from its fresh value, with a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side, because at a slow ramp the ageing moves the switching point along the ramp. Every later shift starts from the fresh value plus the increment that the first training shift predicts (a line through zero), with a bracket of a quarter of that increment or 2 ps either side, whichever is larger. The relaxed end still runs first for the reference delay, then the two ends of the bracket. An end that passes where it must fail, or the reverse, moves the bracket by its own width, twice at most. An end that still misses after the second move sends the bracket on to the end of the range on the side it has shown: from the last failing end to the relaxed end, which passed first, or from the tight end, which runs next, to the last passing end. The search then halves the bracket to 0.25 ps. A start that misses therefore costs transients and never ends the search. Every aged search may take 22 transients: the reference, both ends and two moves are five, and narrowing a range of up to 4 ns to 0.25 ps takes the tight end and 14 halvings more. Before this rule an aged search stopped after its second move, and later aged searches had a count of 12 and the first aged search one of 20. The fallback was added for dlxtp_1, whose hold fall at a 1.0 ns GATE and a 0.75 ns D slew first falls and then rises with the shift (design review row 51): the line through its 20 mV increment put the 80 mV bracket near 53.5 ps, and the boundary lies at 64.32 ps. In the release run of 2026-12-21 (20:03 UTC), as in the trial run of dlxtp_1 alone before it (19:52 UTC), the aged decks of dlxtp_1 at 60, 80 and 47.81 mV moved brackets 26, 31 and 21 times and no bracket of the four flip-flops moved. One search went on to the range's end, that hold fall at 80 mV, which ended at 64.30 ps in 17 transients. The first aged search of a point has no prediction, and its bracket at a slow ramp is wide (at 20 mV it spans 95.6 ps at tt_025C_1v80 and a 1.5 ns slew, and 248 ps at ss_100C_1v60 and a 5 ns slew). Each point's searched value is kept in the tables' ``searches`` by its deck name, because a pulse-width table keeps only the wider of its two captures.
 
 ngspice can stop a transient short with "timestep too small" at an ordinary clock breakpoint. The search notices a transient whose last time point falls short of its stop time and runs it once more with half the largest step. A second stop ends the search as failed. Such runs are counted as ``transients_run_again`` in the characterisation reports (build/reports/characterise.*.json) and are not counted against a search's limit.
+
+Starts and shared references
+----------------------------
+
+The time of a run is the number of its transients, and most of them narrow a wide bracket, so a search starts from the best value known before it runs. A fresh run of a cell on its grid file writes a start file beside it, grids/CELL.CORNER.starts.toml, which holds the result of every search under its arc, table, side state or capture, and slews. Each side state of an SCE or DE entry and each capture of a pulse width therefore keeps its own value. A library table keeps only the worst of them and is never used as a start (design review row 53). The file also holds FNV-1a content hashes of the netlist, of the model files that the models block includes (every nested ``.include``, and ``.lib`` lines that name a section), and of the deck and search templates. A fresh run takes its starts only where all three match its own and the file names its cell and corner. Otherwise it searches from the whole range and prints why, as a run with ``--netlist`` does. A file that is garbled, lacks a hash or gives a search twice is not used either.
+
+A search with a start tries its value and the offset 0.5 ps below it. When the value passes and the offset fails, the search ends after those two transients. When the value fails, the search goes on between the value and the relaxed end, and when the offset passes, between the tight end, which runs next, and the offset. A start that no longer holds therefore costs transients and never changes a value. The count stays at 20 (design review row 54). The hashes do not cover the planner's waveforms, so a change of phases in the code leaves the starts in use until the next fresh run rewrites them, at the cost of transients only.
+
+The reference delay of the push-out rule is shared within a deck part by the searches of one arc, table, side state and related-pin slew, whose delay runs from the capture edge at the deck's lightest load. The first such search of a part times it at its relaxed end, and the others take it (``r_shared_N`` in the deck). A search that takes a reference tries its relaxed end only when its bracket reaches it, and a deck whose reference was never timed fails with an ngspice error. The latch's setup_falling times D to Q from the D edge, whose delay the kit gives as 195.7 ps at a 0.01 ns D slew and 531.1 ps at 1.5 ns, so each of its points times its own (design review row 55). The rail and level rules need no reference and run the relaxed end only when their bracket reaches it. At a dfxtp_1 setup with a 0.5 ns clock slew, the references at data slews of 0.01 and 1.5 ns differed by 0.028 ps, and a search on the shared one gave the same value as a hand deck that times its own (tests/test_reference.cpp).
+
+The first aged shift runs in two waves. The kit points of every deck run first, from the ramp bracket of Constraint criteria. Each added point of the grid then starts from its fresh value plus the bilinear value of the increments that the kit points around it took, over the kit's index, with the bracket of a later shift (a quarter of that increment or 2 ps either side). Where that bracket misses, the search falls back to the ramp bracket, and past that to the end of the range. Predicted and neighbour brackets are halved before their ends are tried (lazy ends), because at the later shifts a quarter of a large increment makes many of them wider than 4 ps, and their ends seldom miss. Once the halving reaches an end that no transient has tried, that end runs, and an end that misses moves the bracket as before. A miss then costs the halvings already run, which are added to the count of that search.
 
 Rules for parts not built yet
 -----------------------------

@@ -13,7 +13,7 @@ On a fresh machine of this kind, from the project's root:
     make sample      # installs missing Debian packages, builds, and runs the CI sample (config/ci.toml)
     make test        # installs missing Debian packages, builds, and runs the unit tests through CTest
 
-The sample then goes to sign-off with `signoff run signoff/ci.toml`, which also plants the nine faults of tests/faults/ in copies of the project. `make spot` runs the spot check of the cells outside the sample against lib/release. `.ci/run` does all four, prints signoff/pending and its own elapsed time.
+The sample then goes to sign-off with `signoff run signoff/ci.toml`, which also plants the ten faults of tests/faults/ in copies of the project. `make spot` runs the spot check of the cells outside the sample against lib/release. `.ci/run` does all four, prints signoff/pending and its own elapsed time.
 
 The release is run in the same way from its own configuration, and then signed off with all sixteen cells of the user's list:
 
@@ -28,6 +28,8 @@ The grid of a cell is refined before its cell is characterised, and the grid fil
     build/cmake/rivet-age grid sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --workers 6 --parts 6
 
 The grid run of dfxtp_1 ran with config/ci.toml and 6 workers and 6 deck parts (a copy of the file with those two values). Those of dfrtp_4, sdfxtp_2 and edfxtp_1 ran side by side from 07:43 UTC on 2026-12-21 with `--workers` and `--parts` of 3, 3 and 2, each in its own copy of the tree (`--root`), because a tree has one runs folder. The edfxtp_1 run was stopped in its second round and started again at 08:20 UTC with 5 workers once it was clear that it would end last, so its report gives the second run. `--report` writes its short report again from build/reports/grid.CELL.CORNER.json.
+
+A fresh run of a cell on its grid file, by `run` or `characterise`, also writes grids/CELL.CORNER.starts.toml with the value of every search under its arc, table, side state or capture and slews, and the content hashes of the netlist, the model files and the deck templates. The next fresh run of that cell and corner starts each search from its own value and tries the offset 0.5 ps below it, and goes on to the end of the range where either misses, so a stale start costs transients and never a value. A run whose netlist, models or templates differ, a `--netlist` run among them, takes no start and prints why (Characterisation method, Starts and shared references). The start file of dfxtp_1 at tt_025C_1v80 is committed. The first aged shift runs its kit points first and starts each added point from its neighbours' increments.
 
 The steps of the sample can also be run one at a time:
 
@@ -75,6 +77,19 @@ The steps of the sample can also be run one at a time:
 `.ci/run` installs the Debian packages it needs, runs the unit tests (`make test`), the CI sample with its model-set cross-check and its off-grid check (`make sample`), the spot check (`make spot`) and `signoff run signoff/ci.toml` whole, and then prints signoff/pending and its own elapsed time. It fails when a test, the sample, the cross-check, the off-grid check or the spot check fails, when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, or when an accuracy gate (reference, goals, arcs) stands on the pending list.
 
 On a clean clone of commit cd1c660 with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 58 min 18 s on 2026-12-21 (from 22:04 UTC, while another clean-clone CI ran on two other cores until 22:43 UTC) and ended in SIGNOFF OPEN, with the unit tests in 144 s, the spot check at 11 values and 7 off-grid points, and the nine faults in 379 s. Before dlxtp_1 joined the spot check and the faults, a clean clone of commit 9f8215b took 58 min 56 s in the same way on 2026-12-21 (from 04:35 UTC) and ended in SIGNOFF OPEN. The build took about 3 min, the unit tests 132 s, the sample 39 min 25 s on the refined grid of dfxtp_1 (fresh decks 11.5 min, first shift 9 min, the three later shifts and the 47.81 mV deck 18.5 min), the spot check 4 min, the build that fills the compiler cache 3 min, and the sign-off 11 min, of which the seven faults took 402 s against 1,159 s for six faults without the cache (commit 7ed8f63, 43 min 24 s in all, the sample then about 14 min on the kit's grid). That is past the bound of 40 minutes and past the 50 minutes that leave room for a slower machine under the hard limit of 60 (plan:budget:ci). The sample on the refined grid is the largest part: its five decks run 256 constraint searches each where the kit's grid had 36. On the CI of the issue tracker, commit 63dd3c3 took 31 min 11 s where the same measurement here gave 43 min 51 s. The goal is 20 minutes.
+
+The sample's fresh searches start from the committed start file of dfxtp_1, its reference delays are shared (Characterisation method, Starts and shared references), the kit points of its first shift run before the added points, which start from their neighbours' increments, and its predicted and neighbour brackets are halved before their ends are tried. The table gives the mean transients per constraint search of its five decks, before these changes in a clean-clone CI of commit b2cb13b (2026-12-21, from 21:43 UTC, 2 cores) and after them in a copy of this change's tree running `rivet-age run config/ci.toml` pinned to 2 cores (2026-12-22, from 01:36 UTC, 23 min 52 s for the sample against 39 min 25 s).
+
+| Deck | Before: transients | Before: ngspice s | After: transients | After: ngspice s |
+| --- | --- | --- | --- | --- |
+| fresh | 10.02 | 944 | 2.39 | 244 |
+| first shift, 20 mV | 11.65 | 1113 | 5.37 | 533 |
+| 60 mV | 7.59 | 727 | 4.77 | 587 |
+| 80 mV | 7.79 | 714 | 4.99 | 532 |
+| 47.81 mV | 7.51 | 738 | 4.65 | 558 |
+| mean of the five | 8.91 | | 4.43 | |
+
+After the changes a started fresh search took 2.39 transients (three of the 256 starts missed), a first-shift search at a kit point 11.22 and at an added point 4.41, and a later aged search 4.65 to 4.99, and no aged bracket moved. Every value of the libraries it wrote lies within the search resolution of those of commit c048dfd, the largest difference being 0.490 ps in the fresh library and 0.246 ps in the aged ones, with the delays and slews unchanged (doc/reports/compare_libs.py), and these libraries are the committed lib/.
 
 The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall and removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2, and the D to Q cell_rise and the hold_falling rise_constraint of dlxtp_1, the hold at the slowest slews (1.5 and 1.5 ns), where judging Q by its level at the read alone moves the boundary by 3.57 ps (the planted fault latch_hold_level, its command run on a patched copy, 2026-12-21, 21:16 UTC), at tt_025C_1v80. The hold of dlxtp_1 is checked fresh only (``fresh_only`` with its reason), because the aged libraries leave it out, and the spot check fails if the 10-year library holds it after all. The recovery of dfrtp_4, the SCE tables of sdfxtp_2, the DE tables of edfxtp_1 and the setup_falling and GATE pulse of dlxtp_1 have no spot point, because their grid runs left those arcs out. Each point is named in config/ci.toml by its slews (and load, for the clear delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each lies on the kit's index, which every refined grid keeps. The spot check can also search ``[[spot.offgrid]]`` points, constraints between the points of lib/release compared with its bilinear value within 4 ps. config/ci.toml names four, each with both slews a third into the first interval of the refined axes: removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2 and the hold_falling of dlxtp_1, rise and fall. Against the lib/release of the release run of 2026-12-21 (20:03 UTC) they missed by -1.87 ps (removal), by +1.37, +0.18, -0.22 and +0.06 ps (SCD) and by -0.75 and -0.30 ps (latch hold), and the spot values by at most 0.11 ps aged and 0 ps fresh (spot run of 2026-12-21, 21:38 UTC, 2 min 25 s on 2 cores beside the release's sign-off). A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
 
