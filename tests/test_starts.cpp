@@ -565,3 +565,83 @@ TEST_CASE("predicted and neighbour starts halve first, and their count grows by 
     CHECK_THAT(ramp_block, ContainsSubstring("lazy ends 0"));
     CHECK_THAT(ramp_block, ContainsSubstring("if s_count >= 22\n"));
 }
+
+namespace {
+
+// an increment that no bilinear table follows, so that a wrong cell or weight shows
+double bent(double x1, double x2) { return 0.010 * x1 * x1 + 0.030 * x2 * x2 + 0.005 * x1 * x2 + 0.001; }
+
+// bilinear value of bent() over the kit cell [a1, b1] x [a2, b2], by hand
+double by_hand(double x1, double x2, double a1, double b1, double a2, double b2)
+{
+    double t = (x1 - a1) / (b1 - a1), u = (x2 - a2) / (b2 - a2);
+    return (1 - t) * (1 - u) * bent(a1, a2) + t * (1 - u) * bent(b1, a2) + (1 - t) * u * bent(a1, b2) +
+           t * u * bent(b1, b2);
+}
+
+}
+
+TEST_CASE("an added point of the first shift starts from the bilinear value of its kit neighbours' increments", "[starts]")
+{
+    auto request = cell_request(dfxtp);
+    request.kit_index = false;             // the committed grid file, whose added points lie between the kit's
+    request.shift_mV = 20;
+    auto tables = characterise::planned_tables(request);
+    const Table* hold = nullptr;
+    for (const auto& arc : tables.arcs)
+        if (arc.key() == "D/CLK/hold_rising")
+            hold = arc.find("rise_constraint");
+    REQUIRE(hold);
+    auto position = [](const std::vector<double>& index, double x) {
+        for (std::size_t k = 0; k < index.size(); ++k)
+            if (std::abs(index[k] - x) < 1e-9)
+                return k;
+        FAIL("no index value " << x);
+        return std::size_t(0);
+    };
+    auto name = [&](double x1, double x2) {
+        return "hold_rising_d_rise_constraint_" + std::to_string(position(hold->index_1, x1)) + "_" +
+               std::to_string(position(hold->index_2, x2));
+    };
+
+    // fresh values that differ from point to point, and kit points aged by bent()
+    CellTables kit_wave;
+    double fresh = 0.05;
+    const std::vector<double> kit = {0.01, 0.5, 1.5};
+    for (double x1 : hold->index_1)
+        for (double x2 : hold->index_2) {
+            request.starts[name(x1, x2)] = {fresh, false, 0};
+            if (std::count(kit.begin(), kit.end(), x1) && std::count(kit.begin(), kit.end(), x2))
+                kit_wave.searches[name(x1, x2)] = fresh + bent(x1, x2);
+            fresh += 0.0007;
+        }
+    // the other arcs' kit points take no increment
+    for (const auto& search : characterise::search_names(request))
+        if (!request.starts.count(search))
+            request.starts[search] = {0.1, false, 0};
+    for (const auto& search : characterise::search_names(request))
+        if (!kit_wave.searches.count(search))
+            kit_wave.searches[search] = request.starts[search].fresh_ns;
+
+    auto starts = characterise::neighbour_starts(request, kit_wave);
+    struct Case {
+        double x1, x2, a1, b1, a2, b2;
+    };
+    // off the kit's index in both axes in the last interval and in the first, and on a kit row
+    for (const auto& point : std::vector<Case>{{0.75, 1.0, 0.5, 1.5, 0.5, 1.5},
+                                               {0.07125, 0.1325, 0.01, 0.5, 0.01, 0.5},
+                                               {1.0, 0.5, 0.5, 1.5, 0.5, 1.5}}) {
+        INFO(point.x1 << ", " << point.x2);
+        auto start = starts.find(name(point.x1, point.x2));
+        REQUIRE(start != starts.end());
+        CHECK(start->second.neighbours);
+        CHECK(start->second.fresh_ns == request.starts[name(point.x1, point.x2)].fresh_ns);
+        CHECK(std::abs(start->second.increment_ns - by_hand(point.x1, point.x2, point.a1, point.b1, point.a2, point.b2)) <
+              1e-12);
+    }
+    // a kit point takes no neighbour start
+    CHECK(starts.count(name(0.5, 0.5)) == 0);
+
+    kit_wave.searches.erase(name(1.5, 1.5));
+    CHECK_THROWS_WITH(characterise::neighbour_starts(request, kit_wave), ContainsSubstring("no value to take the increment of"));
+}

@@ -320,7 +320,7 @@ std::string point_key(Plan& plan, const SearchPoint& point)
 
 // an added point of the first shift starts from its fresh value plus the bilinear value of the
 // increments that the kit points around it took in the earlier wave
-std::map<std::string, SearchStart> neighbour_starts(Plan& plan, const Request& request, const std::set<std::string>& added,
+std::map<std::string, SearchStart> added_starts(Plan& plan, const Request& request, const std::set<std::string>& added,
                                                     const CellTables& kit_wave)
 {
     std::map<std::string, std::string> names;
@@ -390,6 +390,18 @@ void merge_wave(CellTables& tables, const CellTables& wave, Report& report, cons
 
 }
 
+std::map<std::string, SearchStart> neighbour_starts(const Request& request, const CellTables& kit_wave)
+{
+    Request all = request;
+    all.only.clear();
+    Plan plan = make_plan(all);
+    std::set<std::string> added;
+    for (const auto& point : plan.searches)
+        if (!at_kit_point(plan, point))
+            added.insert(point.name);
+    return added_starts(plan, request, added, kit_wave);
+}
+
 std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers, std::vector<Report>& reports,
                                      const std::vector<spice::DeckJob>& others,
                                      std::vector<spice::DeckResult>* others_results)
@@ -452,7 +464,7 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
         Request request = requests[k];
         request.only = names;
         request.neighbour_wave = false;
-        for (auto& [name, start] : neighbour_starts(full.at(k), requests[k], names, out[k]))
+        for (auto& [name, start] : added_starts(full.at(k), requests[k], names, out[k]))
             request.starts[name] = start;
         second.push_back(request);
         owner.push_back(k);

@@ -141,6 +141,11 @@ struct Report {
     std::vector<SweepRecord> sweeps;
 };
 
+// the starts of the first aged shift at the points that a grid file adds to the kit's index: the
+// fresh value of each, from the request's starts, and the bilinear value over the kit's index of the
+// increments that the kit points took in kit_wave. A kit point without a value throws rivet::Error
+std::map<std::string, SearchStart> neighbour_starts(const Request& request, const CellTables& kit_wave);
+
 // the names of weighted points spread over at most parts groups, each point to the group that
 // weighs least so far, the first on a tie; empty groups are dropped. A weight that is not
 // positive, or fewer than one part, throws rivet::Error
