@@ -263,7 +263,7 @@ ngspice can stop a transient short with "timestep too small" at an ordinary cloc
 Starts and shared references
 ----------------------------
 
-The time of a run is the number of its transients, and most of them narrow a wide bracket, so a search starts from the best value known before it runs. A fresh run of a cell on its grid file writes a start file beside it, grids/CELL.CORNER.starts.toml, which holds the result of every search under its arc, table, side state or capture, and slews. Each side state of an SCE or DE entry and each capture of a pulse width therefore keeps its own value. A library table keeps only the worst of them and is never used as a start (design review row 53). The file also holds FNV-1a content hashes of the netlist, of the model files that the models block includes (every nested ``.include``, and ``.lib`` lines that name a section), and of the deck and search templates. A fresh run takes its starts only where all three match its own and the file names its cell and corner. Otherwise it searches from the whole range and prints why, as a run with ``--netlist`` does. A file that is garbled, lacks a hash or gives a search twice is not used either.
+The time of a run is the number of its transients, and most of them narrow a wide bracket, so a search starts from the best value known before it runs. A fresh run of a cell on its grid file writes a start file beside it, grids/CELL.CORNER.starts.toml, which holds the result of every search under its arc, table, side state or capture, and slews. Each side state of an SCE or DE entry and each capture of a pulse width therefore keeps its own value. A library table keeps only the worst of them and is never used as a start (design review row 53). The file also holds FNV-1a content hashes of the netlist, of the model files that the models block includes (every nested ``.include``, and ``.lib`` lines that name a section), and of the deck and search templates. A fresh run takes its starts only where all three match its own and the file names its cell and corner. Otherwise it searches from the whole range and prints why, as a run with ``--netlist`` does. A file that is garbled, lacks a hash or gives a search twice is not used either. A search that the file lacks runs as it would without one, and the run prints how many did.
 
 A search with a start tries its value and the offset 0.5 ps below it. When the value passes and the offset fails, the search ends after those two transients. When the value fails, the search goes on between the value and the relaxed end, and when the offset passes, between the tight end, which runs next, and the offset. A start that no longer holds therefore costs transients and never changes a value. The count stays at 20 (design review row 54). The hashes do not cover the planner's waveforms, so a change of phases in the code leaves the starts in use until the next fresh run rewrites them, at the cost of transients only.
 

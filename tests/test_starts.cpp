@@ -400,7 +400,9 @@ TEST_CASE("from a start file, each side state of the sdfxtp_2 SCE setup fall kee
     request.runs_folder = (root / "runs").string();
     const std::string d1 = "setup_rising_sce_fall_constraint_1_1_d1_scd0";
     const std::string d0 = "setup_rising_sce_fall_constraint_1_1_d0_scd1";
-    request.only = {d1, d0};
+    // a search that the file lacks runs from the whole range, and the run says so
+    const std::string lacking = "setup_rising_d_rise_constraint_0_0";
+    request.only = {d1, d0, lacking};
 
     characterise::StartFile file;
     file.cell = sdfxtp;
@@ -414,12 +416,17 @@ TEST_CASE("from a start file, each side state of the sdfxtp_2 SCE setup fall kee
     std::vector<characterise::Report> reports;
     auto tables = characterise::characterise({request}, 1, reports).front();
     CHECK_THAT(reports[0].start_note, ContainsSubstring("starts from"));
+    CHECK_THAT(reports[0].start_note, ContainsSubstring("1 of 3 searches have no value there"));
     INFO("d1_scd0 " << tables.searches.at(d1) << " ns, d0_scd1 " << tables.searches.at(d0) << " ns");
     CHECK(std::abs(tables.searches.at(d1) - 0.3161) <= 0.0005);
     CHECK(std::abs(tables.searches.at(d0) - 0.2875) <= 0.0005);
-    REQUIRE(reports[0].searches.size() == 2);
+    REQUIRE(reports[0].searches.size() == 3);
     for (const auto& search : reports[0].searches) {
         INFO(search.name);
+        if (search.name == lacking) {
+            CHECK(search.start == "whole range");
+            continue;
+        }
         CHECK(search.start == "start file");
         CHECK(search.widened == 0);
         CHECK(search.transients <= 3);

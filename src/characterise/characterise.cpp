@@ -453,8 +453,20 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
             std::cout << first[k].cell << " at " << first[k].corner.name << ", fresh: " << notes[k] << std::endl;
 
     auto out = run_requests(first, workers, reports, others, others_results);
-    for (std::size_t k = 0; k < reports.size(); ++k)
+    for (std::size_t k = 0; k < reports.size(); ++k) {
         reports[k].start_note = notes[k];
+        if (first[k].own_starts.empty())
+            continue;
+        // a search that the start file lacks runs as it would without one
+        int without = 0;
+        for (const auto& search : reports[k].searches)
+            without += search.start != "start file";
+        if (without == 0)
+            continue;
+        reports[k].start_note += "; " + std::to_string(without) + " of " + std::to_string(reports[k].searches.size()) +
+                                 " searches have no value there and ran without a start";
+        std::cout << first[k].cell << " at " << first[k].corner.name << ": " << reports[k].start_note << std::endl;
+    }
     if (added.empty())
         return out;
 
