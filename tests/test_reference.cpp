@@ -14,10 +14,12 @@
 #include "characterise/deck.hpp"
 #include "spice/measures.hpp"
 #include "scratch.hpp"
+#include "search_block.hpp"
 #include "source_dir.hpp"
 #include "sweep.hpp"
 
 using namespace rivet;
+using rivet::test::search_block;
 using rivet::test::source_dir;
 
 namespace {
@@ -46,16 +48,6 @@ const Table* planned_table(const CellTables& tables, const std::string& arc_key,
         if (arc.key() == arc_key)
             return arc.find(name);
     return nullptr;
-}
-
-// one search's part of the deck, from its title comment to its last echo
-std::string search_block(const std::string& deck, const std::string& name)
-{
-    auto begin = deck.find("* " + name + ":");
-    REQUIRE(begin != std::string::npos);
-    auto end = deck.find("echo " + name + ".reference", begin);
-    REQUIRE(end != std::string::npos);
-    return deck.substr(begin, end - begin);
 }
 
 double number_after(const std::string& text, const std::string& key)

@@ -17,6 +17,7 @@
 #include "core/text.hpp"
 #include "spice/measures.hpp"
 #include "scratch.hpp"
+#include "search_block.hpp"
 #include "source_dir.hpp"
 #include "toy_search.hpp"
 
@@ -24,6 +25,7 @@ using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
 using rivet::test::outputs;
 using rivet::test::run_toys;
+using rivet::test::search_block;
 using rivet::test::source_dir;
 using rivet::test::ToySearch;
 
@@ -58,16 +60,6 @@ fs::path scratch_root(const std::string& name)
     fs::copy(source_dir() + "/decks", root / "decks", fs::copy_options::recursive);
     fs::copy(source_dir() + "/cells", root / "cells", fs::copy_options::recursive);
     return root;
-}
-
-// the control block of one search in a deck
-std::string search_block(const std::string& deck, const std::string& name)
-{
-    auto from = deck.find("* " + name + ":");
-    REQUIRE(from != std::string::npos);
-    auto to = deck.find("echo " + name + ".reference", from);
-    REQUIRE(to != std::string::npos);
-    return deck.substr(from, to - from);
 }
 
 // the bracket a search starts from, as its title line gives it

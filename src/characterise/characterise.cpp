@@ -301,14 +301,18 @@ bool on_index(const std::vector<double>& index, double x)
     return false;
 }
 
-// a search lies on the kit's index when both its slews are among the kit's own
-bool at_kit_point(const Plan& plan, const SearchPoint& point)
+// the searches of a plan at points that its grid file adds, where a slew lies off the kit's index
+std::set<std::string> added_searches(Plan& plan)
 {
-    const Table& table = find_table(find_arc(const_cast<Plan&>(plan).tables, point.arc), point.table);
-    const Table& kit = find_table(find_arc(const_cast<Plan&>(plan).kit_tables, point.arc), point.table);
-    if (!on_index(kit.index_1, table.index_1[point.i]))
-        return false;
-    return table.index_2.empty() || on_index(kit.index_2, table.index_2[point.j]);
+    std::set<std::string> out;
+    for (const auto& point : plan.searches) {
+        const Table& table = find_table(find_arc(plan.tables, point.arc), point.table);
+        const Table& kit = find_table(find_arc(plan.kit_tables, point.arc), point.table);
+        if (!on_index(kit.index_1, table.index_1[point.i]) ||
+            (!table.index_2.empty() && !on_index(kit.index_2, table.index_2[point.j])))
+            out.insert(point.name);
+    }
+    return out;
 }
 
 std::string point_key(Plan& plan, const SearchPoint& point)
@@ -395,11 +399,7 @@ std::map<std::string, SearchStart> neighbour_starts(const Request& request, cons
     Request all = request;
     all.only.clear();
     Plan plan = make_plan(all);
-    std::set<std::string> added;
-    for (const auto& point : plan.searches)
-        if (!at_kit_point(plan, point))
-            added.insert(point.name);
-    return added_starts(plan, request, added, kit_wave);
+    return added_starts(plan, request, added_searches(plan), kit_wave);
 }
 
 std::vector<CellTables> characterise(const std::vector<Request>& requests, int workers, std::vector<Report>& reports,
@@ -434,10 +434,7 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
         if (!request.neighbour_wave)
             continue;
         Plan plan = make_plan(request);
-        std::set<std::string> names;
-        for (const auto& point : plan.searches)
-            if (!at_kit_point(plan, point))
-                names.insert(point.name);
+        std::set<std::string> names = added_searches(plan);
         if (names.empty())
             continue;
         std::set<std::string> rest;
