@@ -132,9 +132,15 @@ A run configuration may spread each cell's deck over ``deck_parts`` decks. The p
 Grid points
 -----------
 
-A timing tool reads a table between its points, so every table with two axes, and the one-axis pulse-width tables, is refined from the kit's index before its cell is characterised. ``rivet-age grid CELL --corner CORNER`` simulates the fresh cell on the kit's index and at the midpoint of every edge and the centre of every grid cell, each search of this first round from the whole relaxed range. A midpoint whose bilinear value misses the simulated one by more than half the bound adds the midpoint of its interval to that axis. Half the bound is 2 ps for a constraint, and the larger of 1 ps and 2.5% of the simulated value for a delay or slew. A centre that misses while the four edges of its cell hold adds both midpoints. The new grid cells are judged in the same way, until every midpoint holds or an axis has 8 points (constraints) or 12 (delays and slews). The kit's points always stay.
+A timing tool reads a table between its points, so every table with two axes, and the one-axis pulse-width tables, is refined from the kit's index before its cell is characterised. ``rivet-age grid CELL --corner CORNER`` simulates the fresh cell on the kit's index and at the midpoint of every edge and the centre of every grid cell, each search of this first round from the whole relaxed range or from its value in the start file. A midpoint whose bilinear value misses the simulated one by more than half the bound adds the midpoint of its interval to that axis. Half the bound is 2 ps for a constraint, and the larger of 1 ps and 2.5% of the simulated value for a delay or slew. A centre that misses while the four edges of its cell hold adds both midpoints. The new grid cells are judged in the same way, until every midpoint holds or an axis has 8 points (constraints) or 12 (delays and slews). The kit's points always stay.
 
 A round adds one point to each axis, the midpoint with the largest share of the bound, and the other midpoints that missed wait for the next round, because the cells that the new point makes may ask for a worse one. The first grid run of dfxtp_1 (2026-12-21, 02:37 UTC) added every midpoint that missed in a round. It spent the last room of the clock axis of setup_rising on intervals that missed by 2 to 4 ps and left the first interval missing 4.15 ps at a 0.07125 ns clock and a 0.01 ns data slew, so setup_rising would have been left out. Adding the worst first, the second run placed 0.07125 ns instead of 0.3775 ns on that axis.
+
+Past 8 points a constraint axis gains a point only where a midpoint still misses the whole bound of 4 ps, up to 12 points on each axis of a two-axis table and 16 on a table of one axis (the pulse widths). This second stage starts once the first adds no point to either axis of the group. In each of its rounds every present grid cell is judged again, and each axis below its limit gains the midpoint whose miss is the largest share of the whole bound, where an edge misses, or where a centre misses while the edges of its cell hold. An equal share takes the lower point. The midpoints of a cell are interpolated from its own four corners, so this judgement depends on the present index and its values alone. The midpoints that the first stage asked for in coarser cells and could not add are not carried past 8, because they spent four of the five added data points of the D setup of edfxtp_1 above 0.255 ns while its worst miss lay below (design review row 49). A delay or slew axis stops at 12 as before. The grid file gives the limits it was made under in a ``[limits]`` table (``points``, ``two_axis``, ``one_axis`` and ``delay``). A file without one was made under the first rule, 8 points on a constraint axis and 12 on a delay axis, with nothing past them.
+
+``rivet-age grid CELL --corner CORNER --resume`` continues the committed grid file of the cell and corner. Each constraint group that the file leaves out, and whose axes have room under the limits of the run, is simulated again on its written index with every midpoint, and refined from there. Every other group is written back as the file has it. A finished first stage leaves no midpoint wanted on an axis below its limit, and the second stage reads the present cells alone, so a resume plans the same points as a run from the kit's index that measured the same values (tests/test_grid_limits.cpp, on toy tables of a knee and a diagonal kink). ``--arc PIN/RELATED_PIN/TIMING_TYPE`` restricts a resume to the groups named, so that a cell whose groups take hours can be resumed a group at a time. A resume keeps the file's first limit and delay limit, and its second limits may only grow. The file's ``runs`` list names every run that made it, oldest first.
+
+A grid run takes the start file of its cell and corner (Starts and shared references) where the hashes match, and writes it again after each round with the value of every search run so far. A run that was stopped and started again then takes about three transients a search at the points it had already run. At its end the file keeps the values on the written index, which are the searches of the cell's fresh deck.
 
 The tables of one arc share one index, so that the derates per input-slew index and the specify point name one slew for the whole arc. A midpoint enters the index where any table of the arc misses there, and the new cells are then judged for every table. The midpoint of an interval is rounded to 1e-9 ns (or pF), so that it survives a written index unchanged.
 

@@ -42,6 +42,9 @@ int main(int argc, char** argv)
     grid_command->add_option("--parts", grid_parts, "deck parts in place of the configuration's");
     bool report_only = false;
     grid_command->add_flag("--report", report_only, "write the short report of the last grid run again, without simulating");
+    run::GridOptions grid_options;
+    grid_command->add_flag("--resume", grid_options.resume, "continue the committed grid file where the limits leave room");
+    grid_command->add_option("--arc", grid_options.arcs, "a group to continue, PIN/RELATED_PIN/TIMING_TYPE; every one it can when none is given");
 
     auto* stress_command = app.add_subcommand("stress", "stress fraction of every PMOS of one cell");
     stress_command->add_option("cell", cell)->required();
@@ -94,7 +97,7 @@ int main(int argc, char** argv)
                     config.workers = grid_workers;
                 if (grid_parts > 0)
                     config.deck_parts = grid_parts;
-                run::run_grid(paths, config, cell, corner);
+                run::run_grid(paths, config, cell, corner, grid_options);
             }
         } else if (*stress_command) {
             run::run_stress_step(paths, config, cell);

@@ -206,6 +206,39 @@ TEST_CASE("a fresh request takes its start file only where netlist, models and t
     }
 }
 
+TEST_CASE("a grid round's start entries are the searches it kept, each under its slews", "[starts]")
+{
+    auto request = cell_request(dfxtp);
+    request.indices["D/CLK/setup_rising"] = {{0.01, 0.255, 0.5, 1.5}, {0.01, 0.5, 1.5}};
+    CellTables tables = characterise::planned_tables(request);
+    std::string kept, other;
+    for (const auto& entry : characterise::point_entries(request)) {
+        if (entry.arc == "D/CLK/setup_rising" && entry.table == "fall_constraint" && entry.i == 1 && entry.j == 2)
+            kept = entry.name;
+        if (entry.arc == "D/CLK/hold_rising" && entry.table == "rise_constraint" && entry.i == 0 && entry.j == 0)
+            other = entry.name;
+    }
+    REQUIRE(!kept.empty());
+    REQUIRE(!other.empty());
+    request.only = {kept};
+    tables.searches[kept] = 0.0321;
+    tables.searches[other] = 0.0456;
+
+    auto starts = characterise::searched_values(request, tables);
+    REQUIRE(starts.size() == 1);
+    CHECK(starts.front().arc == "D/CLK/setup_rising");
+    CHECK(starts.front().table == "fall_constraint");
+    CHECK(starts.front().x1 == 0.255);
+    CHECK(starts.front().x2 == 1.5);
+    CHECK(starts.front().value_ns == 0.0321);
+
+    // a kept search without a value, or with one that is not finite, fails
+    tables.searches[kept] = std::nan("");
+    CHECK_THROWS_WITH(characterise::searched_values(request, tables), ContainsSubstring("no value of " + kept));
+    tables.searches.erase(kept);
+    CHECK_THROWS_WITH(characterise::searched_values(request, tables), ContainsSubstring("no value of " + kept));
+}
+
 // Design review row 53: a start taken from a table value would start the better side state on the
 // wrong side of its boundary
 TEST_CASE("every search of a two-search entry starts from its own value", "[starts][sce]")

@@ -430,6 +430,8 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
             } else {
                 notes[k] = "the run asked for no start file";
             }
+        } else if (!request.own_starts.empty()) {
+            notes[k] = "starts from the values the run passed";
         }
         if (!request.neighbour_wave)
             continue;

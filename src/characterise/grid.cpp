@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <fstream>
 #include <sstream>
 
 #include <toml++/toml.hpp>
@@ -41,6 +42,42 @@ std::vector<double> read_index(const std::string& path, const toml::table& group
             fail(where(path, entry) + ": " + key + " is not increasing");
         out.push_back(*value);
     }
+    return out;
+}
+
+Limits read_limits(const std::string& path, const toml::node& node)
+{
+    const toml::table* table = node.as_table();
+    if (!table)
+        fail(where(path, node) + ": limits is not a table");
+    for (auto&& [key, entry] : *table)
+        if (key != "points" && key != "two_axis" && key != "one_axis" && key != "delay")
+            fail(where(path, entry) + ": unknown key limits." + std::string(key.str()));
+    Limits limits;
+    auto read = [&](const char* key, std::size_t& out) {
+        auto value = (*table)[key].value<int64_t>();
+        if (!value || *value < 2)
+            fail(where(path, node) + ": limits." + key + " must be a count of at least 2");
+        out = static_cast<std::size_t>(*value);
+    };
+    read("points", limits.points);
+    read("two_axis", limits.two_axis);
+    read("one_axis", limits.one_axis);
+    read("delay", limits.delay);
+    if (limits.two_axis < limits.points || limits.one_axis < limits.points)
+        fail(where(path, node) + ": a second limit lies below limits.points");
+    return limits;
+}
+
+// a file written before the runs key names its run in a comment line
+std::vector<std::string> header_runs(const std::string& path)
+{
+    std::ifstream in(path);
+    std::vector<std::string> out;
+    const std::string mark = "# run of ";
+    for (std::string line; std::getline(in, line);)
+        if (line.compare(0, mark.size(), mark) == 0)
+            out.push_back(line.substr(mark.size()));
     return out;
 }
 
@@ -111,6 +148,32 @@ std::vector<Miss> judge(const Group& group, const Cell& cell, std::vector<Probe>
     return out;
 }
 
+// adds the wanted point of the largest share; an equal share takes the lower point
+void grow_to(std::vector<double>& index, std::map<double, double>& wanted, std::vector<double>& added, std::size_t limit)
+{
+    if (wanted.empty() || index.size() >= limit)
+        return;
+    auto worst = wanted.begin();
+    for (auto entry = wanted.begin(); entry != wanted.end(); ++entry)
+        if (entry->second > worst->second)
+            worst = entry;
+    index.insert(std::upper_bound(index.begin(), index.end(), worst->first), worst->first);
+    added.push_back(worst->first);
+    wanted.erase(worst);
+}
+
+}
+
+Limits first_limits() { return {8, 8, 8, 12}; }
+
+Kind kind_of(const std::string& arc)
+{
+    std::string timing_type = arc.substr(arc.rfind('/') + 1);
+    for (const char* type : {"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "setup_falling",
+                             "hold_falling", "min_pulse_width"})
+        if (timing_type == type)
+            return Kind::constraint;
+    return Kind::delay;
 }
 
 std::string grid_path(const std::string& root, const std::string& cell, const std::string& corner)
@@ -132,7 +195,7 @@ GridFile read_grid_file(const std::string& path)
     GridFile grid;
     grid.path = path;
     for (auto&& [key, node] : document)
-        if (key != "cell" && key != "corner" && key != "group")
+        if (key != "cell" && key != "corner" && key != "limits" && key != "runs" && key != "group")
             fail(where(path, node) + ": unknown key " + std::string(key.str()));
     auto cell = document["cell"].value<std::string>();
     auto corner = document["corner"].value<std::string>();
@@ -140,6 +203,21 @@ GridFile read_grid_file(const std::string& path)
         fail(path + ": cell and corner must be given as text");
     grid.cell = *cell;
     grid.corner = *corner;
+    if (const toml::node* node = document.get("limits"))
+        grid.limits = read_limits(path, *node);
+    if (const toml::node* node = document.get("runs")) {
+        const toml::array* runs = node->as_array();
+        if (!runs)
+            fail(where(path, *node) + ": runs is not a list of text");
+        for (const auto& entry : *runs) {
+            auto run = entry.value<std::string>();
+            if (!run)
+                fail(where(path, entry) + ": runs holds an entry that is not text");
+            grid.runs.push_back(*run);
+        }
+    } else {
+        grid.runs = header_runs(path);
+    }
 
     const toml::array* groups = document["group"].as_array();
     if (!groups || groups->empty())
@@ -198,6 +276,13 @@ std::string grid_file_text(const GridFile& grid, const std::vector<std::string>&
         out << "# " << line << "\n";
     out << "cell = \"" << grid.cell << "\"\n";
     out << "corner = \"" << grid.corner << "\"\n";
+    out << "runs = [";
+    for (std::size_t k = 0; k < grid.runs.size(); ++k)
+        out << (k ? ", " : "") << "\"" << grid.runs[k] << "\"";
+    out << "]\n";
+    out << "\n# points an axis may reach, at half the bound and then past it only where a midpoint misses the whole bound\n";
+    out << "[limits]\npoints = " << grid.limits.points << "\ntwo_axis = " << grid.limits.two_axis
+        << "\none_axis = " << grid.limits.one_axis << "\ndelay = " << grid.limits.delay << "\n";
     for (const auto& [arc, index] : grid.groups) {
         out << "\n[[group]]\n";
         out << "arc = \"" << arc << "\"\n";
@@ -325,7 +410,14 @@ std::vector<Point> needed(const Group& group)
 
 Step refine(Group& group, std::size_t limit)
 {
+    Limits limits{limit, limit, limit, limit};
+    return refine(group, limits);
+}
+
+Step refine(Group& group, const Limits& limits)
+{
     Step step;
+    std::size_t limit = group.kind == Kind::constraint ? limits.points : limits.delay;
     for (const auto& cell : group.cells()) {
         if (group.checked.count(cell))
             continue;
@@ -356,22 +448,88 @@ Step refine(Group& group, std::size_t limit)
         group.checked.insert(cell);
     }
 
-    // the largest share first; an equal share takes the lower point
     auto grow = [&](std::vector<double>& index, std::map<double, double>& wanted, std::vector<double>& added) {
-        if (wanted.empty() || index.size() >= limit)
-            return;
-        auto worst = wanted.begin();
-        for (auto entry = wanted.begin(); entry != wanted.end(); ++entry)
-            if (entry->second > worst->second)
-                worst = entry;
-        index.insert(std::upper_bound(index.begin(), index.end(), worst->first), worst->first);
-        added.push_back(worst->first);
-        wanted.erase(worst);
+        grow_to(index, wanted, added, limit);
     };
     grow(group.index.index_1, group.wanted_1, step.added_1);
     if (!group.one_axis())
         grow(group.index.index_2, group.wanted_2, step.added_2);
+    if (!step.added_1.empty() || !step.added_2.empty() || group.kind != Kind::constraint)
+        return step;
+
+    // past the first limit, the whole bound over the present cells
+    std::size_t second = group.one_axis() ? limits.one_axis : limits.two_axis;
+    std::map<double, double> past_1, past_2;
+    for (const auto& cell : group.cells()) {
+        std::vector<Probe> cell_probes;
+        auto misses = judge(group, cell, cell_probes);
+        double m1 = midpoint(cell[0], cell[1]), m2 = group.one_axis() ? 0 : midpoint(cell[2], cell[3]);
+        bool edge_missed = false;
+        double centre_share = 0;
+        for (const auto& miss : misses) {
+            double share = std::abs(miss.miss_ns()) / whole_bound_ns(group.kind, miss.direct_ns);
+            if (share <= 1)
+                continue;
+            if (miss.centre) {
+                centre_share = std::max(centre_share, share);
+                continue;
+            }
+            edge_missed = true;
+            bool on_axis_1 = group.one_axis() || miss.point.first == m1;
+            auto& wanted = on_axis_1 ? past_1 : past_2;
+            double added = on_axis_1 ? m1 : m2;
+            wanted[added] = std::max(wanted[added], share);
+        }
+        if (centre_share > 0 && !edge_missed) {
+            past_1[m1] = std::max(past_1[m1], centre_share);
+            past_2[m2] = std::max(past_2[m2], centre_share);
+        }
+    }
+    auto grow_past = [&](std::vector<double>& index, std::map<double, double>& wanted, std::vector<double>& added) {
+        if (index.size() < limit || index.size() >= second)
+            return;
+        grow_to(index, wanted, added, second);
+    };
+    grow_past(group.index.index_1, past_1, step.added_1);
+    if (!group.one_axis())
+        grow_past(group.index.index_2, past_2, step.added_2);
     return step;
+}
+
+std::map<std::string, std::vector<Point>> round_points(const std::vector<Group>& groups)
+{
+    std::map<std::string, std::vector<Point>> out;
+    for (const auto& group : groups) {
+        auto points = needed(group);
+        for (double x1 : group.index.index_1)
+            for (double x2 : group.one_axis() ? std::vector<double>{0} : group.index.index_2)
+                if (!group.values.count({x1, x2}))
+                    points.push_back({x1, x2});
+        if (!points.empty())
+            out[group.arc] = points;
+    }
+    return out;
+}
+
+std::vector<std::string> resumed_arcs(const GridFile& grid, const Limits& limits)
+{
+    if (limits.points != grid.limits.points || limits.delay != grid.limits.delay)
+        fail(grid.path + ": a resume keeps the file's limits of " + std::to_string(grid.limits.points) + " and " +
+             std::to_string(grid.limits.delay) + " points");
+    if (limits.two_axis < grid.limits.two_axis || limits.one_axis < grid.limits.one_axis)
+        fail(grid.path + ": a resume cannot lower the file's second limits of " + std::to_string(grid.limits.two_axis) +
+             " and " + std::to_string(grid.limits.one_axis) + " points");
+    std::vector<std::string> out;
+    for (const auto& [arc, index] : grid.groups) {
+        auto summary = grid.summaries.find(arc);
+        if (summary == grid.summaries.end() || summary->second.left_out.empty())
+            continue;
+        std::size_t second = index.index_2.empty() ? limits.one_axis : limits.two_axis;
+        bool room = index.index_1.size() < second || (!index.index_2.empty() && index.index_2.size() < second);
+        if (kind_of(arc) == Kind::constraint && room)
+            out.push_back(arc);
+    }
+    return out;
 }
 
 std::vector<Miss> present_misses(const Group& group)

@@ -36,10 +36,24 @@ struct StartPoint {
     double miss_ns = 0;
 };
 
+// the points an axis may reach: constraint axes refine at half the bound up to points, and past it
+// gain a point only where a midpoint misses the whole bound, up to two_axis or one_axis points
+struct Limits {
+    std::size_t points = 8;
+    std::size_t two_axis = 12;
+    std::size_t one_axis = 16;
+    std::size_t delay = 12;
+};
+
+// the limits of a grid file written before they were given in it
+Limits first_limits();
+
 struct GridFile {
     std::string path;
     std::string cell;
     std::string corner;
+    Limits limits = first_limits();
+    std::vector<std::string> runs;         // the grid runs that made the file, oldest first
     std::map<std::string, Index> groups;   // by Arc::key()
     std::map<std::string, GroupSummary> summaries;
     std::map<std::string, std::vector<StartPoint>> starts;    // by Arc::key()
@@ -75,6 +89,9 @@ double interpolate(const Table& table, double x1, double x2 = 0);
 enum class Kind { delay, constraint };
 double half_bound_ns(Kind kind, double direct_ns);
 double whole_bound_ns(Kind kind, double direct_ns);
+
+// a check by the timing_type that ends the arc's key, a delay or slew otherwise
+Kind kind_of(const std::string& arc);
 
 using Point = std::pair<double, double>;  // (index_1, index_2); index_2 is 0 on a one-axis table
 using Cell = std::array<double, 4>;       // low and high of index_1, then of index_2
@@ -119,6 +136,22 @@ struct Step {
     std::vector<double> added_2;
 };
 Step refine(Group& group, std::size_t limit);
+
+// the same up to the first limit; once that adds no point on either axis, each constraint axis below
+// its second limit gains the midpoint whose miss is the largest share of the whole bound over the
+// present cells, edges first and a centre only where its cell's edges hold. That judgement depends on
+// the present index and values alone, so a run resumed from a grid file continues as the run that
+// wrote it would have
+Step refine(Group& group, const Limits& limits);
+
+// the points each group needs before its next judgement, by arc: the midpoints of needed() and the
+// index points without a value; none left means the refinement is over
+std::map<std::string, std::vector<Point>> round_points(const std::vector<Group>& groups);
+
+// the groups of a file that a resume under the given limits continues: the constraint groups left
+// out, since a group that holds the whole bound gains no point past the first limit. Limits of
+// another first limit or delay limit, or second limits below the file's, throw rivet::Error
+std::vector<std::string> resumed_arcs(const GridFile& grid, const Limits& limits);
 
 // every midpoint of the group's present cells, judged against its present index
 std::vector<Miss> present_misses(const Group& group);

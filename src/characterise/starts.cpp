@@ -181,22 +181,33 @@ StartFile make_start_file(const Request& request, const CellTables& tables)
 {
     Request all = request;
     all.only.clear();
-    all.starts.clear();
-    all.own_starts.clear();
-    auto plan = detail::make_plan(all);
     StartFile file;
     file.cell = request.cell;
     file.corner = request.corner.name;
     file.hashes = request_hashes(request);
+    file.starts = searched_values(all, tables);
+    return file;
+}
+
+std::vector<OwnStart> searched_values(const Request& request, const CellTables& tables)
+{
+    Request all = request;
+    all.only.clear();
+    all.starts.clear();
+    all.own_starts.clear();
+    auto plan = detail::make_plan(all);
+    std::vector<OwnStart> out;
     for (const auto& point : plan.searches) {
+        if (!request.only.empty() && !request.only.count(point.name))
+            continue;
         auto value = tables.searches.find(point.name);
         if (value == tables.searches.end() || !std::isfinite(value->second))
             fail(request.cell + ": no value of " + point.name + " for the start file");
         const Table& table = detail::find_table(detail::find_arc(plan.tables, point.arc), point.table);
         double x1 = table.index_1[point.i], x2 = table.index_2.empty() ? 0 : table.index_2[point.j];
-        file.starts.push_back({point.arc, point.table, point.state, x1, x2, value->second});
+        out.push_back({point.arc, point.table, point.state, x1, x2, value->second});
     }
-    return file;
+    return out;
 }
 
 OwnStarts own_starts(const Request& request)

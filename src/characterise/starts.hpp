@@ -46,6 +46,10 @@ std::string start_file_text(const StartFile& file, const std::vector<std::string
 // the start file of a fresh run of the request, from the values of its searches
 StartFile make_start_file(const Request& request, const CellTables& tables);
 
+// the values of the searches of a request that its only set keeps (every search when it is empty), as
+// start entries; such a search without a finite value throws rivet::Error
+std::vector<OwnStart> searched_values(const Request& request, const CellTables& tables);
+
 // the starts a fresh request takes, by start_key, and a sentence on where they came from or why
 // there are none: no file, a file that cannot be read, another cell or corner, or a netlist,
 // models or template that differ

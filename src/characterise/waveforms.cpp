@@ -176,7 +176,8 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
         // a fresh search with its own last value tries it and the offset below, and past them runs
         // on to the end of the range on the side they have shown
         auto own = request.own_starts.find(start_key(point.arc, point.table, point.state, x1, x2));
-        if (start == request.starts.end() && own != request.own_starts.end()) {
+        bool own_first = start == request.starts.end() || start->second.bracketed;
+        if (own_first && own != request.own_starts.end()) {
             bracket = {own->second * nano - request.limits.tolerance, own->second * nano};
             limits = request.limits;
             limits.widenings = 0;
