@@ -1,13 +1,18 @@
 #include <cmath>
+#include <filesystem>
+#include <fstream>
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
+#include <nlohmann/json.hpp>
 
 #include "core/error.hpp"
 #include "characterise/grid.hpp"
 #include "run/offgrid.hpp"
 #include "run/spot.hpp"
+#include "run/steps.hpp"
+#include "scratch.hpp"
 #include "source_dir.hpp"
 
 using namespace rivet;
@@ -22,13 +27,20 @@ std::string case_path(const std::string& name) { return source_dir() + "/tests/c
 run::SpotPoint clear_point(double slew_ns, double load_pF)
 {
     return {"sky130_fd_sc_hd__dfrtp_4", "Q/RESET_B/clear", "cell_fall",
-            {{"input_net_transition", slew_ns}, {"total_output_net_capacitance", load_pF}}, "here"};
+            {{"input_net_transition", slew_ns}, {"total_output_net_capacitance", load_pF}}, "here", ""};
 }
 
 run::SpotCheck check(bool aged, double simulated_ps, double written_ps, double fit_error_ps)
 {
     return {clear_point(0.05, 0.05), aged, simulated_ps, written_ps, run::spot_allowance_ps(aged, fit_error_ps)};
 }
+
+// run_spot extracts by a relative path from the current folder, as rivet-age does from the project's root
+struct InFolder {
+    std::filesystem::path before = std::filesystem::current_path();
+    explicit InFolder(const std::filesystem::path& folder) { std::filesystem::current_path(folder); }
+    ~InFolder() { std::filesystem::current_path(before); }
+};
 
 // a clear table on an index that a grid run refined, every entry different
 Table refined_clear()
@@ -72,7 +84,7 @@ TEST_CASE("a written library gives the entry at both values of a table, and refu
     CHECK(run::library_value(case_path("release.lib"), clear_point(0.05, 0.05)) == Approx(203.0));
     CHECK(run::library_value(case_path("release.lib"), clear_point(0.01, 0.005)) == Approx(102.0));
     run::SpotPoint pulse{"sky130_fd_sc_hd__dfrtp_4", "RESET_B/RESET_B/min_pulse_width", "fall_constraint",
-                         {{"related_pin_transition", 1.5}}, "here"};
+                         {{"related_pin_transition", 1.5}}, "here", ""};
     CHECK(run::library_value(case_path("release.lib"), pulse) == Approx(2501.0));
 
     // the load and the slew swapped are off the index
@@ -84,7 +96,7 @@ TEST_CASE("a written library gives the entry at both values of a table, and refu
     CHECK_THROWS_WITH(run::library_value(case_path("no_template.lib"), clear_point(0.05, 0.05)),
                       ContainsSubstring("no template delay_template_2x3"));
     run::SpotPoint other{"sky130_fd_sc_hd__dfrtp_4", "Q/CLK/rising_edge", "cell_fall",
-                         {{"input_net_transition", 0.01}, {"total_output_net_capacitance", 0.0005}}, "here"};
+                         {{"input_net_transition", 0.01}, {"total_output_net_capacitance", 0.0005}}, "here", ""};
     CHECK_THROWS_AS(run::library_value(case_path("release.lib"), other), Error);
 }
 
@@ -204,4 +216,81 @@ TEST_CASE("an off-grid spot point takes the release table and refuses a slew tha
                       ContainsSubstring("constrained_pin_transition must be"));
     auto spot = run::read_spot(case_path("spot_offgrid.toml"));
     CHECK_THROWS_AS(run::spot_offgrid_entries(root, case_path("missing.lib"), spot.corner, spot.offgrid), Error);
+}
+
+TEST_CASE("the cells of a spot configuration are those of its points, then those of its off-grid entries, each once", "[spot]")
+{
+    auto spot = run::read_spot(case_path("spot_offgrid.toml"));
+    CHECK(run::spot_cells(spot) == std::vector<std::string>{"sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfxtp_2"});
+
+    // the off-grid cell without a point after and before an off-grid entry of the point's cell
+    run::SpotOffgrid clear{"sky130_fd_sc_hd__dfrtp_4", "RESET_B/CLK/removal_rising", {"rise_constraint"}, 0.05, 0.03, "here"};
+    run::SpotOffgrid hold{"sky130_fd_sc_hd__dlxtp_1", "D/GATE/hold_falling", {"rise_constraint"}, 0.05, 0.05, "here"};
+    spot.offgrid = {clear, hold, hold};
+    CHECK(run::spot_cells(spot) == std::vector<std::string>{"sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1"});
+    spot.offgrid = {hold, clear};
+    CHECK(run::spot_cells(spot) == std::vector<std::string>{"sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1"});
+
+    // a point of the off-grid cell keeps the order of the points
+    spot.points.insert(spot.points.begin(), {"sky130_fd_sc_hd__dlxtp_1", "Q/D/combinational", "cell_rise",
+                                             {{"input_net_transition", 0.1}, {"total_output_net_capacitance", 0.02}}, "here", ""});
+    CHECK(run::spot_cells(spot) == std::vector<std::string>{"sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfrtp_4"});
+    spot.offgrid.clear();
+    CHECK(run::spot_cells(spot) == std::vector<std::string>{"sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfrtp_4"});
+}
+
+// one delay fresh and aged, and one off-grid hold table, take about 80 s on one core
+TEST_CASE("a spot configuration whose off-grid entry names a cell with no spot point runs on a clean tree",
+          "[spot][offgrid][ngspice][kit]")
+{
+    std::string root = source_dir();
+    auto work = scratch("spot-clean");
+    std::filesystem::remove_all(work);
+    std::filesystem::create_directories(work / "lib");
+    for (const char* folder : {"cells", "decks", "grids", "signoff", "lib/release"})
+        std::filesystem::copy(std::filesystem::path(root) / folder, work / folder, std::filesystem::copy_options::recursive);
+    RunConfig config = read_config(case_path("offgrid_only_cell.toml"));
+    auto spot = run::read_spot(case_path("offgrid_only_cell.toml"));
+    REQUIRE(spot.offgrid.size() == 1);
+    const std::string cell = spot.offgrid[0].cell;
+    for (const auto& point : spot.points)
+        REQUIRE(point.cell != cell);
+
+    run::Paths paths;
+    paths.root = work.string();
+    InFolder in_work(work);
+
+    // nothing is extracted or prepared before the run
+    CHECK_THROWS_WITH(run::prepare_fresh_netlist(paths, spot.corner, cell), ContainsSubstring("no extracted netlist"));
+
+    // a cell that neither the run configuration, the release library nor the kit holds fails before anything runs
+    auto unknown = spot;
+    unknown.offgrid[0].cell = "sky130_fd_sc_hd__nocell_1";
+    CHECK_THROWS_WITH(run::run_spot(paths, config, unknown, true), ContainsSubstring("no sky130_fd_sc_hd__nocell_1 D/GATE/hold_falling"));
+    CHECK_FALSE(std::filesystem::exists(work / "build" / "extracted"));
+
+    // a missing errors file or a garbled release library still fails
+    auto missing = spot;
+    missing.errors = "lib/release/missing.toml";
+    CHECK_THROWS_WITH(run::run_spot(paths, config, missing, true), ContainsSubstring("missing.toml"));
+    auto garbled = spot;
+    garbled.library = "lib/garbled";
+    std::filesystem::create_directories(work / "lib" / "garbled");
+    std::filesystem::copy_file(case_path("garbled.lib"), work / "lib" / "garbled" / "tt_025C_1v80.lib");
+    CHECK_THROWS_WITH(run::run_spot(paths, config, garbled, true), ContainsSubstring("lib/garbled/tt_025C_1v80.lib"));
+    CHECK_FALSE(std::filesystem::exists(work / "build" / "extracted"));
+
+    // the fresh decks alone, since the aged ones do not touch the off-grid cell and take a minute more
+    REQUIRE_NOTHROW(run::run_spot(paths, config, spot, true));
+    CHECK(std::filesystem::is_regular_file(paths.netlist(spot.corner, cell)));
+
+    // the off-grid cell has no deck of the points
+    CHECK(std::filesystem::is_regular_file(work / "build/spot/tt_025C_1v80/0mV/sky130_fd_sc_hd__dfrtp_4.json"));
+    CHECK_FALSE(std::filesystem::exists(work / ("build/spot/tt_025C_1v80/0mV/" + cell + ".json")));
+    std::ifstream report(paths.report("offgrid_spot." + spot.corner + ".json"));
+    REQUIRE(report);
+    auto checks = nlohmann::json::parse(report);
+    REQUIRE(checks.size() == 1);
+    CHECK(checks[0]["cell"] == cell);
+    CHECK(checks[0]["passed"] == true);
 }

@@ -259,6 +259,20 @@ SpotConfig read_spot(const std::string& config_path)
     return spot;
 }
 
+std::vector<std::string> spot_cells(const SpotConfig& spot)
+{
+    std::vector<std::string> cells;
+    auto add = [&](const std::string& cell) {
+        if (std::find(cells.begin(), cells.end(), cell) == cells.end())
+            cells.push_back(cell);
+    };
+    for (const auto& point : spot.points)
+        add(point.cell);
+    for (const auto& entry : spot.offgrid)
+        add(entry.cell);
+    return cells;
+}
+
 double spot_allowance_ps(bool aged, double fit_error_ps)
 {
     if (!std::isfinite(fit_error_ps))
@@ -435,7 +449,12 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
     for (const auto& point : spot.points)
         if (std::find(cells.begin(), cells.end(), point.cell) == cells.end())
             cells.push_back(point.cell);
-    extract(config, cells);
+    // the off-grid search needs fresh netlists too, also of cells without a point; the decks below are
+    // the points' alone
+    std::vector<std::string> named_cells = spot_cells(spot);
+    extract(config, named_cells);
+    for (const auto& cell : named_cells)
+        prepare_fresh_netlist(paths, spot.corner, cell);
 
     // fresh decks with the stress decks beside them, then the aged decks from the fresh values
     auto spot_tables = [&](const std::string& cell, double shift_mV) {
@@ -447,7 +466,6 @@ void run_spot(const Paths& paths, const RunConfig& config, const SpotConfig& spo
     std::vector<Job> fresh_jobs;
     std::vector<std::set<std::string>> aged_only;
     for (const auto& cell : cells) {
-        prepare_fresh_netlist(paths, spot.corner, cell);
         Job job(cell, spot.corner, 0, paths.netlist(spot.corner, cell));
         job.tables = spot_tables(cell, 0);
         characterise::Request names = fresh_request(paths, config, cell, spot.corner);

@@ -55,6 +55,9 @@ struct SpotConfig {
 
 SpotConfig read_spot(const std::string& config_path);
 
+// the cells of the points, then those of the off-grid entries that no point names, each once
+std::vector<std::string> spot_cells(const SpotConfig& spot);
+
 // a search ends within 0.5 ps fresh and 0.25 ps aged; an aged point may also differ from the
 // written library by the fit's error there
 constexpr double fresh_resolution_ps = 0.5;
