@@ -1,19 +1,65 @@
 # rivet-age
 
-rivet-age writes timing models of sky130_fd_sc_hd cells as they will be after years of NBTI stress. It is meant for developers of ageing-aware static timing analysis, who need sequential timing after 1, 3 and 10 years from simulation rather than a chosen percentage laid on the fresh tables. The tool characterises each cell with ngspice on the netlist extracted from the kit's layout, and writes Liberty that OpenSTA and Yosys read.
-
-The present build characterises the flip-flops sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__sdfxtp_2 and sky130_fd_sc_hd__edfxtp_1 and the latch sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, fresh and after 1, 3 and 10 years of NBTI stress (corners tt_025C_1v80_1y, _3y and _10y): CLK to Q delay and slew, D setup and hold, the CLK minimum pulse width and the input capacitances, for dfrtp_4 also the RESET_B to Q clear arc, RESET_B recovery and removal, and the RESET_B low pulse width, for sdfxtp_2 the setup and hold of SCD and SCE as well as D, and for edfxtp_1 the setup and hold of DE as well as D. Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable). dfxtp_1 is the CI sample. Every table of the five cells at tt_025C_1v80 is planned on a refined grid, grids/CELL.tt_025C_1v80.toml, which `rivet-age grid` made by halving the intervals whose midpoints missed the bilinear value of the table (Characterisation method, Grid points). Setup and hold of dfxtp_1 there have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss fell from 25.18 ps to 3.06 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC); the grid runs of the other three cells are reported in the same way (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and so on, runs of 2026-12-21). An arc that still misses at the limit of 8 points an axis is left out of every deck and library at tt_025C_1v80 and stands on signoff/pending with its miss: the CLK pulse width of dfxtp_1 (-6.34 ps); the recovery_rising of dfrtp_4 (-4.96 ps) and its CLK and RESET_B pulse widths (-8.78 and -4.88 ps); the D hold, SCE setup and hold and CLK pulse width of sdfxtp_2 (-4.13, -7.12, -5.63 and -4.15 ps); and every constraint arc of edfxtp_1, whose D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and CLK pulse width by -7.32 ps, so that edfxtp_1 keeps only CLK to Q at tt_025C_1v80 (design review row 49). The release run of 2026-12-21 (20:03 UTC) wrote lib/release on these grids, without the left-out arcs. The five cells are built by the release run (config/release.toml), whose libraries at tt_025C_1v80 are committed under lib/release/, and CI checks one point of each dfrtp_4, sdfxtp_2 and dlxtp_1 criterion outside the sample that the grid runs kept against them (the spot check below). Each cell is also simulated at threshold shifts of 20, 60 and 80 mV, on netlists whose PMOS gates carry each device's stress fraction times the shift, and the increment of every table point is fitted against the shift. An aged library is the fresh one plus that increment at its age's shift (32.57, 39.12 and 47.81 mV), and a derate file for STA comes with it. A direct run at the 10-year shift judges the fit. The latch sky130_fd_sc_hd__dlxtp_1 is in the release too: D to Q through the open latch and GATE to Q at all four tt ages, and hold_falling, judged by whether Q leaves its held rail after GATE falls, in the fresh library only. Its grid at tt_025C_1v80 (report "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC) left out its setup_falling (-4.04 ps) and GATE pulse (-4.63 ps), and the fit of its hold misses the direct 10-year run at 7 of 128 points by up to -2.07 ps against 1 ps, because that boundary first falls and then rises with the shift, so the aged libraries leave hold_falling out (design review rows 51 and 59). Each of these stands on signoff/pending with its miss. The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
-
-No library is written at ss_100C_1v60. The sign-off command simulates with the kit's libs.tech/combined models, whose ss devices are faster than the ones behind the kit's ss tables, so the fresh ss tables of dfxtp_1 lie 11.99% from the kit's at the median, against the 10% bound (report "CI sample, 2026-12-19"). A model-set cross-check stands in. It simulates the fresh CLK to Q tables of dfxtp_1 at ss_100C_1v60 with both of the kit's model sets and fails the run when the libs.tech/ngspice set lies more than 10% from the kit's tables at the median (report "Device models at ss_100C_1v60"). The method is described in "Characterisation method", and the ageing step in "Ageing", both under doc/.
-
-## Commands
+rivet-age writes timing models of sky130_fd_sc_hd cells as they will be after years of NBTI stress. It is meant for developers of ageing-aware static timing analysis, who need sequential timing after 1, 3 and 10 years from simulation rather than a chosen percentage laid on the fresh tables. Each cell is characterised with ngspice on the netlist extracted from the kit's layout, on a grid that `rivet-age grid` refined by halving the intervals whose midpoints missed the bilinear value of the table. The cell is simulated again at the training shifts of 20, 60 and 80 mV, and the increment of every table point is fitted against the shift. From these runs the tool writes Liberty that OpenSTA and Yosys read, fresh at tt_025C_1v80 and after 1, 3 and 10 years (corners tt_025C_1v80_1y, _3y and _10y), and a derate file for STA with each aged library. The project is checked by the sign-off command `signoff`, whose last line is the verdict. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands on signoff/pending. The method is described in "Characterisation method" and the ageing step in "Ageing", both under doc/.
 
 On a fresh machine of this kind, from the project's root:
 
     make sample      # installs missing Debian packages, builds, and runs the CI sample (config/ci.toml)
     make test        # installs missing Debian packages, builds, and runs the unit tests through CTest
 
-The sample then goes to sign-off with `signoff run signoff/ci.toml`, which also plants the ten faults of tests/faults/ in copies of the project. `make spot` runs the spot check of the cells outside the sample against lib/release. `.ci/run` does all four, prints signoff/pending and its own elapsed time.
+## What lib/release holds
+
+lib/release holds the fresh and aged libraries at tt_025C_1v80 and the 10-year derate files of five cells, the flip-flops dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 and the latch dlxtp_1, named here without the prefix sky130_fd_sc_hd__. They were written by the release run (config/release.toml) of 2026-12-21, 20:03 UTC, on the grid files of 2026-12-21 (grids/CELL.tt_025C_1v80.toml, report "Release at tt_025C_1v80"), and the table gives that release. Each library also holds the input capacitances of the cells' pins.
+
+A miss is the simulated value less the bilinear value of the table at a midpoint of the written index. For each group the table gives the worst miss of its tables by size, from the column "Worst miss, written" of the cell's grid report. The bound is 4 ps for a constraint and the larger of 2 ps and 5% of the simulated value for a delay or slew (Characterisation method, Grid points). A constraint group that still misses it when an axis has reached the limit of 8 points is left out of every deck and library at tt_025C_1v80, and stands on signoff/pending with the sign and place of its miss. "Yes" means that the fresh library and the three aged ones hold the group.
+
+| Cell | Check | In lib/release | Worst miss between points, ps | Report |
+| --- | --- | --- | --- | --- |
+| dfxtp_1 | CLK to Q delay and slew | yes | 8.08 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC |
+| dfxtp_1 | setup_rising of D | yes | 3.06 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC |
+| dfxtp_1 | hold_rising of D | yes | 2.77 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC |
+| dfxtp_1 | min_pulse_width of CLK | no, left out by its grid at the limit | 6.34 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC |
+| dfrtp_4 | CLK to Q delay and slew | yes | 13.15 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | RESET_B to Q delay and slew (clear) | yes | 7.57 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | setup_rising of D | yes | 2.98 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | hold_rising of D | yes | 3.09 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | recovery_rising of RESET_B | no, left out by its grid at the limit | 4.96 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | removal_rising of RESET_B | yes | 3.95 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | min_pulse_width of CLK | no, left out by its grid at the limit | 8.78 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | min_pulse_width of RESET_B (low pulse) | no, left out by its grid at the limit | 4.88 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | CLK to Q delay and slew | yes | 8.66 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | setup_rising of D | yes | 3.72 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | hold_rising of D | no, left out by its grid at the limit | 4.13 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | setup_rising of SCD | yes | 2.96 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | hold_rising of SCD | yes | 1.85 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | setup_rising of SCE | no, left out by its grid at the limit | 7.12 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | hold_rising of SCE | no, left out by its grid at the limit | 5.63 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | min_pulse_width of CLK | no, left out by its grid at the limit | 4.15 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| edfxtp_1 | CLK to Q delay and slew | yes | 12.95 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
+| edfxtp_1 | setup_rising of D | no, left out by its grid at the limit | 4.66 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
+| edfxtp_1 | hold_rising of D | no, left out by its grid at the limit | 4.94 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
+| edfxtp_1 | setup_rising of DE | no, left out by its grid at the limit | 9.36 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
+| edfxtp_1 | hold_rising of DE | no, left out by its grid at the limit | 6.01 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
+| edfxtp_1 | min_pulse_width of CLK | no, left out by its grid at the limit | 7.32 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
+| dlxtp_1 | D to Q delay and slew (open latch) | yes | 9.92 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
+| dlxtp_1 | GATE to Q delay and slew | yes | 8.09 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
+| dlxtp_1 | setup_falling of D | no, left out by its grid at the limit | 4.04 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
+| dlxtp_1 | hold_falling of D | fresh library only, left out of the aged libraries by validation | 3.77 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
+| dlxtp_1 | min_pulse_width of GATE | no, left out by its grid at the limit | 4.63 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
+
+Setup and hold of dfxtp_1 have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss on the kit's index was 25.18 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80"). edfxtp_1 keeps no constraint arc at tt_025C_1v80, only CLK to Q (design review row 49). The D to Q miss of dlxtp_1 was measured in its grid run, before its D to Q transient was fixed, and lib/release holds the D to Q tables of the rerun with that fix (design review row 60, and Commands below). dfxtp_1 is the CI sample, and CI checks one point of each criterion of dfrtp_4, sdfxtp_2 and dlxtp_1 that the grid runs kept against lib/release (the spot check below).
+
+Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable).
+
+An aged netlist carries at the gate of each PMOS a source of that device's stress fraction times the shift. An aged library is the fresh one plus the fitted increment at its age's shift of 32.57, 39.12 or 47.81 mV (Ageing, Ageing law), and a direct run at the 10-year shift judges the fit. The hold_falling of dlxtp_1 is judged by whether Q leaves its held rail after GATE falls. Its fit misses the direct 10-year run at 7 of 128 points, by up to -2.07 ps against 1 ps, because that boundary first falls and then rises with the shift (report "Release at tt_025C_1v80", Validation at the unseen shift, and design review rows 51 and 59). The aged libraries and derate files therefore leave it out, and it stands on signoff/pending.
+
+No library is written at ss_100C_1v60. The sign-off command simulates with the kit's libs.tech/combined models, whose ss devices are faster than those behind the kit's ss tables, so that the fresh ss tables of dfxtp_1 lie 11.99% from the kit's at the median against a bound of 10% (report "CI sample, 2026-12-19"). A model-set cross-check stands in. It simulates the fresh CLK to Q tables of dfxtp_1 at ss_100C_1v60 with both of the kit's model sets, and fails the run when the libs.tech/ngspice set lies past the same bound from the kit's tables at the median (report "Device models at ss_100C_1v60").
+
+The other eleven cells of the user's list and the Verilog, SDF and plot views are not built yet. signoff/pending lists every such part with its reason.
+
+## Commands
+
+After `make sample`, the sample goes to sign-off with `signoff run signoff/ci.toml`, which also plants the ten faults of tests/faults/ in copies of the project. `make spot` runs the spot check of the cells outside the sample against lib/release. `.ci/run` does all four, prints signoff/pending and its own elapsed time.
 
 The release is run in the same way from its own configuration, and then signed off with all sixteen cells of the user's list:
 
@@ -21,7 +67,7 @@ The release is run in the same way from its own configuration, and then signed o
     signoff run signoff/rivet-age.toml
     build/cmake/rivet-age spot config/ci.toml --record
 
-The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-21 at 20:03 UTC on the refined grids (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 65 min 29 s on 6 workers, each deck spread over six parts, and 6.37 CPU-hours of ngspice decks, past the bound of 6 for the whole release (plan:run:release): sdfxtp_2 took 2.77 hours, dfrtp_4 1.93, dfxtp_1 1.19, dlxtp_1 0.42 and edfxtp_1, which keeps no constraint arc at tt, 0.06. A fresh search took 9.9 to 10.0 transients on average, a first aged one 11.6 to 11.7 and a later aged one 7.5 to 8.2. The first sign-off of that run found the D to Q fall of dlxtp_1 at 160 fF 5.3% fast, because its transient let D fall before Q had reached its rail (design review row 60). The decks of dlxtp_1 ran again with that fixed (21:25 UTC, 9 min 42 s, 0.68 CPU-hours beside that sign-off), which changed only its D to Q tables, and lib/release holds the release run's tables of the four flip-flops with the rerun's of dlxtp_1. The libraries' tables and the derate files of the four flip-flops are line for line those of the release run of 10:44 UTC that lib/release held before. The sign-off of that lib/release, run after it was copied from build/ (2026-12-21, 21:43 UTC, 18 min 58 s on 6 cores, beside a CI of the project on the other two), ended in SIGNOFF OPEN with every item of the five cells passed (rebuilt 9 of 9, 326 arcs items at the four tt corners, logic 20 of 20, a kit median of 4.66% for the delays and slews and 9.03% for the constraints, and nine faults caught), while the eleven cells not built and the ss corners stand on signoff/pending. Validation at 47.81 mV passed at every point of the four flip-flops, the worst by -0.87 ps (hold of dfxtp_1), and of the delays and slews of dlxtp_1, and missed at 7 of 128 points of the hold of dlxtp_1, which the aged libraries therefore leave out (plan:validate:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D/GATE/hold_falling).
+The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-21 at 20:03 UTC on the refined grids (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 65 min 29 s on 6 workers, each deck spread over six parts, and 6.37 CPU-hours of ngspice decks, past the bound of 6 for the whole release (plan:run:release): sdfxtp_2 took 2.77 hours, dfrtp_4 1.93, dfxtp_1 1.19, dlxtp_1 0.42 and edfxtp_1, which keeps no constraint arc at tt, 0.06. A fresh search took 9.9 to 10.0 transients on average, a first aged one 11.6 to 11.7 and a later aged one 7.5 to 8.2. The first sign-off of that run found the D to Q fall of dlxtp_1 at 160 fF 5.3% fast, because its transient let D fall before Q had reached its rail (design review row 60). The decks of dlxtp_1 ran again with that fixed (21:25 UTC, 9 min 42 s, 0.68 CPU-hours beside that sign-off), which changed only its D to Q tables, and lib/release holds the release run's tables of the four flip-flops with the rerun's of dlxtp_1. The libraries' tables and the derate files of the four flip-flops are line for line those of the release run of 10:44 UTC that lib/release held before. The sign-off of that lib/release, run after it was copied from build/ (2026-12-21, 21:43 UTC, 18 min 58 s on 6 cores, beside a CI of the project on the other two), ended in SIGNOFF OPEN with every item of the five cells passed (rebuilt 9 of 9, 326 arcs items at the four tt corners, logic 20 of 20, a kit median of 4.66% for the delays and slews and 9.03% for the constraints, and nine faults caught), while the eleven cells not built and the ss corners stand on signoff/pending. Validation at 47.81 mV passed at every point of the four flip-flops, the worst by -0.87 ps (hold of dfxtp_1), and of the delays and slews of dlxtp_1, and missed at the hold of dlxtp_1 described above (plan:validate:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D/GATE/hold_falling).
 
 The grid of a cell is refined before its cell is characterised, and the grid file is committed. A cell and corner without one run on the kit's index and say so:
 
@@ -123,5 +169,3 @@ In the CI sample run of 2026-12-21 at 03:55 UTC (2 cores), the eight values miss
 | Eigen 3.4, toml++ 3.4, CLI11 2.4, nlohmann-json 3.11, Catch2 3 | Debian packages libeigen3-dev, libtomlplusplus-dev, libcli11-dev, nlohmann-json3-dev, catch2 |
 
 No package had to be replaced by another.
-
-The sign-off command `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending.
