@@ -57,3 +57,16 @@ dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs D/CLK/
 dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs D/CLK/hold_rising slews {0.01 0.07125 0.1325 0.255 0.5 0.75 1 1.5}
 dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs D/CLK/hold_rising greatest_increment_ps {1.3387 1.5849 1.3745 1.4152 0.8820 0.3611 -0.2798 -0.9110}
 dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs D/CLK/hold_rising least_increment_ps {-23.5228 -24.1044 -24.4696 -24.5989 -24.6907 -25.0336 -25.3702 -26.1243}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables rise_constraint index_1 {0.01 0.07125 0.101875 0.1325 0.163125 0.1784375 0.19375 0.255 0.5 1.5}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables rise_constraint index_2 {}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables rise_constraint b1 {{4.381851852e-05 2.991481481e-05 1.083518519e-05 0 0 0 0 0 0 0}}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables rise_constraint b2 {{-5.787037037e-08 -4.62962963e-08 4.62962963e-08 0 0 0 0 0 0 0}}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables rise_constraint increment_ps {{1.9627 1.3244 0.6239 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000 0.0000}}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables fall_constraint index_1 {0.01 0.07125 0.101875 0.1325 0.163125 0.1784375 0.19375 0.255 0.5 1.5}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables fall_constraint index_2 {}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables fall_constraint b1 {{0.0001098777778 0.00014305 0.0001468416667 0.00014315 0.0001368555556 0.0001443851852 -4.166666667e-05 0 0 0}}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables fall_constraint b2 {{6.944444444e-08 -1.425e-07 -8.458333333e-08 2.5e-08 1.263888889e-07 1.112962963e-07 8.333333333e-07 0 0 0}}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width tables fall_constraint increment_ps {{5.4120 6.5135 6.8272 6.9011 6.8320 7.1575 -0.0873 0.0000 0.0000 0.0000}}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width slews {0.01 0.07125 0.101875 0.1325 0.163125 0.1784375 0.19375 0.255 0.5 1.5}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width greatest_increment_ps {5.4120 6.5135 6.8272 6.9011 6.8320 7.1575 0.0000 0.0000 0.0000 0.0000}
+dict set rivet_age_derates sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80_10y arcs CLK/CLK/min_pulse_width least_increment_ps {1.9627 1.3244 0.6239 0.0000 0.0000 0.0000 -0.0873 0.0000 0.0000 0.0000}
