@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, and rows 58 to 60 were found when dlxtp_1 joined the release. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, and rows 61 to 63 while the grid limits past 8 points were built. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +256,8 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 49
      - Found by the grid runs of edfxtp_1 (2026-12-21, 08:20 UTC) and sdfxtp_2 (07:43 UTC): at the limit of 8 points an axis, every constraint arc of edfxtp_1 still misses the whole bound, as do the D hold and the SCE setup and hold of sdfxtp_2, so its D and DE setup and hold and its CLK pulse width are left out at tt_025C_1v80 and the cell keeps only CLK to Q. D setup fall misses by -4.66 ps at a 0.3775 ns clock and a 0.1325 ns data slew, because the rule that adds the worst midpoint of each axis first spent four of the five added data points above 0.255 ns and none between 0.01 and 0.255 ns, where the last miss lies. DE setup fall misses by -9.36 ps at 0.75 and 0.75 ns on a kink that runs along the diagonal of the table, where Q kept at its rail stops falling with the clock slew, which no added row or column follows.
      - high
-     - None in this issue. The limit of 8 points and the order of the added points are the rule of the grid step (Characterisation method, Grid points), which the issue keeps for every cell. Each arc stands on signoff/pending by name with its miss, and the four DE and two SCE spot points were dropped with their arcs. A rule that places points by the worst miss left after them, or a limit set per arc from the measured misses, is a change of the method for a later issue.
-     - the grid report of edfxtp_1; signoff/pending
+     - Past 8 points an axis gains a point only where a midpoint misses the whole bound, up to 12 points on each axis of a two-axis table and 16 on a table of one axis, and this second stage judges the present cells afresh in each round, without the midpoints that coarser cells asked for (Characterisation method, Grid points). The first 8 points keep the first rule, so that the committed grids stay valid. Each group still left out stands on signoff/pending by name with its miss.
+     - tests/test_grid_limits.cpp (a knee refined past 8 points until it holds, a diagonal kink refined to 12, a table that holds at 8 gaining none, a miss just past and just within the whole bound, the larger miss first in both orders); the resumed grid runs of 2026-12-22 (reports "Grid of CELL at tt_025C_1v80")
    * - 50
      - Found by a direct run of the dlxtp_1 GATE pulse (tests/test_latch.cpp, 2026-12-21, 14:31 UTC): the case asked that a pulse 0.5 ps narrower than the searched one fail to leave Q holding the new value. At 0.01 ns the narrower pulse of 177.65 ps still holds the 1, and it fails only by its delay, 10.4% over that of a wide pulse, because the push-out of the criterion binds before the holding does.
      - low
@@ -296,8 +296,8 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 57
      - A resumed grid would differ from a run from the kit's index, because tables that stopped at 8 points with misses over the refining threshold would grow in a run from scratch and not in a resume.
      - medium
-     - Past 8 points an axis gains a point only where a midpoint misses the whole bound, the limits are written into the grid file, and a resume continues every group the rule would still refine.
-     - not built in this change: the grid issue brings the test that a resumed dfxtp_1 grid file plans the same points as a plan from the kit's index with the same misses, and its grid reports
+     - Past 8 points an axis gains a point only where a midpoint misses the whole bound, judged on the present cells alone, and the second stage starts only once the first adds nothing to either axis. The limits are written into the grid file, and ``--resume`` continues every left-out constraint group whose axes have room under the limits given, keeping the file's first limit and delay limit.
+     - tests/test_grid_limits.cpp (a file written under the first rule on dfxtp_1's kit index and resumed plans the same index, with the same worst miss, as a run from the kit's index at the new limits, on toy tables; the committed dfxtp_1 grid file resumes its pulse width alone; limits read whole or refused)
    * - 58
      - Found by the trial run of dlxtp_1 on its refined grid (2026-12-21, 14:38 UTC) and row 51: an aged search whose bracket missed after its two moves stopped the deck, and with it the run, although the boundary lay inside the relaxed range. The hold fall at a 1.0 ns GATE and a 0.75 ns D slew lies at 64.32 ps at 80 mV, and the line through its 20 mV increment (-1.08 ps) put the bracket at 51.5 to 55.5 ps, so two moves of 4 ps reached 63.5 ps. The architecture's rule (Constraint criteria: an aged search may widen its bracket twice, and a point that cannot be bracketed within the counts fails the run) made one non-monotone point stop the release.
      - high
@@ -313,5 +313,20 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - high
      - The latch's D to Q holds D high for three settling allowances and a nanosecond, and a D to Q transient whose start levels lie more than 1% of VDD off their rails stops the run. The latch's D to Q tables at every shift were run again with this change, after the release run, and written into lib/release with the other cells' tables of that run. The flip-flop delay transients keep their phases until their next release run, because the same change alters every delay table of the four flip-flops, lib/ and lib/release; the miss stands on signoff/pending with its measured size.
      - tests/test_characterise.cpp (start levels just inside and just past 1% of VDD, and a missing level); tests/test_latch.cpp (the D to Q fall at a 0.0531 ns slew and 0.160 pF against a deck written apart, in which D stands at 1 for 20 ns with GATE open, within 1 ps); the rerun of dlxtp_1 of 2026-12-21 from 21:25 UTC; the sign-off arcs check of the release
+   * - 61
+     - Found by the toy case of a kink along the diagonal (tests/test_grid_limits.cpp): with the value 0.04 times the distance from the diagonal, the worst midpoint miss is 5.0 ps at 8 by 8 points and still 4.9 ps at 12 by 12. A round adds one point on each axis, at the worst cell, and the kink runs through every cell on the diagonal, so four more points an axis split only the four worst of them while the next ones miss nearly as much.
+     - medium
+     - None in this change. The rule of Grid points (one midpoint an axis a round, the largest share first) is kept, and a table whose kink runs across the whole grid stays left out at 12 points, on signoff/pending by name with its miss. The DE setup of edfxtp_1 (-9.36 ps at 8 by 8 on the diagonal where Q kept at its rail stops falling with the clock slew) is such a table.
+     - tests/test_grid_limits.cpp (the case asks only that the toy hold or reach 12 points on both axes, and it reaches 12)
+   * - 62
+     - A grid run kept nothing of a round that it did not finish. The grid runs of edfxtp_1 and sdfxtp_2 took 89 and 159 minutes, and a resume of a left-out group runs its whole written index and every midpoint again in its first round (225 points of a 8 by 8 table, 450 to 900 searches), so a run stopped at the end of a session lost all of it.
+     - medium
+     - A grid run writes its start file after each round with every search run so far, and a run started again takes each such search from its value (about three transients where the whole range takes ten to thirteen). ``--arc`` resumes one group at a time, so that a cell can be continued in runs that each end. At its end the start file keeps the values on the written index.
+     - tests/test_starts.cpp (the start entries of a round are the searches it kept, under their slews, and a kept search without a value fails); the resumed grid runs of 2026-12-22
+   * - 63
+     - Found when the spot check was run with a configuration of new off-grid points: an off-grid entry whose cell has no spot point failed on a clean tree with "cannot read netlist", because only the cells of the spot points were extracted and copied into build/netlists.
+     - medium
+     - The spot check extracts and prepares every cell that its configuration names, the cells of the points first and then those of the off-grid entries, and still builds decks for the cells of the points alone.
+     - tests/test_spot.cpp (the cells of a configuration in both orders, and a run of the fresh decks on a clean scratch tree whose only off-grid entry names dlxtp_1, which has no spot point, including a made-up cell, a missing errors file and a garbled library that must fail)
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -73,6 +73,12 @@ The grid of a cell is refined before its cell is characterised, and the grid fil
 
     build/cmake/rivet-age grid sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --workers 6 --parts 6
 
+A committed grid file is continued under the limits past 8 points, where a midpoint misses the whole bound, with `--resume`. Each left-out constraint group is simulated again on its written index and refined up to 12 points an axis (16 on a pulse width), and the other groups are kept as written. `--arc` names the groups to continue, one at a time where a cell's groups take hours:
+
+    build/cmake/rivet-age grid sky130_fd_sc_hd__edfxtp_1 --corner tt_025C_1v80 --resume --arc D/CLK/setup_rising --workers 2 --parts 2
+
+A grid run writes the cell's start file after every round, so that a stopped run started again takes its searches from their values (Characterisation method, Grid points).
+
 The grid run of dfxtp_1 ran with config/ci.toml and 6 workers and 6 deck parts (a copy of the file with those two values). Those of dfrtp_4, sdfxtp_2 and edfxtp_1 ran side by side from 07:43 UTC on 2026-12-21 with `--workers` and `--parts` of 3, 3 and 2, each in its own copy of the tree (`--root`), because a tree has one runs folder. The edfxtp_1 run was stopped in its second round and started again at 08:20 UTC with 5 workers once it was clear that it would end last, so its report gives the second run. `--report` writes its short report again from build/reports/grid.CELL.CORNER.json.
 
 A fresh run of a cell on its grid file, by `run` or `characterise`, also writes grids/CELL.CORNER.starts.toml with the value of every search under its arc, table, side state or capture and slews, and the content hashes of the netlist, the model files and the deck templates. The next fresh run of that cell and corner starts each search from its own value and tries the offset 0.5 ps below it, and goes on to the end of the range where either misses, so a stale start costs transients and never a value. A run whose netlist, models or templates differ, a `--netlist` run among them, takes no start and prints why (Characterisation method, Starts and shared references). The start file of dfxtp_1 at tt_025C_1v80 is committed. The first aged shift runs its kit points first and starts each added point from its neighbours' increments.
@@ -136,6 +142,8 @@ The sample's fresh searches start from the committed start file of dfxtp_1, its 
 | mean of the five | 8.91 | | 4.43 | |
 
 After the changes a started fresh search took 2.39 transients (three of the 256 starts missed), a first-shift search at a kit point 11.22 and at an added point 4.41, and a later aged search 4.65 to 4.99, and no aged bracket moved. Every value of the libraries it wrote lies within the search resolution of those of commit c048dfd, the largest difference being 0.490 ps in the fresh library and 0.246 ps in the aged ones, with the delays and slews unchanged (doc/reports/compare_libs.py), and these libraries are the committed lib/.
+
+The pulse width of dfxtp_1 came back into the sample with its grid at 10 points (Characterisation method, Grid points), which adds 40 searches to each deck, 296 in all. In the sample run of 2026-12-22 from 05:34 UTC, in a copy of the tree on 2 cores beside grid runs on the other six, the five decks took 2.35, 5.40, 4.87, 5.06 and 4.73 transients a search (mean 4.48) and 332, 741, 527, 479 and 448 s of ngspice. Every table that the libraries held before kept its values exactly, and the 10-year validation of the pulse width passed at its 20 points, worst +0.415 ps.
 
 The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall and removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2, and the D to Q cell_rise and the hold_falling rise_constraint of dlxtp_1, the hold at the slowest slews (1.5 and 1.5 ns), where judging Q by its level at the read alone moves the boundary by 3.57 ps (the planted fault latch_hold_level, its command run on a patched copy, 2026-12-21, 21:16 UTC), at tt_025C_1v80. The hold of dlxtp_1 is checked fresh only (``fresh_only`` with its reason), because the aged libraries leave it out, and the spot check fails if the 10-year library holds it after all. The recovery of dfrtp_4, the SCE tables of sdfxtp_2, the DE tables of edfxtp_1 and the setup_falling and GATE pulse of dlxtp_1 have no spot point, because their grid runs left those arcs out. Each point is named in config/ci.toml by its slews (and load, for the clear delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each lies on the kit's index, which every refined grid keeps. The spot check can also search ``[[spot.offgrid]]`` points, constraints between the points of lib/release compared with its bilinear value within 4 ps. config/ci.toml names four, each with both slews a third into the first interval of the refined axes: removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2 and the hold_falling of dlxtp_1, rise and fall. Against the lib/release of the release run of 2026-12-21 (20:03 UTC) they missed by -1.87 ps (removal), by +1.37, +0.18, -0.22 and +0.06 ps (SCD) and by -0.75 and -0.30 ps (latch hold), and the spot values by at most 0.11 ps aged and 0 ps fresh (spot run of 2026-12-21, 21:38 UTC, 2 min 25 s on 2 cores beside the release's sign-off). A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
 
