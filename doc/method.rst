@@ -148,9 +148,83 @@ A search at a midpoint of the second and later rounds starts from the bilinear v
 
 After the last round every midpoint of the present grid is judged against the whole bound (4 ps, or 2 ps and 5%). An arc with a midpoint past it is left out of the written library and listed on signoff/pending by name with the miss. The grid file, grids/CELL.CORNER.toml, names the command and the run in its first lines and gives, per arc, the index, the points added on each axis, the worst midpoint miss on the kit's index and on the written one, the reason an arc is left out, and for every added point the bilinear value of the grid it refined and the miss measured there. Every deck of that cell and corner plans on it: fresh, training, validation and spot. A fresh search at an added point starts from that bilinear value with twice that miss plus 4 ps either side, and a kit point searches its whole relaxed range. An arc that is left out is planned in no deck. A cell and corner without a grid file plans on the kit's index and prints that it does. The run report is build/reports/grid.CELL.CORNER.json.
 
-The grid run of dfxtp_1 at tt_025C_1v80 of 2026-12-21, 03:00 UTC (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80") took 13.7 min on 6 workers and 4,533 s of ngspice in six rounds. The CLK to Q tables keep the kit's 7 by 7 index, since every midpoint held its half bound (worst 8.08 ps on cell_fall, within 2.5% of the value). setup_rising and hold_rising reached 8 by 8. Their worst midpoint misses fell from 25.18, 17.14, 16.74 and 15.16 ps on the kit's index (setup rise and fall, hold rise and fall) to 2.83, 3.06, 2.14 and 2.77 ps. The CLK pulse width reached 8 points, and its fall_constraint still misses by 6.34 ps at 0.163125 ns, between 0.1325 and 0.19375 ns. From 0.19375 ns up both pulse widths are the narrowest full-swing pulse of the clock's ramp (0.3239 ns at 0.19375 ns, 2.501 ns at 1.5 ns), and below it the cell's own, so the table has a kink in that interval that halving does not remove. min_pulse_width is therefore left out of the dfxtp_1 library at tt_025C_1v80 and stands on signoff/pending with that miss.
+The grid run of dfxtp_1 at tt_025C_1v80 of 2026-12-21, 03:00 UTC (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80") took 13.7 min on 6 workers and 4,533 s of ngspice in six rounds. The CLK to Q tables keep the kit's 7 by 7 index, since every midpoint held its half bound (worst 8.08 ps on cell_fall, within 2.5% of the value). setup_rising and hold_rising reached 8 by 8. Their worst midpoint misses fell from 25.18, 17.14, 16.74 and 15.16 ps on the kit's index (setup rise and fall, hold rise and fall) to 2.83, 3.06, 2.14 and 2.77 ps. The CLK pulse width reached 8 points, and its fall_constraint still misses by 6.34 ps at 0.163125 ns, between 0.1325 and 0.19375 ns. From 0.19375 ns up both pulse widths are the narrowest full-swing pulse of the clock's ramp (0.3239 ns at 0.19375 ns, 2.501 ns at 1.5 ns), and below it the cell's own, so the table has a kink in that interval that halving does not remove. At that limit min_pulse_width was left out of the dfxtp_1 library at tt_025C_1v80, until the resumed run below refined it past 8 points.
 
-The grid runs of dfrtp_4 (07:43 UTC, 61.8 min on 3 workers, 10,800 s of ngspice) and edfxtp_1 (08:20 UTC, 89.2 min on 5 workers, 26,338 s) of 2026-12-21 refined every constraint axis to the limit of 8 points (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80"). CLK to Q kept the kit's 7 by 7 index in both, and the clear arc of dfrtp_4 reached 9 by 9, its worst midpoint falling from 20.03 to 6.46 ps, within 5% of the value. The D setup and hold and the removal of dfrtp_4 hold the whole bound, their worst misses falling from between 16.30 and 25.85 ps on the kit's index to between 2.39 and 3.95 ps. Its recovery_rising still misses by -4.96 ps (43.96 ps on the kit's index), and its two pulse widths by -8.78 and -4.88 ps, so those three arcs are left out. edfxtp_1 keeps no constraint arc: D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and the CLK pulse width by -7.32 ps (design review row 49). The edfxtp_1 searches took 8,965 transients in the last round against 3,035 for dfrtp_4, because every DE entry is searched in both of its side states from the whole range. The grid run of sdfxtp_2 (07:43 UTC, 159.0 min on 3 workers, 28,370 s, report "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80") kept CLK to Q on the kit's index and brought D setup and SCD setup and hold within the bound (worst 3.72 ps, against 16.22 to 24.89 ps on the kit's index). Its D hold (-4.13 ps), SCE setup (-7.12 ps) and hold (-5.63 ps) and CLK pulse width (-4.15 ps) still miss and are left out. The grid run of the latch dlxtp_1 (14:28 UTC, 8.1 min on 5 workers, 2,263 s, report "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80") kept both delay arcs on the kit's 7 by 7 index and brought hold_falling to 8 by 8 within the bound. Its setup_falling (-4.04 ps) and GATE pulse width (-4.63 ps) still miss and are left out.
+The grid runs of dfrtp_4 (07:43 UTC, 61.8 min on 3 workers, 10,800 s of ngspice) and edfxtp_1 (08:20 UTC, 89.2 min on 5 workers, 26,338 s) of 2026-12-21 refined every constraint axis to the limit of 8 points (reports "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80" and "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80"). CLK to Q kept the kit's 7 by 7 index in both, and the clear arc of dfrtp_4 reached 9 by 9, its worst midpoint falling from 20.03 to 6.46 ps, within 5% of the value. The D setup and hold and the removal of dfrtp_4 hold the whole bound, their worst misses falling from between 16.30 and 25.85 ps on the kit's index to between 2.39 and 3.95 ps. Its recovery_rising still misses by -4.96 ps (43.96 ps on the kit's index), and its two pulse widths by -8.78 and -4.88 ps, so those three arcs were left out at that limit. edfxtp_1 keeps no constraint arc: D setup and hold miss by -4.66 and +4.94 ps, DE setup and hold by -9.36 and -6.01 ps, and the CLK pulse width by -7.32 ps at that limit (design review row 49). The edfxtp_1 searches took 8,965 transients in the last round against 3,035 for dfrtp_4, because every DE entry is searched in both of its side states from the whole range. The grid run of sdfxtp_2 (07:43 UTC, 159.0 min on 3 workers, 28,370 s, report "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80") kept CLK to Q on the kit's index and brought D setup and SCD setup and hold within the bound (worst 3.72 ps, against 16.22 to 24.89 ps on the kit's index). Its D hold (-4.13 ps), SCE setup (-7.12 ps) and hold (-5.63 ps) and CLK pulse width (-4.15 ps) still missed and were left out at that limit. The grid run of the latch dlxtp_1 (14:28 UTC, 8.1 min on 5 workers, 2,263 s, report "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80") kept both delay arcs on the kit's 7 by 7 index and brought hold_falling to 8 by 8 within the bound. Its setup_falling (-4.04 ps) and GATE pulse width (-4.63 ps) still missed and were left out at that limit.
+
+The resumed grid runs of 2026-12-22 continued the left-out groups under the limits past 8 points, each cell in its own copy of the tree, and a cell's later run resumed the file of its earlier one (reports "Grid of CELL at tt_025C_1v80"). Every group below holds the whole bound on its written index. The miss at 8 points is the one the first grid run measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Group
+     - Points
+     - Miss at 8 points, ps
+     - Worst miss written, ps
+     - Run, UTC
+   * - dfxtp_1
+     - CLK min_pulse_width
+     - 10
+     - -6.34
+     - 3.90
+     - 05:30, 1.5 min on 2 workers, 163 s of ngspice
+   * - dfrtp_4
+     - RESET_B recovery_rising
+     - 9 by 9
+     - -4.96
+     - 3.56
+     - 05:30, 17.4 min on 2 workers, 2,055 s (with the two rows below)
+   * - dfrtp_4
+     - CLK min_pulse_width
+     - 10
+     - -8.78
+     - 3.66
+     - 05:30
+   * - dfrtp_4
+     - RESET_B min_pulse_width
+     - 9
+     - -4.88
+     - 1.95
+     - 05:30
+   * - dlxtp_1
+     - D setup_falling
+     - 8 by 8
+     - -4.04
+     - 3.96
+     - 05:30, 27.5 min on 1 worker, 1,647 s (with the row below)
+   * - dlxtp_1
+     - GATE min_pulse_width
+     - 9
+     - -4.63
+     - 1.22
+     - 05:30
+   * - sdfxtp_2
+     - D hold_rising
+     - 9 by 9
+     - -4.13
+     - 3.45
+     - 05:35, 32.6 min on 2 workers, 3,849 s (with the row below)
+   * - sdfxtp_2
+     - CLK min_pulse_width
+     - 10
+     - -4.15
+     - 1.71
+     - 05:35
+   * - edfxtp_1
+     - D setup_rising
+     - 9 by 9
+     - -4.66
+     - 3.25
+     - 05:53, 20.2 min on 3 workers, 3,500 s (with the row below)
+   * - edfxtp_1
+     - CLK min_pulse_width
+     - 11
+     - -7.32
+     - 1.71
+     - 05:53
+
+The setup_falling of dlxtp_1 gained no point. Simulated again on the same 8 by 8 index, its worst midpoint lay at 3.96 ps, where the first run had measured -4.04 ps, because each search ends anywhere within its 0.5 ps resolution. Each two-axis group needed one point on each axis past 8, and each pulse width one to three, the first of them at the midpoint where the first run had left it out.
 
 The midpoints that refine a grid do not test it. The CI sample therefore searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs placed on the written index, both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. A grid cell whose two axes miss with opposite signs cannot pass by cancelling at unequal fractions. Each value is compared with the bilinear value of build/lib/tt_025C_1v80.lib within 4 ps, and a miss fails the run (``[offgrid]`` in config/ci.toml, report build/reports/offgrid.tt_025C_1v80.json).
 
