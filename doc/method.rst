@@ -223,6 +223,12 @@ The resumed grid runs of 2026-12-22 continued the left-out groups under the limi
      - -7.32
      - 1.71
      - 05:53
+   * - edfxtp_1
+     - D hold_rising
+     - 9 by 9
+     - +4.94
+     - 2.91
+     - 06:13, 16.3 min on 4 workers, 3,755 s
 
 The setup_falling of dlxtp_1 gained no point. Simulated again on the same 8 by 8 index, its worst midpoint lay at 3.96 ps, where the first run had measured -4.04 ps, because each search ends anywhere within its 0.5 ps resolution. Each two-axis group needed one point on each axis past 8, and each pulse width one to three, the first of them at the midpoint where the first run had left it out.
 
