@@ -263,18 +263,38 @@ TEST_CASE("dfxtp_1 plans on its committed grid file at tt_025C_1v80", "[grid]")
     CHECK(setup.index_2 == grid.groups.at("D/CLK/setup_rising").index_2);
     CHECK(setup.index_1.size() > 3);
 
-    // the arcs the grid run left out are not planned
-    for (const auto& [arc, summary] : grid.summaries) {
-        bool planned = std::any_of(tables.arcs.begin(), tables.arcs.end(), [&](const Arc& entry) { return entry.key() == arc; });
-        INFO(arc << ": " << summary.left_out);
-        CHECK(planned == summary.left_out.empty());
-    }
+    // the pulse width that the resume brought back is planned on its index
+    CHECK(find(tables, "CLK/CLK/min_pulse_width", "rise_constraint").index_1 ==
+          grid.groups.at("CLK/CLK/min_pulse_width").index_1);
 
     // the kit's index where the request asks for it, with every arc
     request.kit_index = true;
     auto kit_tables = characterise::planned_tables(request);
     CHECK(find(kit_tables, "D/CLK/setup_rising", "rise_constraint").index_1.size() == 3);
-    CHECK(kit_tables.arcs.size() == tables.arcs.size() + 1);
+    CHECK(kit_tables.arcs.size() == tables.arcs.size());
+}
+
+TEST_CASE("an arc that a grid file leaves out is not planned", "[grid]")
+{
+    // the dfxtp_1 file of the first rule, which left the pulse width out at 8 points
+    auto root = scratch("grid-left-out");
+    std::filesystem::remove_all(root);
+    std::filesystem::create_directories(root / "grids");
+    std::filesystem::copy(source_dir() + "/decks", root / "decks", std::filesystem::copy_options::recursive);
+    std::filesystem::copy(source_dir() + "/cells", root / "cells", std::filesystem::copy_options::recursive);
+    std::filesystem::copy_file(grid_case(dfxtp + ".first_rule.toml"), root / "grids" / (dfxtp + ".tt_025C_1v80.toml"));
+
+    auto request = dfxtp_request(root.string(), false);
+    auto grid = grid::read_grid_file(characterise::grid_file(request));
+    REQUIRE(!grid.summaries.at("CLK/CLK/min_pulse_width").left_out.empty());
+    auto tables = characterise::planned_tables(request);
+    for (const auto& [arc, summary] : grid.summaries) {
+        bool planned = std::any_of(tables.arcs.begin(), tables.arcs.end(), [&](const Arc& entry) { return entry.key() == arc; });
+        INFO(arc << ": " << summary.left_out);
+        CHECK(planned == summary.left_out.empty());
+    }
+    request.kit_index = true;
+    CHECK(characterise::planned_tables(request).arcs.size() == tables.arcs.size() + 1);
 }
 
 TEST_CASE("a timing group whose tables first needed different points reports every slew of its index once", "[grid]")

@@ -246,10 +246,10 @@ TEST_CASE("a resumed grid file plans the same points as a run from the kit's ind
     CHECK(held->index.index_2 == file.groups.at("D/CLK/hold_rising").index_2);
 }
 
-TEST_CASE("the committed dfxtp_1 grid file resumes its pulse width alone, under the first rule's limits",
-          "[grid][limits]")
+TEST_CASE("the dfxtp_1 grid file of the first rule resumes its pulse width alone", "[grid][limits]")
 {
-    auto file = grid::read_grid_file(source_dir() + "/grids/sky130_fd_sc_hd__dfxtp_1.tt_025C_1v80.toml");
+    // the committed file as it stood before its resume, with the limits of the first rule
+    auto file = grid::read_grid_file(source_dir() + "/tests/cases/grid/sky130_fd_sc_hd__dfxtp_1.first_rule.toml");
     CHECK(file.limits.points == 8);
     CHECK(file.limits.two_axis == 8);
     CHECK(file.limits.one_axis == 8);
@@ -258,7 +258,7 @@ TEST_CASE("the committed dfxtp_1 grid file resumes its pulse width alone, under 
     CHECK_THAT(file.runs.front(), ContainsSubstring("2026-12-21 03:00 UTC"));
     CHECK(grid::resumed_arcs(file, grid::Limits{}) == std::vector<std::string>{"CLK/CLK/min_pulse_width"});
 
-    // its limits written and read back, and no resume where they leave no room
+    // its limits written and read back, and no resume that lowers them or changes the first
     file.limits = grid::Limits{};
     std::filesystem::create_directories(scratch("grid-committed"));
     auto path = scratch("grid-committed") / "dfxtp_1.toml";
@@ -273,11 +273,22 @@ TEST_CASE("the committed dfxtp_1 grid file resumes its pulse width alone, under 
     }
     grid::Limits fewer;
     fewer.one_axis = 8;
-    CHECK(grid::resumed_arcs(file, grid::Limits{}).size() == 1);
+    CHECK(grid::resumed_arcs(again, grid::Limits{}).size() == 1);
     CHECK_THROWS_WITH(grid::resumed_arcs(again, fewer), ContainsSubstring("cannot lower"));
     grid::Limits other;
     other.points = 6;
     CHECK_THROWS_WITH(grid::resumed_arcs(again, other), ContainsSubstring("keeps the file's limits"));
+}
+
+TEST_CASE("the committed dfxtp_1 grid file names both its runs and leaves nothing to resume", "[grid][limits]")
+{
+    auto file = grid::read_grid_file(source_dir() + "/grids/sky130_fd_sc_hd__dfxtp_1.tt_025C_1v80.toml");
+    CHECK(file.limits.two_axis == 12);
+    CHECK(file.limits.one_axis == 16);
+    REQUIRE(file.runs.size() == 2);
+    CHECK_THAT(file.runs.back(), ContainsSubstring("resumed"));
+    CHECK(grid::resumed_arcs(file, grid::Limits{}).empty());
+    CHECK(file.groups.at("CLK/CLK/min_pulse_width").index_1.size() > 8);
 }
 
 TEST_CASE("the grid file's limits are read whole, or refused", "[grid][limits]")
