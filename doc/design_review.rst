@@ -297,7 +297,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - A resumed grid would differ from a run from the kit's index, because tables that stopped at 8 points with misses over the refining threshold would grow in a run from scratch and not in a resume.
      - medium
      - Past 8 points an axis gains a point only where a midpoint misses the whole bound, judged on the present cells alone, and the second stage starts only once the first adds nothing to either axis. The limits are written into the grid file, and ``--resume`` continues every left-out constraint group whose axes have room under the limits given, keeping the file's first limit and delay limit.
-     - tests/test_grid_limits.cpp (a file written under the first rule on dfxtp_1's kit index and resumed plans the same index, with the same worst miss, as a run from the kit's index at the new limits, on toy tables; the committed dfxtp_1 grid file resumes its pulse width alone; limits read whole or refused)
+     - tests/test_grid_limits.cpp (a file written under the first rule on dfxtp_1's kit index and resumed plans the same index, with the same worst miss, as a run from the kit's index at the new limits, on toy tables; the dfxtp_1 grid file of the first rule, kept as a case, resumes its pulse width alone, and the committed one, resumed, leaves nothing to resume; limits read whole or refused)
    * - 58
      - Found by the trial run of dlxtp_1 on its refined grid (2026-12-21, 14:38 UTC) and row 51: an aged search whose bracket missed after its two moves stopped the deck, and with it the run, although the boundary lay inside the relaxed range. The hold fall at a 1.0 ns GATE and a 0.75 ns D slew lies at 64.32 ps at 80 mV, and the line through its 20 mV increment (-1.08 ps) put the bracket at 51.5 to 55.5 ps, so two moves of 4 ps reached 63.5 ps. The architecture's rule (Constraint criteria: an aged search may widen its bracket twice, and a point that cannot be bracketed within the counts fails the run) made one non-monotone point stop the release.
      - high
