@@ -157,6 +157,20 @@ TEST_CASE("past the first limit the larger miss is added first, an equal one at 
     }
 }
 
+TEST_CASE("a midpoint that a coarser cell asked for is not carried past the first limit", "[grid][limits]")
+{
+    // eight points whose every midpoint holds, and a want left from a cell that no longer exists
+    auto group = toy_group("CLK/CLK/min_pulse_width", {0, 1, 2, 3, 4, 5, 6, 7});
+    for (double x = 0; x <= 7; x += 0.5)
+        group.values[{x, 0}] = {0.1 + 0.001 * x};
+    for (const auto& cell : group.cells())
+        group.checked.insert(cell);
+    group.wanted_1[3.5] = 5.0;
+    auto step = grid::refine(group, grid::Limits{});
+    CHECK(step.added_1.empty());
+    CHECK(group.index.index_1.size() == 8);
+}
+
 TEST_CASE("past the first limit an axis stops at 12 points on two axes and 16 on one", "[grid][limits]")
 {
     // every midpoint misses; a two-axis table at 12 by 12 and a one-axis table at 16 gain nothing

@@ -148,6 +148,37 @@ std::vector<Miss> judge(const Group& group, const Cell& cell, std::vector<Probe>
     return out;
 }
 
+// judges one cell against a bound and asks for the midpoint of each interval whose edge misses it,
+// or for both where only the centre misses, by the largest share of the bound
+std::vector<Miss> ask(const Group& group, const Cell& cell, double (*bound_ns)(Kind, double),
+                      std::map<double, double>& wanted_1, std::map<double, double>& wanted_2)
+{
+    std::vector<Probe> cell_probes;
+    auto misses = judge(group, cell, cell_probes);
+    double m1 = midpoint(cell[0], cell[1]), m2 = group.one_axis() ? 0 : midpoint(cell[2], cell[3]);
+    bool edge_missed = false;
+    double centre_share = 0;
+    for (const auto& miss : misses) {
+        double share = std::abs(miss.miss_ns()) / bound_ns(group.kind, miss.direct_ns);
+        if (share <= 1)
+            continue;
+        if (miss.centre) {
+            centre_share = std::max(centre_share, share);
+            continue;
+        }
+        edge_missed = true;
+        bool on_axis_1 = group.one_axis() || miss.point.first == m1;
+        auto& wanted = on_axis_1 ? wanted_1 : wanted_2;
+        double added = on_axis_1 ? m1 : m2;
+        wanted[added] = std::max(wanted[added], share);
+    }
+    if (centre_share > 0 && !edge_missed) {
+        wanted_1[m1] = std::max(wanted_1[m1], centre_share);
+        wanted_2[m2] = std::max(wanted_2[m2], centre_share);
+    }
+    return misses;
+}
+
 // adds the wanted point of the largest share; an equal share takes the lower point
 void grow_to(std::vector<double>& index, std::map<double, double>& wanted, std::vector<double>& added, std::size_t limit)
 {
@@ -421,78 +452,25 @@ Step refine(Group& group, const Limits& limits)
     for (const auto& cell : group.cells()) {
         if (group.checked.count(cell))
             continue;
-        std::vector<Probe> cell_probes;
-        auto misses = judge(group, cell, cell_probes);
+        auto misses = ask(group, cell, half_bound_ns, group.wanted_1, group.wanted_2);
         step.judged.insert(step.judged.end(), misses.begin(), misses.end());
-        double m1 = midpoint(cell[0], cell[1]), m2 = group.one_axis() ? 0 : midpoint(cell[2], cell[3]);
-        bool edge_missed = false;
-        double centre_share = 0;
-        for (const auto& miss : misses) {
-            double share = std::abs(miss.miss_ns()) / half_bound_ns(group.kind, miss.direct_ns);
-            if (share <= 1)
-                continue;
-            if (miss.centre) {
-                centre_share = std::max(centre_share, share);
-                continue;
-            }
-            edge_missed = true;
-            bool on_axis_1 = group.one_axis() || miss.point.first == m1;
-            auto& wanted = on_axis_1 ? group.wanted_1 : group.wanted_2;
-            double added = on_axis_1 ? m1 : m2;
-            wanted[added] = std::max(wanted[added], share);
-        }
-        if (centre_share > 0 && !edge_missed) {
-            group.wanted_1[m1] = std::max(group.wanted_1[m1], centre_share);
-            group.wanted_2[m2] = std::max(group.wanted_2[m2], centre_share);
-        }
         group.checked.insert(cell);
     }
-
-    auto grow = [&](std::vector<double>& index, std::map<double, double>& wanted, std::vector<double>& added) {
-        grow_to(index, wanted, added, limit);
-    };
-    grow(group.index.index_1, group.wanted_1, step.added_1);
+    grow_to(group.index.index_1, group.wanted_1, step.added_1, limit);
     if (!group.one_axis())
-        grow(group.index.index_2, group.wanted_2, step.added_2);
+        grow_to(group.index.index_2, group.wanted_2, step.added_2, limit);
     if (!step.added_1.empty() || !step.added_2.empty() || group.kind != Kind::constraint)
         return step;
 
     // past the first limit, the whole bound over the present cells
     std::size_t second = group.one_axis() ? limits.one_axis : limits.two_axis;
     std::map<double, double> past_1, past_2;
-    for (const auto& cell : group.cells()) {
-        std::vector<Probe> cell_probes;
-        auto misses = judge(group, cell, cell_probes);
-        double m1 = midpoint(cell[0], cell[1]), m2 = group.one_axis() ? 0 : midpoint(cell[2], cell[3]);
-        bool edge_missed = false;
-        double centre_share = 0;
-        for (const auto& miss : misses) {
-            double share = std::abs(miss.miss_ns()) / whole_bound_ns(group.kind, miss.direct_ns);
-            if (share <= 1)
-                continue;
-            if (miss.centre) {
-                centre_share = std::max(centre_share, share);
-                continue;
-            }
-            edge_missed = true;
-            bool on_axis_1 = group.one_axis() || miss.point.first == m1;
-            auto& wanted = on_axis_1 ? past_1 : past_2;
-            double added = on_axis_1 ? m1 : m2;
-            wanted[added] = std::max(wanted[added], share);
-        }
-        if (centre_share > 0 && !edge_missed) {
-            past_1[m1] = std::max(past_1[m1], centre_share);
-            past_2[m2] = std::max(past_2[m2], centre_share);
-        }
-    }
-    auto grow_past = [&](std::vector<double>& index, std::map<double, double>& wanted, std::vector<double>& added) {
-        if (index.size() < limit || index.size() >= second)
-            return;
-        grow_to(index, wanted, added, second);
-    };
-    grow_past(group.index.index_1, past_1, step.added_1);
-    if (!group.one_axis())
-        grow_past(group.index.index_2, past_2, step.added_2);
+    for (const auto& cell : group.cells())
+        ask(group, cell, whole_bound_ns, past_1, past_2);
+    if (group.index.index_1.size() >= limit)
+        grow_to(group.index.index_1, past_1, step.added_1, second);
+    if (!group.one_axis() && group.index.index_2.size() >= limit)
+        grow_to(group.index.index_2, past_2, step.added_2, second);
     return step;
 }
 
