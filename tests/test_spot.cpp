@@ -256,6 +256,8 @@ TEST_CASE("a spot configuration whose off-grid entry names a cell with no spot p
     for (const auto& point : spot.points)
         REQUIRE(point.cell != cell);
 
+    // the source tree can be the current folder, so every case path is taken before the move
+    std::string garbled_lib = case_path("garbled.lib");
     run::Paths paths;
     paths.root = work.string();
     InFolder in_work(work);
@@ -276,7 +278,7 @@ TEST_CASE("a spot configuration whose off-grid entry names a cell with no spot p
     auto garbled = spot;
     garbled.library = "lib/garbled";
     std::filesystem::create_directories(work / "lib" / "garbled");
-    std::filesystem::copy_file(case_path("garbled.lib"), work / "lib" / "garbled" / "tt_025C_1v80.lib");
+    std::filesystem::copy_file(garbled_lib, work / "lib" / "garbled" / "tt_025C_1v80.lib");
     CHECK_THROWS_WITH(run::run_spot(paths, config, garbled, true), ContainsSubstring("lib/garbled/tt_025C_1v80.lib"));
     CHECK_FALSE(std::filesystem::exists(work / "build" / "extracted"));
 
