@@ -316,7 +316,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 61
      - Found by the toy case of a kink along the diagonal (tests/test_grid_limits.cpp): with the value 0.04 times the distance from the diagonal, the worst midpoint miss is 5.0 ps at 8 by 8 points and still 4.9 ps at 12 by 12. A round adds one point on each axis, at the worst cell, and the kink runs through every cell on the diagonal, so four more points an axis split only the four worst of them while the next ones miss nearly as much.
      - medium
-     - None in this change. The rule of Grid points (one midpoint an axis a round, the largest share first) is kept, and a table whose kink runs across the whole grid stays left out at 12 points, on signoff/pending by name with its miss. The DE setup of edfxtp_1 (-9.36 ps at 8 by 8 on the diagonal where Q kept at its rail stops falling with the clock slew) is such a table.
+     - None in this change. The rule of Grid points (one midpoint an axis a round, the largest share first) is kept, and a table whose kink runs across the whole grid stays left out at 12 points, on signoff/pending by name with its miss. The DE setup of edfxtp_1 (-9.36 ps at 8 by 8 on the diagonal where Q kept at its rail stops falling with the clock slew) was feared to be such a table, but its resumed run held the bound at 10 by 11 points (3.93 ps, run of 2026-12-22, 06:33 UTC).
      - tests/test_grid_limits.cpp (the case asks only that the toy hold or reach 12 points on both axes, and it reaches 12)
    * - 62
      - A grid run kept nothing of a round that it did not finish. The grid runs of edfxtp_1 and sdfxtp_2 took 89 and 159 minutes, and a resume of a left-out group runs its whole written index and every midpoint again in its first round (225 points of a 8 by 8 table, 450 to 900 searches), so a run stopped at the end of a session lost all of it.

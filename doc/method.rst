@@ -229,8 +229,32 @@ The resumed grid runs of 2026-12-22 continued the left-out groups under the limi
      - +4.94
      - 2.91
      - 06:13, 16.3 min on 4 workers, 3,755 s
+   * - sdfxtp_2
+     - SCE setup_rising
+     - 10 by 12
+     - -7.12
+     - 3.91
+     - 06:13, 166.5 min on 2 workers, 18,693 s (with the row below)
+   * - sdfxtp_2
+     - SCE hold_rising
+     - 8 by 9
+     - -5.63
+     - 3.43
+     - 06:13
+   * - edfxtp_1
+     - DE setup_rising
+     - 10 by 11
+     - -9.36
+     - 3.93
+     - 06:33, 130.0 min on 4 workers, 29,919 s (with the row below)
+   * - edfxtp_1
+     - DE hold_rising
+     - 12 by 12
+     - -6.01
+     - 3.88
+     - 06:33
 
-The setup_falling of dlxtp_1 gained no point. Simulated again on the same 8 by 8 index, its worst midpoint lay at 3.96 ps, where the first run had measured -4.04 ps, because each search ends anywhere within its 0.5 ps resolution. Each two-axis group needed one point on each axis past 8, and each pulse width one to three, the first of them at the midpoint where the first run had left it out.
+The setup_falling of dlxtp_1 gained no point. Simulated again on the same 8 by 8 index, its worst midpoint lay at 3.96 ps, where the first run had measured -4.04 ps, because each search ends anywhere within its 0.5 ps resolution. The D and recovery groups needed one point on each axis past 8, the SCE and DE groups up to four, and each pulse width one to three, the first of them at the midpoint where the first run had left it out.
 
 The midpoints that refine a grid do not test it. The CI sample therefore searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs placed on the written index, both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. A grid cell whose two axes miss with opposite signs cannot pass by cancelling at unequal fractions. Each value is compared with the bilinear value of build/lib/tt_025C_1v80.lib within 4 ps, and a miss fails the run (``[offgrid]`` in config/ci.toml, report build/reports/offgrid.tt_025C_1v80.json).
 

@@ -47,7 +47,7 @@ A miss is the simulated value less the bilinear value of the table at a midpoint
 | dlxtp_1 | hold_falling of D | fresh library only, left out of the aged libraries by validation | 3.77 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
 | dlxtp_1 | min_pulse_width of GATE | no, left out by its grid at the limit | 4.63 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
 
-The grid runs resumed on 2026-12-22 past 8 points brought the pulse widths of all five cells, the recovery of dfrtp_4, the D hold of sdfxtp_2, the D setup and hold of edfxtp_1 and the setup_falling of dlxtp_1 within the bound on their grids, at 9 to 11 points an axis (Characterisation method, Grid points). lib/ of the CI sample holds the dfxtp_1 pulse width. The others wait for the next release run, and each stands on signoff/pending as plan:release:CELL/CORNER/ARC until lib/release holds it.
+The grid runs resumed on 2026-12-22 past 8 points brought every group that the first grid runs had left out within the bound on its grid, at 8 to 12 points an axis: the pulse widths of all five cells, the recovery of dfrtp_4, the D hold and SCE setup and hold of sdfxtp_2, the D and DE setup and hold of edfxtp_1 and the setup_falling of dlxtp_1 (Characterisation method, Grid points). lib/ of the CI sample holds the dfxtp_1 pulse width. The others wait for the next release run, and each stands on signoff/pending as plan:release:CELL/CORNER/ARC until lib/release holds it.
 
 Setup and hold of dfxtp_1 have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss on the kit's index was 25.18 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80"). edfxtp_1 keeps no constraint arc at tt_025C_1v80, only CLK to Q (design review row 49). The D to Q miss of dlxtp_1 was measured in its grid run, before its D to Q transient was fixed, and lib/release holds the D to Q tables of the rerun with that fix (design review row 60, and Commands below). dfxtp_1 is the CI sample, and CI checks one point of each criterion of dfrtp_4, sdfxtp_2 and dlxtp_1 that the grid runs kept against lib/release (the spot check below).
 
