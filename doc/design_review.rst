@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, and rows 61 to 63 while the grid limits past 8 points were built. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, rows 61 to 63 while the grid limits past 8 points were built, and row 69 while the flip-flops' CLK to Q transients were fixed. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -328,5 +328,10 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - medium
      - The spot check extracts and prepares every cell that its configuration names, the cells of the points first and then those of the off-grid entries, and still builds decks for the cells of the points alone.
      - tests/test_spot.cpp (the cells of a configuration in both orders, and a run of the fresh decks on a clean scratch tree whose only off-grid entry names dlxtp_1, which has no spot point, including a made-up cell, a missing errors file and a garbled library that must fail)
+   * - 69
+     - Found after row 60 in the logs of the release run of 2026-12-21 (20:03 UTC): the CLK to Q transients of the flip-flops, and GATE to Q of dlxtp_1, held the data for one settling allowance and a nanosecond before each timed edge, so at the largest load (0.162 pF) Q began its timed fall 4.5 to 5.3% of VDD short of its rail, and the check accepted 10%. At a 0.01 ns slew the written cell_fall was 788.95 ps for dfxtp_1, 966.04 ps for edfxtp_1 and 754.31 ps for dlxtp_1, about 4% fast, and the sign-off arcs check, which did not sample that load, passed them. The aged increment at that point was biased too: 2.21 ps at 47.81 mV for dfxtp_1, against 6.48 ps from the rail.
+     - high
+     - Every delay transient holds the data for three settling allowances and a nanosecond before each timed edge, as the latch's D to Q does, and a transient whose Q starts a timed edge more than 1% of VDD off its rail stops the run, naming the arc, its slew and load. With the change every delay point of the five cells on their grid files starts within 0.005% of VDD of its rail (probe run of 2026-12-22, 20:42 UTC), and the cell_fall of dfxtp_1 at 0.01 ns and 0.162 pF is 820.84 ps in lib/ of the CI sample (sample run of 2026-12-22 from 20:49 UTC), 31.88 ps more than before, while no constraint of lib/ moved. lib/release keeps the old tables until its next release run (signoff/pending, plan:check:delay-start-level).
+     - tests/test_characterise.cpp (start levels just inside and just past 1% of VDD in both senses, a missing or garbled level, and the failure naming the arc, slew and load); tests/test_delay_rail.cpp (the product's cell_fall of dfxtp_1 at 0.01 ns and 0.162 pF against a deck written apart in which Q has stood high for 18 ns, within 0.5 ps, and that deck's fall 3.6 ns after Q rose, more than 0.5 ps off); the CI sample
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

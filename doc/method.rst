@@ -261,7 +261,7 @@ The midpoints that refine a grid do not test it. The CI sample therefore searche
 Delay and slew
 --------------
 
-One transient per index pair of input slew and load captures a 1 and then a 0. The flip-flop first captures a 0, the data rises after the falling clock edge, the second rising edge is timed for cell_rise and rise_transition, the data falls, and the third rising edge is timed for cell_fall and fall_transition. Delays run from the clock's 50% point to the output's, and transitions between the 20% and 80% points. The output must sit within 10% of its rail before each timed edge and at the end, or the run stops. The last phase runs 0.5 ns (times time_scale) past the settling allowance, because the fall of dfrtp_4 at 10 ps and 0.5 fF takes 465 ps to its 50% point and was still at 0.92 V at the end of the shorter phase (release run of 2026-12-20, first attempt). The fresh dfxtp_1 library is unchanged by it.
+One transient per index pair of input slew and load captures a 1 and then a 0. The flip-flop first captures a 0, the data rises after the falling clock edge, the second rising edge is timed for cell_rise and rise_transition, the data falls, and the third rising edge is timed for cell_fall and fall_transition. Delays run from the clock's 50% point to the output's, and transitions between the 20% and 80% points. The data stands for three settling allowances and a nanosecond (times time_scale) before each timed edge, and the output must start each timed edge within 1% of VDD of its rail and end within 10% of its last rail, or the run stops with the arc, its slew and load named. With one settling allowance and a nanosecond, Q stood 4.49% of VDD short of its rail before the timed fall of dfxtp_1 at a 0.01 ns slew and 0.162 pF, and that cell_fall came out at 789.2 ps against 820.9 ps from the rail (tests/test_delay_rail.cpp, the hand deck of 2026-12-22 at 3.6 and 18 ns after Q rose). With three allowances every delay point of the five built cells on their grids starts within 0.005% of VDD of its rail, and the latch's D to Q within 0.03% (probe run of the delay, D to Q and clear points of 2026-12-22, 20:42 UTC, fixture netlists). The last phase runs 0.5 ns (times time_scale) past the settling allowance, because the fall of dfrtp_4 at 10 ps and 0.5 fF takes 465 ps to its 50% point and was still at 0.92 V at the end of the shorter phase (release run of 2026-12-20, first attempt). The fresh dfxtp_1 library is unchanged by it.
 
 The latch dlxtp_1 times GATE to Q (rising_edge) with the same transient, GATE in the place of the clock. D moves while GATE is low, so that each rising GATE edge passes a new value. Its D to Q arc (combinational, positive_unate) has a transient of its own: GATE rises once and stays high, D rises and then falls with the point's slew, and the delays run from the D edge's 50% point. Q is given 1 ns (times time_scale) past the settling allowance before it is checked at its high rail, because its rise at a 10 ps slew and 61 fF was still at 1.55 V without it (trial run of 2026-12-21, 14:16 UTC).
 
@@ -366,7 +366,7 @@ Setup, hold, recovery and removal keep the constrained edge fixed and move the c
 
 A search from the whole range first runs the relaxed end, which must pass and gives the reference delay, then the tight end, which must fail, and then halves the bracket until it is 0.5 ps wide. A fresh search without a start (see Starts and shared references) takes the whole range between its ends, and it may take 20 transients in all. A search that exceeds that count, whose relaxed end fails or whose tight end passes prints ``failed``, and the run stops. The value written is the passing end of the last bracket.
 
-An aged search starts near the value it expects. The first training shift of a cell starts each point from its fresh value, with a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side, because at a slow ramp the ageing moves the switching point along the ramp. Every later shift starts from the fresh value plus the increment that the first training shift predicts (a line through zero), with a bracket of a quarter of that increment or 2 ps either side, whichever is larger. The relaxed end still runs first for the reference delay, then the two ends of the bracket. An end that passes where it must fail, or the reverse, moves the bracket by its own width, twice at most. An end that still misses after the second move sends the bracket on to the end of the range on the side it has shown: from the last failing end to the relaxed end, which passed first, or from the tight end, which runs next, to the last passing end. The search then halves the bracket to 0.25 ps. A start that misses therefore costs transients and never ends the search. Every aged search may take 22 transients: the reference, both ends and two moves are five, and narrowing a range of up to 4 ns to 0.25 ps takes the tight end and 14 halvings more. Before this rule an aged search stopped after its second move, and later aged searches had a count of 12 and the first aged search one of 20. The fallback was added for dlxtp_1, whose hold fall at a 1.0 ns GATE and a 0.75 ns D slew first falls and then rises with the shift (design review row 51): the line through its 20 mV increment put the 80 mV bracket near 53.5 ps, and the boundary lies at 64.32 ps. In the release run of 2026-12-21 (20:03 UTC), as in the trial run of dlxtp_1 alone before it (19:52 UTC), the aged decks of dlxtp_1 at 60, 80 and 47.81 mV moved brackets 26, 31 and 21 times and no bracket of the four flip-flops moved. One search went on to the range's end, that hold fall at 80 mV, which ended at 64.30 ps in 17 transients. The first aged search of a point has no prediction, and its bracket at a slow ramp is wide (at 20 mV it spans 95.6 ps at tt_025C_1v80 and a 1.5 ns slew, and 248 ps at ss_100C_1v60 and a 5 ns slew). Each point's searched value is kept in the tables' ``searches`` by its deck name, because a pulse-width table keeps only the wider of its two captures.
+An aged search starts near the value it expects. The first training shift of a cell starts each point from its fresh value, with a bracket of 20 ps plus dVth/VDD times the full-swing ramp of the slower pin either side, because at a slow ramp the ageing moves the switching point along the ramp. Every later shift starts from the fresh value plus the increment that the first training shift predicts (a line through zero), with a bracket of a quarter of that increment or 2 ps either side, whichever is larger. The relaxed end still runs first for the reference delay, then the two ends of the bracket. An end that passes where it must fail, or the reverse, moves the bracket by its own width, twice at most. An end that still misses after the second move sends the bracket on to the end of the range on the side it has shown: from the last failing end to the relaxed end, which passed first, or from the tight end, which runs next, to the last passing end. The search then halves the bracket to 0.25 ps. A start that misses therefore costs transients and never ends the search. Every aged search may take 22 transients, and one whose bracket is halved before its ends are tried the halvings of that bracket on top (Starts and shared references): the reference, both ends and two moves are five, and narrowing a range of up to 4 ns to 0.25 ps takes the tight end and 14 halvings more. Before this rule an aged search stopped after its second move, and later aged searches had a count of 12 and the first aged search one of 20. The fallback was added for dlxtp_1, whose hold fall at a 1.0 ns GATE and a 0.75 ns D slew first falls and then rises with the shift (design review row 51): the line through its 20 mV increment put the 80 mV bracket near 53.5 ps, and the boundary lies at 64.32 ps. In the release run of 2026-12-21 (20:03 UTC), as in the trial run of dlxtp_1 alone before it (19:52 UTC), the aged decks of dlxtp_1 at 60, 80 and 47.81 mV moved brackets 26, 31 and 21 times and no bracket of the four flip-flops moved. One search went on to the range's end, that hold fall at 80 mV, which ended at 64.30 ps in 17 transients. The first aged search of a point has no prediction, and its bracket at a slow ramp is wide (at 20 mV it spans 95.6 ps at tt_025C_1v80 and a 1.5 ns slew, and 248 ps at ss_100C_1v60 and a 5 ns slew). Each point's searched value is kept in the tables' ``searches`` by its deck name, because a pulse-width table keeps only the wider of its two captures.
 
 ngspice can stop a transient short with "timestep too small" at an ordinary clock breakpoint. The search notices a transient whose last time point falls short of its stop time and runs it once more with half the largest step. A second stop ends the search as failed. Such runs are counted as ``transients_run_again`` in the characterisation reports (build/reports/characterise.*.json) and are not counted against a search's limit.
 
@@ -379,7 +379,7 @@ A search with a start tries its value and the offset 0.5 ps below it. When the v
 
 The reference delay of the push-out rule is shared within a deck part by the searches of one arc, table, side state and related-pin slew, whose delay runs from the capture edge at the deck's lightest load. The first such search of a part times it at its relaxed end, and the others take it (``r_shared_N`` in the deck). A search that takes a reference tries its relaxed end only when its bracket reaches it, and a deck whose reference was never timed fails with an ngspice error. The latch's setup_falling times D to Q from the D edge, whose delay the kit gives as 195.7 ps at a 0.01 ns D slew and 531.1 ps at 1.5 ns, so each of its points times its own (design review row 55). The rail and level rules need no reference and run the relaxed end only when their bracket reaches it. At a dfxtp_1 setup with a 0.5 ns clock slew, the references at data slews of 0.01 and 1.5 ns differed by 0.028 ps, and a search on the shared one gave the same value as a hand deck that times its own (tests/test_reference.cpp).
 
-The first aged shift runs in two waves. The kit points of every deck run first, from the ramp bracket of Constraint criteria. Each added point of the grid then starts from its fresh value plus the bilinear value of the increments that the kit points around it took, over the kit's index, with the bracket of a later shift (a quarter of that increment or 2 ps either side). Where that bracket misses, the search falls back to the ramp bracket, and past that to the end of the range. Predicted and neighbour brackets are halved before their ends are tried (lazy ends), because at the later shifts a quarter of a large increment makes many of them wider than 4 ps, and their ends seldom miss. Once the halving reaches an end that no transient has tried, that end runs, and an end that misses moves the bracket as before. A miss then costs the halvings already run, which are added to the count of that search.
+The first aged shift runs in two waves. The kit points of every deck run first, from the ramp bracket of Constraint criteria. Each added point of the grid then starts from its fresh value plus the bilinear value of the increments that the kit points around it took, over the kit's index, with the bracket of a later shift (a quarter of that increment or 2 ps either side). Where that bracket misses, the search falls back to the ramp bracket, and past that to the end of the range. Predicted and neighbour brackets are halved before their ends are tried (lazy ends), because at the later shifts a quarter of a large increment makes many of them wider than 4 ps, and their ends seldom miss. Once the halving reaches an end that no transient has tried, that end runs, and an end that misses moves the bracket as before. A miss then costs the halvings already run, which are added to the count of that search. The count that the code enforces for an aged search is therefore 22 transients plus the halvings of its lazy bracket to 0.25 ps: 26 for the 4 ps bracket of a later shift, 28 for a 13.5 ps one, and 22 where the bracket is not lazy (the ramp bracket of the first shift). A toy search of the production template, each with its own reference and its boundary 30 ps past a predicted bracket (tests/test_search.cpp, design review row 66), took 22 transients above and 23 below a 4 ps bracket at tt_025C_1v80's largest slews (1.5 ns, range -3.0 to 3.5 ns), 24 above and 25 below at ss_100C_1v60's (5 ns and a time scale of 2, range -9.33 to 10.33 ns), and 24 and 25 from a 13.5 ps bracket at tt, each with its boundary found, and each stopped at its count, with the run naming the search and its limit, when allowed one transient fewer than it took. A search that stops at its count, fails at its relaxed end, passes at its tight end or cannot time its delay prints ``failed``, and the run stops with the search, its count and the reason named.
 
 Rules for parts not built yet
 -----------------------------
@@ -505,6 +505,8 @@ Checks of the method
      - tests/test_spot.cpp
    * - the start levels of the latch's D to Q within 1% of VDD, just inside and just past, and a missing level; its fall at the heaviest load against a deck written apart, within 1 ps
      - tests/test_characterise.cpp; tests/test_latch.cpp
+   * - the start levels of every delay transient within 1% of VDD, just inside and just past in both senses, and a missing or garbled level, each failure naming the arc, slew and load; the CLK to Q fall of dfxtp_1 at 0.01 ns and 0.162 pF against a deck written apart that starts Q from its rail, within 0.5 ps, and the same deck's fall 3.6 ns after Q rose, more than 0.5 ps off it
+     - tests/test_characterise.cpp; tests/test_delay_rail.cpp
    * - the clear of dfrtp_4 at slew index 2 and load index 3 against a hand deck at its slowest side state, within 1 ps, the four side states, the slowest pick, and Q's levels before and after the clear
      - tests/test_characterise.cpp
    * - recovery raised to fresh and removal left alone, on unequal pairs in both orders

@@ -28,28 +28,63 @@ TEST_CASE("a pulse width is the wider of the two captured values", "[characteris
     CHECK(characterise::worst_pulse(0.2038, 0.1615) == 0.2038);
 }
 
-TEST_CASE("a delay transient must sit within 10% of its rails before each edge", "[characterise]")
+// a fall timed from 1.70 V at 160 fF was 32 to 46 ps fast, so every delay must start each timed edge
+// within 1% of VDD, 18 mV, of its rail, while its end level keeps the 10% of the other rules
+TEST_CASE("a delay transient must start each timed edge within 1% of its rail", "[characterise]")
 {
     double vdd = 1.8;
-    CHECK_NOTHROW(characterise::check_settled("p", 0.1799, 1.6201, 0.1799, vdd));
-    CHECK_THROWS_WITH(characterise::check_settled("p", 0.1801, 1.6201, 0.1799, vdd), ContainsSubstring("p did not settle"));
-    CHECK_THROWS_AS(characterise::check_settled("p", 0.1799, 1.6199, 0.1799, vdd), Error);
-    CHECK_THROWS_AS(characterise::check_settled("p", 0.1799, 1.6201, 0.1801, vdd), Error);
-    CHECK_THROWS_AS(characterise::check_settled("p", std::nan(""), 1.6201, 0.1799, vdd), Error);
+    CHECK_NOTHROW(characterise::check_settled("p", 0.0179, 1.7821, 0.1799, vdd));
+    CHECK_THROWS_WITH(characterise::check_settled("p", 0.0181, 1.7821, 0.0, vdd),
+                      ContainsSubstring("p: Q stood at 0.0181 V before its timed rise"));
+    CHECK_THROWS_WITH(characterise::check_settled("p", 0.0, 1.7819, 0.0, vdd),
+                      ContainsSubstring("p: Q stood at 1.7819 V before its timed fall"));
+    CHECK_THROWS_WITH(characterise::check_settled("p", 0.0, 1.70266, 0.0, vdd), ContainsSubstring("5.41% of VDD"));
+    CHECK_THROWS_AS(characterise::check_settled("p", 0.0, 1.8, 0.1801, vdd), Error);
+    CHECK_THROWS_AS(characterise::check_settled("p", std::nan(""), 1.8, 0.0, vdd), Error);
+    CHECK_THROWS_AS(characterise::check_settled("p", 0.0, std::nan(""), 0.0, vdd), Error);
+    CHECK_THROWS_AS(characterise::check_settled("p", 0.0, 1.8, std::nan(""), vdd), Error);
 }
 
-// the latch's D to Q fall from 1.70 V at 160 fF was 39 ps fast, so its start levels must lie within
-// 1% of VDD, 18 mV, while its end level keeps the 10% of the other delays
-TEST_CASE("the latch's D to Q must start each timed edge within 1% of its rail", "[characterise]")
+TEST_CASE("a delay point that starts off its rail fails its deck with the arc, slew and load named", "[characterise]")
 {
-    double vdd = 1.8;
-    double m = characterise::transparent_start_margin;
-    CHECK_NOTHROW(characterise::check_settled("t", 0.0179, 1.7821, 0.1799, vdd, m));
-    CHECK_THROWS_WITH(characterise::check_settled("t", 0.0181, 1.7821, 0.0, vdd, m), ContainsSubstring("t did not settle"));
-    CHECK_THROWS_AS(characterise::check_settled("t", 0.0, 1.7819, 0.0, vdd, m), Error);
-    CHECK_THROWS_AS(characterise::check_settled("t", 0.0, 1.70266, 0.0, vdd, m), Error);
-    CHECK_THROWS_AS(characterise::check_settled("t", 0.0, 1.8, 0.1801, vdd, m), Error);
-    CHECK_THROWS_AS(characterise::check_settled("t", 0.0, std::nan(""), 0.0, vdd, m), Error);
+    const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
+    characterise::Request request;
+    request.root = source_dir();
+    request.kit = "sky130_fd_sc_hd";
+    request.cell = cell;
+    request.corner.name = "tt_025C_1v80";
+    request.corner.process = "tt";
+    request.netlist = source_dir() + "/tests/fixtures/netlist/" + cell + ".spice";
+    request.runs_folder = "unused";
+    request.kit_index = true;
+    request.start_file = false;
+    request.delays_only = true;
+    request.only = {"delay_0_6"};
+
+    std::map<std::string, double> values;
+    for (const auto& name : characterise::expected_measures(request))
+        values[name] = 0.5;
+    values["delay_0_6.low"] = 0.0179;
+    values["delay_0_6.high"] = 1.7821;
+    values["delay_0_6.end"] = 0;
+    characterise::Report report;
+    CHECK_NOTHROW(characterise::tables_from_measures(request, values, report));
+
+    const std::string where = "Q/CLK/rising_edge at input_net_transition 0.01 ns and total_output_net_capacitance "
+                              "0.162058 pF (delay_0_6)";
+    values["delay_0_6.high"] = 1.7819;
+    CHECK_THROWS_WITH(characterise::tables_from_measures(request, values, report),
+                      ContainsSubstring(where + ": Q stood at 1.7819 V before its timed fall"));
+    values["delay_0_6.high"] = 1.8;
+    values["delay_0_6.low"] = 0.0181;
+    CHECK_THROWS_WITH(characterise::tables_from_measures(request, values, report),
+                      ContainsSubstring(where + ": Q stood at 0.0181 V before its timed rise"));
+
+    // a level that the deck did not print, or printed garbled, fails as well
+    values.erase("delay_0_6.low");
+    CHECK_THROWS_WITH(characterise::tables_from_measures(request, values, report), ContainsSubstring("no value of delay_0_6.low"));
+    CHECK_THROWS_WITH(spice::read_measures("delay_0_6.low = 1.7O\n", "deck.log", {"delay_0_6.low"}),
+                      ContainsSubstring("cannot read the value of delay_0_6.low"));
 }
 
 TEST_CASE("the clear table takes the slowest side state", "[characterise]")
@@ -428,4 +463,30 @@ TEST_CASE("a removal point of the dfrtp_4 gives a finite value", "[characterise]
     double removal_ns = dfrtp_table(tables[0], "RESET_B/CLK/removal_rising", "rise_constraint").values[0][0];
     INFO("removal " << removal_ns << " ns");
     CHECK(std::isfinite(removal_ns));
+}
+
+// a search that stops prints "failed" for its value, and the run names the search, its count and why
+TEST_CASE("a search that stops at its count fails with its limit named", "[characterise]")
+{
+    std::vector<std::pair<std::string, int>> searches = {{"setup_0_0", 26}, {"hold_0_0", 22}};
+    std::string passing = "setup_0_0.error = 0\nsetup_0_0.transients = 9\nhold_0_0.error = 0\nhold_0_0.transients = 22\n";
+    CHECK_NOTHROW(characterise::check_search_errors(searches, passing, "deck.log"));
+    CHECK_THROWS_WITH(characterise::check_search_errors(
+                          searches, "setup_0_0.error = 4\nsetup_0_0.transients = 26\nhold_0_0.error = 0\nhold_0_0.transients = 5\n",
+                          "deck.log"),
+                      ContainsSubstring("deck.log: the search setup_0_0 stopped at its limit of 26 transients") &&
+                          ContainsSubstring("after 26 transients"));
+    CHECK_THROWS_WITH(characterise::check_search_errors(
+                          searches, "setup_0_0.error = 0\nsetup_0_0.transients = 5\nhold_0_0.error = 2\nhold_0_0.transients = 3\n",
+                          "deck.log"),
+                      ContainsSubstring("hold_0_0 failed at the relaxed end of its range"));
+    CHECK_THAT(characterise::search_error(9, 22), ContainsSubstring("unknown error 9"));
+
+    // an error code that the log lacks, or prints garbled, fails as well
+    CHECK_THROWS_WITH(characterise::check_search_errors(searches, "setup_0_0.error = 0\nsetup_0_0.transients = 5\n", "deck.log"),
+                      ContainsSubstring("no value printed for hold_0_0.error"));
+    CHECK_THROWS_WITH(characterise::check_search_errors(
+                          searches, "setup_0_0.error = x4\nsetup_0_0.transients = 5\nhold_0_0.error = 0\nhold_0_0.transients = 5\n",
+                          "deck.log"),
+                      ContainsSubstring("cannot read the value of setup_0_0.error"));
 }

@@ -3,6 +3,8 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <string>
+#include <vector>
 
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
@@ -308,4 +310,124 @@ TEST_CASE("the first aged search at ss, 5 ns and 20 mV ends within 20 transients
     CHECK(values["first_ss.transients"] <= 20);
     CHECK(values["first_ss"] >= 1.04);
     CHECK(values["first_ss"] <= 1.04 + 0.00025);
+}
+
+namespace {
+
+// the range that the plan gives a flip-flop setup: both ramps are full ramps of slew / 0.6, since
+// the tt and ss libraries both take 20-80% slews and a slew derate of 1, and the corner's time scale
+// stretches the 0.5 ns and 1 ns margins
+struct SetupRange {
+    double tight = 0;                      // s
+    double relaxed = 0;
+};
+
+SetupRange setup_range(double clock_slew, double data_slew, double time_scale)
+{
+    double clock_ramp = clock_slew / 0.6, data_ramp = data_slew / 0.6;
+    double half_ramps = clock_ramp / 2 + data_ramp / 2;
+    return {-(half_ramps + 0.5e-9 * time_scale), half_ramps + 1e-9 * time_scale};
+}
+
+// the aged count raised by the halvings of a lazy bracket, as the plan raises it for a predicted start
+characterise::SearchLimits lazy_limits(characterise::Bracket bracket)
+{
+    auto limits = characterise::aged_limits();
+    limits.max_transients +=
+        static_cast<int>(std::ceil(std::log2((bracket.hi - bracket.lo) / limits.tolerance) - 1e-9));
+    return limits;
+}
+
+// an aged toy over a setup's range, halved from its predicted bracket before its ends are tried
+ToySearch lazy_toy(const std::string& name, SetupRange range, characterise::Bracket bracket, double boundary)
+{
+    ToySearch toy = aged_toy(name, bracket, boundary);
+    toy.tight = range.tight;
+    toy.relaxed = range.relaxed;
+    toy.lazy_ends = true;
+    toy.limits = lazy_limits(bracket);
+    return toy;
+}
+
+}
+
+// Design review row 66. Each toy deck holds one search, so no earlier search of its deck can have
+// timed a shared reference: every case times its own at the relaxed end. In decks/search.ctl a search
+// that shares one tries that end only once its bracket reaches it, which above the bracket gives the
+// same count and below it one transient fewer
+TEST_CASE("an aged search from a lazy predicted bracket ends within 22 transients and its halvings, and fails one "
+          "short of the count it took",
+          "[search][ngspice]")
+{
+    using characterise::predicted_bracket;
+    // largest slews of dfxtp_1: 1.5 ns at tt_025C_1v80, so [-3, 3.5] ns, and 5 ns at ss_100C_1v60
+    // with a time scale of 2, so [-9.333, 10.333] ns
+    SetupRange tt = setup_range(1.5e-9, 1.5e-9, 1);
+    SetupRange ss = setup_range(5e-9, 5e-9, 2);
+    REQUIRE(std::abs(tt.tight + 3.0e-9) < 1e-18);
+    REQUIRE(std::abs(tt.relaxed - 3.5e-9) < 1e-18);
+    REQUIRE(std::abs(ss.tight + 9.33333e-9) < 1e-14);
+    REQUIRE(std::abs(ss.relaxed - 10.33333e-9) < 1e-14);
+
+    // the fresh values are dfxtp_1's setup rise at tt, 135.74 ps in its start file, and its setup fall
+    // at ss, 879 ps in design review row 26. A 6 ps increment has a quarter under 2 ps, so its bracket
+    // is 4 ps wide, and a 27 ps one gives 13.5 ps
+    auto tt_narrow = predicted_bracket(0.135742e-9, 6e-12);
+    auto ss_narrow = predicted_bracket(0.879e-9, 6e-12);
+    auto tt_wide = predicted_bracket(0.135742e-9, 27e-12);
+    REQUIRE(std::abs(tt_narrow.hi - tt_narrow.lo - 4e-12) < 1e-18);
+    REQUIRE(std::abs(tt_wide.hi - tt_wide.lo - 13.5e-12) < 1e-18);
+    REQUIRE(lazy_limits(tt_narrow).max_transients == 22 + 4);
+    REQUIRE(lazy_limits(ss_narrow).max_transients == 22 + 4);
+    REQUIRE(lazy_limits(tt_wide).max_transients == 22 + 6);
+
+    // each boundary lies 30 ps past its bracket. Above a 4 ps one at tt, the reference, four halvings,
+    // the bracket's upper end and its two moves, and 14 halvings of the 3.35 ns left to the relaxed
+    // end, which the reference already passed, make 22; below it the tight end comes on top, 23. At
+    // ss the range's end lies 9.4 or 10.2 ns away and takes 16 halvings, and a 13.5 ps bracket takes
+    // six halvings in place of four. This test's run took 22 and 23 at tt, 24 and 25 at ss, and 24
+    // and 25 from the 13.5 ps bracket
+    std::vector<ToySearch> toys = {lazy_toy("bound_tt_above", tt, tt_narrow, tt_narrow.hi + 30e-12),
+                                   lazy_toy("bound_tt_below", tt, tt_narrow, tt_narrow.lo - 30e-12),
+                                   lazy_toy("bound_ss_above", ss, ss_narrow, ss_narrow.hi + 30e-12),
+                                   lazy_toy("bound_ss_below", ss, ss_narrow, ss_narrow.lo - 30e-12),
+                                   lazy_toy("bound_wide_above", tt, tt_wide, tt_wide.hi + 30e-12),
+                                   lazy_toy("bound_wide_below", tt, tt_wide, tt_wide.lo - 30e-12)};
+    auto results = run_toys(toys);
+
+    std::vector<ToySearch> cut;
+    for (std::size_t k = 0; k < toys.size(); ++k) {
+        const ToySearch& toy = toys[k];
+        auto counts = spice::read_measures(results[k].log, results[k].log_path, outputs(toy.name, false));
+        int taken = static_cast<int>(counts[toy.name + ".transients"]);
+        INFO(toy.name << ": " << taken << " transients against " << toy.limits->max_transients);
+        CHECK(counts[toy.name + ".error"] == 0);
+        CHECK(counts[toy.name + ".widened"] == 3);
+        CHECK(taken <= toy.limits->max_transients);
+        if (counts[toy.name + ".error"] == 0) {
+            auto values = spice::read_measures(results[k].log, results[k].log_path, outputs(toy.name));
+            CHECK(values[toy.name] >= toy.boundary * 1e9);
+            CHECK(values[toy.name] <= toy.boundary * 1e9 + 0.00025);
+        }
+        ToySearch short_of = toy;
+        short_of.name = "cut" + toy.name.substr(std::string("bound").size());
+        short_of.limits->max_transients = taken - 1;
+        cut.push_back(short_of);
+    }
+
+    // one transient short of what it took, each search stops at its count
+    auto cut_results = run_toys(cut);
+    for (std::size_t k = 0; k < cut.size(); ++k) {
+        const ToySearch& toy = cut[k];
+        INFO(toy.name << " with a count of " << toy.limits->max_transients);
+        CHECK_THROWS_AS(spice::read_measures(cut_results[k].log, cut_results[k].log_path, outputs(toy.name)), Error);
+        auto values = spice::read_measures(cut_results[k].log, cut_results[k].log_path, outputs(toy.name, false));
+        CHECK(values[toy.name + ".error"] == 4);
+        CHECK(values[toy.name + ".transients"] == toy.limits->max_transients);
+        // and the run that reads its log names the search and its limit
+        std::string limit = std::to_string(toy.limits->max_transients);
+        CHECK_THROWS_WITH(characterise::check_search_errors({{toy.name, toy.limits->max_transients}}, cut_results[k].log,
+                                                            cut_results[k].log_path),
+                          ContainsSubstring("the search " + toy.name + " stopped at its limit of " + limit + " transients"));
+    }
 }

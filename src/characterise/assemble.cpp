@@ -1,10 +1,23 @@
 #include "characterise/plan.hpp"
 
 #include <cmath>
+#include <cstdio>
 
 #include "core/error.hpp"
 
 namespace rivet::characterise::detail {
+
+namespace {
+
+// a delay point as a failure names it: the arc, its slew and load by Liberty's names, and the point
+std::string delay_where(const Arc& arc, const DelayPoint& point)
+{
+    const Table& index = arc.tables.front();
+    return arc.key() + " at input_net_transition " + number(index.index_1[point.i]) +
+           " ns and total_output_net_capacitance " + number(index.index_2[point.j]) + " pF (" + point.name + ")";
+}
+
+}
 
 // the tables of a plan from the measures of its decks, which source names in messages
 CellTables assemble(const Plan& plan, std::map<std::string, double> values, const std::string& source, Report& report)
@@ -18,7 +31,7 @@ CellTables assemble(const Plan& plan, std::map<std::string, double> values, cons
     Arc& delay_arc = find_arc(tables, plan.delay_arc);
     std::map<std::pair<std::size_t, std::size_t>, std::vector<const DelayPoint*>> delay_sides;
     for (const auto& point : plan.delays) {
-        check_settled(point.name, values[point.name + ".low"], values[point.name + ".high"],
+        check_settled(delay_where(delay_arc, point), values[point.name + ".low"], values[point.name + ".high"],
                       values[point.name + ".end"], plan.vdd);
         for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
             if (!(values[point.name + "." + name] > 0))
@@ -46,9 +59,9 @@ CellTables assemble(const Plan& plan, std::map<std::string, double> values, cons
 
     // a latch's D to Q has one side state
     for (const auto& point : plan.transparent) {
-        check_settled(point.name, values[point.name + ".low"], values[point.name + ".high"],
-                      values[point.name + ".end"], plan.vdd, transparent_start_margin);
         Arc& arc = find_arc(tables, plan.transparent_arc);
+        check_settled(delay_where(arc, point), values[point.name + ".low"], values[point.name + ".high"],
+                      values[point.name + ".end"], plan.vdd);
         for (const char* name : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
             if (!(values[point.name + "." + name] > 0))
                 fail(source + ": " + point.name + "." + name + " is not positive");
@@ -171,11 +184,21 @@ void check_cleared(const std::string& point, double before, double end, double v
         fail(point + ": Q stood at " + number(end) + " V at the end, so the reset did not clear it");
 }
 
-void check_settled(const std::string& point, double low, double high, double end, double vdd, double start_margin)
+void check_settled(const std::string& where, double low, double high, double end, double vdd)
 {
-    if (!(low <= start_margin * vdd) || !(high >= (1 - start_margin) * vdd) || !(end <= level_margin * vdd))
-        fail(point + " did not settle at the rails (" + number(low) + ", " + number(high) + ", " + number(end) +
-             " V), so its phases are too short");
+    auto short_of = [&](double level, double rail) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.2f%% of VDD", std::abs(level - rail) / vdd * 100);
+        return std::string(text);
+    };
+    if (!(low <= delay_start_margin * vdd))
+        fail(where + ": Q stood at " + number(low) + " V before its timed rise, " + short_of(low, 0) +
+             " off its rail against 1%, so the phase before that edge is too short");
+    if (!(high >= (1 - delay_start_margin) * vdd))
+        fail(where + ": Q stood at " + number(high) + " V before its timed fall, " + short_of(high, vdd) +
+             " off its rail against 1%, so the phase before that edge is too short");
+    if (!(end <= level_margin * vdd))
+        fail(where + ": Q stood at " + number(end) + " V at the end, not within 10% of VDD of its rail");
 }
 
 }

@@ -187,6 +187,39 @@ std::vector<std::vector<std::string>> split_points(const std::vector<std::pair<s
     return out;
 }
 
+std::string search_error(int code, int max_transients)
+{
+    switch (code) {
+    case 1: return "found the output at its level with no crossing of its 50% point to time (error 1)";
+    case 2: return "failed at the relaxed end of its range, so no boundary lies within it (error 2)";
+    case 3: return "passed at the tight end of its range, so the boundary lies below it (error 3)";
+    case 4: return "stopped at its limit of " + std::to_string(max_transients) +
+                   " transients before its bracket narrowed to its resolution (error 4)";
+    case 5: return "ran a transient that stopped short again with half the step (error 5)";
+    case 7: return "took a shared reference delay that no search before it had timed (error 7)";
+    }
+    return "stopped with the unknown error " + std::to_string(code);
+}
+
+void check_search_errors(const std::vector<std::pair<std::string, int>>& searches, const std::string& log,
+                         const std::string& log_path)
+{
+    std::vector<std::string> names;
+    for (const auto& [name, limit] : searches) {
+        names.push_back(name + ".error");
+        names.push_back(name + ".transients");
+    }
+    if (names.empty())
+        return;
+    auto values = spice::read_measures(log, log_path, names);
+    for (const auto& [name, limit] : searches) {
+        double code = values.at(name + ".error");
+        if (code != 0)
+            fail(log_path + ": the search " + name + " " + search_error(static_cast<int>(code), limit) + " after " +
+                 number(values.at(name + ".transients")) + " transients");
+    }
+}
+
 namespace {
 
 // every point of a plan with its weight in transients: a delay point, a clear state and a
@@ -279,6 +312,12 @@ std::vector<CellTables> run_requests(const std::vector<Request>& requests, int w
         for (std::size_t p = 0; p < parts.size(); ++p) {
             if (owner[p] != k)
                 continue;
+            if (parts[p].request.sweep.count == 0) {
+                std::vector<std::pair<std::string, int>> searches;
+                for (const auto& point : parts[p].searches)
+                    searches.emplace_back(point.name, point.max_transients);
+                check_search_errors(searches, results[p].log, results[p].log_path);
+            }
             auto part_values = spice::read_measures(results[p].log, results[p].log_path, parts[p].expected);
             values.insert(part_values.begin(), part_values.end());
             reports[k].seconds += results[p].seconds;

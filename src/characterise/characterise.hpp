@@ -161,6 +161,15 @@ std::vector<CellTables> characterise(const std::vector<Request>& requests, int w
 // know throws rivet::Error
 std::string instance_ports(const spice::Subcircuit& subcircuit, const CellDescription& cell);
 
+// why a search printed "failed" in place of its value, from the error code of decks/search.ctl and
+// the count that stops it; an unknown code is named as such
+std::string search_error(int code, int max_transients);
+
+// a deck's log must print every search's error code and count, and a search that stopped throws
+// rivet::Error naming it, its count and the reason
+void check_search_errors(const std::vector<std::pair<std::string, int>>& searches, const std::string& log,
+                         const std::string& log_path);
+
 // the measures the decks of a request print
 std::vector<std::string> expected_measures(const Request& request);
 
@@ -242,12 +251,10 @@ void check_cleared(const std::string& point, double before, double end, double v
 // a pulse must capture either value, so the table holds the wider of the two
 double worst_pulse(double capture_one_ns, double capture_zero_ns);
 
-// a delay transient is usable only when the output sat at its rails before each edge, within the
-// share of VDD given, and reached its end level within the level margin
-void check_settled(const std::string& point, double low, double high, double end, double vdd,
-                   double start_margin = level_margin);
-
-// the latch's D to Q starts each timed edge within 1% of VDD of its rail
-constexpr double transparent_start_margin = 0.01;
+// a delay transient is usable only when the output stood within 1% of VDD of its rail before each
+// timed edge, since an edge timed from a level short of it is fast, and ended within the level
+// margin of its last rail; where names the arc, its slew and load, and the point
+constexpr double delay_start_margin = 0.01;
+void check_settled(const std::string& where, double low, double high, double end, double vdd);
 
 }

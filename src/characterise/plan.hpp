@@ -158,6 +158,7 @@ struct SearchPoint {
     double want = 0;                       // V at the read time
     bool aged = false;                     // started from a fresh value
     std::string start;                     // where the search started, as the run report names it
+    int max_transients = 0;                // the count that stops it, lazy halvings included
     Rule rule = Rule::push_out;
     double edge = 0, read = 0, watch = 0;  // s, at offset 0
     std::map<std::string, double> preset;  // V

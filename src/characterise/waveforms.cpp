@@ -71,13 +71,16 @@ void add_delay(Context& context, const Table& index, std::size_t i, std::size_t 
     side.apply(wave, context.plan.vdd);
     wave.dlev = captured(context, side, true) ? 0 : context.plan.vdd;
     wave.cl = load;
+    // Q must sit at its rail before each timed edge, since an edge timed from a level short of it is
+    // fast: with one settling allowance and a nanosecond, Q stood 4.5 to 5.3% short of VDD at 160 fF
+    // and the written cell_fall of dfxtp_1 was 788.95 ps against 820.85 ps from the rail
     wave.c[0] = 0.1 * nano + ramp;
     wave.c[1] = wave.c[0] + ramp + settle;
     wave.d[0] = wave.c[1] + ramp + timing.margin(0.1);
-    wave.c[2] = wave.d[0] + ramp + timing.margin(1);
+    wave.c[2] = wave.d[0] + ramp + 2 * settle + timing.margin(1);
     wave.c[3] = wave.c[2] + ramp + settle;
     wave.d[1] = wave.c[3] + ramp + timing.margin(0.1);
-    wave.c[4] = wave.d[1] + ramp + timing.margin(1);
+    wave.c[4] = wave.d[1] + ramp + 2 * settle + timing.margin(1);
     for (double& r : wave.r)
         r = ramp;
     wave.q[0] = wave.q[1] = ramp;
@@ -233,6 +236,7 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
         values["degrade"] = number(limits.degrade);
         values["tolerance"] = number(limits.tolerance);
         values["max_transients"] = std::to_string(limits.max_transients);
+        point.max_transients = limits.max_transients;
         values["tight_may_pass"] = setup.tight_may_pass ? "1" : "0";
         values["retry_step"] = number(setup.step / 2);
         context.control += fill(context.search_template, values, "decks/search.ctl") + "\n";

@@ -147,6 +147,8 @@ After the changes a started fresh search took 2.39 transients (three of the 256 
 
 The pulse width of dfxtp_1 came back into the sample with its grid at 10 points (Characterisation method, Grid points), which adds 40 searches to each deck, 296 in all. In the sample run of 2026-12-22 from 05:34 UTC, in a copy of the tree on 2 cores beside grid runs on the other six, the five decks took 2.35, 5.40, 4.87, 5.06 and 4.73 transients a search (mean 4.48) and 332, 741, 527, 479 and 448 s of ngspice. Every table that the libraries held before kept its values exactly, and the 10-year validation of the pulse width passed at its 20 points, worst +0.415 ps.
 
+The CLK to Q transients now hold the data for three settling allowances before each timed edge, and stop the run when Q starts a timed edge more than 1% of VDD off its rail (design review row 69). In the sample run of 2026-12-22 from 20:49 UTC that wrote lib/ with them, the cell_fall of dfxtp_1 at a 0.01 ns slew and 0.162 pF rose from 788.95 to 820.84 ps fresh and by 34.72 to 36.15 ps in the aged libraries. The other cell_fall entries at that load rose by 4.48 to 29.06 ps fresh (slews 0.0231 to 0.282 ns), every other delay and slew moved by at most 0.42 ps, and no constraint moved (doc/reports/compare_libs.py and a comparison of every entry against the tables of commit 44046ba). lib/release still holds the old CLK to Q tables until its next release run (plan:check:delay-start-level).
+
 The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall and removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2, and the D to Q cell_rise and the hold_falling rise_constraint of dlxtp_1, the hold at the slowest slews (1.5 and 1.5 ns), where judging Q by its level at the read alone moves the boundary by 3.57 ps (the planted fault latch_hold_level, its command run on a patched copy, 2026-12-21, 21:16 UTC), at tt_025C_1v80. The hold of dlxtp_1 is checked fresh only (``fresh_only`` with its reason), because the aged libraries leave it out, and the spot check fails if the 10-year library holds it after all. The recovery of dfrtp_4, the SCE tables of sdfxtp_2, the DE tables of edfxtp_1 and the setup_falling and GATE pulse of dlxtp_1 have no spot point, because their grid runs left those arcs out. Each point is named in config/ci.toml by its slews (and load, for the clear delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each lies on the kit's index, which every refined grid keeps. The spot check can also search ``[[spot.offgrid]]`` points, constraints between the points of lib/release compared with its bilinear value within 4 ps. config/ci.toml names four, each with both slews a third into the first interval of the refined axes: removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2 and the hold_falling of dlxtp_1, rise and fall. Against the lib/release of the release run of 2026-12-21 (20:03 UTC) they missed by -1.87 ps (removal), by +1.37, +0.18, -0.22 and +0.06 ps (SCD) and by -0.75 and -0.30 ps (latch hold), and the spot values by at most 0.11 ps aged and 0 ps fresh (spot run of 2026-12-21, 21:38 UTC, 2 min 25 s on 2 cores beside the release's sign-off). A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
 
 The off-grid check is an accuracy gate. It searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs that no grid run used, placed on the written index: both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. Each value must lie within 4 ps of the bilinear value of the freshly written build/lib/tt_025C_1v80.lib, and a miss fails the sample (`[offgrid]` in config/ci.toml).
