@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, rows 61 to 63 while the grid limits past 8 points were built, and row 69 while the flip-flops' CLK to Q transients were fixed. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, rows 61 to 63 while the grid limits past 8 points were built, rows 64 to 68 follow the architecture's review of lazy ends, the release estimate and releases of some cells, and row 69 was found while the flip-flops' CLK to Q transients were fixed. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -267,7 +267,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - Found by trial runs of dlxtp_1 (2026-12-21, 14:15 UTC on the kit's index, 14:38 UTC on the refined grid): the latch's setup and hold boundaries move with the shift in a way that the aged searches and the fit do not follow. At a 1.0 ns GATE and a 0.75 ns D slew the hold fall is 57.85, 55.69, 55.96, 56.77, 57.58, 61.09, 61.63, 62.70, 63.51, 64.32 and 66.21 ps at 0, 5, 10, 20, 30, 40, 47.81, 60, 70, 80 and 100 mV, each searched over the whole range by the deck's own search block (scratch runs of 16:03 UTC, the netlists other than 20, 60 and 80 mV made by scaling the 20 mV sources), so the 80 mV search, bracketed on the line through the 20 mV increment, moved its bracket twice and stopped. The same searches with reltol 1e-5 and a 2 ps step gave the same values, and the fresh value is 54.63 ps when ngspice reads the models without ngbehavior=hsa, which the runner sets. At 0.5 and 0.5 ns on the kit's index the setup fall is 13.81, 17.24, 14.58, 14.78 and 15.10 ps at 0, 20, 47.81, 60 and 80 mV (the 0 and 20 mV values confirmed by sweeps of 0.5 ps steps), and the fit missed the direct 10-year increment by 2.02 ps against 1 ps.
      - high
      - An aged search whose bracket still misses after two moves now goes on to the end of the range (row 58), so every aged search of dlxtp_1 ends. A quadratic through zero does not hold such a boundary: the fit of hold_falling misses the direct run at 47.81 mV at 7 of 128 points, so hold_falling is left out of the aged libraries and derate files of tt_025C_1v80 and stands on signoff/pending (row 59). The setup fall is left out at tt_025C_1v80 by its grid (grid run of 2026-12-21, 14:28 UTC), so its aged values are not judged.
-     - the trial runs named here; the release run of 2026-12-21 from 20:03 UTC; signoff/pending (plan:validate:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D/GATE/hold_falling)
+     - the trial runs named here; the release run of 2026-12-21 from 20:03 UTC; signoff/pending (plan:validate:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80_10y/D/GATE/hold_falling)
    * - 52
      - Found by the CI of commit 422287c (2026-12-21, from 14:57 UTC): the split of the characterisation into plan.cpp, waveforms.cpp and assemble.cpp left the planted faults recovery_level, side_best and grid_ignored as patches of src/characterise/characterise.cpp, so the fault run could not apply them and the sign-off failed. The unit tests and the deck comparison had passed, because neither applies the patches.
      - medium
@@ -328,6 +328,32 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - medium
      - The spot check extracts and prepares every cell that its configuration names, the cells of the points first and then those of the off-grid entries, and still builds decks for the cells of the points alone.
      - tests/test_spot.cpp (the cells of a configuration in both orders, and a run of the fresh decks on a clean scratch tree whose only off-grid entry names dlxtp_1, which has no spot point, including a made-up cell, a missing errors file and a garbled library that must fail)
+   * - 64
+     - A release of one cell carries stale cells past every check. The start-level fix of the flip-flops' CLK to Q phases (row 69) is made in the waveform code, which no start-file hash covers. After it, a run of edfxtp_1 alone would write its CLK to Q fall at 0.01 ns and 0.162 pF near 1011.7 ps, while dfxtp_1 would stay at 788.95 ps (820.84 ps from the rail) with the same three hashes. The rebuilt check compares a carried cell with its own copy, and the spot check has no delay point.
+     - high
+     - Each deck has a signature, the hash of its text with every search's start, bracket, fallback, lazy ends, moves and transient limit written as names and every included file as the content hash of it and what it includes (Characterisation method, Deck signatures). Every run writes a deck record with the signature of each deck of each cell and the run that made it, which the release copies into lib/release/decks.toml. ``rivet-age run --cells`` runs some cells and carries the others only when every signature matches the record, copying their Liberty groups byte for byte and their derate files; otherwise it stops before it simulates, naming every cell and each changed deck. lib/release was written before signatures existed, so it has no record yet, and a release of some cells stops until a whole release writes one. One delay point a cell at the largest load comes into the spot check with that release (signoff/pending, plan:spot:delay-points).
+     - tests/test_release.cpp (a longer settling allowance, one timed clock edge moved in the deck's text and a changed netlist change the signature, while other starts, predictions, counts, moves and parts do not; a carried dfxtp_1 whose fresh deck changed stops the carry, naming it and that deck alone, and a deck added or no longer run is named; the record read back as written, and a missing or garbled signature, a cell without its run and a cut-off record refused; carried Liberty groups byte for byte in both orders); a trial of ``rivet-age run config/release.toml --cells sky130_fd_sc_hd__dlxtp_1`` on a record of placeholder signatures (2026-12-22, 21:33 UTC), which stopped after 23 s of extraction and stress, before any characterisation deck, naming the seven decks of dfxtp_1
+   * - 65
+     - The release estimate was low by about half. It counted five decks a cell where the unseen check runs the three ages' shifts (seven decks), and costed every fresh search at 2.39 transients while 832 of the 3,758 searches a shift have no start. config/release.toml validated 10 years only, so the 1- and 3-year libraries were written without a direct run at their own shift. Recounted, tt takes about 129,000 transients, 18 to 25 CPU-hours.
+     - medium
+     - config/release.toml validates 1, 3 and 10 years, at 32.57, 39.12 and 47.81 mV. An arc that misses at an age is left out of that age's library and derate file alone and stands on signoff/pending as plan:validate:CELL/CORNER_AGE/ARC, and a row under the fresh corner is stale. The validation report gives the worst point of each age. plan:run:release carries the recount until a release measures it; the ss figure waits for its own grid runs.
+     - tests/test_leave_out.cpp (a hold that misses at 10 years and passes at 1 year, left out of the 10-year library alone, the worst increment of each age against the hand fit, and a row of the old form refused as stale); the next release run
+   * - 66
+     - The aged bound of 22 transients was not what the code enforces and did not hold: the code adds the halvings of the lazy bracket to 22, and a boundary 30 ps past a predicted bracket takes 22 to 25 transients depending on side, reference and corner.
+     - medium
+     - The method states the bound as the code enforces it, 22 transients plus the halvings of the lazy bracket to 0.25 ps (Characterisation method, Starts and shared references). A search that stops prints ``failed``, and the run now names the search, its count, its limit and the reason from its error code, instead of only failing to read its value.
+     - tests/test_search.cpp (boundaries 30 ps above and below a 4 ps predicted bracket at the largest slews of tt_025C_1v80 and ss_100C_1v60 and a 13.5 ps bracket at tt, each timing its own reference: 22, 23, 24, 25, 24 and 25 transients against limits of 26 and 28, each boundary found, and each stopped at its count with its limit named when allowed one transient fewer); tests/test_characterise.cpp (a stopped search named with its limit, the other error codes, and a missing or garbled code)
+   * - 67
+     - A release of one cell meets the release bound by construction: dlxtp_1 alone took 0.42 CPU-hours in the release and 0.68 when rerun, while the decks behind lib/release add up to 6.63.
+     - medium
+     - The deck record gives each cell's ngspice hours with the run that made it, a carried cell keeps its entry, and the release report sums, per corner, the hours of the runs that it names for the cells in lib/release. plan:run:release is judged on that sum.
+     - the CTest cases of doc/reports/release_report.py (two cells made by two runs summed to 3.12 hours, and a missing or garbled signature or a cell without its record refused); plan:run:release
+   * - 68
+     - Any edit of the shared template cancels every start file and puts CI past its bound: the CI sample's 296 fresh searches then take about 10 transients instead of 2.39, about 6.7 minutes more on 2 cores, on every landing until start files are committed.
+     - low
+     - A change to a hashed file lands with the start files it cancels, made again by fresh runs. .ci/run runs ``rivet-age starts config/ci.toml`` before the sample, which prints each start file's state and a line that says whether all match the tree.
+     - .ci/run's start-file line
+
    * - 69
      - Found after row 60 in the logs of the release run of 2026-12-21 (20:03 UTC): the CLK to Q transients of the flip-flops, and GATE to Q of dlxtp_1, held the data for one settling allowance and a nanosecond before each timed edge, so at the largest load (0.162 pF) Q began its timed fall 4.5 to 5.3% of VDD short of its rail, and the check accepted 10%. At a 0.01 ns slew the written cell_fall was 788.95 ps for dfxtp_1, 966.04 ps for edfxtp_1 and 754.31 ps for dlxtp_1, about 4% fast, and the sign-off arcs check, which did not sample that load, passed them. The aged increment at that point was biased too: 2.21 ps at 47.81 mV for dfxtp_1, against 6.48 ps from the rail.
      - high

@@ -381,6 +381,17 @@ The reference delay of the push-out rule is shared within a deck part by the sea
 
 The first aged shift runs in two waves. The kit points of every deck run first, from the ramp bracket of Constraint criteria. Each added point of the grid then starts from its fresh value plus the bilinear value of the increments that the kit points around it took, over the kit's index, with the bracket of a later shift (a quarter of that increment or 2 ps either side). Where that bracket misses, the search falls back to the ramp bracket, and past that to the end of the range. Predicted and neighbour brackets are halved before their ends are tried (lazy ends), because at the later shifts a quarter of a large increment makes many of them wider than 4 ps, and their ends seldom miss. Once the halving reaches an end that no transient has tried, that end runs, and an end that misses moves the bracket as before. A miss then costs the halvings already run, which are added to the count of that search. The count that the code enforces for an aged search is therefore 22 transients plus the halvings of its lazy bracket to 0.25 ps: 26 for the 4 ps bracket of a later shift, 28 for a 13.5 ps one, and 22 where the bracket is not lazy (the ramp bracket of the first shift). A toy search of the production template, each with its own reference and its boundary 30 ps past a predicted bracket (tests/test_search.cpp, design review row 66), took 22 transients above and 23 below a 4 ps bracket at tt_025C_1v80's largest slews (1.5 ns, range -3.0 to 3.5 ns), 24 above and 25 below at ss_100C_1v60's (5 ns and a time scale of 2, range -9.33 to 10.33 ns), and 24 and 25 from a 13.5 ps bracket at tt, each with its boundary found, and each stopped at its count, with the run naming the search and its limit, when allowed one transient fewer than it took. A search that stops at its count, fails at its relaxed end, passes at its tight end or cannot time its delay prints ``failed``, and the run stops with the search, its count and the reason named.
 
+Deck signatures
+---------------
+
+What decides a cell's values is the text of its decks, which the deck templates, the waveform and measure code, the grid file, the stress fractions, the netlist and the models all shape. The start-file hashes cover the netlist, the models and the templates, and miss the waveform code, where the CLK to Q phases of design review row 69 were changed (design review row 64). Each deck therefore has a signature: the FNV-1a hash of its whole text in one part, with every search's start, bracket, fallback bracket, lazy ends, moves and transient limit written as names (``{start_lo}``, ``{max_transients}``), every aged search started from a fresh value whose number the names hide, and every ``.include`` or sectioned ``.lib`` line naming the content hash of its file and of everything that file includes in place of its path. Starts change the transients a search takes and never its value, so they leave the signature as it is, while a phase, a measure, a grid point, a stress fraction, a netlist or a model file changes it. A cell's decks in a release are the fresh deck, each training shift and each validated age of each corner that writes a library, seven at tt_025C_1v80.
+
+Every run writes build/reports/decks.toml, the deck record: the run (``rivet-age run FILE of DATE, TIME UTC``), and for each cell and corner the run that made its tables, the ngspice hours of its decks there (from the phase reports) and the signature of each deck. The release copies it into lib/release/decks.toml with the libraries, and the release report (doc/reports/release_report.py) lists it and sums, per corner, the hours of the runs that it names for the cells of lib/release, which is the figure that the release bound is judged on (design review row 67).
+
+``rivet-age run config/release.toml --cells CELL ...`` runs those cells and carries the configuration's others from lib/release. Before it simulates anything, it extracts each carried cell, runs its stress deck, writes its aged netlists, generates each of its decks without running them and compares their signatures with lib/release/decks.toml. It stops, naming every cell that cannot be carried and each of its decks that changed, was added or is no longer run, when a signature differs or the record lacks the cell, and when the record itself is missing or garbled. A carried cell's Liberty group is copied byte for byte from lib/release's library of each corner into the one written, in the configuration's order of cells, and its derate files from lib/release/derates. Its record is carried into the new deck record, so its hours still count, and ``spot --record`` keeps the recorded fit error of its spot points, since build/ holds no direct run of it. A cell that is not carried is validated and written as in a whole release.
+
+Before the CI sample runs, ``rivet-age starts config/ci.toml`` extracts its cell and prints whether its start file matches the tree, and a last line that says so plainly (design review row 68), so that a change of a hashed file lands with the start files that it cancels, made again by fresh runs.
+
 Rules for parts not built yet
 -----------------------------
 
@@ -401,7 +412,7 @@ Each aged library comes with a derate file, build/derates/CORNER/CELL.AGE.tcl, w
 Validation
 ----------
 
-Each age listed under ``validate`` of a corner (the 10-year age in the CI sample) is also simulated directly, and ``rivet-age validate`` compares every point of the fitted tables, before the floor, with that run. It fails, and the run with it, when any point misses a bound. A corner whose run configuration sets ``leave_out_misses`` (tt_025C_1v80 of the release, never the CI sample) leaves each arc with a missed point out of every aged library and derate file of the corner instead, and keeps it in the fresh library, whose tables are simulated directly. The report names each such arc with its failed points and the point that uses the greatest share of a limit (``left_out`` in build/reports/validate.CORNER.json). The run then fails unless signoff/pending has a row ``plan:validate:CELL/CORNER/ARC`` for each arc left out, and fails as well on such a row for an arc of a cell it ran that passed. Validation therefore runs before the libraries are written, and ``rivet-age write`` of an aged corner that leaves out its misses reads the arcs from that report and refuses to write when the report is missing or its validation failed.
+Each age listed under ``validate`` of a corner (the 10-year age in the CI sample; 1, 3 and 10 years in the release, at 32.57, 39.12 and 47.81 mV) is also simulated directly, and ``rivet-age validate`` compares every point of the fitted tables, before the floor, with that run. It fails, and the run with it, when any point misses a bound. The report gives the worst point of each age, the one that uses the greatest share of its limit over every cell and class (``worst`` in build/reports/validate.CORNER.json, and a list at the end of its text). A corner whose run configuration sets ``leave_out_misses`` (tt_025C_1v80 of the release, never the CI sample) leaves each arc with a missed point out of the library and derate file of the age at which it missed instead, and keeps it in the fresh library, whose tables are simulated directly. The report names each such arc with its age, its failed points and the point that uses the greatest share of a limit (``left_out``). The run then fails unless signoff/pending has a row ``plan:validate:CELL/CORNER_AGE/ARC`` for each arc left out at each age (for example plan:validate:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80_10y/D/GATE/hold_falling), and fails as well on such a row for an arc of a cell it ran that passed. Validation therefore runs before the libraries are written, and ``rivet-age write`` of an aged corner that leaves out its misses reads the arcs from that report and refuses to write when the report is missing or its validation failed.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,7 @@
 #include <exception>
 #include <iostream>
 #include <string>
+#include <vector>
 
 #include <CLI/CLI.hpp>
 
@@ -70,6 +71,9 @@ int main(int argc, char** argv)
 
     auto* run_command = app.add_subcommand("run", "every step for the cells and corners of a configuration");
     run_command->add_option("config", config_path)->required();
+    std::vector<std::string> run_cells;
+    run_command->add_option("--cells", run_cells,
+                            "cells to run; the configuration's others are carried from lib/release where their decks are unchanged");
 
     auto* spot_command = app.add_subcommand(
         "spot", "one grid point of each criterion outside the sample, fresh and aged, against the release libraries");
@@ -78,6 +82,10 @@ int main(int argc, char** argv)
     spot_command->add_flag("--record", record, "write the fit's error at each point from the release run in build/");
     bool fresh_only = false;
     spot_command->add_flag("--fresh", fresh_only, "the fresh decks alone, without the stress run and the aged decks");
+
+    auto* starts_command = app.add_subcommand(
+        "starts", "whether the fresh decks of a configuration take their start files, before they run");
+    starts_command->add_option("config", config_path)->required();
 
     auto* offgrid_command = app.add_subcommand(
         "offgrid", "constraints searched between the points of the written library, against its bilinear value");
@@ -110,7 +118,9 @@ int main(int argc, char** argv)
         } else if (*cross_check_command) {
             run::run_cross_check_step(paths, config, corner);
         } else if (*run_command) {
-            run::run_all(paths, config);
+            run::run_all(paths, config, run_cells);
+        } else if (*starts_command) {
+            run::report_start_files(paths, config);
         } else if (*offgrid_command) {
             run::run_offgrid(paths, config, run::read_offgrid(paths.root + "/" + config_path));
         } else if (*spot_command) {

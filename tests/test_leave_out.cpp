@@ -55,7 +55,9 @@ run::Paths project(const std::string& name, const std::string& config, const std
     fs::copy_file(cases + pending, root / "signoff" / "pending");
     run::Paths paths;
     paths.root = root.string();
-    const double hold[][2] = {{0, 57.85}, {20, 56.77}, {60, 62.70}, {80, 64.32}, {47.81, 61.63}};
+    // at one year's shift, 32.57 mV, the hold lies 0.10 ps from the fit's 0.755 ps increment, within its limit
+    double one_year = read_config(paths.root + "/config.toml").library_corner(corner + "_1y").shift_mV;
+    const double hold[][2] = {{0, 57.85}, {20, 56.77}, {60, 62.70}, {80, 64.32}, {47.81, 61.63}, {one_year, 58.70}};
     for (const auto& [shift, value] : hold)
         write_tables(paths.tables(corner, shift, cell), tables(shift, 100 + 0.1 * shift, value));
     return paths;
@@ -72,9 +74,9 @@ TEST_CASE("an arc whose fit misses is left out when the pending list names it", 
     auto config = read_config(paths.root + "/config.toml");
     run::run_validate(paths, config, corner);
 
-    auto left_out = run::left_out_arcs(paths, config, corner, cell);
+    auto left_out = run::left_out_arcs(paths, config, corner, "10y", cell);
     REQUIRE(left_out == std::vector<std::string>{"D/CLK/hold_rising"});
-    CHECK(run::left_out_arcs(paths, config, corner, "sky130_fd_sc_hd__dlxtp_1").empty());
+    CHECK(run::left_out_arcs(paths, config, corner, "10y", "sky130_fd_sc_hd__dlxtp_1").empty());
 
     std::ifstream in(paths.report("validate." + corner + ".json"));
     auto report = nlohmann::json::parse(in);
@@ -92,7 +94,7 @@ TEST_CASE("an arc left out but not on the pending list, or listed but passing, f
     CHECK_THROWS_WITH(run::run_validate(unlisted, config, corner),
                       ContainsSubstring("D/CLK/hold_rising is left out but not on signoff/pending"));
     // its report says so, and no aged library is written from it
-    CHECK_THROWS_WITH(run::left_out_arcs(unlisted, config, corner, cell), ContainsSubstring("failed"));
+    CHECK_THROWS_WITH(run::left_out_arcs(unlisted, config, corner, "10y", cell), ContainsSubstring("failed"));
 
     auto stale = project("stale", "release.toml", "pending_stale");
     CHECK_THROWS_WITH(run::run_validate(stale, config, corner),
@@ -102,7 +104,7 @@ TEST_CASE("an arc left out but not on the pending list, or listed but passing, f
     auto failing = project("failing", "failing.toml", "pending_listed");
     auto strict = read_config(failing.root + "/config.toml");
     CHECK_THROWS_WITH(run::run_validate(failing, strict, corner), ContainsSubstring("validation at tt_025C_1v80 failed"));
-    CHECK(run::left_out_arcs(failing, strict, corner, cell).empty());
+    CHECK(run::left_out_arcs(failing, strict, corner, "10y", cell).empty());
 
     // no pending list at all
     auto bare = project("bare", "release.toml", "pending_listed");
@@ -114,12 +116,42 @@ TEST_CASE("a missing or garbled validation report leaves no aged library to writ
 {
     auto paths = project("report", "release.toml", "pending_listed");
     auto config = read_config(paths.root + "/config.toml");
-    CHECK_THROWS_WITH(run::left_out_arcs(paths, config, corner, cell), ContainsSubstring("run rivet-age validate"));
+    CHECK_THROWS_WITH(run::left_out_arcs(paths, config, corner, "10y", cell), ContainsSubstring("run rivet-age validate"));
     fs::create_directories(paths.build() + "/reports");
     std::ofstream(paths.report("validate." + corner + ".json")) << "{\"left_out\": [{\"cell\": 3}], \"passed\": true}";
-    CHECK_THROWS_WITH(run::left_out_arcs(paths, config, corner, cell), ContainsSubstring("lacks its cell or arc"));
+    CHECK_THROWS_WITH(run::left_out_arcs(paths, config, corner, "10y", cell), ContainsSubstring("lacks its cell, arc or age"));
     std::ofstream(paths.report("validate." + corner + ".json")) << "{\"left_out\": [";
-    CHECK_THROWS_AS(run::left_out_arcs(paths, config, corner, cell), Error);
+    CHECK_THROWS_AS(run::left_out_arcs(paths, config, corner, "10y", cell), Error);
     std::ofstream(paths.report("validate." + corner + ".json")) << "{\"passed\": true}";
-    CHECK_THROWS_WITH(run::left_out_arcs(paths, config, corner, cell), ContainsSubstring("no list of arcs left out"));
+    CHECK_THROWS_WITH(run::left_out_arcs(paths, config, corner, "10y", cell), ContainsSubstring("no list of arcs left out"));
+}
+
+// each age is judged at its own shift: the hold misses at 10 years and passes at 1 year, so it is left
+// out of the 10-year library alone, and the report gives the worst point of each age
+TEST_CASE("an arc that misses at one age is left out of that age's library alone", "[leave_out]")
+{
+    auto paths = project("every-age", "every_age.toml", "pending_listed");
+    auto config = read_config(paths.root + "/config.toml");
+    run::run_validate(paths, config, corner);
+    CHECK(run::left_out_arcs(paths, config, corner, "1y", cell).empty());
+    CHECK(run::left_out_arcs(paths, config, corner, "10y", cell) == std::vector<std::string>{"D/CLK/hold_rising"});
+
+    std::ifstream in(paths.report("validate." + corner + ".json"));
+    auto report = nlohmann::json::parse(in);
+    REQUIRE(report["worst"].size() == 2);
+    CHECK(report["worst"][0]["age"] == "1y");
+    CHECK_THAT(report["worst"][0]["shift_mV"].get<double>(), WithinAbs(32.57, 0.005));
+    CHECK(report["worst"][1]["age"] == "10y");
+    CHECK_THAT(report["worst"][1]["increment"]["increment_error_ps"].get<double>(), WithinAbs(-1.671, 0.002));
+    // at 1 year the worst increment is the hold's, 58.70 less 57.85 against 0.755 by hand
+    CHECK_THAT(report["worst"][0]["increment"]["increment_error_ps"].get<double>(), WithinAbs(0.755 - 0.85, 0.003));
+    std::ifstream text(paths.report("validate_" + corner + ".rst"));
+    std::string rst((std::istreambuf_iterator<char>(text)), std::istreambuf_iterator<char>());
+    CHECK_THAT(rst, ContainsSubstring("Worst of each age"));
+    CHECK_THAT(rst, ContainsSubstring("Left out of the library and derate files of tt_025C_1v80_10y"));
+
+    // a row under the fresh corner, which names no age, is stale
+    auto old = project("base-corner", "every_age.toml", "pending_base_corner");
+    CHECK_THROWS_WITH(run::run_validate(old, config, corner),
+                      ContainsSubstring("tt_025C_1v80/D/CLK/hold_rising is on signoff/pending but passed"));
 }

@@ -9,7 +9,10 @@
 
 #include "core/error.hpp"
 #include "characterise/grid.hpp"
+#include "core/config.hpp"
+#include "core/text.hpp"
 #include "run/offgrid.hpp"
+#include "run/release.hpp"
 #include "run/spot.hpp"
 #include "run/steps.hpp"
 #include "scratch.hpp"
@@ -295,4 +298,32 @@ TEST_CASE("a spot configuration whose off-grid entry names a cell with no spot p
     REQUIRE(checks.size() == 1);
     CHECK(checks[0]["cell"] == cell);
     CHECK(checks[0]["passed"] == true);
+}
+
+// after a release that carried a cell, its spot points keep the fit error that the run that made it
+// recorded, since build/ holds no direct run of it; a cell that the release ran takes its own
+TEST_CASE("recording the spot errors keeps those of a cell that the release carried", "[spot]")
+{
+    auto root = scratch("spot-record-carried");
+    std::filesystem::remove_all(root);
+    std::filesystem::create_directories(root / "lib" / "release");
+    std::filesystem::copy_file(case_path("errors.toml"), root / "lib" / "release" / "spot_errors.tt_025C_1v80.toml");
+    run::Paths paths;
+    paths.root = root.string();
+    auto spot = run::read_spot(case_path("spot.toml"));
+    auto config = read_config(source_dir() + "/config/ci.toml");
+
+    run::DeckRecord record;
+    record.run = "rivet-age run release.toml of 2026-12-23, 01:00 UTC";
+    record.cells.push_back({"sky130_fd_sc_hd__dfrtp_4", "tt_025C_1v80", "rivet-age run release.toml of 2026-12-22, 20:00 UTC",
+                            1.93, {{"0mV", 0, "0123456789abcdef"}}});
+    write_text_file(paths.report("decks.toml"), run::deck_record_text(record));
+    run::record_spot_errors(paths, config, spot);
+    auto kept = run::read_spot_errors(paths.root + "/" + spot.errors, spot.points);
+    CHECK(kept[0] == Approx(-0.3));
+
+    // run by the release, the cell needs its own direct run, which this tree lacks
+    record.cells[0].run = record.run;
+    write_text_file(paths.report("decks.toml"), run::deck_record_text(record));
+    CHECK_THROWS_WITH(run::record_spot_errors(paths, config, spot), ContainsSubstring("cannot open"));
 }

@@ -3,8 +3,10 @@
 import argparse
 import csv
 import json
+import re
 import statistics
 import sys
+import tomllib
 from pathlib import Path
 
 DECK_REPORTS = [
@@ -232,17 +234,76 @@ def points_section(tables_folder, corner, cells):
     return text + table(["Cell", "Arc", "Tables", "Points"], rows)
 
 
+def read_record(path, cells):
+    """the deck record of the release: for each cell, the run that made it, its ngspice hours and the
+    signature of each deck; a cell of the release without its record, or a garbled entry, fails"""
+    if not path.exists():
+        fail(f"{path} is missing")
+    try:
+        record = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{path}: {error}")
+    entries = record.get("cell")
+    if not isinstance(record.get("run"), str) or not isinstance(entries, list) or not entries:
+        fail(f"{path}: no run or no [[cell]] entry")
+    by_cell = {}
+    for entry in entries:
+        for key in ("name", "corner", "run", "ngspice_hours", "deck"):
+            if key not in entry:
+                fail(f"{path}: an entry lacks {key}")
+        if not isinstance(entry["ngspice_hours"], (int, float)) or entry["ngspice_hours"] <= 0:
+            fail(f"{path}: {entry['name']} has no positive ngspice_hours")
+        for deck in entry["deck"]:
+            if not re.fullmatch(r"[0-9a-f]{16}", str(deck.get("signature", ""))):
+                fail(f"{path}: the deck {deck.get('name')} of {entry['name']} has no signature of 16 hexadecimal digits")
+        by_cell.setdefault(entry["name"], []).append(entry)
+    missing = [cell for cell in cells if cell not in by_cell]
+    if missing:
+        fail(f"{path} has no record of {', '.join(missing)}")
+    return record["run"], [entry for cell in cells for entry in by_cell[cell]]
+
+
+def record_section(path, cells):
+    run, entries = read_record(path, cells)
+    sums = {}
+    for entry in entries:
+        sums[entry["corner"]] = sums.get(entry["corner"], 0.0) + entry["ngspice_hours"]
+    text = heading("Decks behind lib/release", "-") + "\n"
+    text += (f"From build/reports/decks.toml, which this run ({run}) wrote and which is committed as "
+             "lib/release/decks.toml: for each cell, the run that made its tables, the ngspice hours of its decks "
+             "and the signature of each deck (Characterisation method, Deck signatures). A later release that "
+             "carries a cell checks these signatures first. ")
+    text += " ".join(f"The runs named here for the cells of lib/release at {corner} add up to {hours:.2f} CPU-hours "
+                     f"of ngspice decks." for corner, hours in sums.items()) + "\n\n"
+    rows = []
+    for entry in entries:
+        decks = ", ".join(f"{deck['name']} {deck['signature']}" for deck in entry["deck"])
+        rows.append([short(entry["name"]), entry["corner"], entry["run"], f"{entry['ngspice_hours']:.2f}", decks])
+    return text + table(["Cell", "Corner", "Run", "ngspice (h)", "Deck signatures"], rows), sums
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--run", required=True, help="how the run is named in the report, with its date and time")
-    parser.add_argument("--elapsed", type=float, required=True, help="wall time of the release run, s")
-    parser.add_argument("--workers", type=int, required=True)
+    parser.add_argument("--run", help="how the run is named in the report, with its date and time")
+    parser.add_argument("--elapsed", type=float, help="wall time of the release run, s")
+    parser.add_argument("--workers", type=int)
     parser.add_argument("--cells", nargs="+", required=True)
     parser.add_argument("--root", default=".")
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--out")
     parser.add_argument("--note", default="", help="a sentence on the conditions of the run")
+    parser.add_argument("--record-only", metavar="DECKS_TOML",
+                        help="read this deck record alone and print its CPU-hours per corner")
     arguments = parser.parse_args()
+
+    if arguments.record_only:
+        _, sums = record_section(Path(arguments.record_only), arguments.cells)
+        for corner, hours in sums.items():
+            print(f"{corner}: {hours:.2f} CPU-hours of ngspice decks over the runs of the cells")
+        return
+    for name in ("run", "elapsed", "workers", "out"):
+        if getattr(arguments, name) is None:
+            fail(f"--{name} is needed for the whole report")
 
     root = Path(arguments.root)
     reports = root / "build" / "reports"
@@ -264,6 +325,8 @@ def main():
     text += validation_section(validation, arguments.cells) + "\n"
     text += cost_section(reports, arguments.corner, arguments.cells) + "\n"
     text += points_section(root / "build" / "tables", arguments.corner, arguments.cells) + "\n"
+    record, _ = record_section(reports / "decks.toml", arguments.cells)
+    text += record + "\n"
     text += decks
     Path(arguments.out).write_text(text)
     print("wrote " + arguments.out)

@@ -112,6 +112,7 @@ struct Request {
     bool delays_only = false;              // the delay and slew points alone
     Sweep sweep;                           // count 0 searches
     int parts = 1;                         // decks the points are spread over, run side by side
+    bool signature = false;                // each search's start, bracket and limit written as names
 };
 
 struct SearchRecord {

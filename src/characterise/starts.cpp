@@ -1,5 +1,6 @@
 #include "characterise/starts.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -65,6 +66,29 @@ void follow_includes(const std::string& text, const fs::path& folder, std::set<s
     }
 }
 
+// the content hash of a file and, in order, of every file that it includes in turn; a file that
+// includes itself, directly or through others, throws rivet::Error
+std::string tree_hash(const fs::path& file, std::vector<std::string>& open)
+{
+    std::string name = file.lexically_normal().string();
+    if (std::find(open.begin(), open.end(), name) != open.end())
+        fail(name + " includes itself");
+    open.push_back(name);
+    std::string text = file_text(name);
+    std::string combined = text;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::string path = included_path(line);
+        if (path.empty())
+            continue;
+        fs::path nested = fs::path(path).is_absolute() ? fs::path(path) : file.parent_path() / path;
+        combined += "\n" + tree_hash(nested, open);
+    }
+    open.pop_back();
+    return content_hash(combined);
+}
+
 std::string where(const std::string& path, const toml::node& node)
 {
     return path + ":" + std::to_string(node.source().begin.line);
@@ -102,6 +126,41 @@ std::map<std::string, std::string> request_hashes(const Request& request)
     return {{"netlist", content_hash(file_text(request.netlist))},
             {"models", content_hash(models_text)},
             {"template", content_hash(read_template(request.root, "flip_flop.sp") + read_template(request.root, "search.ctl"))}};
+}
+
+std::string signature_text(const std::string& deck)
+{
+    std::istringstream lines(deck);
+    std::string line, out;
+    while (std::getline(lines, line)) {
+        std::string path = included_path(line);
+        if (path.empty()) {
+            out += line + "\n";
+            continue;
+        }
+        std::istringstream words(line);
+        std::string keyword, quoted, section;
+        words >> keyword >> quoted >> section;
+        std::vector<std::string> open;
+        out += lower(keyword) + " content:" + tree_hash(fs::absolute(path), open) + (section.empty() ? "" : " " + section) + "\n";
+    }
+    return out;
+}
+
+std::string deck_signature(const Request& request)
+{
+    Request canonical = request;
+    canonical.own_starts.clear();
+    canonical.start_file = false;
+    canonical.parts = 1;
+    canonical.neighbour_wave = false;
+    canonical.signature = true;
+    canonical.starts.clear();
+    // an aged deck starts every search from a fresh value, whose number the names hide
+    if (canonical.shift_mV != 0)
+        for (const auto& name : search_names(canonical))
+            canonical.starts[name] = SearchStart{};
+    return content_hash(signature_text(deck_text(canonical)));
 }
 
 StartFile read_start_file(const std::string& path)

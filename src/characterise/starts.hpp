@@ -37,6 +37,19 @@ std::string content_hash(const std::string& text);
 // and search templates; a file that cannot be read throws rivet::Error
 std::map<std::string, std::string> request_hashes(const Request& request);
 
+// a deck's text as its signature reads it: each .include line, and each .lib line that takes a
+// section, names the content hash of the file and of everything it includes in turn in place of its
+// path. A file that cannot be read throws rivet::Error
+std::string signature_text(const std::string& deck);
+
+// the signature of a request's deck: the hash of its whole text in one part, with each search's
+// start, bracket, fallback bracket, lazy ends, moves and transient limit written as names, every
+// aged search started from a fresh value, and every included file replaced by its content hash.
+// Starts change the transients a search takes and never its value, so they leave it as it is;
+// the templates, the waveform and measure code, the grid, the netlist (with its stress fractions)
+// and the models change it
+std::string deck_signature(const Request& request);
+
 // a missing file, a garbled line, an unknown key, a missing hash or a value that is not finite
 // throws rivet::Error naming the file and line
 StartFile read_start_file(const std::string& path);

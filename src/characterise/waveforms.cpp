@@ -239,6 +239,10 @@ void add_search(Context& context, SearchPoint point, SearchSetup setup)
         point.max_transients = limits.max_transients;
         values["tight_may_pass"] = setup.tight_may_pass ? "1" : "0";
         values["retry_step"] = number(setup.step / 2);
+        // a deck's signature names what only decides how many transients a search takes
+        if (request.signature)
+            for (const char* name : {"start_lo", "start_hi", "fall_lo", "fall_hi", "lazy_ends", "widenings", "max_transients"})
+                values[name] = std::string("{") + name + "}";
         context.control += fill(context.search_template, values, "decks/search.ctl") + "\n";
         for (const char* suffix : {"", ".error", ".transients", ".limited", ".reference", ".retries", ".widened"})
             context.plan.expected.push_back(point.name + suffix);

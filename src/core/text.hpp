@@ -10,4 +10,7 @@ std::string lower(std::string text);
 // the parent folder is created
 void write_text_file(const std::string& path, const std::string& text);
 
+// the whole of a file; one that cannot be read throws rivet::Error naming it
+std::string read_text_file(const std::string& path);
+
 }

@@ -1,6 +1,7 @@
 #include "run/run.hpp"
 
 #include <algorithm>
+#include <ctime>
 #include <filesystem>
 #include <iostream>
 #include <vector>
@@ -8,6 +9,7 @@
 #include "core/error.hpp"
 #include "run/crosscheck.hpp"
 #include "run/offgrid.hpp"
+#include "run/release.hpp"
 #include "run/steps.hpp"
 #include "run/validate.hpp"
 #include "run/write.hpp"
@@ -62,8 +64,26 @@ void run_cross_check_step(const Paths& paths, const RunConfig& config, const std
     run_cross_check(paths, config, target);
 }
 
-void run_all(const Paths& paths, const RunConfig& config)
+void run_all(const Paths& paths, const RunConfig& configured, const std::vector<std::string>& cells)
 {
+    char started[64];
+    std::time_t now = std::time(nullptr);
+    std::strftime(started, sizeof started, "%Y-%m-%d, %H:%M UTC", std::gmtime(&now));
+    std::string run_name = "rivet-age run " + fs::path(configured.path).filename().string() + " of " + started;
+
+    // a release of some cells carries the others, once their decks are shown unchanged
+    RunConfig config = configured;
+    std::vector<std::string> carried;
+    if (!cells.empty()) {
+        for (const auto& cell : cells)
+            if (std::find(configured.cells.begin(), configured.cells.end(), cell) == configured.cells.end())
+                fail(configured.path + " does not list " + cell);
+        config.cells.clear();
+        for (const auto& cell : configured.cells)
+            (std::find(cells.begin(), cells.end(), cell) != cells.end() ? config.cells : carried).push_back(cell);
+        check_carried_cells(paths, configured, carried);
+    }
+
     std::vector<std::string> extracted = config.cells;
     for (const auto& target : config.corners)
         for (const auto& name : target.cross_check)
@@ -157,7 +177,8 @@ void run_all(const Paths& paths, const RunConfig& config)
         if (!target.validate.empty() && target.no_library.empty())
             run_validate(paths, config, target.name);
     for (const auto& target : corners)
-        run_write(paths, config, target.name);
+        run_write(paths, config, target.name, configured.cells, carried);
+    write_deck_record(paths, config, run_name, carried);
     for (const auto& target : config.corners)
         if (!target.cross_check.empty())
             run_cross_check(paths, config, target);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "core/config.hpp"
 #include "run/paths.hpp"
@@ -13,7 +14,9 @@ void run_characterise_step(const Paths& paths, const RunConfig& config, const st
 
 void run_cross_check_step(const Paths& paths, const RunConfig& config, const std::string& corner);
 
-// every step for the cells and corners of the configuration
-void run_all(const Paths& paths, const RunConfig& config);
+// every step for the cells and corners of the configuration. Where cells names some of them, only
+// those run, and the others are carried from lib/release when the signatures of their decks match
+// its record (Characterisation method, Deck signatures), or the run stops before it simulates
+void run_all(const Paths& paths, const RunConfig& config, const std::vector<std::string>& cells = {});
 
 }

@@ -256,6 +256,38 @@ void extract(const RunConfig& config, const std::vector<std::string>& cells)
         fail("signoff extract failed (status " + std::to_string(status) + ")");
 }
 
+bool report_start_files(const Paths& paths, const RunConfig& config)
+{
+    extract(config, config.cells);
+    std::vector<std::string> stale;
+    int files = 0;
+    for (const auto& corner : config.library_corners()) {
+        if (corner.age || !corner.base.no_library.empty())
+            continue;
+        for (const auto& cell : config.cells) {
+            prepare_fresh_netlist(paths, corner.name, cell);
+            auto request = fresh_request(paths, config, cell, corner.name);
+            if (characterise::grid_file(request).empty()) {
+                std::cout << "start file of " << cell << " at " << corner.name << ": none, since it runs on the kit's index"
+                          << std::endl;
+                continue;
+            }
+            ++files;
+            auto own = characterise::own_starts(request);
+            std::cout << "start file of " << cell << " at " << corner.name << ": " << own.note << std::endl;
+            if (own.by_key.empty())
+                stale.push_back(cell + " at " + corner.name);
+        }
+    }
+    if (stale.empty())
+        std::cout << "start files: all " << files << " match the tree, so the fresh searches start from their values"
+                  << std::endl;
+    else
+        std::cout << "start files: " << list_text(stale) << " do not match the tree, so their fresh searches run from "
+                  << "the whole range, about four times as many transients (design review row 68)" << std::endl;
+    return stale.empty();
+}
+
 std::vector<CellTables> run_characterise(const Paths& paths, const RunConfig& config, const std::vector<Job>& jobs,
                                          const std::string& report_name,
                                          const std::vector<spice::DeckJob>& others,

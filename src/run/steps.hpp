@@ -55,6 +55,11 @@ void run_age_step(const Paths& paths, const RunConfig& config, const std::string
 
 void extract(const RunConfig& config, const std::vector<std::string>& cells);
 
+// whether each fresh deck of the configuration would take its start file: the cells are extracted
+// and each start file's note printed, then one line that says whether all of them match the tree.
+// It returns that verdict and fails only where a cell cannot be extracted or a file cannot be read
+bool report_start_files(const Paths& paths, const RunConfig& config);
+
 // every deck of the jobs runs on the configuration's workers at once
 std::vector<CellTables> run_characterise(const Paths& paths, const RunConfig& config, const std::vector<Job>& jobs,
                                          const std::string& report_name,

@@ -1,6 +1,7 @@
 #include "run/validate.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <iostream>
@@ -59,7 +60,7 @@ std::vector<std::string> pending_keys(const std::string& path)
 }
 
 std::vector<std::string> left_out_arcs(const Paths& paths, const RunConfig& config, const std::string& corner_name,
-                                       const std::string& cell)
+                                       const std::string& age, const std::string& cell)
 {
     if (!config.corner(corner_name).leave_out_misses)
         return {};
@@ -81,9 +82,10 @@ std::vector<std::string> left_out_arcs(const Paths& paths, const RunConfig& conf
         fail(path + ": the validation of " + corner_name + " failed, so no aged library is written");
     std::vector<std::string> out;
     for (const auto& entry : report["left_out"]) {
-        if (!entry.contains("cell") || !entry.contains("arc") || !entry["cell"].is_string() || !entry["arc"].is_string())
-            fail(path + ": an arc left out lacks its cell or arc");
-        if (entry["cell"] == cell)
+        if (!entry.contains("cell") || !entry.contains("arc") || !entry.contains("age") || !entry["cell"].is_string() ||
+            !entry["arc"].is_string() || !entry["age"].is_string())
+            fail(path + ": an arc left out lacks its cell, arc or age");
+        if (entry["cell"] == cell && entry["age"] == age)
             out.push_back(entry["arc"]);
     }
     return out;
@@ -110,9 +112,13 @@ void run_validate(const Paths& paths, const RunConfig& config, const std::string
     bool passed = true;
     std::vector<std::string> misses;
     report["left_out"] = nlohmann::json::array();
+    report["worst"] = nlohmann::json::array();
     std::vector<std::string> left_out;     // pending keys of the arcs left out
+    std::vector<std::string> worst_by_age; // the worst value and increment of each age, as text
     for (const auto& age_name : corner.validate) {
         LibraryCorner target = config.library_corner(corner_name + "_" + age_name);
+        fit::PointCheck worst_value, worst_increment;
+        double value_share = -1, increment_share = -1;
         for (const auto& cell : config.cells) {
             auto fresh = read_tables(paths.tables(corner_name, 0, cell));
             auto fitted = fit::aged_tables(fresh, fit_cell(paths, config, corner_name, cell), target.shift_mV);
@@ -147,12 +153,23 @@ void run_validate(const Paths& paths, const RunConfig& config, const std::string
                           << "; worst increment " << increment << std::endl;
                 if (summary.failed > 0)
                     misses.push_back(cell + " " + age_name + " " + summary.klass);
+                // the worst of the age is the point that uses the greatest share of its limit
+                if (std::abs(v.value_error_ps) / v.value_limit_ps > value_share) {
+                    value_share = std::abs(v.value_error_ps) / v.value_limit_ps;
+                    worst_value = v;
+                    worst_value.arc = cell + " " + v.arc;
+                }
+                if (std::abs(d.increment_error_ps) / d.increment_limit_ps > increment_share) {
+                    increment_share = std::abs(d.increment_error_ps) / d.increment_limit_ps;
+                    worst_increment = d;
+                    worst_increment.arc = cell + " " + d.arc;
+                }
             }
             report["checks"].push_back(check);
             if (!corner.leave_out_misses)
                 continue;
             for (const auto& miss : fit::missed_arcs(validation)) {
-                std::string key = pending_key(cell, corner_name, miss.arc);
+                std::string key = pending_key(cell, target.name, miss.arc);
                 const auto& w = miss.worst;
                 char line[300];
                 std::snprintf(line, sizeof line,
@@ -160,9 +177,8 @@ void run_validate(const Paths& paths, const RunConfig& config, const std::string
                               "increment %+.3f ps of %.3f ps allowed (direct increment %.3f ps)",
                               key.c_str(), miss.failed, w.table.c_str(), w.i, w.j, w.value_error_ps, w.value_limit_ps,
                               w.increment_error_ps, w.increment_limit_ps, w.direct_ps - w.fresh_ps);
-                std::cout << "left out of the aged libraries of " << corner_name << ": " << line << std::endl;
-                text << "\nLeft out of every aged library and derate file of " << corner_name << ": " << line
-                     << ".\n";
+                std::cout << "left out of the library and derate files of " << target.name << ": " << line << std::endl;
+                text << "\nLeft out of the library and derate files of " << target.name << ": " << line << ".\n";
                 if (std::find(left_out.begin(), left_out.end(), key) == left_out.end()) {
                     left_out.push_back(key);
                     report["left_out"].push_back({{"cell", cell}, {"arc", miss.arc}, {"age", age_name},
@@ -170,7 +186,20 @@ void run_validate(const Paths& paths, const RunConfig& config, const std::string
                 }
             }
         }
+        char line[400];
+        std::snprintf(line, sizeof line, "%s (%.2f mV): worst value %+.3f ps of %.3f ps allowed, %s; worst increment %+.3f ps "
+                      "of %.3f ps allowed, %s", age_name.c_str(), target.shift_mV, worst_value.value_error_ps,
+                      worst_value.value_limit_ps, point_text(worst_value).c_str(), worst_increment.increment_error_ps,
+                      worst_increment.increment_limit_ps, point_text(worst_increment).c_str());
+        worst_by_age.push_back(line);
+        std::cout << "validate " << corner_name << " " << line << std::endl;
+        report["worst"].push_back({{"age", age_name}, {"shift_mV", target.shift_mV}, {"value", check_json(worst_value)},
+                                   {"increment", check_json(worst_increment)}});
     }
+    text << "\nWorst of each age\n-----------------\n\nThe point of every cell and class that uses the greatest share of "
+         << "its limit.\n\n";
+    for (const auto& line : worst_by_age)
+        text << "- " << line << "\n";
     // the pending list must name every arc left out here, and no arc of these cells that passed
     std::vector<std::string> unlisted, stale;
     if (corner.leave_out_misses) {
@@ -180,7 +209,8 @@ void run_validate(const Paths& paths, const RunConfig& config, const std::string
                 unlisted.push_back(key);
         for (const auto& key : keys)
             for (const auto& cell : config.cells)
-                if (key.rfind(pending_key(cell, corner_name, ""), 0) == 0 &&
+                // a row of the corner itself, or of any of its ages, that this validation did not leave out
+                if (key.rfind("plan:validate:" + cell + "/" + corner_name, 0) == 0 &&
                     std::find(left_out.begin(), left_out.end(), key) == left_out.end())
                     stale.push_back(key);
         passed = unlisted.empty() && stale.empty();

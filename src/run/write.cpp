@@ -18,6 +18,7 @@
 #include "fit/fit.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/writer.hpp"
+#include "run/release.hpp"
 #include "run/steps.hpp"
 #include "run/validate.hpp"
 
@@ -40,7 +41,8 @@ void drop_arc(liberty::LibraryCell& entry, const std::string& arc)
 
 }
 
-void run_write(const Paths& paths, const RunConfig& config, const std::string& corner_name)
+void run_write(const Paths& paths, const RunConfig& config, const std::string& corner_name,
+               const std::vector<std::string>& order, const std::vector<std::string>& carried)
 {
     LibraryCorner corner = config.library_corner(corner_name);
     if (!corner.base.no_library.empty())
@@ -55,8 +57,8 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
         entry.area = liberty::read_lef_area(lef, cell);
         entry.tables = read_tables(paths.tables(corner.base.name, 0, cell));
         if (corner.age) {
-            // an arc whose fit missed at a validated age stays out of every aged library and derate file
-            for (const auto& arc : left_out_arcs(paths, config, corner.base.name, cell)) {
+            // an arc whose fit missed at this age stays out of its library and derate file
+            for (const auto& arc : left_out_arcs(paths, config, corner.base.name, corner.age->name, cell)) {
                 drop_arc(entry, arc);
                 std::cout << "left out of " << paths.library(corner.name) << ": " << cell << " " << arc
                           << ", whose fit missed (" << paths.report("validate." + corner.base.name + ".json") << ")"
@@ -110,6 +112,24 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
                 " mV, at " + value + " mV, with every setup below fresh raised to fresh */\n";
     }
     text += liberty::write_library("rivet_age_" + corner.name, kit, cells);
+    if (!carried.empty()) {
+        std::string release = paths.root + "/lib/release/" + corner.name + ".lib";
+        text = splice_cells(text, read_text_file(release), order, carried, release);
+        for (const auto& cell : carried) {
+            std::cout << "carried into " << paths.library(corner.name) << ": " << cell << ", byte for byte from "
+                      << release << std::endl;
+            if (!corner.age)
+                continue;
+            std::string derates = paths.root + "/lib/release/derates/" + corner.base.name + "/" + cell + "." +
+                                  corner.age->name + ".tcl";
+            if (!std::filesystem::exists(derates))
+                continue;
+            std::string target = paths.derates(corner.base.name, cell, corner.age->name);
+            std::filesystem::create_directories(std::filesystem::path(target).parent_path());
+            std::filesystem::copy_file(derates, target, std::filesystem::copy_options::overwrite_existing);
+            std::cout << "carried " << derates << " to " << target << std::endl;
+        }
+    }
     write_text_file(paths.library(corner.name), text);
     if (corner.age)
         write_text_file(paths.report("floor." + corner.name + ".json"), raised_report.dump(2) + "\n");
