@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <exception>
 #include <iostream>
 #include <string>
@@ -8,6 +9,7 @@
 #include "core/config.hpp"
 #include "run/grid.hpp"
 #include "run/offgrid.hpp"
+#include "run/release.hpp"
 #include "run/paths.hpp"
 #include "run/run.hpp"
 #include "run/spot.hpp"
@@ -72,6 +74,8 @@ int main(int argc, char** argv)
     auto* run_command = app.add_subcommand("run", "every step for the cells and corners of a configuration");
     run_command->add_option("config", config_path)->required();
     std::vector<std::string> run_cells;
+    int run_workers = 0;
+    run_command->add_option("--workers", run_workers, "workers in place of the configuration's");
     run_command->add_option("--cells", run_cells,
                             "cells to run; the configuration's others are carried from lib/release where their decks are unchanged");
 
@@ -82,6 +86,15 @@ int main(int argc, char** argv)
     spot_command->add_flag("--record", record, "write the fit's error at each point from the release run in build/");
     bool fresh_only = false;
     spot_command->add_flag("--fresh", fresh_only, "the fresh decks alone, without the stress run and the aged decks");
+
+    auto* record_command = app.add_subcommand(
+        "record", "the deck record of a run again, from build/, after its validation or writing was run again");
+    record_command->add_option("config", config_path)->required();
+    std::string record_run;
+    record_command->add_option("--run", record_run, "the run as the record names it, \"rivet-age run FILE of DATE, TIME UTC\"")
+        ->required();
+    std::vector<std::string> record_carried;
+    record_command->add_option("--carried", record_carried, "the cells that the run carried from lib/release");
 
     auto* starts_command = app.add_subcommand(
         "starts", "whether the fresh decks of a configuration take their start files, before they run");
@@ -118,7 +131,13 @@ int main(int argc, char** argv)
         } else if (*cross_check_command) {
             run::run_cross_check_step(paths, config, corner);
         } else if (*run_command) {
+            if (run_workers > 0)
+                config.workers = run_workers;
             run::run_all(paths, config, run_cells);
+        } else if (*record_command) {
+            for (const auto& cell : record_carried)
+                config.cells.erase(std::remove(config.cells.begin(), config.cells.end(), cell), config.cells.end());
+            run::write_deck_record(paths, config, record_run, record_carried);
         } else if (*starts_command) {
             run::report_start_files(paths, config);
         } else if (*offgrid_command) {
