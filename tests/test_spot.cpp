@@ -215,8 +215,16 @@ TEST_CASE("an off-grid spot point takes the release table and refuses a slew tha
     CHECK_THROWS_WITH(entries("offgrid_one_axis.toml"), ContainsSubstring("not a table of related_pin_transition"));
     CHECK_THROWS_WITH(run::read_spot(case_path("offgrid_bad_table.toml")), ContainsSubstring("offgrid_bad_table.toml:17"));
     CHECK_THROWS_WITH(run::read_spot(case_path("offgrid_garbled.toml")), ContainsSubstring("related_pin_transition"));
-    CHECK_THROWS_WITH(run::read_spot(case_path("offgrid_no_slew.toml")),
-                      ContainsSubstring("constrained_pin_transition must be"));
+    // a two-axis table without the constrained slew, which only a pulse width may leave out
+    CHECK_THROWS_WITH(entries("offgrid_no_slew.toml"), ContainsSubstring("needs constrained_pin_transition"));
+
+    // a pulse width's table has the related pin's slew alone: 1.2 ns lies 0.7 of the way along its last
+    // interval, from 0.4 to 0.5 ns, so by hand 0.4 + 0.7 * 0.1 = 0.47 ns
+    auto pulse = entries("offgrid_pulse.toml");
+    REQUIRE(pulse.size() == 1);
+    CHECK(pulse[0].table.index_2.empty());
+    CHECK(pulse[0].clock_ns == 1.2);
+    CHECK(grid::interpolate(pulse[0].table, pulse[0].clock_ns, 0) == Approx(0.47).margin(1e-12));
     auto spot = run::read_spot(case_path("spot_offgrid.toml"));
     CHECK_THROWS_AS(run::spot_offgrid_entries(root, case_path("missing.lib"), spot.corner, spot.offgrid), Error);
 }

@@ -177,7 +177,9 @@ std::vector<OffgridCheck> search_offgrid(const Paths& paths, const RunConfig& co
         for (const auto& entry : entries)
             if (entry.cell == cell) {
                 slews[entry.arc].first.push_back(entry.clock_ns);
-                slews[entry.arc].second.push_back(entry.data_ns);
+                // a pulse width's table has the related pin's slew alone
+                if (!entry.table.index_2.empty())
+                    slews[entry.arc].second.push_back(entry.data_ns);
             }
         for (const auto& [arc, pair] : slews)
             request.indices[arc] = {unique_sorted(pair.first), unique_sorted(pair.second)};
@@ -189,7 +191,7 @@ std::vector<OffgridCheck> search_offgrid(const Paths& paths, const RunConfig& co
                 continue;
             const auto& index = request.indices.at(entry.arc);
             auto found = names.find({entry.arc, entry.table.name, position(index.index_1, entry.clock_ns),
-                                     position(index.index_2, entry.data_ns)});
+                                     index.index_2.empty() ? 0 : position(index.index_2, entry.data_ns)});
             if (found == names.end())
                 fail(cell + ": no search fills " + entry.arc + " " + entry.table.name);
             request.only.insert(found->second.begin(), found->second.end());
@@ -211,9 +213,12 @@ std::vector<OffgridCheck> search_offgrid(const Paths& paths, const RunConfig& co
         check.table = entry.table.name;
         check.clock_ns = entry.clock_ns;
         check.data_ns = entry.data_ns;
-        check.direct_ps = 1e3 * searched_value(results[k], entry.arc, entry.table.name,
-                                               position(index.index_1, entry.clock_ns),
-                                               position(index.index_2, entry.data_ns));
+        check.direct_ps = index.index_2.empty()
+                              ? 1e3 * searched_value(results[k], entry.arc, entry.table.name, 0,
+                                                     position(index.index_1, entry.clock_ns))
+                              : 1e3 * searched_value(results[k], entry.arc, entry.table.name,
+                                                     position(index.index_1, entry.clock_ns),
+                                                     position(index.index_2, entry.data_ns));
         check.interpolated_ps = 1e3 * grid::interpolate(entry.table, entry.clock_ns, entry.data_ns);
         checks.push_back(check);
         std::printf("off-grid %s %s %s at %.5f / %.5f ns: searched %.2f ps, library %.2f ps, miss %+.2f ps%s\n",

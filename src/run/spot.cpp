@@ -249,6 +249,9 @@ SpotConfig read_spot(const std::string& config_path)
             }
             for (auto [key, value] : {std::pair<const char*, double*>{"related_pin_transition", &out.related_ns},
                                       {"constrained_pin_transition", &out.constrained_ns}}) {
+                // a pulse width's table has the related pin's slew alone
+                if (std::string(key) == "constrained_pin_transition" && !entry->contains(key))
+                    continue;
                 auto number = (*entry)[key].value<double>();
                 if (!number || !std::isfinite(*number) || *number <= 0)
                     fail(out.where + ": " + key + " must be a slew above 0, in ns");
@@ -389,16 +392,23 @@ std::vector<OffgridEntry> spot_offgrid_entries(const std::string& root, const st
         }
         for (const auto& name : point.tables) {
             Table table = library_table(library, point.cell, point.arc, name);
-            if (table.index_2.empty() || table.index_1_variable != "related_pin_transition" ||
-                table.index_2_variable != "constrained_pin_transition")
+            bool one_axis = point.constrained_ns == 0;
+            if (one_axis && (!table.index_2.empty() || table.index_1_variable != "related_pin_transition"))
+                fail(point.where + ": " + library + " " + point.arc + " " + name +
+                     " is not a table of related_pin_transition alone, so the entry needs constrained_pin_transition");
+            if (!one_axis && (table.index_2.empty() || table.index_1_variable != "related_pin_transition" ||
+                              table.index_2_variable != "constrained_pin_transition"))
                 fail(point.where + ": " + library + " " + point.arc + " " + name +
                      " is not a table of related_pin_transition by constrained_pin_transition");
             std::vector<grid::Index> all = indices;
             all.push_back({table.index_1, table.index_2});
             for (const auto& index : all) {
                 char text[120];
-                std::snprintf(text, sizeof text, "%.9g and %.9g ns", point.related_ns, point.constrained_ns);
-                if (!off_grid(index.index_1, point.related_ns) || !off_grid(index.index_2, point.constrained_ns))
+                if (one_axis)
+                    std::snprintf(text, sizeof text, "%.9g ns", point.related_ns);
+                else
+                    std::snprintf(text, sizeof text, "%.9g and %.9g ns", point.related_ns, point.constrained_ns);
+                if (!off_grid(index.index_1, point.related_ns) || (!one_axis && !off_grid(index.index_2, point.constrained_ns)))
                     fail(point.where + ": " + point.cell + " " + point.arc + " at " + text +
                          " is on a grid point or an interval's midpoint, where a grid run simulates");
             }
