@@ -291,7 +291,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
    * - 56
      - The budgets did not hold when recomputed. A later aged search keeps its bracket of at least 4 ps and takes two ends and four halvings to 0.25 ps, the first shift's neighbour start needs the increments of the kit points before any part runs an added point, and over the CI sample's five decks a point would take about 29.4 transients against 44.5, putting .ci/run near 46 minutes on 2 cores.
      - medium
-     - The kit points of the first shift run as an earlier wave, and each added point starts from its fresh value plus the bilinear value of its neighbours' increments. A trial of the CI sample with the starts and shared references but without lazy ends (2026-12-22, from 01:12 UTC, 6 workers and 6 parts, no start file yet) gave 7.15 to 7.50 transients a later aged search and 6.94 at an added point of the first shift, because a quarter of a large predicted increment makes many brackets wider than 4 ps. Predicted and neighbour brackets are therefore halved before their ends are tried (lazy ends), and a miss costs the halvings already run, which are added to the search's count. The bounds of 40 minutes and 6 CPU-hours stay, and plan:budget:ci and plan:run:release carry the measured figures while they miss.
+     - The kit points of the first shift run as an earlier wave, and each added point starts from its fresh value plus the bilinear value of its neighbours' increments. A trial of the CI sample with the starts and shared references but without lazy ends (2026-12-22, from 01:12 UTC, 6 workers and 6 parts, no start file yet) gave 7.15 to 7.50 transients a later aged search and 6.94 at an added point of the first shift, because a quarter of a large predicted increment makes many brackets wider than 4 ps. Predicted and neighbour brackets are therefore halved before their ends are tried (lazy ends), and a miss costs the halvings already run, which are added to the search's count. The bounds of 40 minutes and 6 CPU-hours stay, and plan:budget:ci and plan:run:release carry the measured figures while they miss. The CI bound was met by a clean-clone CI of commit 91c8c51 (19 min 40 s on 2 cores, 2026-12-22 from 21:18 UTC), so plan:budget:ci is gone.
      - the run reports' transients per search by start (build/reports/characterise.*.json); the CI sample figures in the README; .ci/run's timing line on 2 cores; a trial of dlxtp_1 alone with the release configuration (2026-12-22, from 02:11 UTC, 6 min 48 s on 6 workers), whose later aged searches moved their brackets 25, 29 and 21 times with lazy ends and took at most 21 transients, 5.59 to 6.38 a search on average; the release report's figures by phase come with the release of the grid issue
    * - 57
      - A resumed grid would differ from a run from the kit's index, because tables that stopped at 8 points with misses over the refining threshold would grow in a run from scratch and not in a resume.

@@ -136,7 +136,7 @@ The steps of the sample can also be run one at a time:
 
 `.ci/run` installs the Debian packages it needs, runs the unit tests (`make test`), the CI sample with its model-set cross-check and its off-grid check (`make sample`), the spot check (`make spot`) and `signoff run signoff/ci.toml` whole, and then prints signoff/pending and its own elapsed time. It fails when a test, the sample, the cross-check, the off-grid check or the spot check fails, when the verdict is neither SIGNOFF PASS nor SIGNOFF OPEN, or when an accuracy gate (reference, goals, arcs) stands on the pending list.
 
-A clean clone of commit b172959, with the dfxtp_1 pulse width in the sample, took 38 min 53 s on 2026-12-22 (from 06:47 UTC, empty HOME, pinned to cores 0 and 1 while grid runs used the other six) and failed at the sign-off faults, because the new spot test of a clean tree looked for the source tree in its scratch folder when run by hand from the project root, as the fault spot_axes_swapped runs it. In that run the unit tests took 150 s, the sample 19 min 49 s between its extracted netlist and its off-grid report, and the spot check passed at 11 values and 7 off-grid points. The test was fixed in a later commit. An earlier run that passed, on a clean clone of commit 7be168a with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 41 min 2 s on 2026-12-22 (from 02:08 UTC, while a trial run of dlxtp_1 and builds used the other six cores) and ended in SIGNOFF OPEN, with the unit tests in 148 s, the sample in 20 min 34 s between its extracted netlist and its off-grid report (fresh decks with the cross-check 4.2 min, first shift 4.7 min, the later shifts and the 47.81 mV deck 11.3 min), the spot check at 11 values and 7 off-grid points, and the ten faults in 337 s. That is still past the bound of 40 minutes (plan:budget:ci). Before the starts, a clean clone of commit cd1c660 took 58 min 18 s in the same way on 2026-12-21 (from 22:04 UTC, while another clean-clone CI ran on two other cores until 22:43 UTC) and ended in SIGNOFF OPEN, with the unit tests in 144 s, the spot check at 11 values and 7 off-grid points, and the nine faults in 379 s. Before dlxtp_1 joined the spot check and the faults, a clean clone of commit 9f8215b took 58 min 56 s in the same way on 2026-12-21 (from 04:35 UTC) and ended in SIGNOFF OPEN. The build took about 3 min, the unit tests 132 s, the sample 39 min 25 s on the refined grid of dfxtp_1 (fresh decks 11.5 min, first shift 9 min, the three later shifts and the 47.81 mV deck 18.5 min), the spot check 4 min, the build that fills the compiler cache 3 min, and the sign-off 11 min, of which the seven faults took 402 s against 1,159 s for six faults without the cache (commit 7ed8f63, 43 min 24 s in all, the sample then about 14 min on the kit's grid). That is past the bound of 40 minutes and past the 50 minutes that leave room for a slower machine under the hard limit of 60 (plan:budget:ci). The sample on the refined grid is the largest part: its five decks run 256 constraint searches each where the kit's grid had 36. On the CI of the issue tracker, commit 63dd3c3 took 31 min 11 s where the same measurement here gave 43 min 51 s. The goal is 20 minutes.
+A clean clone of commit 91c8c51, with the CLK to Q transients timed from the rail, took 19 min 40 s on 2026-12-22 (from 21:18 UTC, empty HOME, pinned to cores 0 and 1 while other work used the other six) and ended in SIGNOFF OPEN, with the unit tests in 68 s, the spot check at 11 values and 7 off-grid points and the ten faults in 176 s, within the bound of 40 minutes and near the goal of 20. A clean clone of commit 4461a63, with the deck signatures, took 25 min 25 s in the same way (from 21:38 UTC, while the release run used the other six cores) and ended in SIGNOFF OPEN, with the ten faults in 258 s. A clean clone of commit b172959, with the dfxtp_1 pulse width in the sample, took 38 min 53 s on 2026-12-22 (from 06:47 UTC, empty HOME, pinned to cores 0 and 1 while grid runs used the other six) and failed at the sign-off faults, because the new spot test of a clean tree looked for the source tree in its scratch folder when run by hand from the project root, as the fault spot_axes_swapped runs it. In that run the unit tests took 150 s, the sample 19 min 49 s between its extracted netlist and its off-grid report, and the spot check passed at 11 values and 7 off-grid points. The test was fixed in a later commit. An earlier run that passed, on a clean clone of commit 7be168a with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), `.ci/run` took 41 min 2 s on 2026-12-22 (from 02:08 UTC, while a trial run of dlxtp_1 and builds used the other six cores) and ended in SIGNOFF OPEN, with the unit tests in 148 s, the sample in 20 min 34 s between its extracted netlist and its off-grid report (fresh decks with the cross-check 4.2 min, first shift 4.7 min, the later shifts and the 47.81 mV deck 11.3 min), the spot check at 11 values and 7 off-grid points, and the ten faults in 337 s. That was still past the bound of 40 minutes. Before the starts, a clean clone of commit cd1c660 took 58 min 18 s in the same way on 2026-12-21 (from 22:04 UTC, while another clean-clone CI ran on two other cores until 22:43 UTC) and ended in SIGNOFF OPEN, with the unit tests in 144 s, the spot check at 11 values and 7 off-grid points, and the nine faults in 379 s. Before dlxtp_1 joined the spot check and the faults, a clean clone of commit 9f8215b took 58 min 56 s in the same way on 2026-12-21 (from 04:35 UTC) and ended in SIGNOFF OPEN. The build took about 3 min, the unit tests 132 s, the sample 39 min 25 s on the refined grid of dfxtp_1 (fresh decks 11.5 min, first shift 9 min, the three later shifts and the 47.81 mV deck 18.5 min), the spot check 4 min, the build that fills the compiler cache 3 min, and the sign-off 11 min, of which the seven faults took 402 s against 1,159 s for six faults without the cache (commit 7ed8f63, 43 min 24 s in all, the sample then about 14 min on the kit's grid). That was past the bound of 40 minutes and past the 50 minutes that leave room for a slower machine under the hard limit of 60. The sample on the refined grid is the largest part: its five decks run 256 constraint searches each where the kit's grid had 36. On the CI of the issue tracker, commit 63dd3c3 took 31 min 11 s where the same measurement here gave 43 min 51 s. The goal is 20 minutes.
 
 The sample's fresh searches start from the committed start file of dfxtp_1, its reference delays are shared (Characterisation method, Starts and shared references), the kit points of its first shift run before the added points, which start from their neighbours' increments, and its predicted and neighbour brackets are halved before their ends are tried. The table gives the mean transients per constraint search of its five decks, before these changes in a clean-clone CI of commit b2cb13b (2026-12-21, from 21:43 UTC, 2 cores) and after them in a copy of this change's tree running `rivet-age run config/ci.toml` pinned to 2 cores (2026-12-22, from 01:36 UTC, 23 min 52 s for the sample against 39 min 25 s).
 
