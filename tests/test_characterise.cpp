@@ -15,6 +15,7 @@
 #include "spice/measures.hpp"
 #include "spice/runner.hpp"
 #include "stress/stress.hpp"
+#include "fixture_request.hpp"
 #include "scratch.hpp"
 #include "source_dir.hpp"
 
@@ -48,16 +49,7 @@ TEST_CASE("a delay transient must start each timed edge within 1% of its rail", 
 TEST_CASE("a delay point that starts off its rail fails its deck with the arc, slew and load named", "[characterise]")
 {
     const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
-    characterise::Request request;
-    request.root = source_dir();
-    request.kit = "sky130_fd_sc_hd";
-    request.cell = cell;
-    request.corner.name = "tt_025C_1v80";
-    request.corner.process = "tt";
-    request.netlist = source_dir() + "/tests/fixtures/netlist/" + cell + ".spice";
-    request.runs_folder = "unused";
-    request.kit_index = true;
-    request.start_file = false;
+    auto request = rivet::test::fixture_request(cell);
     request.delays_only = true;
     request.only = {"delay_0_6"};
 

@@ -6,6 +6,7 @@
 
 #include "characterise/characterise.hpp"
 #include "characterise/deck.hpp"
+#include "fixture_request.hpp"
 #include "scratch.hpp"
 #include "source_dir.hpp"
 #include "sweep.hpp"
@@ -24,15 +25,7 @@ TEST_CASE("the CLK to Q fall of dfxtp_1 at 0.01 ns and the largest load agrees w
 {
     const std::string cell = "sky130_fd_sc_hd__dfxtp_1";
     constexpr double vdd = 1.8;
-    characterise::Request request;
-    request.root = source_dir();
-    request.kit = "sky130_fd_sc_hd";
-    request.cell = cell;
-    request.corner.name = "tt_025C_1v80";
-    request.corner.process = "tt";
-    request.netlist = source_dir() + "/tests/fixtures/netlist/" + cell + ".spice";
-    request.kit_index = true;
-    request.start_file = false;
+    auto request = rivet::test::fixture_request(cell);
     request.delays_only = true;
     request.only = {"delay_0_6"};
 

@@ -10,6 +10,7 @@
 #include "characterise/starts.hpp"
 #include "core/error.hpp"
 #include "run/release.hpp"
+#include "fixture_request.hpp"
 #include "scratch.hpp"
 #include "source_dir.hpp"
 
@@ -25,15 +26,7 @@ const std::string dfxtp = "sky130_fd_sc_hd__dfxtp_1";
 
 characterise::Request deck_request(double shift_mV)
 {
-    characterise::Request request;
-    request.root = source_dir();
-    request.kit = "sky130_fd_sc_hd";
-    request.cell = dfxtp;
-    request.corner.name = "tt_025C_1v80";
-    request.corner.process = "tt";
-    request.netlist = source_dir() + "/tests/fixtures/netlist/" + dfxtp + ".spice";
-    request.runs_folder = "unused";
-    request.kit_index = true;
+    auto request = rivet::test::fixture_request(dfxtp);
     request.shift_mV = shift_mV;
     return request;
 }

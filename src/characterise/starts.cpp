@@ -66,27 +66,15 @@ void follow_includes(const std::string& text, const fs::path& folder, std::set<s
     }
 }
 
-// the content hash of a file and, in order, of every file that it includes in turn; a file that
-// includes itself, directly or through others, throws rivet::Error
-std::string tree_hash(const fs::path& file, std::vector<std::string>& open)
+// the content hash of a file and of every file that it includes in turn, each once
+std::string tree_hash(const std::string& path)
 {
-    std::string name = file.lexically_normal().string();
-    if (std::find(open.begin(), open.end(), name) != open.end())
-        fail(name + " includes itself");
-    open.push_back(name);
-    std::string text = file_text(name);
-    std::string combined = text;
-    std::istringstream lines(text);
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::string path = included_path(line);
-        if (path.empty())
-            continue;
-        fs::path nested = fs::path(path).is_absolute() ? fs::path(path) : file.parent_path() / path;
-        combined += "\n" + tree_hash(nested, open);
-    }
-    open.pop_back();
-    return content_hash(combined);
+    std::string text = file_text(path);
+    std::set<std::string> nested;
+    follow_includes(text, fs::path(path).parent_path(), nested);
+    for (const auto& name : nested)
+        text += "\n" + file_text(name);
+    return content_hash(text);
 }
 
 std::string where(const std::string& path, const toml::node& node)
@@ -141,8 +129,8 @@ std::string signature_text(const std::string& deck)
         std::istringstream words(line);
         std::string keyword, quoted, section;
         words >> keyword >> quoted >> section;
-        std::vector<std::string> open;
-        out += lower(keyword) + " content:" + tree_hash(fs::absolute(path), open) + (section.empty() ? "" : " " + section) + "\n";
+        out += lower(keyword) + " content:" + tree_hash(fs::absolute(path).lexically_normal().string()) +
+               (section.empty() ? "" : " " + section) + "\n";
     }
     return out;
 }
