@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, rows 61 to 63 while the grid limits past 8 points were built, rows 64 to 68 follow the architecture's review of lazy ends, the release estimate and releases of some cells, and row 69 was found while the flip-flops' CLK to Q transients were fixed. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, rows 61 to 63 while the grid limits past 8 points were built, rows 64 to 68 follow the architecture's review of lazy ends, the release estimate and releases of some cells, row 69 was found while the flip-flops' CLK to Q transients were fixed, and row 70 by the release run that followed. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -359,5 +359,10 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - high
      - Every delay transient holds the data for three settling allowances and a nanosecond before each timed edge, as the latch's D to Q does, and a transient whose Q starts a timed edge more than 1% of VDD off its rail stops the run, naming the arc, its slew and load. With the change every delay point of the five cells on their grid files starts within 0.005% of VDD of its rail (probe run of 2026-12-22, 20:42 UTC), and the cell_fall of dfxtp_1 at 0.01 ns and 0.162 pF is 820.84 ps in lib/ of the CI sample (sample run of 2026-12-22 from 20:49 UTC), 31.88 ps more than before, while no constraint of lib/ moved. lib/release keeps the old tables until its next release run (signoff/pending, plan:check:delay-start-level).
      - tests/test_characterise.cpp (start levels just inside and just past 1% of VDD in both senses, a missing or garbled level, and the failure naming the arc, slew and load); tests/test_delay_rail.cpp (the product's cell_fall of dfxtp_1 at 0.01 ns and 0.162 pF against a deck written apart in which Q has stood high for 18 ns, within 0.5 ps, and that deck's fall 3.6 ns after Q rose, more than 0.5 ps off); the CI sample
+   * - 70
+     - Found by the release run of 2026-12-22 (21:39 UTC), the first to validate the 1- and 3-year libraries at their own shifts (row 65): besides the hold_falling of dlxtp_1 (row 59), the fits of the recovery of dfrtp_4 and the setup_falling of dlxtp_1, which came back with the grids past 8 points, miss their direct runs at all three ages (recovery by up to +3.07 ps against its 1 ps increment limit at a 0.01 ns clock, where the direct recovery falls by 2.31 to 3.61 ps while the fit rises; setup_falling by up to +2.44 ps), and the SCD hold of sdfxtp_2 misses at 3 years alone, at one point by 0.001 ps past 1 ps. A 10-year validation alone would have written the 1- and 3-year recovery, setup_falling and hold_falling without a check.
+     - medium
+     - None in the fit: each arc is left out of the library and derate file of the age at which it missed, kept in the fresh library, and stands on signoff/pending by age with its miss, and their spot points are checked fresh only. A fit that follows a boundary that falls and then rises with the shift (rows 51 and 59) would bring them back.
+     - the release run of 2026-12-22 from 21:39 UTC and its validation report (Validation at the unseen shift of report "Release at tt_025C_1v80"); tests/test_leave_out.cpp
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

@@ -433,7 +433,7 @@ The increment bound is the one that a table without ageing fails, since CLK to Q
 Spot check
 ----------
 
-The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1, dfrtp_4, sdfxtp_2, edfxtp_1 and dlxtp_1 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks and compares it with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points. A point is named by the values of its table's index variables, in Liberty's names (input_net_transition and total_output_net_capacitance for a delay, related_pin_transition and constrained_pin_transition for a constraint), not by positions, because a grid run renumbers the index. The check finds each value on the index the spot deck plans and on the index of the library, and fails with the file and line of the point when a value is on neither, when the point names a variable its table lacks or leaves one out, or when a value is not a number from 0. Every point below lies on the kit's index, which a refined grid keeps.
+The cells outside the CI sample are characterised only in the release run, whose configuration is config/release.toml (dfxtp_1, dfrtp_4, sdfxtp_2, edfxtp_1 and dlxtp_1 at tt_025C_1v80, with ss_100C_1v60 without a library), and its libraries are committed under lib/release/. So that a change to one of their criteria cannot pass CI unseen, ``rivet-age spot config/ci.toml`` simulates one grid point of every timing_type and criterion that the sample lacks, and one CLK to Q delay of every cell, and compares each with lib/release. It reads ``[spot]`` of the configuration, which names the corner (tt_025C_1v80), the age (10y), the library folder (lib/release), the file of fit errors (lib/release/spot_errors.tt_025C_1v80.toml), and one ``[[spot.point]]`` per table entry. config/ci.toml holds these points. A point is named by the values of its table's index variables, in Liberty's names (input_net_transition and total_output_net_capacitance for a delay, related_pin_transition and constrained_pin_transition for a constraint), not by positions, because a grid run renumbers the index. The check finds each value on the index the spot deck plans and on the index of the library, and fails with the file and line of the point when a value is on neither, when the point names a variable its table lacks or leaves one out, or when a value is not a number from 0. Every point below lies on the kit's index, which a refined grid keeps.
 
 .. list-table::
    :header-rows: 1
@@ -466,10 +466,86 @@ The cells outside the CI sample are characterised only in the release run, whose
      - D/GATE/hold_falling
      - rise_constraint
      - 1.5 and 1.5, fresh only
+   * - dfxtp_1
+     - Q/CLK/rising_edge
+     - cell_fall
+     - input_net_transition 0.01, total_output_net_capacitance 0.162058
+   * - dfrtp_4
+     - Q/CLK/rising_edge
+     - cell_fall
+     - input_net_transition 0.01, total_output_net_capacitance 0.551157
+   * - sdfxtp_2
+     - Q/CLK/rising_edge
+     - cell_fall
+     - input_net_transition 0.01, total_output_net_capacitance 0.308543
+   * - edfxtp_1
+     - Q/CLK/rising_edge
+     - cell_fall
+     - input_net_transition 0.01, total_output_net_capacitance 0.171214
+   * - dlxtp_1
+     - Q/GATE/rising_edge
+     - cell_fall
+     - input_net_transition 0.01, total_output_net_capacitance 0.160227
+   * - dfrtp_4
+     - RESET_B/CLK/recovery_rising
+     - rise_constraint
+     - 0.5 and 0.5, fresh only
+   * - dfrtp_4
+     - CLK/CLK/min_pulse_width
+     - rise_constraint
+     - related_pin_transition 0.01
+   * - dfrtp_4
+     - RESET_B/RESET_B/min_pulse_width
+     - fall_constraint
+     - related_pin_transition 0.01
+   * - sdfxtp_2
+     - D/CLK/hold_rising
+     - fall_constraint
+     - 0.5 and 0.5
+   * - sdfxtp_2
+     - SCE/CLK/setup_rising
+     - rise_constraint
+     - 0.5 and 0.5
+   * - sdfxtp_2
+     - SCE/CLK/hold_rising
+     - fall_constraint
+     - 0.5 and 0.5
+   * - sdfxtp_2
+     - CLK/CLK/min_pulse_width
+     - rise_constraint
+     - related_pin_transition 0.01
+   * - edfxtp_1
+     - D/CLK/setup_rising
+     - rise_constraint
+     - 0.5 and 0.5
+   * - edfxtp_1
+     - D/CLK/hold_rising
+     - fall_constraint
+     - 0.5 and 0.5
+   * - edfxtp_1
+     - DE/CLK/setup_rising
+     - fall_constraint
+     - 0.5 and 0.5
+   * - edfxtp_1
+     - DE/CLK/hold_rising
+     - rise_constraint
+     - 0.5 and 0.5
+   * - edfxtp_1
+     - CLK/CLK/min_pulse_width
+     - rise_constraint
+     - related_pin_transition 0.01
+   * - dlxtp_1
+     - D/GATE/setup_falling
+     - rise_constraint
+     - 0.5 and 0.5, fresh only
+   * - dlxtp_1
+     - GATE/GATE/min_pulse_width
+     - rise_constraint
+     - related_pin_transition 0.01
 
 The constraint slews are related_pin_transition, then constrained_pin_transition. A point may be checked fresh only, with its reason given as ``fresh_only``: the hold of dlxtp_1, whose arc the aged libraries leave out because its fit missed (Validation). The check then fails when the 10-year library holds that point after all, so that the reason cannot outlive its cause, and such a point needs no fit error. The hold of dlxtp_1 stands at the slowest slews, where Q leaves its held rail and comes back before the read, so that a hold judged by the level at the read alone lies 3.57 ps lower (-32.59 against -29.02 ps, the planted fault's command run on a patched copy, 2026-12-21, 21:16 UTC); the planted fault latch_hold_level does that, and its command runs ``rivet-age spot tests/cases/spot/latch_hold_fault.toml --fresh``, a spot configuration of that point alone.
 
-The recovery point of dfrtp_4, the two SCE points of sdfxtp_2 and the four DE points of edfxtp_1 (each at 0.5 and 0.5 ns, SCE and DE in both side states) were dropped when the grid runs of those cells left recovery_rising and the SCE and DE setup and hold out at tt_025C_1v80 (Grid points), because no deck plans a left-out arc. The planted fault recovery_level is caught instead by the unit test of the rules that the dfrtp_4 plan gives its recovery and removal searches.
+The CLK to Q points (GATE to Q for dlxtp_1) stand at the fastest slew and the largest load of each cell, where a fall timed from a level short of the rail was most in error (design review row 69). The recovery of dfrtp_4 and the SCE, DE, pulse-width and other points below the first six came back with the release run of 2026-12-22 (21:39 UTC), which wrote the groups that the grid runs past 8 points had brought within their bound; each two-axis point lies at 0.5 and 0.5 ns and each pulse width at 0.01 ns, below its knee. The recovery of dfrtp_4 and the setup_falling of dlxtp_1 are checked fresh only, because their fits missed at every age. The planted fault recovery_level, which judges recovery by the level of Q alone, is caught on the recovery point: its command runs ``rivet-age spot tests/cases/spot/recovery_fault.toml --fresh``, and the patched copy searched -466.93 ps against the -204.81 ps of lib/release (2026-12-22, 23:21 UTC). Off-grid entries of every returned check lie a third into the first interval of each refined axis; a pulse width's entry gives related_pin_transition alone, since its table has one axis.
 
 The check extracts, stresses and ages each cell as a run does. It then runs one deck per cell and shift that holds only the transients of these points, first fresh and then at the shift of the age (47.81 mV), where each search starts from its fresh value as a first aged search. The fresh values are compared with the fresh library of the corner and the aged values with its 10-year library.
 

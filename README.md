@@ -9,51 +9,51 @@ On a fresh machine of this kind, from the project's root:
 
 ## What lib/release holds
 
-lib/release holds the fresh and aged libraries at tt_025C_1v80 and the 10-year derate files of five cells, the flip-flops dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 and the latch dlxtp_1, named here without the prefix sky130_fd_sc_hd__. They were written by the release run (config/release.toml) of 2026-12-21, 20:03 UTC, on the grid files of 2026-12-21 (grids/CELL.tt_025C_1v80.toml, report "Release at tt_025C_1v80"), and the table gives that release. Each library also holds the input capacitances of the cells' pins.
+lib/release holds the fresh and aged libraries at tt_025C_1v80 and the 10-year derate files of five cells, the flip-flops dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 and the latch dlxtp_1, named here without the prefix sky130_fd_sc_hd__. They were written by the release run (config/release.toml) of 2026-12-22, 21:39 UTC, on the grid files resumed on 2026-12-22 (grids/CELL.tt_025C_1v80.toml, report "Release at tt_025C_1v80"), with the CLK to Q transients timed from the rail (design review row 69) and each age validated at its own shift, and the table gives that release. Each library also holds the input capacitances of the cells' pins.
 
-A miss is the simulated value less the bilinear value of the table at a midpoint of the written index. For each group the table gives the worst miss of its tables by size, from the column "Worst miss, written" of the cell's grid report. The bound is 4 ps for a constraint and the larger of 2 ps and 5% of the simulated value for a delay or slew (Characterisation method, Grid points). A constraint group that still misses it when an axis has reached the limit of 8 points is left out of every deck and library at tt_025C_1v80, and stands on signoff/pending with the sign and place of its miss. "Yes" means that the fresh library and the three aged ones hold the group.
+A miss is the simulated value less the bilinear value of the table at a midpoint of the written index. For each group the table gives the worst miss of its tables by size, from the column "Worst miss, written" of the cell's grid report. The bound is 4 ps for a constraint and the larger of 2 ps and 5% of the simulated value for a delay or slew (Characterisation method, Grid points). Past 8 points an axis gains a point only where a midpoint misses the whole bound, up to 12 points on each axis of a two-axis table and 16 on a pulse width; a constraint group that still misses at those limits is left out of every deck and library at tt_025C_1v80 and stands on signoff/pending, and none does. "Yes" means that the fresh library and the three aged ones hold the group; a group whose fit misses the direct run at an age is left out of that age's library and derate file and stands on signoff/pending with its miss (Characterisation method, Validation).
 
 | Cell | Check | In lib/release | Worst miss between points, ps | Report |
 | --- | --- | --- | --- | --- |
 | dfxtp_1 | CLK to Q delay and slew | yes | 8.08 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC |
 | dfxtp_1 | setup_rising of D | yes | 3.06 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC |
 | dfxtp_1 | hold_rising of D | yes | 2.77 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC |
-| dfxtp_1 | min_pulse_width of CLK | no, left out by its grid at the limit | 6.34 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", run of 2026-12-21, 03:00 UTC |
+| dfxtp_1 | min_pulse_width of CLK | yes | 3.90 | "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
 | dfrtp_4 | CLK to Q delay and slew | yes | 13.15 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
 | dfrtp_4 | RESET_B to Q delay and slew (clear) | yes | 7.57 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
 | dfrtp_4 | setup_rising of D | yes | 2.98 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
 | dfrtp_4 | hold_rising of D | yes | 3.09 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
-| dfrtp_4 | recovery_rising of RESET_B | no, left out by its grid at the limit | 4.96 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | recovery_rising of RESET_B | fresh library only, left out of the 1-, 3- and 10-year libraries by validation | 3.56 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
 | dfrtp_4 | removal_rising of RESET_B | yes | 3.95 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
-| dfrtp_4 | min_pulse_width of CLK | no, left out by its grid at the limit | 8.78 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
-| dfrtp_4 | min_pulse_width of RESET_B (low pulse) | no, left out by its grid at the limit | 4.88 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | min_pulse_width of CLK | yes | 3.66 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
+| dfrtp_4 | min_pulse_width of RESET_B (low pulse) | yes | 1.95 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
 | sdfxtp_2 | CLK to Q delay and slew | yes | 8.66 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
 | sdfxtp_2 | setup_rising of D | yes | 3.72 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
-| sdfxtp_2 | hold_rising of D | no, left out by its grid at the limit | 4.13 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | hold_rising of D | yes | 3.45 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:35 UTC |
 | sdfxtp_2 | setup_rising of SCD | yes | 2.96 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
-| sdfxtp_2 | hold_rising of SCD | yes | 1.85 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
-| sdfxtp_2 | setup_rising of SCE | no, left out by its grid at the limit | 7.12 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
-| sdfxtp_2 | hold_rising of SCE | no, left out by its grid at the limit | 5.63 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
-| sdfxtp_2 | min_pulse_width of CLK | no, left out by its grid at the limit | 4.15 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | hold_rising of SCD | fresh, 1- and 10-year libraries; left out of the 3-year library by validation | 1.85 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| sdfxtp_2 | setup_rising of SCE | yes | 3.91 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", resumed grid run of 2026-12-22, 06:13 UTC |
+| sdfxtp_2 | hold_rising of SCE | yes | 3.43 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", resumed grid run of 2026-12-22, 06:13 UTC |
+| sdfxtp_2 | min_pulse_width of CLK | yes | 1.71 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:35 UTC |
 | edfxtp_1 | CLK to Q delay and slew | yes | 12.95 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
-| edfxtp_1 | setup_rising of D | no, left out by its grid at the limit | 4.66 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
-| edfxtp_1 | hold_rising of D | no, left out by its grid at the limit | 4.94 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
-| edfxtp_1 | setup_rising of DE | no, left out by its grid at the limit | 9.36 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
-| edfxtp_1 | hold_rising of DE | no, left out by its grid at the limit | 6.01 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
-| edfxtp_1 | min_pulse_width of CLK | no, left out by its grid at the limit | 7.32 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", run of 2026-12-21, 08:20 UTC |
+| edfxtp_1 | setup_rising of D | yes | 3.25 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:53 UTC |
+| edfxtp_1 | hold_rising of D | yes | 2.91 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", resumed grid run of 2026-12-22, 06:13 UTC |
+| edfxtp_1 | setup_rising of DE | yes | 3.93 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", resumed grid run of 2026-12-22, 06:33 UTC |
+| edfxtp_1 | hold_rising of DE | yes | 3.88 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", resumed grid run of 2026-12-22, 06:33 UTC |
+| edfxtp_1 | min_pulse_width of CLK | yes | 1.71 | "Grid of sky130_fd_sc_hd__edfxtp_1 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:53 UTC |
 | dlxtp_1 | D to Q delay and slew (open latch) | yes | 9.92 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
 | dlxtp_1 | GATE to Q delay and slew | yes | 8.09 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
-| dlxtp_1 | setup_falling of D | no, left out by its grid at the limit | 4.04 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
-| dlxtp_1 | hold_falling of D | fresh library only, left out of the aged libraries by validation | 3.77 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
-| dlxtp_1 | min_pulse_width of GATE | no, left out by its grid at the limit | 4.63 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
+| dlxtp_1 | setup_falling of D | fresh library only, left out of the 1-, 3- and 10-year libraries by validation | 3.96 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
+| dlxtp_1 | hold_falling of D | fresh library only, left out of the 1-, 3- and 10-year libraries by validation | 3.77 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", run of 2026-12-21, 14:28 UTC |
+| dlxtp_1 | min_pulse_width of GATE | yes | 1.22 | "Grid of sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
 
-The grid runs resumed on 2026-12-22 past 8 points brought every group that the first grid runs had left out within the bound on its grid, at 8 to 12 points an axis: the pulse widths of all five cells, the recovery of dfrtp_4, the D hold and SCE setup and hold of sdfxtp_2, the D and DE setup and hold of edfxtp_1 and the setup_falling of dlxtp_1 (Characterisation method, Grid points). lib/ of the CI sample holds the dfxtp_1 pulse width. The others wait for the next release run, and each stands on signoff/pending as plan:release:CELL/CORNER/ARC until lib/release holds it.
+The grid runs resumed on 2026-12-22 past 8 points brought every group that the first grid runs had left out within the bound on its grid, at 8 to 12 points an axis: the pulse widths of all five cells, the recovery of dfrtp_4, the D hold and SCE setup and hold of sdfxtp_2, the D and DE setup and hold of edfxtp_1 and the setup_falling of dlxtp_1 (Characterisation method, Grid points), and the release run of 2026-12-22 wrote each of them into lib/release. Validated at 32.57, 39.12 and 47.81 mV, the recovery of dfrtp_4 and the setup_falling and hold_falling of dlxtp_1 missed at every age and the SCD hold of sdfxtp_2 at 3 years alone, by one point 0.001 ps past its increment limit, so those aged libraries leave them out.
 
-Setup and hold of dfxtp_1 have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss on the kit's index was 25.18 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80"). edfxtp_1 keeps no constraint arc at tt_025C_1v80, only CLK to Q (design review row 49). The D to Q miss of dlxtp_1 was measured in its grid run, before its D to Q transient was fixed, and lib/release holds the D to Q tables of the rerun with that fix (design review row 60, and Commands below). dfxtp_1 is the CI sample, and CI checks one point of each criterion of dfrtp_4, sdfxtp_2 and dlxtp_1 that the grid runs kept against lib/release (the spot check below).
+Setup and hold of dfxtp_1 have 8 by 8 points where the kit has 3 by 3, and their worst midpoint miss on the kit's index was 25.18 ps (report "Grid of sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80"). The delay misses were measured in the grid runs, before the CLK to Q and D to Q transients were timed from the rail (design review rows 60 and 69). dfxtp_1 is the CI sample, and CI checks one point of every criterion of the other cells and one CLK to Q delay of every cell against lib/release (the spot check below).
 
 Where a cell has several data pins, its description names the side states of each arc (Characterisation method, Data pins and side states), and each table holds the worst of them. Where DE low keeps Q, the DE tables judge Q by whether it stays at its rail (Characterisation method, State and data enable).
 
-An aged netlist carries at the gate of each PMOS a source of that device's stress fraction times the shift. An aged library is the fresh one plus the fitted increment at its age's shift of 32.57, 39.12 or 47.81 mV (Ageing, Ageing law), and a direct run at the 10-year shift judges the fit. The hold_falling of dlxtp_1 is judged by whether Q leaves its held rail after GATE falls. Its fit misses the direct 10-year run at 7 of 128 points, by up to -2.07 ps against 1 ps, because that boundary first falls and then rises with the shift (report "Release at tt_025C_1v80", Validation at the unseen shift, and design review rows 51 and 59). The aged libraries and derate files therefore leave it out, and it stands on signoff/pending.
+An aged netlist carries at the gate of each PMOS a source of that device's stress fraction times the shift. An aged library is the fresh one plus the fitted increment at its age's shift of 32.57, 39.12 or 47.81 mV (Ageing, Ageing law), and in the release a direct run at each of those shifts judges the fit. The hold_falling of dlxtp_1 is judged by whether Q leaves its held rail after GATE falls. Its fit misses the direct runs at 7 to 10 points an age, by up to -2.21 ps against 1 ps, because that boundary first falls and then rises with the shift (report "Release at tt_025C_1v80", Validation at the unseen shift, and design review rows 51 and 59). The recovery of dfrtp_4 misses by up to +3.07 ps at a 0.01 ns clock, where it falls with the shift while the fit rises. The aged libraries and derate files leave each such arc out at the age where it missed, and each stands on signoff/pending by age.
 
 No library is written at ss_100C_1v60. The sign-off command simulates with the kit's libs.tech/combined models, whose ss devices are faster than those behind the kit's ss tables, so that the fresh ss tables of dfxtp_1 lie 11.99% from the kit's at the median against a bound of 10% (report "CI sample, 2026-12-19"). A model-set cross-check stands in. It simulates the fresh CLK to Q tables of dfxtp_1 at ss_100C_1v60 with both of the kit's model sets, and fails the run when the libs.tech/ngspice set lies past the same bound from the kit's tables at the median (report "Device models at ss_100C_1v60").
 
@@ -69,7 +69,7 @@ The release is run in the same way from its own configuration, and then signed o
     signoff run signoff/rivet-age.toml
     build/cmake/rivet-age spot config/ci.toml --record
 
-The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-21 at 20:03 UTC on the refined grids (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 65 min 29 s on 6 workers, each deck spread over six parts, and 6.37 CPU-hours of ngspice decks, past the bound of 6 for the whole release (plan:run:release): sdfxtp_2 took 2.77 hours, dfrtp_4 1.93, dfxtp_1 1.19, dlxtp_1 0.42 and edfxtp_1, which keeps no constraint arc at tt, 0.06. A fresh search took 9.9 to 10.0 transients on average, a first aged one 11.6 to 11.7 and a later aged one 7.5 to 8.2. The first sign-off of that run found the D to Q fall of dlxtp_1 at 160 fF 5.3% fast, because its transient let D fall before Q had reached its rail (design review row 60). The decks of dlxtp_1 ran again with that fixed (21:25 UTC, 9 min 42 s, 0.68 CPU-hours beside that sign-off), which changed only its D to Q tables, and lib/release holds the release run's tables of the four flip-flops with the rerun's of dlxtp_1. The libraries' tables and the derate files of the four flip-flops are line for line those of the release run of 10:44 UTC that lib/release held before. The sign-off of that lib/release, run after it was copied from build/ (2026-12-21, 21:43 UTC, 18 min 58 s on 6 cores, beside a CI of the project on the other two), ended in SIGNOFF OPEN with every item of the five cells passed (rebuilt 9 of 9, 326 arcs items at the four tt corners, logic 20 of 20, a kit median of 4.66% for the delays and slews and 9.03% for the constraints, and nine faults caught), while the eleven cells not built and the ss corners stand on signoff/pending. Validation at 47.81 mV passed at every point of the four flip-flops, the worst by -0.87 ps (hold of dfxtp_1), and of the delays and slews of dlxtp_1, and missed at the hold of dlxtp_1 described above (plan:validate:sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/D/GATE/hold_falling).
+The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-22 at 21:39 UTC on the resumed grids (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 88 min on 6 and then 8 workers, each deck spread over six parts, and 11.44 CPU-hours of ngspice decks at tt_025C_1v80 by the sum over the runs that lib/release/decks.toml names, past the bound of 6 for the whole release (plan:run:release): sdfxtp_2 took 4.50 hours, edfxtp_1 4.30, dfrtp_4 1.62, dfxtp_1 0.58 and dlxtp_1 0.44. Its validation stopped the run at 23:07 UTC, because the new 1- and 3-year validations left out arcs that signoff/pending did not list yet; with the rows added, `rivet-age validate`, `write` and `record` were run again on the same tables. Against the lib/release it replaces, the CLK to Q cell_fall at the fastest slew and largest load rose by 31.88 ps for dfxtp_1, 45.70 ps for edfxtp_1 and 32.50 ps for the GATE to Q of dlxtp_1 (1.70 ps for sdfxtp_2 and 0.37 ps for dfrtp_4, whose falls already started near the rail), and every constraint table that both hold moved by at most 0.49 ps fresh and 0.26 ps at 10 years, within the search resolution. The sign-off of that lib/release, run after it was copied from build/ (2026-12-22, from 23:24 UTC, on eight cores beside the spot check), ended in SIGNOFF OPEN with every item of the five cells passed (rebuilt 10 of 10, 423 arcs items at the four tt corners, logic 20 of 20, a kit median of 4.68% for the delays and slews and 10.52% for the constraints, and ten faults caught, recovery_level again on a spot value), while the eleven cells not built and the ss corners stand on signoff/pending.
 
 config/release.toml now validates the 1-, 3- and 10-year libraries, each at its own shift, and an arc that misses at an age is left out of that age's library and derate file alone (Characterisation method, Validation). Every run also writes build/reports/decks.toml, the signature of each deck of each cell with the run that made it and its ngspice hours, which a release copies to lib/release/decks.toml. A release may run some cells and carry the others from lib/release:
 
@@ -153,9 +153,9 @@ After the changes a started fresh search took 2.39 transients (three of the 256 
 
 The pulse width of dfxtp_1 came back into the sample with its grid at 10 points (Characterisation method, Grid points), which adds 40 searches to each deck, 296 in all. In the sample run of 2026-12-22 from 05:34 UTC, in a copy of the tree on 2 cores beside grid runs on the other six, the five decks took 2.35, 5.40, 4.87, 5.06 and 4.73 transients a search (mean 4.48) and 332, 741, 527, 479 and 448 s of ngspice. Every table that the libraries held before kept its values exactly, and the 10-year validation of the pulse width passed at its 20 points, worst +0.415 ps.
 
-The CLK to Q transients now hold the data for three settling allowances before each timed edge, and stop the run when Q starts a timed edge more than 1% of VDD off its rail (design review row 69). In the sample run of 2026-12-22 from 20:49 UTC that wrote lib/ with them, the cell_fall of dfxtp_1 at a 0.01 ns slew and 0.162 pF rose from 788.95 to 820.84 ps fresh and by 34.72 to 36.15 ps in the aged libraries. The other cell_fall entries at that load rose by 4.48 to 29.06 ps fresh (slews 0.0231 to 0.282 ns), every other delay and slew moved by at most 0.42 ps, and no constraint moved (doc/reports/compare_libs.py and a comparison of every entry against the tables of commit 44046ba). lib/release still holds the old CLK to Q tables until its next release run (plan:check:delay-start-level).
+The CLK to Q transients now hold the data for three settling allowances before each timed edge, and stop the run when Q starts a timed edge more than 1% of VDD off its rail (design review row 69). In the sample run of 2026-12-22 from 20:49 UTC that wrote lib/ with them, the cell_fall of dfxtp_1 at a 0.01 ns slew and 0.162 pF rose from 788.95 to 820.84 ps fresh and by 34.72 to 36.15 ps in the aged libraries. The other cell_fall entries at that load rose by 4.48 to 29.06 ps fresh (slews 0.0231 to 0.282 ns), every other delay and slew moved by at most 0.42 ps, and no constraint moved (doc/reports/compare_libs.py and a comparison of every entry against the tables of commit 44046ba). The release run of 2026-12-22 (21:39 UTC) wrote lib/release with them.
 
-The spot check simulates one grid point of every timing_type and criterion that the sample lacks, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). These are the clear cell_fall and removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2, and the D to Q cell_rise and the hold_falling rise_constraint of dlxtp_1, the hold at the slowest slews (1.5 and 1.5 ns), where judging Q by its level at the read alone moves the boundary by 3.57 ps (the planted fault latch_hold_level, its command run on a patched copy, 2026-12-21, 21:16 UTC), at tt_025C_1v80. The hold of dlxtp_1 is checked fresh only (``fresh_only`` with its reason), because the aged libraries leave it out, and the spot check fails if the 10-year library holds it after all. The recovery of dfrtp_4, the SCE tables of sdfxtp_2, the DE tables of edfxtp_1 and the setup_falling and GATE pulse of dlxtp_1 have no spot point, because their grid runs left those arcs out. Each point is named in config/ci.toml by its slews (and load, for the clear delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each lies on the kit's index, which every refined grid keeps. The spot check can also search ``[[spot.offgrid]]`` points, constraints between the points of lib/release compared with its bilinear value within 4 ps. config/ci.toml names four, each with both slews a third into the first interval of the refined axes: removal_rising of dfrtp_4, the setup and hold of SCD of sdfxtp_2 and the hold_falling of dlxtp_1, rise and fall. Against the lib/release of the release run of 2026-12-21 (20:03 UTC) they missed by -1.87 ps (removal), by +1.37, +0.18, -0.22 and +0.06 ps (SCD) and by -0.75 and -0.30 ps (latch hold), and the spot values by at most 0.11 ps aged and 0 ps fresh (spot run of 2026-12-21, 21:38 UTC, 2 min 25 s on 2 cores beside the release's sign-off). A change that moves such a point runs the release again and commits lib/release and its spot errors with it. Before the fit was added, commit bf51ae8 took 15 min 35 s in the same way.
+The spot check simulates one grid point of every timing_type and criterion that the sample lacks, and one CLK to Q delay of every cell (GATE to Q for dlxtp_1) at its fastest slew and largest load, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). config/ci.toml names 25 points, each by its slews (and load, for a delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each on the kit's index, which every refined grid keeps: the clear, removal, recovery and both pulse widths of dfrtp_4, the SCD and SCE setup and hold, the D hold and the clock pulse of sdfxtp_2, the D and DE setup and hold and the clock pulse of edfxtp_1, and the D to Q delay, setup_falling, hold_falling and GATE pulse of dlxtp_1, with the delay points. The recovery of dfrtp_4 and the setup_falling and hold_falling of dlxtp_1 are checked fresh only (``fresh_only`` with its reason), because the aged libraries leave them out, and the spot check fails if the 10-year library holds them after all. The planted faults latch_hold_level and recovery_level are each caught on a spot value. ``[[spot.offgrid]]`` entries search constraints between the points of lib/release, both slews a third into their first interval (the slew alone for a pulse width), and compare them with its bilinear value within 4 ps: 18 entries, 32 values. Against the lib/release of the release run of 2026-12-22 (21:39 UTC), every spot value passed at 47 values, each fresh value equal to the library's, the aged ones within 0.17 ps of it, and the off-grid values missed by at most 2.44 ps (the DE hold fall of edfxtp_1 at 0.0304 and 0.0508 ns), in a spot run on a copy of the tree (2026-12-22, from 23:24 UTC, beside the release's sign-off). A change that moves such a point runs the release again and commits lib/release and its spot errors with it.
 
 The off-grid check is an accuracy gate. It searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs that no grid run used, placed on the written index: both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. Each value must lie within 4 ps of the bilinear value of the freshly written build/lib/tt_025C_1v80.lib, and a miss fails the sample (`[offgrid]` in config/ci.toml).
 
