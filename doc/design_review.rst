@@ -332,7 +332,7 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - A release of one cell carries stale cells past every check. The start-level fix of the flip-flops' CLK to Q phases (row 69) is made in the waveform code, which no start-file hash covers. After it, a run of edfxtp_1 alone would write its CLK to Q fall at 0.01 ns and 0.162 pF near 1011.7 ps, while dfxtp_1 would stay at 788.95 ps (820.84 ps from the rail) with the same three hashes. The rebuilt check compares a carried cell with its own copy, and the spot check has no delay point.
      - high
      - Each deck has a signature, the hash of its text with every search's start, bracket, fallback, lazy ends, moves and transient limit written as names and every included file as the content hash of it and what it includes (Characterisation method, Deck signatures). Every run writes a deck record with the signature of each deck of each cell and the run that made it, which the release copies into lib/release/decks.toml. ``rivet-age run --cells`` runs some cells and carries the others only when every signature matches the record, copying their Liberty groups byte for byte and their derate files; otherwise it stops before it simulates, naming every cell and each changed deck. lib/release was written before signatures existed, so it has no record yet, and a release of some cells stops until a whole release writes one. One delay point a cell at the largest load comes into the spot check with that release (signoff/pending, plan:spot:delay-points).
-     - tests/test_release.cpp (a longer settling allowance, one timed clock edge moved in the deck's text and a changed netlist change the signature, while other starts, predictions, counts, moves and parts do not; a carried dfxtp_1 whose fresh deck changed stops the carry, naming it and that deck alone, and a deck added or no longer run is named; the record read back as written, and a missing or garbled signature, a cell without its run and a cut-off record refused; carried Liberty groups byte for byte in both orders); a trial of ``rivet-age run config/release.toml --cells sky130_fd_sc_hd__dlxtp_1`` on a record of placeholder signatures (2026-12-22, 21:33 UTC), which stopped after 23 s of extraction and stress, before any characterisation deck, naming the seven decks of dfxtp_1
+     - tests/test_release.cpp (a longer settling allowance, one timed clock edge moved in the deck's text and a changed netlist change the signature, while other starts, predictions, counts, moves and parts do not; a carried dfxtp_1 whose fresh deck changed stops the carry, naming it and that deck alone, and a deck added or no longer run is named; the record read back as written, and a missing or garbled signature, a cell without its run and a cut-off record refused; carried Liberty groups byte for byte in both orders); a trial of ``rivet-age run config/release.toml --cells sky130_fd_sc_hd__dlxtp_1`` on a record of placeholder signatures (2026-12-22, 21:33 UTC), which stopped after 23 s of extraction and stress, before any characterisation deck, naming the seven decks of dfxtp_1; a release of dlxtp_1 alone on a copy of the tree after the release of 2026-12-22 (from 23:46 UTC, 6 workers), which carried the four flip-flops with every signature matching and found that a library written with carried cells took its header from the cells run alone, without the templates that the carried groups name; with the header taken from the release library, its write step run again on the same tables gave 1-, 3- and 10-year libraries and 10-year derate files identical to lib/release, and a fresh library that differs only in 12 entries of dlxtp_1's own hold_falling fall_constraint, by under 0.001 ps
    * - 65
      - The release estimate was low by about half. It counted five decks a cell where the unseen check runs the three ages' shifts (seven decks), and costed every fresh search at 2.39 transients while 832 of the 3,758 searches a shift have no start. config/release.toml validated 10 years only, so the 1- and 3-year libraries were written without a direct run at their own shift. Recounted, tt takes about 129,000 transients, 18 to 25 CPU-hours.
      - medium

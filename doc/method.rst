@@ -388,7 +388,7 @@ What decides a cell's values is the text of its decks, which the deck templates,
 
 Every run writes build/reports/decks.toml, the deck record: the run (``rivet-age run FILE of DATE, TIME UTC``), and for each cell and corner the run that made its tables, the ngspice hours of its decks there (from the phase reports) and the signature of each deck. The release copies it into lib/release/decks.toml with the libraries, and the release report (doc/reports/release_report.py) lists it and sums, per corner, the hours of the runs that it names for the cells of lib/release, which is the figure that the release bound is judged on (design review row 67).
 
-``rivet-age run config/release.toml --cells CELL ...`` runs those cells and carries the configuration's others from lib/release. Before it simulates anything, it extracts each carried cell, runs its stress deck, writes its aged netlists, generates each of its decks without running them and compares their signatures with lib/release/decks.toml. It stops, naming every cell that cannot be carried and each of its decks that changed, was added or is no longer run, when a signature differs or the record lacks the cell, and when the record itself is missing or garbled. A carried cell's Liberty group is copied byte for byte from lib/release's library of each corner into the one written, in the configuration's order of cells, and its derate files from lib/release/derates. Its record is carried into the new deck record, so its hours still count, and ``spot --record`` keeps the recorded fit error of its spot points, since build/ holds no direct run of it. A cell that is not carried is validated and written as in a whole release.
+``rivet-age run config/release.toml --cells CELL ...`` runs those cells and carries the configuration's others from lib/release. Before it simulates anything, it extracts each carried cell, runs its stress deck, writes its aged netlists, generates each of its decks without running them and compares their signatures with lib/release/decks.toml. It stops, naming every cell that cannot be carried and each of its decks that changed, was added or is no longer run, when a signature differs or the record lacks the cell, and when the record itself is missing or garbled. A carried cell's Liberty group is copied byte for byte from lib/release's library of each corner into the one written, in the configuration's order of cells, and its derate files from lib/release/derates. Its record is carried into the new deck record, so its hours still count, and ``spot --record`` keeps the recorded fit error of its spot points, since build/ holds no direct run of it. A cell that is not carried is validated and written as in a whole release. A change of the signature's own definition changes every signature without changing any deck, so it lands with the record written again by ``rivet-age record`` from the build/ of the release run (as lib/release/decks.toml was on 2026-12-22 at 23:44 UTC, after the include hashing was simplified), or with a whole release.
 
 Before the CI sample runs, ``rivet-age starts config/ci.toml`` extracts its cell and prints whether its start file matches the tree, and a last line that says so plainly (design review row 68), so that a change of a hashed file lands with the start files that it cancels, made again by fresh runs.
 

@@ -162,22 +162,29 @@ TEST_CASE("the deck record is read back as written, and a missing or garbled sig
 }
 
 // the carried groups come byte for byte from the release library, in the configuration's order, and
-// the written groups as written, in both orders of run and carried cells
+// the written groups as written, in both orders of run and carried cells; the header is the release's,
+// which names the carried groups' templates, with a template that only the cells run use added
 TEST_CASE("a carried cell's Liberty group is taken byte for byte from the release library", "[release]")
 {
-    std::string written = "library (\"new\") {\n    x : 1;\n\n    cell (\"b\") {\n        area : 2;\n    }\n}\n";
-    std::string release = "library (\"old\") {\n    x : 0;\n\n    cell (\"a\") {\n        area : 1.0;\n        pin (\"Q\") {\n"
-                          "        }\n    }\n\n    cell (\"b\") {\n        area : 9;\n    }\n}\n";
-    std::string first = run::splice_cells(written, release, {"a", "b"}, {"a"}, "release.lib");
-    CHECK(first == "library (\"new\") {\n    x : 1;\n\n    cell (\"a\") {\n        area : 1.0;\n        pin (\"Q\") {\n"
-                   "        }\n    }\n\n    cell (\"b\") {\n        area : 2;\n    }\n}\n");
-    std::string second = run::splice_cells(written, release, {"b", "a"}, {"a"}, "release.lib");
-    CHECK(second == "library (\"new\") {\n    x : 1;\n\n    cell (\"b\") {\n        area : 2;\n    }\n\n    cell (\"a\") {\n"
-                    "        area : 1.0;\n        pin (\"Q\") {\n        }\n    }\n}\n");
+    std::string written = "library (\"new\") {\n    x : 1;\n\n    lu_table_template (\"t1\") {\n        i : 2;\n    }\n\n"
+                          "    lu_table_template (\"t2\") {\n        i : 3;\n    }\n\n    cell (\"b\") {\n        area : 2;\n    }\n}\n";
+    std::string release = "library (\"old\") {\n    x : 0;\n\n    lu_table_template (\"t1\") {\n        i : 1;\n    }\n\n"
+                          "    cell (\"a\") {\n        area : 1.0;\n        pin (\"Q\") {\n        }\n    }\n\n"
+                          "    cell (\"b\") {\n        area : 9;\n    }\n}\n";
+    std::string header = "library (\"old\") {\n    x : 0;\n\n    lu_table_template (\"t1\") {\n        i : 1;\n    }\n\n"
+                         "    lu_table_template (\"t2\") {\n        i : 3;\n    }\n";
+    std::string a = "\n    cell (\"a\") {\n        area : 1.0;\n        pin (\"Q\") {\n        }\n    }\n";
+    std::string b = "\n    cell (\"b\") {\n        area : 2;\n    }\n";
+    CHECK(run::splice_cells(written, release, {"a", "b"}, {"a"}, "release.lib") == header + a + b + "}\n");
+    CHECK(run::splice_cells(written, release, {"b", "a"}, {"a"}, "release.lib") == header + b + a + "}\n");
 
     CHECK_THROWS_WITH(run::splice_cells(written, release, {"b", "c"}, {"c"}, "release.lib"),
                       ContainsSubstring("release.lib holds no cell c"));
-    std::string unclosed = "library (\"old\") {\n\n    cell (\"a\") {\n        area : 1.0;\n\n    cell (\"b\") {\n    }\n}\n";
+    std::string unclosed = "library (\"old\") {\n\n    lu_table_template (\"t1\") {\n    }\n\n    cell (\"a\") {\n"
+                           "        area : 1.0;\n\n    cell (\"b\") {\n    }\n}\n";
     CHECK_THROWS_WITH(run::splice_cells(written, unclosed, {"a", "b"}, {"a"}, "release.lib"),
                       ContainsSubstring("the group of a does not close"));
+    std::string bare = "library (\"old\") {\n\n    cell (\"a\") {\n    }\n}\n";
+    CHECK_THROWS_WITH(run::splice_cells(written, bare, {"a", "b"}, {"a"}, "release.lib"),
+                      ContainsSubstring("holds no lu_table_template"));
 }

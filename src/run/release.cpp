@@ -256,16 +256,56 @@ std::string cell_group(const std::string& library, const std::string& cell, cons
     return library.substr(begin, end + 7 - begin);
 }
 
+namespace {
+
+// the lu_table_template groups of a library's header, by name, each from its line to its closing brace
+std::vector<std::pair<std::string, std::string>> templates(const std::string& header)
+{
+    std::vector<std::pair<std::string, std::string>> out;
+    const std::string opening = "\n    lu_table_template (\"";
+    for (std::size_t at = header.find(opening); at != std::string::npos; at = header.find(opening, at + 1)) {
+        std::size_t name_end = header.find('"', at + opening.size());
+        std::size_t end = header.find("\n    }\n", at + 1);
+        if (name_end == std::string::npos || end == std::string::npos)
+            fail("a lu_table_template group of the library header does not close");
+        out.emplace_back(header.substr(at + opening.size(), name_end - at - opening.size()),
+                         header.substr(at + 1, end + 7 - at - 1));
+    }
+    return out;
+}
+
+}
+
 std::string splice_cells(const std::string& written, const std::string& release_library,
                          const std::vector<std::string>& cells, const std::vector<std::string>& carried,
                          const std::string& source)
 {
-    // the written library holds the groups of the cells run, each after an empty line
+    // each library holds its header, then the group of each cell after an empty line
     std::size_t first = written.find("\n\n    cell (");
     std::size_t last = written.rfind("\n    }\n");
+    std::size_t release_first = release_library.find("\n\n    cell (");
     if (first == std::string::npos || last == std::string::npos || last < first)
         fail("the written library holds no cell group to place the carried cells among");
-    std::string out = written.substr(0, first + 1);
+    if (release_first == std::string::npos)
+        fail(source + " holds no cell group");
+
+    // the release's header names the templates of the carried groups; a template that only the cells
+    // run use is added after its last one. Every table gives its own index, so a template shared by
+    // name keeps the release's default index
+    std::string header = release_library.substr(0, release_first + 1);
+    auto known = templates(header);
+    std::string added;
+    for (const auto& [name, block] : templates(written.substr(0, first + 1)))
+        if (std::none_of(known.begin(), known.end(), [&](const auto& entry) { return entry.first == name; }))
+            added += "\n" + block;
+    if (!added.empty()) {
+        if (known.empty())
+            fail(source + ": its header holds no lu_table_template to place the new ones after");
+        std::size_t after = header.find(known.back().second) + known.back().second.size();
+        header.insert(after, added);
+    }
+
+    std::string out = header;
     for (const auto& cell : cells) {
         bool is_carried = std::find(carried.begin(), carried.end(), cell) != carried.end();
         out += "\n" + (is_carried ? cell_group(release_library, cell, source) : cell_group(written, cell, "the written library"));

@@ -57,7 +57,10 @@ void check_carried(const CellRecord& recorded, const std::vector<DeckSignature>&
 std::string cell_group(const std::string& library, const std::string& cell, const std::string& source);
 
 // the library text written for the cells that a release ran, with the group of every carried cell
-// taken byte for byte from its release library, all in the order of cells
+// taken byte for byte from its release library, all in the order of cells. The header is the release
+// library's, which names the templates of the carried groups, with any template that only the cells
+// run use added after its last one; a header without templates, or a cell missing from either
+// library, throws rivet::Error
 std::string splice_cells(const std::string& written, const std::string& release_library,
                          const std::vector<std::string>& cells, const std::vector<std::string>& carried,
                          const std::string& source);
