@@ -122,8 +122,12 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
                 continue;
             std::string derates = paths.root + "/lib/release/derates/" + corner.base.name + "/" + cell + "." +
                                   corner.age->name + ".tcl";
-            if (!std::filesystem::exists(derates))
+            // lib/release keeps the 10-year derate files alone
+            if (!std::filesystem::exists(derates)) {
+                std::cout << "no derate file of " << cell << " at " << corner.name << " in lib/release to carry ("
+                          << derates << ")" << std::endl;
                 continue;
+            }
             std::string target = paths.derates(corner.base.name, cell, corner.age->name);
             std::filesystem::create_directories(std::filesystem::path(target).parent_path());
             std::filesystem::copy_file(derates, target, std::filesystem::copy_options::overwrite_existing);
