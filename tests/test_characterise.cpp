@@ -428,9 +428,9 @@ TEST_CASE("recovery is judged by the push-out of the captured 1, and removal by 
             ++removals;
         }
     }
-    // one search a point of the kit's 3 by 3 index
+    // one recovery search a point of the kit's 3 by 3 index, and a removal search in each reset history
     CHECK(recoveries == 9);
-    CHECK(removals == 9);
+    CHECK(removals == 18);
 }
 
 TEST_CASE("a recovery point of the dfrtp_4 gives a finite value", "[characterise][ngspice][kit]")

@@ -294,6 +294,19 @@ TEST_CASE("the dfxtp_1 grid file of the first rule resumes its pulse width alone
     CHECK_THROWS_WITH(grid::resumed_arcs(again, other), ContainsSubstring("keeps the file's limits"));
 }
 
+TEST_CASE("a resume continues a named constraint group that holds the bound, and refuses a delay or a missing group",
+          "[grid][limits]")
+{
+    auto file = grid::read_grid_file(source_dir() + "/tests/cases/grid/sky130_fd_sc_hd__dfxtp_1.first_rule.toml");
+    file.limits = grid::Limits{};
+    CHECK(grid::continued_arcs(file, grid::Limits{}, {}) == std::vector<std::string>{"CLK/CLK/min_pulse_width"});
+    REQUIRE(file.summaries.at("D/CLK/hold_rising").left_out.empty());
+    CHECK(grid::continued_arcs(file, grid::Limits{}, {"D/CLK/hold_rising"}) == std::vector<std::string>{"D/CLK/hold_rising"});
+    CHECK(grid::continued_arcs(file, grid::Limits{}, {"CLK/CLK/min_pulse_width", "D/CLK/hold_rising"}).size() == 2);
+    CHECK_THROWS_WITH(grid::continued_arcs(file, grid::Limits{}, {"Q/CLK/rising_edge"}), ContainsSubstring("no constraint group"));
+    CHECK_THROWS_WITH(grid::continued_arcs(file, grid::Limits{}, {"D/CLK/recovery_rising"}), ContainsSubstring("no group D/CLK/recovery_rising"));
+}
+
 TEST_CASE("the committed dfxtp_1 grid file names both its runs and leaves nothing to resume", "[grid][limits]")
 {
     auto file = grid::read_grid_file(source_dir() + "/grids/sky130_fd_sc_hd__dfxtp_1.tt_025C_1v80.toml");

@@ -6,7 +6,9 @@
 
 #include <catch2/catch_test_macros.hpp>
 
+#include "characterise/characterise.hpp"
 #include "characterise/deck.hpp"
+#include "fixture_request.hpp"
 #include "run/spot.hpp"
 #include "scratch.hpp"
 #include "source_dir.hpp"
@@ -127,5 +129,62 @@ TEST_CASE("the removal of dfrtp_4 at a 0.01 ns clock and a 1.5 ns RESET_B lies w
     // listed miss (signoff/pending, plan:check:removal-history): lib/release searched the removal with
     // RESET_B falling as the clock falls alone
     CHECK_NOFAIL(after_clock[1].passes());
+    std::filesystem::remove_all(work);
+}
+
+// the planner's two removal searches at the kit's point of a 0.01 ns clock and a 1.5 ns RESET_B
+// against the hand deck swept in 0.25 ps steps from 3 ps below each, and the table entry the larger
+TEST_CASE("each reset history's removal search of dfrtp_4 agrees with the hand deck within 1 ps, and the table "
+          "holds the larger",
+          "[removal][ngspice][kit]")
+{
+    auto work = scratch("removal-searches");
+    std::filesystem::remove_all(work);
+    auto request = rivet::test::fixture_request("sky130_fd_sc_hd__dfrtp_4");
+    request.runs_folder = (work / "runs").string();
+
+    auto planned = characterise::planned_tables(request);
+    const Table* table = nullptr;
+    for (const auto& arc : planned.arcs)
+        if (arc.key() == "RESET_B/CLK/removal_rising")
+            table = arc.find("rise_constraint");
+    REQUIRE(table);
+    REQUIRE(table->index_1.front() == 0.01);
+    REQUIRE(table->index_2.back() == 1.5);
+    std::size_t j = table->index_2.size() - 1;
+    auto names = characterise::entry_points(request, "RESET_B/CLK/removal_rising", "rise_constraint", 0, j);
+    std::string with_clock = "removal_rising_reset_b_rise_constraint_0_" + std::to_string(j);
+    REQUIRE(names == std::vector<std::string>{with_clock, with_clock + "_after_clock"});
+
+    request.only = {names.begin(), names.end()};
+    std::vector<characterise::Report> reports;
+    auto tables = characterise::characterise({request}, 2, reports);
+    double entry_ns = 0;
+    for (const auto& arc : tables[0].arcs)
+        if (arc.key() == "RESET_B/CLK/removal_rising")
+            entry_ns = arc.find("rise_constraint")->values[0][j];
+
+    std::vector<double> searched_ns;
+    for (bool after_clock : {false, true}) {
+        double search_ns = tables[0].searches.at(names[after_clock ? 1 : 0]);
+        searched_ns.push_back(search_ns);
+        std::vector<double> offsets_ps;
+        for (int k = 0; k <= 24; ++k)
+            offsets_ps.push_back(search_ns * 1e3 - 3 + 0.25 * k);
+        auto swept = run_removal((work / (after_clock ? "after_clock" : "with_clock")).string(),
+                                 Removal(0.01, 1.5, after_clock), offsets_ps);
+        std::vector<double> offsets_ns;
+        std::vector<bool> pass;
+        for (const auto& offset : swept) {
+            offsets_ns.push_back(offset.off_ps * 1e-3);
+            pass.push_back(offset.passes());
+        }
+        INFO((after_clock ? "RESET_B falling after the clock" : "RESET_B falling with the clock") << ", searched "
+                                                                                                  << search_ns << " ns");
+        check_sweep_boundary(offsets_ns, pass, search_ns, 0.001);
+    }
+    INFO("with the clock " << searched_ns[0] << " ns, after it " << searched_ns[1] << " ns, entry " << entry_ns << " ns");
+    CHECK(searched_ns[1] > searched_ns[0] + 0.003);
+    CHECK(entry_ns == std::max(searched_ns[0], searched_ns[1]));
     std::filesystem::remove_all(work);
 }

@@ -510,6 +510,22 @@ std::vector<std::string> resumed_arcs(const GridFile& grid, const Limits& limits
     return out;
 }
 
+std::vector<std::string> continued_arcs(const GridFile& grid, const Limits& limits, const std::set<std::string>& named)
+{
+    auto resumed = resumed_arcs(grid, limits);
+    if (named.empty())
+        return resumed;
+    std::vector<std::string> out;
+    for (const auto& arc : named) {
+        if (!grid.groups.count(arc))
+            fail(grid.path + ": no group " + arc + " to resume");
+        if (kind_of(arc) != Kind::constraint)
+            fail(grid.path + ": " + arc + " is no constraint group, and a resume continues constraints alone");
+        out.push_back(arc);
+    }
+    return out;
+}
+
 std::vector<Miss> present_misses(const Group& group)
 {
     std::vector<Miss> out;

@@ -153,6 +153,11 @@ std::map<std::string, std::vector<Point>> round_points(const std::vector<Group>&
 // another first limit or delay limit, or second limits below the file's, throw rivet::Error
 std::vector<std::string> resumed_arcs(const GridFile& grid, const Limits& limits);
 
+// the groups a resume continues: those of resumed_arcs, or where named is not empty, the named ones,
+// which may also be constraint groups that hold the bound, simulated again after a change of their
+// criterion. A named group that the file lacks or that is no constraint throws rivet::Error
+std::vector<std::string> continued_arcs(const GridFile& grid, const Limits& limits, const std::set<std::string>& named);
+
 // every midpoint of the group's present cells, judged against its present index
 std::vector<Miss> present_misses(const Group& group);
 

@@ -392,6 +392,13 @@ Plan make_plan(const Request& request)
                 std::vector<Side> sides;
                 if (on_reset)
                     sides.push_back(make_side(context, {"", context.data_pins.front(), {}}, context.data_pins.front(), true, false));
+                // the charge left in the reset stacks depends on whether RESET_B fell with the clock or
+                // after it, and neither history is the later removal at every slew
+                if (arc.timing_type == "removal_rising") {
+                    sides.push_back(sides.front());
+                    sides.back().name = "after_clock";
+                    sides.back().reset_after_clock = true;
+                }
                 for (const auto& state : states)
                     sides.push_back(resolve_side(context, state, arc.pin, edge_value, states.size() > 1,
                                                  arc.key() + " " + table.name));

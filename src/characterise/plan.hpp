@@ -232,6 +232,7 @@ struct Side {
     std::string moving;
     std::map<std::string, bool> held;
     int state = -1;                        // 0 or 1, or -1 where unset
+    bool reset_after_clock = false;        // removal: RESET_B falls once the clock is low
 
     void apply(Waveform& wave, double vdd) const
     {

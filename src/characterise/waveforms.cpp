@@ -306,6 +306,8 @@ void add_setup_hold(Context& context, const Arc& arc, const Table& table, std::s
         // edge, which follows the capture by off
         *constrained.level = rises ? vdd : 0;
         constrained.edges[0] = wave.c[0] + aux + timing.margin(0.5);
+        if (side.reset_after_clock)
+            constrained.edges[0] = wave.c[1] + aux + timing.margin(0.2);
         if (side.state >= 0) {
             // after the preset edge, and settled while the master is still shut: with DE falling as
             // the clock fell, the edfxtp_1 DE hold rise at [1][1] came out 1.25 ps above a second

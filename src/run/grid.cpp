@@ -184,7 +184,8 @@ void run_grid(const Paths& paths, const RunConfig& config, const std::string& ce
         groups.push_back(group);
     }
 
-    // a resume continues the groups left out on their written index, and keeps the others as written
+    // a resume continues the groups left out, or the named ones, on their written index, and keeps the
+    // others as written
     grid::GridFile file;
     file.cell = cell;
     file.corner = corner.name;
@@ -193,12 +194,8 @@ void run_grid(const Paths& paths, const RunConfig& config, const std::string& ce
         file = grid::read_grid_file(path);
         if (file.cell != cell || file.corner != corner.name)
             fail(path + ": the grid of " + file.cell + " at " + file.corner + " given for " + cell + " at " + corner.name);
-        for (const auto& arc : grid::resumed_arcs(file, options.limits))
-            if (options.arcs.empty() || options.arcs.count(arc))
-                resumed.insert(arc);
-        for (const auto& arc : options.arcs)
-            if (!resumed.count(arc))
-                fail(path + ": " + arc + " is no group that a resume at these limits continues");
+        for (const auto& arc : grid::continued_arcs(file, options.limits, options.arcs))
+            resumed.insert(arc);
         if (resumed.empty())
             fail(path + ": nothing to resume, every group holds the whole bound or stands at the limits given");
         CellTables layout = characterise::planned_tables(base);
@@ -214,7 +211,8 @@ void run_grid(const Paths& paths, const RunConfig& config, const std::string& ce
             std::cout << "resuming " << group.arc << " at " << group.index.index_1.size();
             if (!group.one_axis())
                 std::cout << " by " << group.index.index_2.size();
-            std::cout << " points: " << file.summaries.at(group.arc).left_out << std::endl;
+            const auto& left_out = file.summaries.at(group.arc).left_out;
+            std::cout << " points: " << (left_out.empty() ? "named, holding the bound as written" : left_out) << std::endl;
         }
         groups = continued;
     }
