@@ -15,6 +15,7 @@
 #include "characterise/starts.hpp"
 #include "core/error.hpp"
 #include "core/text.hpp"
+#include "liberty/parser.hpp"
 #include "run/steps.hpp"
 
 namespace fs = std::filesystem;
@@ -383,6 +384,41 @@ void write_deck_record(const Paths& paths, const RunConfig& config, const std::s
     std::string path = paths.report("decks.toml");
     write_text_file(path, deck_record_text(record));
     std::cout << "wrote " << path << std::endl;
+}
+
+std::vector<std::string> missing_derate_files(const std::string& release_folder)
+{
+    std::vector<fs::path> aged;
+    if (fs::is_directory(release_folder))
+        for (const auto& entry : fs::directory_iterator(release_folder)) {
+            std::string stem = entry.path().stem().string();
+            auto age = stem.substr(stem.rfind('_') + 1);
+            if (entry.path().extension() == ".lib" && age.size() > 1 && age.back() == 'y' &&
+                age.find_first_not_of("0123456789") == age.size() - 1)
+                aged.push_back(entry.path());
+        }
+    if (aged.empty())
+        fail(release_folder + ": no aged library (CORNER_AGE.lib)");
+    std::sort(aged.begin(), aged.end());
+
+    std::vector<std::string> missing;
+    for (const auto& path : aged) {
+        std::string stem = path.stem().string();
+        std::string corner = stem.substr(0, stem.rfind('_'));
+        std::string age = stem.substr(stem.rfind('_') + 1);
+        liberty::Group library = liberty::parse_file(path.string());
+        auto cells = library.find_groups("cell");
+        if (cells.empty())
+            fail(path.string() + ": no cell");
+        for (const auto* cell : cells) {
+            if (cell->args.empty())
+                fail(path.string() + ":" + std::to_string(cell->line) + ": a cell without a name");
+            std::string derates = release_folder + "/derates/" + corner + "/" + cell->args.front() + "." + age + ".tcl";
+            if (!fs::is_regular_file(derates))
+                missing.push_back(derates);
+        }
+    }
+    return missing;
 }
 
 }

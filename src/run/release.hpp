@@ -69,6 +69,11 @@ std::string splice_cells(const std::string& written, const std::string& release_
 // each of its decks generated, without running them, and compared with lib/release's record
 void check_carried_cells(const Paths& paths, const RunConfig& config, const std::vector<std::string>& carried);
 
+// the derate files that a release folder lacks: one per cell of each aged library in it
+// (CORNER_AGE.lib), at derates/CORNER/CELL.AGE.tcl. A folder without an aged library, or a library
+// that does not parse or holds no cell, throws rivet::Error
+std::vector<std::string> missing_derate_files(const std::string& release_folder);
+
 // after a release: build/reports/decks.toml, with the signatures and ngspice hours of the cells run
 // by this run, named run, and the carried cells' records as lib/release's record gives them
 void write_deck_record(const Paths& paths, const RunConfig& config, const std::string& run,
