@@ -96,6 +96,13 @@ int main(int argc, char** argv)
     std::vector<std::string> record_carried;
     record_command->add_option("--carried", record_carried, "the cells that the run carried from lib/release");
 
+    auto* derates_command = app.add_subcommand(
+        "derates", "the derate files of lib/release at an aged corner, from its fresh library and another age's fit");
+    std::string fit_age;
+    derates_command->add_option("--corner", corner)->required();
+    derates_command->add_option("--fit-from", fit_age, "the age whose derate files hold the fit, 10y")->required();
+    derates_command->add_option("--config", config_path)->capture_default_str();
+
     auto* starts_command = app.add_subcommand(
         "starts", "whether the fresh decks of a configuration take their start files, before they run");
     starts_command->add_option("config", config_path)->required();
@@ -138,6 +145,8 @@ int main(int argc, char** argv)
             for (const auto& cell : record_carried)
                 config.cells.erase(std::remove(config.cells.begin(), config.cells.end(), cell), config.cells.end());
             run::write_deck_record(paths, config, record_run, record_carried);
+        } else if (*derates_command) {
+            run::write_release_derates(paths, config, corner, fit_age);
         } else if (*starts_command) {
             run::report_start_files(paths, config);
         } else if (*offgrid_command) {

@@ -1,6 +1,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 
 #include <catch2/catch_test_macros.hpp>
@@ -8,8 +9,12 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "core/error.hpp"
+#include "core/config.hpp"
 #include "fit/derates.hpp"
+#include "run/paths.hpp"
+#include "run/write.hpp"
 #include "scratch.hpp"
+#include "source_dir.hpp"
 
 using namespace rivet;
 using Catch::Matchers::ContainsSubstring;
@@ -173,4 +178,118 @@ TEST_CASE("derates of another cell's fit are refused", "[derates]")
     auto case_ = derate_case();
     case_.fitted.cell = "case__dff_2";
     CHECK_THROWS_AS(fit::derate_tcl(case_.fresh, case_.fitted, "tt_025C_1v80_10y", 10, "test"), Error);
+}
+
+TEST_CASE("a derate file's fit is read back by arc and table, and a garbled one fails", "[derates]")
+{
+    std::string cases = rivet::test::source_dir() + "/tests/cases/derates/";
+    auto fit = fit::read_derate_fit(cases + "fit.tcl", "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80");
+    CHECK(fit.corner == "tt_025C_1v80");
+    CHECK(fit.shifts_mV == std::vector<double>{20, 60, 80});
+    REQUIRE(fit.arcs.size() == 2);
+    CHECK(fit.arcs[0].key == "D/CLK/setup_rising");
+    REQUIRE(fit.arcs[0].tables.size() == 1);
+    const auto& points = fit.arcs[0].tables[0].points;
+    REQUIRE(points.size() == 2);
+    CHECK(points[1][0].b1 == 3e-05);
+    CHECK(points[1][1].b2 == -4e-08);
+    CHECK(points[0][1].b2 == 2e-08);
+    REQUIRE(fit.arcs[1].tables.at(0).points.size() == 1);
+    CHECK(fit.arcs[1].tables[0].points[0][2].b1 == 7e-05);
+
+    auto refused = [&](const std::string& name) {
+        return fit::read_derate_fit(cases + name, "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80");
+    };
+    CHECK_THROWS_WITH(refused("absent.tcl"), ContainsSubstring("no derate file"));
+    CHECK_THROWS_WITH(refused("garbled.tcl"), ContainsSubstring("garbled.tcl:5: D/CLK/setup_rising rise_constraint b1"));
+    CHECK_THROWS_WITH(refused("shapes.tcl"), ContainsSubstring("different shapes"));
+    CHECK_THROWS_WITH(refused("no_b2.tcl"), ContainsSubstring("has b1 and no b2"));
+    CHECK_THROWS_WITH(refused("other_cell.tcl"), ContainsSubstring("other_cell.tcl:5: not a line of the derates"));
+    CHECK_THROWS_WITH(refused("no_shifts.tcl"), ContainsSubstring("no training shifts"));
+}
+
+namespace {
+
+// lib/release with its configuration in a scratch tree, where the derate files are written again
+std::filesystem::path release_copy(const std::string& name)
+{
+    auto root = scratch(name);
+    std::filesystem::remove_all(root);
+    std::filesystem::create_directories(root / "config");
+    std::filesystem::create_directories(root / "lib");
+    std::string source = rivet::test::source_dir();
+    std::filesystem::copy_file(source + "/config/release.toml", root / "config/release.toml");
+    std::filesystem::copy(source + "/lib/release", root / "lib/release", std::filesystem::copy_options::recursive);
+    return root;
+}
+
+std::string text_of(const std::filesystem::path& path)
+{
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}
+
+// the 10-year fit written again at 10 years from the fresh library must give the committed file,
+// all but the generator's line; the check against the aged library fails 0.0011 ps off and not
+// 0.0009 ps off
+TEST_CASE("the derate files of lib/release written again from their own fit and the fresh library are the committed "
+          "ones, and a fit off the aged library fails",
+          "[derates][release]")
+{
+    auto root = release_copy("release-derates");
+    run::Paths paths{root.string()};
+    RunConfig config = read_config(root.string() + "/config/release.toml");
+    std::string folder = "lib/release/derates/tt_025C_1v80/";
+    std::map<std::string, std::string> committed;
+    for (const auto& cell : config.cells)
+        committed[cell] = text_of(root / (folder + cell + ".10y.tcl"));
+    run::write_release_derates(paths, config, "tt_025C_1v80_10y", "10y");
+    for (const auto& cell : config.cells) {
+        std::string written = text_of(root / (folder + cell + ".10y.tcl"));
+        INFO(cell);
+        CHECK_THAT(written, ContainsSubstring("(rivet-age derates --corner tt_025C_1v80_10y --fit-from 10y)"));
+        CHECK(written.substr(written.find('\n')) == committed[cell].substr(committed[cell].find('\n')));
+    }
+
+    // one entry of dfxtp_1's setup in the 1-year library moved by just under and just over the limit
+    auto library = root / "lib/release/tt_025C_1v80_1y.lib";
+    std::string text = text_of(library);
+    auto setup = text.find("timing_type : \"setup_rising\"");
+    auto values = text.find("values(\"", setup) + 8;
+    auto end = text.find(',', values);
+    double value = std::stod(text.substr(values, end - values));
+    auto moved = [&](double ps) {
+        char number[32];
+        std::snprintf(number, sizeof number, "%.10f", value + ps * 1e-3);
+        std::ofstream(library) << text.substr(0, values) + number + text.substr(end);
+    };
+    moved(0.0009);
+    CHECK_NOTHROW(run::write_release_derates(paths, config, "tt_025C_1v80_1y", "10y"));
+    moved(0.0011);
+    CHECK_THROWS_WITH(run::write_release_derates(paths, config, "tt_025C_1v80_1y", "10y"),
+                      ContainsSubstring("sky130_fd_sc_hd__dfxtp_1 D/CLK/setup_rising rise_constraint [0][0]"));
+    std::filesystem::remove_all(root);
+}
+
+TEST_CASE("a carrying release copies each carried cell's derate file of the age, and stops at a cell without one",
+          "[derates][release]")
+{
+    auto root = release_copy("carry-derates");
+    run::Paths paths{root.string()};
+    std::vector<std::string> carried = {"sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"};
+    run::carry_derate_files(paths, "tt_025C_1v80", "10y", carried);
+    for (const auto& cell : carried)
+        CHECK(text_of(paths.derates("tt_025C_1v80", cell, "10y")) ==
+              text_of(root / ("lib/release/derates/tt_025C_1v80/" + cell + ".10y.tcl")));
+
+    std::filesystem::remove(root / "lib/release/derates/tt_025C_1v80/sky130_fd_sc_hd__dlxtp_1.10y.tcl");
+    std::filesystem::remove_all(root / "build");
+    CHECK_THROWS_WITH(run::carry_derate_files(paths, "tt_025C_1v80", "10y", carried),
+                      ContainsSubstring("no derate file of the carried cell sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80_10y"));
+    CHECK_FALSE(std::filesystem::exists(paths.derates("tt_025C_1v80", "sky130_fd_sc_hd__dfxtp_1", "10y")));
+    std::filesystem::remove_all(root);
 }

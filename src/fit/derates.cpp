@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <fstream>
 #include <sstream>
 
 #include "core/error.hpp"
@@ -58,6 +60,43 @@ std::vector<std::vector<double>> by_slew(const Table& table, const std::vector<s
 const std::vector<double>& slews(const Table& table)
 {
     return table.index_2_variable == "input_net_transition" ? table.index_2 : table.index_1;
+}
+
+
+// the rows of a Tcl list of lists of numbers, {{1 2} {3 4}}; false for anything else
+bool number_rows(const std::string& text, std::vector<std::vector<double>>& rows)
+{
+    std::size_t at = text.find_first_not_of(' ');
+    std::size_t end = text.find_last_not_of(' ');
+    if (at == std::string::npos || text[at] != '{' || text[end] != '}')
+        return false;
+    rows.clear();
+    std::string inner = text.substr(at + 1, end - at - 1);
+    std::size_t k = 0;
+    while (true) {
+        k = inner.find_first_not_of(' ', k);
+        if (k == std::string::npos)
+            break;
+        if (inner[k] != '{')
+            return false;
+        std::size_t close = inner.find('}', k);
+        if (close == std::string::npos || inner.find('{', k + 1) < close)
+            return false;
+        std::istringstream row(inner.substr(k + 1, close - k - 1));
+        rows.emplace_back();
+        std::string word;
+        while (row >> word) {
+            char* stop = nullptr;
+            double value = std::strtod(word.c_str(), &stop);
+            if (*stop != '\0' || !std::isfinite(value))
+                return false;
+            rows.back().push_back(value);
+        }
+        if (rows.back().empty())
+            return false;
+        k = close + 1;
+    }
+    return !rows.empty();
 }
 
 }
@@ -201,6 +240,91 @@ std::string derate_tcl(const CellTables& fresh, const CellFit& fit, const std::s
         }
     }
     return out.str();
+}
+
+CellFit read_derate_fit(const std::string& path, const std::string& cell, const std::string& corner)
+{
+    std::ifstream in(path);
+    if (!in)
+        fail("no derate file " + path);
+    CellFit fit;
+    fit.cell = cell;
+    fit.corner = corner;
+    bool shifts = false;
+    std::map<std::string, std::vector<std::vector<double>>> b2_of;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        std::string where = path + ":" + std::to_string(number);
+        if (line.empty())
+            continue;
+        if (line[0] == '#') {
+            // the training shifts, from the header
+            auto from = line.find("fitted at {");
+            if (from == std::string::npos)
+                continue;
+            std::istringstream list(line.substr(from + 11, line.find('}', from) - from - 11));
+            double shift = 0;
+            while (list >> shift)
+                fit.shifts_mV.push_back(shift);
+            if (fit.shifts_mV.empty())
+                fail(where + ": no training shift");
+            shifts = true;
+            continue;
+        }
+        std::istringstream words(line);
+        std::vector<std::string> head(5);
+        for (auto& word : head)
+            words >> word;
+        if (head[0] != "dict" || head[1] != "set" || head[2] != "rivet_age_derates" || head[3] != cell)
+            fail(where + ": not a line of the derates of " + cell);
+        std::string key, arc, tables, table, quantity;
+        words >> key;
+        if (key != "arcs")
+            continue;
+        words >> arc >> tables;
+        if (tables != "tables")
+            continue;
+        words >> table >> quantity;
+        if (quantity != "b1" && quantity != "b2")
+            continue;
+        std::string rest;
+        std::getline(words, rest);
+        std::vector<std::vector<double>> rows;
+        if (!number_rows(rest, rows))
+            fail(where + ": " + arc + " " + table + " " + quantity + " is no list of rows of numbers");
+        if (quantity == "b2") {
+            b2_of[arc + " " + table] = rows;
+            continue;
+        }
+        if (fit.arcs.empty() || fit.arcs.back().key != arc)
+            fit.arcs.push_back({arc, {}});
+        TableFit table_fit{table, {}};
+        for (const auto& row : rows) {
+            table_fit.points.emplace_back();
+            for (double b1 : row)
+                table_fit.points.back().push_back({b1, 0, 0});
+        }
+        fit.arcs.back().tables.push_back(table_fit);
+    }
+    if (!shifts)
+        fail(path + ": no training shifts in the header");
+    if (fit.arcs.empty())
+        fail(path + ": no arc");
+    for (auto& arc : fit.arcs)
+        for (auto& table : arc.tables) {
+            auto b2 = b2_of.find(arc.key + " " + table.name);
+            if (b2 == b2_of.end())
+                fail(path + ": " + arc.key + " " + table.name + " has b1 and no b2");
+            bool same = b2->second.size() == table.points.size();
+            for (std::size_t i = 0; same && i < table.points.size(); ++i)
+                same = b2->second[i].size() == table.points[i].size();
+            if (!same)
+                fail(path + ": " + arc.key + " " + table.name + " has b1 and b2 of different shapes");
+            for (std::size_t i = 0; i < table.points.size(); ++i)
+                for (std::size_t j = 0; j < table.points[i].size(); ++j)
+                    table.points[i][j].b2 = b2->second[i][j];
+        }
+    return fit;
 }
 
 }

@@ -30,4 +30,10 @@ RatioSummary ratio_summary(const std::vector<double>& fresh_ns, const std::vecto
 std::string derate_tcl(const CellTables& fresh, const CellFit& fit, const std::string& library_corner,
                        double shift_mV, const std::string& generator);
 
+// the fit that a derate file holds, for its cell at the fresh corner: the training shifts of its
+// header and the b1 and b2 of every point of every arc, in the file's order. A missing file, a line
+// of another cell, a garbled list or a table whose b1 and b2 differ in shape throws rivet::Error
+// naming the file and line
+CellFit read_derate_fit(const std::string& path, const std::string& cell, const std::string& corner);
+
 }

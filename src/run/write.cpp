@@ -1,6 +1,8 @@
 #include "run/write.hpp"
 
 #include <algorithm>
+#include <cmath>
+#include <set>
 #include <cstdio>
 #include <filesystem>
 #include <iostream>
@@ -17,8 +19,10 @@
 #include "fit/derates.hpp"
 #include "fit/fit.hpp"
 #include "liberty/kit.hpp"
+#include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
 #include "run/release.hpp"
+#include "run/spot.hpp"
 #include "run/steps.hpp"
 #include "run/validate.hpp"
 
@@ -37,6 +41,28 @@ void drop_arc(liberty::LibraryCell& entry, const std::string& arc)
                         return wanted.pin + "/" + wanted.related_pin + "/" + wanted.timing_type == arc;
                     }),
                     described.end());
+}
+
+// the PIN/RELATED_PIN/TIMING_TYPE of every timing group of a cell in a written library
+std::set<std::string> library_arcs(const std::string& path, const std::string& cell_name)
+{
+    liberty::Group library = liberty::parse_file(path);
+    for (const auto* cell : library.find_groups("cell")) {
+        if (cell->args.empty() || cell->args.front() != cell_name)
+            continue;
+        std::set<std::string> out;
+        for (const auto* pin : cell->find_groups("pin"))
+            for (const auto* timing : pin->find_groups("timing")) {
+                const auto* related = timing->find_simple("related_pin");
+                const auto* type = timing->find_simple("timing_type");
+                if (pin->args.empty() || !related || !type)
+                    fail(path + ":" + std::to_string(timing->line) + ": a timing group of " + cell_name +
+                         " without its pin, related_pin or timing_type");
+                out.insert(pin->args.front() + "/" + related->value + "/" + type->value);
+            }
+        return out;
+    }
+    fail(path + ": no cell " + cell_name);
 }
 
 }
@@ -118,26 +144,99 @@ void run_write(const Paths& paths, const RunConfig& config, const std::string& c
         for (const auto& cell : carried) {
             std::cout << "carried into " << paths.library(corner.name) << ": " << cell << ", byte for byte from "
                       << release << std::endl;
-            if (!corner.age)
-                continue;
-            std::string derates = paths.root + "/lib/release/derates/" + corner.base.name + "/" + cell + "." +
-                                  corner.age->name + ".tcl";
-            // lib/release keeps the 10-year derate files alone
-            if (!std::filesystem::exists(derates)) {
-                std::cout << "no derate file of " << cell << " at " << corner.name << " in lib/release to carry ("
-                          << derates << ")" << std::endl;
-                continue;
-            }
-            std::string target = paths.derates(corner.base.name, cell, corner.age->name);
-            std::filesystem::create_directories(std::filesystem::path(target).parent_path());
-            std::filesystem::copy_file(derates, target, std::filesystem::copy_options::overwrite_existing);
-            std::cout << "carried " << derates << " to " << target << std::endl;
         }
+        if (corner.age)
+            carry_derate_files(paths, corner.base.name, corner.age->name, carried);
     }
     write_text_file(paths.library(corner.name), text);
     if (corner.age)
         write_text_file(paths.report("floor." + corner.name + ".json"), raised_report.dump(2) + "\n");
     std::cout << "wrote " << paths.library(corner.name) << std::endl;
+}
+
+void carry_derate_files(const Paths& paths, const std::string& corner, const std::string& age,
+                        const std::vector<std::string>& carried)
+{
+    std::vector<std::pair<std::string, std::string>> copies;
+    for (const auto& cell : carried) {
+        std::string derates = paths.root + "/lib/release/derates/" + corner + "/" + cell + "." + age + ".tcl";
+        if (!std::filesystem::is_regular_file(derates))
+            fail("no derate file of the carried cell " + cell + " at " + corner + "_" + age + " in lib/release (" +
+                 derates + ")");
+        copies.push_back({derates, paths.derates(corner, cell, age)});
+    }
+    for (const auto& [derates, target] : copies) {
+        std::filesystem::create_directories(std::filesystem::path(target).parent_path());
+        std::filesystem::copy_file(derates, target, std::filesystem::copy_options::overwrite_existing);
+        std::cout << "carried " << derates << " to " << target << std::endl;
+    }
+}
+
+void write_release_derates(const Paths& paths, const RunConfig& config, const std::string& corner_name,
+                           const std::string& fit_age)
+{
+    LibraryCorner corner = config.library_corner(corner_name);
+    if (!corner.age)
+        fail(corner_name + " is no aged corner");
+    std::string release = paths.root + "/lib/release/";
+    std::string fresh_library = release + corner.base.name + ".lib";
+    std::string aged_library = release + corner.name + ".lib";
+    std::string command = "rivet-age derates --corner " + corner.name + " --fit-from " + fit_age;
+    for (const auto& cell : config.cells) {
+        std::string fit_path = release + "derates/" + corner.base.name + "/" + cell + "." + fit_age + ".tcl";
+        auto fit = fit::read_derate_fit(fit_path, cell, corner.base.name);
+        auto kept = library_arcs(aged_library, cell);
+        for (const auto& arc : kept)
+            if (std::none_of(fit.arcs.begin(), fit.arcs.end(), [&](const fit::ArcFit& entry) { return entry.key == arc; }))
+                fail(fit_path + ": no fit of " + cell + " " + arc + ", which " + aged_library + " holds");
+
+        // the fresh tables of the arcs the aged library keeps, and their fit
+        CellTables fresh;
+        fresh.cell = cell;
+        fresh.corner = corner.base.name;
+        fit::CellFit used = fit;
+        used.arcs.clear();
+        for (const auto& arc_fit : fit.arcs) {
+            if (!kept.count(arc_fit.key))
+                continue;
+            auto first = arc_fit.key.find('/'), second = arc_fit.key.rfind('/');
+            Arc arc{arc_fit.key.substr(0, first), arc_fit.key.substr(first + 1, second - first - 1),
+                    arc_fit.key.substr(second + 1), "", {}};
+            for (const auto& table_fit : arc_fit.tables) {
+                Table table = library_table(fresh_library, cell, arc_fit.key, table_fit.name);
+                bool same = table.values.size() == table_fit.points.size();
+                for (std::size_t i = 0; same && i < table.values.size(); ++i)
+                    same = table.values[i].size() == table_fit.points[i].size();
+                if (!same)
+                    fail(fit_path + ": the fit of " + arc_fit.key + " " + table_fit.name + " is not shaped as " +
+                         fresh_library + " has it");
+                arc.tables.push_back(table);
+            }
+            fresh.arcs.push_back(arc);
+            used.arcs.push_back(arc_fit);
+        }
+
+        // the increments must be those of the aged library, floor included
+        CellTables aged = fit::aged_tables(fresh, used, corner.shift_mV);
+        floor_setup(aged, fresh);
+        for (const auto& arc : aged.arcs)
+            for (const auto& table : arc.tables) {
+                Table written = library_table(aged_library, cell, arc.key(), table.name);
+                for (std::size_t i = 0; i < table.values.size(); ++i)
+                    for (std::size_t j = 0; j < table.values[i].size(); ++j) {
+                        double miss_ps = (table.values[i][j] - written.values.at(i).at(j)) * 1e3;
+                        if (!(std::abs(miss_ps) <= 0.001))
+                            fail(cell + " " + arc.key() + " " + table.name + " [" + std::to_string(i) + "][" +
+                                 std::to_string(j) + "]: the fit of " + fit_path + " at " + corner.name + " lies " +
+                                 std::to_string(miss_ps) + " ps from " + aged_library);
+                    }
+            }
+
+        std::string target = release + "derates/" + corner.base.name + "/" + cell + "." + corner.age->name + ".tcl";
+        write_text_file(target, fit::derate_tcl(fresh, used, corner.name, corner.shift_mV, command));
+        std::cout << "wrote " << target << ", " << used.arcs.size() << " of the " << fit.arcs.size()
+                  << " arcs of " << fit_path << std::endl;
+    }
 }
 
 }
