@@ -1,7 +1,7 @@
 Design review
 =============
 
-Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, rows 61 to 63 while the grid limits past 8 points were built, rows 64 to 68 follow the architecture's review of lazy ends, the release estimate and releases of some cells, row 69 was found while the flip-flops' CLK to Q transients were fixed, and row 70 by the release run that followed. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
+Rows 1 to 20 follow the numbering of the design review of the architecture: its first review (1 to 9), and the findings after the first build (10 to 20), which take in the five cases of the second review of the plan as rows 11 to 15. Rows 21 to 24 were found while the tool was built. Rows 25 to 28 keep the numbers of that review's findings on the release run and the search counts, which start after the project's own rows, rows 29 and 30 were found while dfrtp_4 was built, and rows from 31 on while sdfxtp_2 was built. Rows 53 to 57 follow the architecture's review of the search starts, shared reference delays and grid limits, rows 58 to 60 were found when dlxtp_1 joined the release, rows 61 to 63 while the grid limits past 8 points were built, rows 64 to 68 follow the architecture's review of lazy ends, the release estimate and releases of some cells, row 69 was found while the flip-flops' CLK to Q transients were fixed, row 70 by the release run that followed, and rows 71 and 72 in the removal of dfrtp_4 and the derate files of lib/release after it. Each row names the test or run that covers it, or says that its part is not built yet. A part that is not built stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -364,5 +364,15 @@ Rows 1 to 20 follow the numbering of the design review of the architecture: its 
      - medium
      - None in the fit: each arc is left out of the library and derate file of the age at which it missed, kept in the fresh library, and stands on signoff/pending by age with its miss, and their spot points are checked fresh only. A fit that follows a boundary that falls and then rises with the shift (rows 51 and 59) would bring them back.
      - the release run of 2026-12-22 from 21:39 UTC and its validation report (Validation at the unseen shift of report "Release at tt_025C_1v80"); tests/test_leave_out.cpp
+   * - 71
+     - The removal of dfrtp_4 was searched in one reset history. With RESET_B falling after the clock it needs up to 5.9 ps more at fast slews.
+     - high
+     - Both histories are searched and the table keeps the larger.
+     - tests/test_removal.cpp; the spot point at 0.01 and 1.5 ns; fault removal_one_history
+   * - 72
+     - lib/release lacked the 1- and 3-year derate files.
+     - low
+     - Written from the 10-year fit and the fresh library, checked against the aged libraries. A carrying release stops without one.
+     - tests/test_release.cpp; tests/test_derates.cpp
 
 One finding of the first review was not taken. One Verilog model per cell with specify values from the tt tables was expected to fail the sign-off liberty check at every ss corner. The sign-off command judges the specify block once per cell against the range of the tables of all its corners. No Verilog model is written yet (plan:view:verilog).

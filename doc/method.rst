@@ -254,6 +254,8 @@ The resumed grid runs of 2026-12-22 continued the left-out groups under the limi
      - 3.88
      - 06:33
 
+Once the removal of dfrtp_4 was searched in both reset histories, its group was simulated again on its written index by a resume that named it (``--resume --arc RESET_B/CLK/removal_rising``, 2026-12-23 08:25 UTC, 4.8 min on 6 workers, 1,456 s of ngspice). A midpoint between the RESET_B slews of 0.01 and 0.07125 ns missed by 4.73 ps, so 0.040625 ns was added, and the 8 by 9 index holds the bound with a worst miss of 3.93 ps.
+
 The setup_falling of dlxtp_1 gained no point. Simulated again on the same 8 by 8 index, its worst midpoint lay at 3.96 ps, where the first run had measured -4.04 ps, because each search ends anywhere within its 0.5 ps resolution. The D and recovery groups needed one point on each axis past 8, the SCE and DE groups up to four, and each pulse width one to three, the first of them at the midpoint where the first run had left it out.
 
 The midpoints that refine a grid do not test it. The CI sample therefore searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs placed on the written index, both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. A grid cell whose two axes miss with opposite signs cannot pass by cancelling at unequal fractions. Each value is compared with the bilinear value of build/lib/tt_025C_1v80.lib within 4 ps, and a miss fails the run (``[offgrid]`` in config/ci.toml, report build/reports/offgrid.tt_025C_1v80.json).
@@ -330,7 +332,7 @@ The rail rule watches past the read because a master that resolves late can move
      - push-out
      - as setup_rising, with the reset's half-ramp in place of the data's
    * - removal_rising (RESET_B), rise_constraint
-     - D is high and Q captured high, the reset falls and clears Q, the capture edge comes, and the reset rises off after it, so that Q must stay at its low rail
+     - D is high and Q captured high, the reset falls and clears Q, the capture edge comes, and the reset rises off after it, so that Q must stay at its low rail. Each point is searched in two reset histories, with the reset falling as the clock falls and with it falling once the clock has been low for 0.2 ns, and the table keeps the larger
      - rail
      - as hold_rising
    * - min_pulse_width (CLK), rise_constraint
@@ -360,7 +362,7 @@ The rail rule watches past the read because a master that resolves late can move
 
 The latch's constraints act on the closing edge of GATE, and its index_1 is the GATE slew and its index_2 the D slew. Setup keeps the D edge fixed and moves the GATE fall, so that the D to Q delay is timed from a fixed edge, and hold keeps the GATE fall fixed and moves the D edge. The latch hold is judged by the rail rule, as the second review of the plan asked (case 2), because Q can cross half the supply and recover before the read. On the fixture netlist of dlxtp_1 at tt_025C_1v80 (kit's index, trial runs of 2026-12-21 about 14:05 UTC), the rail rule placed the hold of a rising D 1.87 ps later than the level rule at 0.01 ns slews and 3.57 ps later at 1.5 ns slews, where the review had measured 1.9 and 3.7 ps. The GATE pulse is searched with a 1 and with a 0 passed, and the table holds the wider. At 0.01 ns its boundary is set by the push-out: a pulse 0.5 ps narrower than the searched 178.15 ps still leaves Q holding the 1, with a delay 10.4% over that of a wide pulse (tests/test_latch.cpp).
 
-Recovery and removal are timed like setup and hold, with RESET_B as the constrained pin. Their index_1 is the CLK slew and their index_2 the RESET_B slew. A removal offset fails when the capture sets Q against the reset. The RESET_B pulse width is the narrowest low pulse that clears Q from high and leaves it low.
+Recovery and removal are timed like setup and hold, with RESET_B as the constrained pin. Their index_1 is the CLK slew and their index_2 the RESET_B slew. A removal offset fails when the capture sets Q against the reset. The removal depends on when the reset fell, because the charge left on the floating nodes of the NMOS stacks in the master's reset feedback and the slave's NAND moves the race between the master's reset and the slave's opening. Each removal point is therefore searched twice, with the reset's falling 50% point 6 ps before the clock's (0.5 ns after the clock's rise, times time_scale) and with the reset starting to fall 0.2 ns after the clock is fully low, and the table keeps the larger, as the clock pulse widths keep the wider of their two captures. In the fresh run of dfrtp_4 of the release run of 2026-12-23 (08:31 UTC), the reset falling after the clock gave the larger removal at 23 of the 72 points, by up to 5.39 ps at a 0.01 ns clock and a 1.5 ns RESET_B, and the reset falling with the clock at the other 49, by up to 7.14 ps at 1.5 and 1.5 ns. At a 0.01 ns clock and a 1.5 ns RESET_B the two histories give 712.49 and 717.88 ps, and a deck written apart from the planner places each boundary within 0.25 ps of its search (tests/test_removal.cpp, test run of 2026-12-23, 08:41 UTC). The RESET_B pulse width is the narrowest low pulse that clears Q from high and leaves it low.
 
 Setup, hold, recovery and removal keep the constrained edge fixed and move the capture edge, so that each transient ends a little after the capture. A clock pulse width is searched with a 1 and with a 0 captured, and the table holds the wider. A pulse cannot be narrower than its own edges, so where the cell passes the full-swing pulse, that width is written and listed in the tables' notes. This holds for the clock and the reset pulse alike.
 
@@ -450,6 +452,10 @@ The cells outside the CI sample are characterised only in the release run, whose
      - RESET_B/CLK/removal_rising
      - rise_constraint
      - 0.5 and 0.5
+   * - dfrtp_4
+     - RESET_B/CLK/removal_rising
+     - rise_constraint
+     - 0.01 and 1.5, where the reset falling after the clock gives the larger removal
    * - sdfxtp_2
      - SCD/CLK/setup_rising
      - rise_constraint
@@ -561,7 +567,7 @@ The check extracts, stresses and ages each cell as a run does. It then runs one 
 
 An ``[[spot.offgrid]]`` entry names a constraint arc of a cell outside the sample, its tables and one pair of related_pin_transition and constrained_pin_transition. Before anything runs, the check refuses a slew that lies on the index of the release library or of the cell's grid file, or at the midpoint of an interval of either, since a grid run simulated those. It then searches each table fresh at that pair, with every side state of the arc and the worse one written, in one set of decks after the spot decks, and compares the value with the bilinear value of the fresh release library within 4 ps, the bound of the off-grid check of the sample (Grid points). A miss fails the check, and every value goes to build/reports/offgrid_spot.tt_025C_1v80.json. The off-grid points are searched only when every spot value has passed. config/ci.toml names three: removal_rising of dfrtp_4 at a related_pin_transition of 0.0508333 ns and a constrained_pin_transition of 0.0304167 ns, and setup_rising and hold_rising of SCD of sdfxtp_2, rise and fall, at 0.0304167 and 0.0916667 ns. Each pair lies a third into the first interval of both refined axes, where the tables curve most. recovery_rising of dfrtp_4, the SCE tables of sdfxtp_2 and the DE tables of edfxtp_1 have no off-grid point, because their grid runs left them out of lib/release (signoff/pending). In a copy of the tree with the lib/release of the release run of 2026-12-21 (spot run of 2026-12-21, 13:20 UTC, on 4 cores, 2 min 32 s with the spot points), the searched values missed the bilinear value by -1.87 ps for removal and by +1.37 and +0.18 ps for SCD setup rise and fall and -0.22 and +0.06 ps for SCD hold rise and fall.
 
-The fit error of a point is the written 10-year value less the release run's direct value at 47.81 mV. ``rivet-age spot config/ci.toml --record`` writes it from the release run's library and tables in build/, after each release run. Every value goes to build/reports/spot.tt_025C_1v80.json, and a value outside its allowance fails the check and CI with it. The planted fault recovery_level, which judges recovery by the level of Q alone, made this check fail while the spot points held recovery; its command ran ``rivet-age spot config/ci.toml --fresh``, the fresh decks alone, because the fault moves the fresh recovery value. It now runs the unit test of the planned rules of dfrtp_4 (above). A fault on the threshold of the removal rule would not do for the spot check, because it moves no value. Q either holds its low rail or is captured to the high one, and removal_rising at 0.5 and 0.5 ns (then named [1][1]) stayed at 553.65 ps fresh with the rail margin at 1% and at 40% of VDD (trial runs of 2026-12-20). The rail rule's margin is checked on the toy cell instead. A change that moves a spot point runs the release again and commits lib/release with it.
+The fit error of a point is the written 10-year value less the release run's direct value at 47.81 mV. ``rivet-age spot config/ci.toml --record`` writes it from the release run's library and tables in build/, after each release run. Every value goes to build/reports/spot.tt_025C_1v80.json, and a value outside its allowance fails the check and CI with it. The planted fault recovery_level, which judges recovery by the level of Q alone, is caught on the fresh recovery at 0.5 and 0.5 ns by ``rivet-age spot tests/cases/spot/recovery_fault.toml --fresh``, the fresh decks alone, because the fault moves the fresh value. The planted fault removal_one_history, which searches the removal with the reset falling as the clock falls alone, is caught in the same way on the fresh removal at 0.01 and 1.5 ns (tests/cases/spot/removal_history_fault.toml). A fault on the threshold of the removal rule would not do for the spot check, because it moves no value. Q either holds its low rail or is captured to the high one, and removal_rising at 0.5 and 0.5 ns (then named [1][1]) stayed at 553.65 ps fresh with the rail margin at 1% and at 40% of VDD (trial runs of 2026-12-20). The rail rule's margin is checked on the toy cell instead. A change that moves a spot point runs the release again and commits lib/release with it.
 
 Input capacitance
 -----------------
@@ -602,6 +608,10 @@ Checks of the method
      - ``rivet-age spot`` in CI
    * - the push-out rule of every recovery search and the rail rule of every removal search that the dfrtp_4 plan holds
      - tests/test_characterise.cpp; the planted fault recovery_level
+   * - both reset histories of the removal of dfrtp_4 at a 0.01 ns clock and a 1.5 ns RESET_B against a deck written apart, within 1 ps each, the table entry the larger, and lib/release within 4 ps of the later history and above neither by more
+     - tests/test_removal.cpp; the planted fault removal_one_history
+   * - a derate file's fit read back, and refused when missing, garbled, of another cell, without b2 or shifts; lib/release's 10-year files written again from their fit, the check against the aged library at 0.0009 and 0.0011 ps; a carried cell's file of every age copied, and a missing one stopping the release; a derate file of every cell and age in lib/release
+     - tests/test_derates.cpp; tests/test_release.cpp
    * - a spot point named by its slews and load found on a refined index and on the library's, and refused off the index, with a variable its table lacks or leaves out, or with a garbled, negative or missing value, naming the file and line
      - tests/test_spot.cpp; the planted fault spot_axes_swapped
    * - an off-grid spot slew refused on an index, on a grid file's index and at a midpoint of either; the interpolation of the release table in the last interval of both axes against a hand calculation

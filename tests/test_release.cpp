@@ -209,6 +209,5 @@ TEST_CASE("lib/release holds a derate file of every cell at every age of its age
     for (const auto& path : missing)
         list += "\n" + path;
     INFO("missing:" << list);
-    // listed miss (signoff/pending, plan:release:derates-by-age): lib/release keeps the 10-year files alone
-    CHECK_NOFAIL(missing.empty());
+    CHECK(missing.empty());
 }

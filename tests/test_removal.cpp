@@ -99,12 +99,12 @@ double release_removal_ps(double clock_slew_ns, double reset_slew_ns)
 }
 
 // The fresh removal of lib/release at a 0.01 ns clock and a 1.5 ns RESET_B, in a deck written apart
-// from the planner. With RESET_B falling as the clock falls, the planner's waveform, the deck must pass
-// 1 ps above the library's value and fail 1 ps below it, which shows that the deck is the planner's.
-// With RESET_B falling after the clock has fallen, the library must lie within 4 ps of the least
-// passing offset
-TEST_CASE("the removal of dfrtp_4 at a 0.01 ns clock and a 1.5 ns RESET_B lies within 4 ps of lib/release in "
-          "either reset history",
+// from the planner. In either reset history the capture 4 ps after the library's value must leave Q
+// cleared, so that the library is nowhere more than 4 ps optimistic, and with RESET_B falling after
+// the clock, the later history here, the capture 4 ps before it must set Q. With RESET_B falling as
+// the clock falls, the earlier history, the library's value itself passes
+TEST_CASE("the removal of dfrtp_4 at a 0.01 ns clock and a 1.5 ns RESET_B lies within 4 ps of lib/release, and "
+          "above neither reset history by more",
           "[removal][ngspice][kit]")
 {
     auto work = scratch("removal-history");
@@ -113,11 +113,11 @@ TEST_CASE("the removal of dfrtp_4 at a 0.01 ns clock and a 1.5 ns RESET_B lies w
     INFO("lib/release " << library_ps << " ps");
 
     auto with_clock = run_removal((work / "with_clock").string(), Removal(0.01, 1.5, false),
-                                  {library_ps - 1, library_ps + 1});
+                                  {library_ps, library_ps + 4});
     REQUIRE(with_clock.size() == 2);
-    INFO("reset falling with the clock: peak " << with_clock[0].peak << " V 1 ps below, " << with_clock[1].peak
-                                               << " V 1 ps above");
-    CHECK_FALSE(with_clock[0].passes());
+    INFO("reset falling with the clock: peak " << with_clock[0].peak << " V at the library's value, "
+                                               << with_clock[1].peak << " V 4 ps above");
+    CHECK(with_clock[0].passes());
     CHECK(with_clock[1].passes());
 
     auto after_clock = run_removal((work / "after_clock").string(), Removal(0.01, 1.5, true),
@@ -126,9 +126,7 @@ TEST_CASE("the removal of dfrtp_4 at a 0.01 ns clock and a 1.5 ns RESET_B lies w
     INFO("reset falling after the clock: peak " << after_clock[0].peak << " V 4 ps below, " << after_clock[1].peak
                                                 << " V 4 ps above");
     CHECK_FALSE(after_clock[0].passes());
-    // listed miss (signoff/pending, plan:check:removal-history): lib/release searched the removal with
-    // RESET_B falling as the clock falls alone
-    CHECK_NOFAIL(after_clock[1].passes());
+    CHECK(after_clock[1].passes());
     std::filesystem::remove_all(work);
 }
 

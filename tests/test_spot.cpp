@@ -334,4 +334,17 @@ TEST_CASE("recording the spot errors keeps those of a cell that the release carr
     record.cells[0].run = record.run;
     write_text_file(paths.report("decks.toml"), run::deck_record_text(record));
     CHECK_THROWS_WITH(run::record_spot_errors(paths, config, spot), ContainsSubstring("cannot open"));
+
+    // a point that the release's own cell gained has no recorded error yet, and needs none to keep the
+    // carried cell's; past it the record looks for the release's own library and direct run
+    std::filesystem::copy_file(case_path("errors.toml"), root / "lib" / "release" / "spot_errors.tt_025C_1v80.toml",
+                               std::filesystem::copy_options::overwrite_existing);
+    record.cells[0].run = "rivet-age run release.toml of 2026-12-22, 20:00 UTC";
+    record.cells.push_back({"sky130_fd_sc_hd__sdfxtp_2", "tt_025C_1v80", record.run, 4.5, {{"0mV", 0, "0123456789abcdef"}}});
+    write_text_file(paths.report("decks.toml"), run::deck_record_text(record));
+    auto added = spot;
+    added.points.push_back(spot.points[0]);
+    added.points.back().cell = "sky130_fd_sc_hd__sdfxtp_2";
+    CHECK_THROWS_WITH(run::record_spot_errors(paths, config, added),
+                      ContainsSubstring("cannot open") && !ContainsSubstring("no fit error"));
 }

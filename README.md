@@ -9,7 +9,7 @@ On a fresh machine of this kind, from the project's root:
 
 ## What lib/release holds
 
-lib/release holds the fresh and aged libraries at tt_025C_1v80 and the 10-year derate files of five cells, the flip-flops dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 and the latch dlxtp_1, named here without the prefix sky130_fd_sc_hd__. They were written by the release run (config/release.toml) of 2026-12-22, 21:39 UTC, on the grid files resumed on 2026-12-22 (grids/CELL.tt_025C_1v80.toml, report "Release at tt_025C_1v80"), with the CLK to Q transients timed from the rail (design review row 69) and each age validated at its own shift, and the table gives that release. Each library also holds the input capacitances of the cells' pins.
+lib/release holds the fresh and aged libraries at tt_025C_1v80 and the 1-, 3- and 10-year derate files of five cells, the flip-flops dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 and the latch dlxtp_1, named here without the prefix sky130_fd_sc_hd__. dfxtp_1, sdfxtp_2, edfxtp_1 and dlxtp_1 were written by the release run (config/release.toml) of 2026-12-22, 21:39 UTC, on the grid files resumed on 2026-12-22 (grids/CELL.tt_025C_1v80.toml, report "Release at tt_025C_1v80"), with the CLK to Q transients timed from the rail (design review row 69) and each age validated at its own shift. dfrtp_4 was written again by its own release run of 2026-12-23, 08:31 UTC, with its removal searched in both reset histories (design review row 71, report "Release of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80"), which carried the other four. The table gives that release. Each library also holds the input capacitances of the cells' pins.
 
 A miss is the simulated value less the bilinear value of the table at a midpoint of the written index. For each group the table gives the worst miss of its tables by size, from the column "Worst miss, written" of the cell's grid report. The bound is 4 ps for a constraint and the larger of 2 ps and 5% of the simulated value for a delay or slew (Characterisation method, Grid points). Past 8 points an axis gains a point only where a midpoint misses the whole bound, up to 12 points on each axis of a two-axis table and 16 on a pulse width; a constraint group that still misses at those limits is left out of every deck and library at tt_025C_1v80 and stands on signoff/pending, and none does. "Yes" means that the fresh library and the three aged ones hold the group; a group whose fit misses the direct run at an age is left out of that age's library and derate file and stands on signoff/pending with its miss (Characterisation method, Validation).
 
@@ -24,7 +24,7 @@ A miss is the simulated value less the bilinear value of the table at a midpoint
 | dfrtp_4 | setup_rising of D | yes | 2.98 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
 | dfrtp_4 | hold_rising of D | yes | 3.09 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
 | dfrtp_4 | recovery_rising of RESET_B | fresh library only, left out of the 1-, 3- and 10-year libraries by validation | 3.56 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
-| dfrtp_4 | removal_rising of RESET_B | yes | 3.95 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
+| dfrtp_4 | removal_rising of RESET_B | yes | 3.93 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", resumed grid run of 2026-12-23, 08:25 UTC |
 | dfrtp_4 | min_pulse_width of CLK | yes | 3.66 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
 | dfrtp_4 | min_pulse_width of RESET_B (low pulse) | yes | 1.95 | "Grid of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80", resumed grid run of 2026-12-22, 05:30 UTC |
 | sdfxtp_2 | CLK to Q delay and slew | yes | 8.66 | "Grid of sky130_fd_sc_hd__sdfxtp_2 at tt_025C_1v80", run of 2026-12-21, 07:43 UTC |
@@ -61,7 +61,7 @@ The other eleven cells of the user's list and the Verilog, SDF and plot views ar
 
 ## Commands
 
-After `make sample`, the sample goes to sign-off with `signoff run signoff/ci.toml`, which also plants the ten faults of tests/faults/ in copies of the project. `make spot` runs the spot check of the cells outside the sample against lib/release. `.ci/run` does all four, prints signoff/pending and its own elapsed time.
+After `make sample`, the sample goes to sign-off with `signoff run signoff/ci.toml`, which also plants the eleven faults of tests/faults/ in copies of the project. `make spot` runs the spot check of the cells outside the sample against lib/release. `.ci/run` does all four, prints signoff/pending and its own elapsed time.
 
 The release is run in the same way from its own configuration, and then signed off with all sixteen cells of the user's list:
 
@@ -69,19 +69,21 @@ The release is run in the same way from its own configuration, and then signed o
     signoff run signoff/rivet-age.toml
     build/cmake/rivet-age spot config/ci.toml --record
 
-The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-22 at 21:39 UTC on the resumed grids (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 88 min on 6 and then 8 workers, each deck spread over six parts, and 11.44 CPU-hours of ngspice decks at tt_025C_1v80 by the sum over the runs that lib/release/decks.toml names, past the bound of 6 for the whole release (plan:run:release): sdfxtp_2 took 4.50 hours, edfxtp_1 4.30, dfrtp_4 1.62, dfxtp_1 0.58 and dlxtp_1 0.44. Its validation stopped the run at 23:07 UTC, because the new 1- and 3-year validations left out arcs that signoff/pending did not list yet; with the rows added, `rivet-age validate`, `write` and `record` were run again on the same tables. Against the lib/release it replaces, the CLK to Q cell_fall at the fastest slew and largest load rose by 31.88 ps for dfxtp_1, 45.70 ps for edfxtp_1 and 32.50 ps for the GATE to Q of dlxtp_1 (1.70 ps for sdfxtp_2 and 0.37 ps for dfrtp_4, whose falls already started near the rail), and every constraint table that both hold moved by at most 0.49 ps fresh and 0.26 ps at 10 years, within the search resolution. The sign-off of that lib/release, run after it was copied from build/ (2026-12-22, from 23:24 UTC, on eight cores beside the spot check), ended in SIGNOFF OPEN with every item of the five cells passed (rebuilt 10 of 10, 423 arcs items at the four tt corners, logic 20 of 20, a kit median of 4.68% for the delays and slews and 10.52% for the constraints, and ten faults caught, recovery_level again on a spot value), while the eleven cells not built and the ss corners stand on signoff/pending.
+The last command writes the fit's error of each spot point (lib/release/spot_errors.tt_025C_1v80.toml) from the release run's 10-year library and direct run. A release run writes to the same build/ folders as the sample, so the sample is run again before its own sign-off. The release run of 2026-12-22 at 21:39 UTC on the resumed grids (report "Release at tt_025C_1v80", generated by doc/reports/release_report.py) took 88 min on 6 and then 8 workers, each deck spread over six parts, and 11.44 CPU-hours of ngspice decks at tt_025C_1v80: sdfxtp_2 took 4.50 hours, edfxtp_1 4.30, dfrtp_4 1.62, dfxtp_1 0.58 and dlxtp_1 0.44. Its validation stopped the run at 23:07 UTC, because the new 1- and 3-year validations left out arcs that signoff/pending did not list yet; with the rows added, `rivet-age validate`, `write` and `record` were run again on the same tables. Against the lib/release it replaces, the CLK to Q cell_fall at the fastest slew and largest load rose by 31.88 ps for dfxtp_1, 45.70 ps for edfxtp_1 and 32.50 ps for the GATE to Q of dlxtp_1 (1.70 ps for sdfxtp_2 and 0.37 ps for dfrtp_4, whose falls already started near the rail), and every constraint table that both hold moved by at most 0.49 ps fresh and 0.26 ps at 10 years, within the search resolution. The sign-off of that lib/release, run after it was copied from build/ (2026-12-22, from 23:24 UTC, on eight cores beside the spot check), ended in SIGNOFF OPEN with every item of the five cells passed (rebuilt 10 of 10, 423 arcs items at the four tt corners, logic 20 of 20, a kit median of 4.68% for the delays and slews and 10.52% for the constraints, and ten faults caught, recovery_level again on a spot value), while the eleven cells not built and the ss corners stand on signoff/pending.
+
+dfrtp_4 was released again alone, once its removal was searched in both reset histories (Characterisation method, Constraint criteria), by `rivet-age run config/release.toml --cells sky130_fd_sc_hd__dfrtp_4 --workers 7` in a copy of the tree on 2026-12-23 from 08:31 UTC (report "Release of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80"). It took 14 min and 1.14 CPU-hours of ngspice decks at tt_025C_1v80, so that lib/release/decks.toml now sums to 10.96 CPU-hours (plan:run:release). Every group of the four carried cells and every library header stayed byte for byte as committed. The removal rose by up to 5.39 ps fresh and 6.00 ps at 10 years, at a 0.01 ns clock and a 1.5 ns RESET_B, by more than 0.5 ps at 15 of the 64 points of its former index, and fell nowhere. Every other table of dfrtp_4 moved by at most 0.001 ps fresh and 0.052 ps aged. Validation passed the removal at every age and left out the recovery at every age with the figures of the earlier run. The sign-off of that run (from 09:03 UTC, in the same copy) ended in SIGNOFF OPEN, with rebuilt 20 of 20, arcs 423 of 423, logic 20 of 20, kit medians of 4.68% for the delays and slews and 10.43% for the constraints, and eleven faults caught. Its fault derate_one validates the sample's dfxtp_1, so the fresh and aged tables of dfxtp_1 from a CI sample run (2026-12-23, 08:58 UTC) were put into the copy's build/tables first, because a carrying release writes no tables of its carried cells.
 
 config/release.toml now validates the 1-, 3- and 10-year libraries, each at its own shift, and an arc that misses at an age is left out of that age's library and derate file alone (Characterisation method, Validation). Every run also writes build/reports/decks.toml, the signature of each deck of each cell with the run that made it and its ngspice hours, which a release copies to lib/release/decks.toml. A release may run some cells and carry the others from lib/release:
 
     build/cmake/rivet-age run config/release.toml --cells sky130_fd_sc_hd__dlxtp_1
 
-It first generates every deck of the carried cells without running them and stops, naming each cell and deck, unless every signature matches lib/release's record (Characterisation method, Deck signatures). lib/release has no record yet, so such a release stops until a whole release writes one (plan:release:deck-record). `build/cmake/rivet-age starts config/ci.toml` prints whether the sample's start file matches the tree; .ci/run runs it before the sample.
+It first generates every deck of the carried cells without running them and stops, naming each cell and deck, unless every signature matches lib/release's record (Characterisation method, Deck signatures). The carried cells' derate files of every age are copied from lib/release, and the release stops when a carried cell lacks one. `build/cmake/rivet-age derates --corner tt_025C_1v80_1y --fit-from 10y --config config/release.toml` writes lib/release's derate files of an age from its fresh library and the fit that the files of another age hold, and fails where an increment differs from the aged library less the fresh one by more than 0.001 ps. It wrote the 1- and 3-year files of dfxtp_1, sdfxtp_2, edfxtp_1 and dlxtp_1 from their 10-year files (2026-12-23, 08:30 UTC), and written again at 10 years the same way it gives the committed files but for the generator's line (tests/test_derates.cpp). `build/cmake/rivet-age starts config/ci.toml` prints whether the sample's start file matches the tree; .ci/run runs it before the sample.
 
 The grid of a cell is refined before its cell is characterised, and the grid file is committed. A cell and corner without one run on the kit's index and say so:
 
     build/cmake/rivet-age grid sky130_fd_sc_hd__dfxtp_1 --corner tt_025C_1v80 --workers 6 --parts 6
 
-A committed grid file is continued under the limits past 8 points, where a midpoint misses the whole bound, with `--resume`. Each left-out constraint group is simulated again on its written index and refined up to 12 points an axis (16 on a pulse width), and the other groups are kept as written. `--arc` names the groups to continue, one at a time where a cell's groups take hours:
+A committed grid file is continued under the limits past 8 points, where a midpoint misses the whole bound, with `--resume`. Each left-out constraint group is simulated again on its written index and refined up to 12 points an axis (16 on a pulse width), and the other groups are kept as written. `--arc` names the groups to continue, one at a time where a cell's groups take hours. It may also name a group that holds the bound, which is then simulated again on its written index, as after a change of its criterion:
 
     build/cmake/rivet-age grid sky130_fd_sc_hd__edfxtp_1 --corner tt_025C_1v80 --resume --arc D/CLK/setup_rising --workers 2 --parts 2
 
@@ -155,7 +157,7 @@ The pulse width of dfxtp_1 came back into the sample with its grid at 10 points 
 
 The CLK to Q transients now hold the data for three settling allowances before each timed edge, and stop the run when Q starts a timed edge more than 1% of VDD off its rail (design review row 69). In the sample run of 2026-12-22 from 20:49 UTC that wrote lib/ with them, the cell_fall of dfxtp_1 at a 0.01 ns slew and 0.162 pF rose from 788.95 to 820.84 ps fresh and by 34.72 to 36.15 ps in the aged libraries. The other cell_fall entries at that load rose by 4.48 to 29.06 ps fresh (slews 0.0231 to 0.282 ns), every other delay and slew moved by at most 0.42 ps, and no constraint moved (doc/reports/compare_libs.py and a comparison of every entry against the tables of commit 44046ba). The release run of 2026-12-22 (21:39 UTC) wrote lib/release with them.
 
-The spot check simulates one grid point of every timing_type and criterion that the sample lacks, and one CLK to Q delay of every cell (GATE to Q for dlxtp_1) at its fastest slew and largest load, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). config/ci.toml names 25 points, each by its slews (and load, for a delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each on the kit's index, which every refined grid keeps: the clear, removal, recovery and both pulse widths of dfrtp_4, the SCD and SCE setup and hold, the D hold and the clock pulse of sdfxtp_2, the D and DE setup and hold and the clock pulse of edfxtp_1, and the D to Q delay, setup_falling, hold_falling and GATE pulse of dlxtp_1, with the delay points. The recovery of dfrtp_4 and the setup_falling and hold_falling of dlxtp_1 are checked fresh only (``fresh_only`` with its reason), because the aged libraries leave them out, and the spot check fails if the 10-year library holds them after all. The planted faults latch_hold_level and recovery_level are each caught on a spot value. ``[[spot.offgrid]]`` entries search constraints between the points of lib/release, both slews a third into their first interval (the slew alone for a pulse width), and compare them with its bilinear value within 4 ps: 18 entries, 32 values. Against the lib/release of the release run of 2026-12-22 (21:39 UTC), every spot value passed at 47 values, each fresh value equal to the library's, the aged ones within 0.17 ps of it, and the off-grid values missed by at most 2.44 ps (the DE hold fall of edfxtp_1 at 0.0304 and 0.0508 ns), in a spot run on a copy of the tree (2026-12-22, from 23:24 UTC, beside the release's sign-off). A change that moves such a point runs the release again and commits lib/release and its spot errors with it.
+The spot check simulates one grid point of every timing_type and criterion that the sample lacks, and one CLK to Q delay of every cell (GATE to Q for dlxtp_1) at its fastest slew and largest load, fresh and at 10 years, and compares each value with lib/release (Characterisation method, Spot check). config/ci.toml names 26 points, each by its slews (and load, for a delay) in Liberty's variable names, not by table positions, so that a refined grid cannot move it, and each on the kit's index, which every refined grid keeps: the clear, the removal at 0.5 and 0.5 ns and at a 0.01 ns clock and a 1.5 ns RESET_B, the recovery and both pulse widths of dfrtp_4, the SCD and SCE setup and hold, the D hold and the clock pulse of sdfxtp_2, the D and DE setup and hold and the clock pulse of edfxtp_1, and the D to Q delay, setup_falling, hold_falling and GATE pulse of dlxtp_1, with the delay points. The recovery of dfrtp_4 and the setup_falling and hold_falling of dlxtp_1 are checked fresh only (``fresh_only`` with its reason), because the aged libraries leave them out, and the spot check fails if the 10-year library holds them after all. The planted faults latch_hold_level, recovery_level and removal_one_history are each caught on a spot value. ``[[spot.offgrid]]`` entries search constraints between the points of lib/release, both slews a third into their first interval (the slew alone for a pulse width), and compare them with its bilinear value within 4 ps: 18 entries, 32 values. Against lib/release with dfrtp_4 from its release run of 2026-12-23 (08:31 UTC), every spot value passed at 49 values, each fresh value within 0.0002 ps of the library's, the aged ones within 0.17 ps of it, and the off-grid values missed by at most 2.44 ps (the DE hold fall of edfxtp_1 at 0.0304 and 0.0508 ns), in a spot run of 2026-12-23 from 08:50 UTC beside the release's sign-off. The removal at 0.01 and 1.5 ns gave 717.88 ps fresh and 719.23 ps at 10 years, against 717.88 and 719.37 ps written, and the off-grid removal at 0.0508 and 0.0202 ns missed by -2.29 ps. A change that moves such a point runs the release again and commits lib/release and its spot errors with it.
 
 The off-grid check is an accuracy gate. It searches the fresh setup_rising and hold_rising of dfxtp_1, rise and fall, at two slew pairs that no grid run used, placed on the written index: both slews a third of the way into their first interval, and the clock a third into its first interval with the data a tenth into its last. Each value must lie within 4 ps of the bilinear value of the freshly written build/lib/tt_025C_1v80.lib, and a miss fails the sample (`[offgrid]` in config/ci.toml).
 
