@@ -9,7 +9,7 @@ On a fresh machine of this kind, from the project's root:
 
 ## What lib/release holds
 
-lib/release holds the fresh and aged libraries at tt_025C_1v80 and the 1-, 3- and 10-year derate files of five cells, the flip-flops dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 and the latch dlxtp_1, named here without the prefix sky130_fd_sc_hd__. dfxtp_1, sdfxtp_2, edfxtp_1 and dlxtp_1 were written by the release run (config/release.toml) of 2026-12-22, 21:39 UTC, on the grid files resumed on 2026-12-22 (grids/CELL.tt_025C_1v80.toml, report "Release at tt_025C_1v80"), with the CLK to Q transients timed from the rail (design review row 69) and each age validated at its own shift. dfrtp_4 was written again by its own release run of 2026-12-23, 08:31 UTC, with its removal searched in both reset histories (design review row 71, report "Release of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80"), which carried the other four. The table gives that release. Each library also holds the input capacitances of the cells' pins.
+lib/release holds the fresh and aged libraries at tt_025C_1v80 and the 1-, 3- and 10-year derate files of five cells, the flip-flops dfxtp_1, dfrtp_4, sdfxtp_2 and edfxtp_1 and the latch dlxtp_1, named here without the prefix sky130_fd_sc_hd__. dfxtp_1, sdfxtp_2, edfxtp_1 and dlxtp_1 were written by the release run (config/release.toml) of 2026-12-22, 21:39 UTC, on the grid files resumed on 2026-12-22 (grids/CELL.tt_025C_1v80.toml, report "Release at tt_025C_1v80"), with the CLK to Q transients timed from the rail (design review row 69) and each age validated at its own shift. dfrtp_4 was written again by its own release run of 2026-12-23, 08:31 UTC, with its removal searched in both reset histories (design review row 71, report "Release of sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80"), which carried the other four. The table gives that release. Each library also holds the input capacitances of the cells' pins. The libraries carry no max_transition or max_capacitance, so STA checks no design rules on these cells unless they are taken from the kit's library.
 
 A miss is the simulated value less the bilinear value of the table at a midpoint of the written index. For each group the table gives the worst miss of its tables by size, from the column "Worst miss, written" of the cell's grid report. The bound is 4 ps for a constraint and the larger of 2 ps and 5% of the simulated value for a delay or slew (Characterisation method, Grid points). Past 8 points an axis gains a point only where a midpoint misses the whole bound, up to 12 points on each axis of a two-axis table and 16 on a pulse width; a constraint group that still misses at those limits is left out of every deck and library at tt_025C_1v80 and stands on signoff/pending, and none does. "Yes" means that the fresh library and the three aged ones hold the group; a group whose fit misses the direct run at an age is left out of that age's library and derate file and stands on signoff/pending with its miss (Characterisation method, Validation).
 
