@@ -255,23 +255,32 @@ TEST_CASE("the derate files of lib/release written again from their own fit and 
         CHECK(written.substr(written.find('\n')) == committed[cell].substr(committed[cell].find('\n')));
     }
 
-    // one entry of dfxtp_1's setup in the 1-year library moved by just under and just over the limit
+    // one entry of dfxtp_1's setup in the 1-year library moved by just under and just over the limit,
+    // and then the last entry of the library, dlxtp_1's, while dfxtp_1's is put back: no file is
+    // written when a later cell fails
     auto library = root / "lib/release/tt_025C_1v80_1y.lib";
     std::string text = text_of(library);
-    auto setup = text.find("timing_type : \"setup_rising\"");
-    auto values = text.find("values(\"", setup) + 8;
-    auto end = text.find(',', values);
-    double value = std::stod(text.substr(values, end - values));
-    auto moved = [&](double ps) {
+    auto moved = [&](std::size_t values, double ps) {
+        auto end = text.find_first_of(",\"", values);
+        double value = std::stod(text.substr(values, end - values));
         char number[32];
         std::snprintf(number, sizeof number, "%.10f", value + ps * 1e-3);
         std::ofstream(library) << text.substr(0, values) + number + text.substr(end);
     };
-    moved(0.0009);
+    auto setup = text.find("values(\"", text.find("timing_type : \"setup_rising\"")) + 8;
+    moved(setup, 0.0009);
     CHECK_NOTHROW(run::write_release_derates(paths, config, "tt_025C_1v80_1y", "10y"));
-    moved(0.0011);
+    moved(setup, 0.0011);
     CHECK_THROWS_WITH(run::write_release_derates(paths, config, "tt_025C_1v80_1y", "10y"),
                       ContainsSubstring("sky130_fd_sc_hd__dfxtp_1 D/CLK/setup_rising rise_constraint [0][0]"));
+
+    auto last = text.rfind("values(\"") + 8;
+    moved(last, 0.0011);
+    auto first_file = root / (folder + "sky130_fd_sc_hd__dfxtp_1.1y.tcl");
+    std::filesystem::remove(first_file);
+    CHECK_THROWS_WITH(run::write_release_derates(paths, config, "tt_025C_1v80_1y", "10y"),
+                      ContainsSubstring("sky130_fd_sc_hd__dlxtp_1"));
+    CHECK_FALSE(std::filesystem::exists(first_file));
     std::filesystem::remove_all(root);
 }
 

@@ -182,6 +182,8 @@ void write_release_derates(const Paths& paths, const RunConfig& config, const st
     std::string fresh_library = release + corner.base.name + ".lib";
     std::string aged_library = release + corner.name + ".lib";
     std::string command = "rivet-age derates --corner " + corner.name + " --fit-from " + fit_age;
+    // every cell is checked before any file is written
+    std::vector<std::pair<std::string, std::string>> files;
     for (const auto& cell : config.cells) {
         std::string fit_path = release + "derates/" + corner.base.name + "/" + cell + "." + fit_age + ".tcl";
         auto fit = fit::read_derate_fit(fit_path, cell, corner.base.name);
@@ -233,9 +235,13 @@ void write_release_derates(const Paths& paths, const RunConfig& config, const st
             }
 
         std::string target = release + "derates/" + corner.base.name + "/" + cell + "." + corner.age->name + ".tcl";
-        write_text_file(target, fit::derate_tcl(fresh, used, corner.name, corner.shift_mV, command));
-        std::cout << "wrote " << target << ", " << used.arcs.size() << " of the " << fit.arcs.size()
-                  << " arcs of " << fit_path << std::endl;
+        files.push_back({target, fit::derate_tcl(fresh, used, corner.name, corner.shift_mV, command)});
+        std::cout << target << ": " << used.arcs.size() << " of the " << fit.arcs.size() << " arcs of " << fit_path
+                  << std::endl;
+    }
+    for (const auto& [target, text] : files) {
+        write_text_file(target, text);
+        std::cout << "wrote " << target << std::endl;
     }
 }
 
