@@ -551,7 +551,7 @@ The cells outside the CI sample are characterised only in the release run, whose
 
 The constraint slews are related_pin_transition, then constrained_pin_transition. A point may be checked fresh only, with its reason given as ``fresh_only``: the hold of dlxtp_1, whose arc the aged libraries leave out because its fit missed (Validation). The check then fails when the 10-year library holds that point after all, so that the reason cannot outlive its cause, and such a point needs no fit error. The hold of dlxtp_1 stands at the slowest slews, where Q leaves its held rail and comes back before the read, so that a hold judged by the level at the read alone lies 3.57 ps lower (-32.59 against -29.02 ps, the planted fault's command run on a patched copy, 2026-12-21, 21:16 UTC); the planted fault latch_hold_level does that, and its command runs ``rivet-age spot tests/cases/spot/latch_hold_fault.toml --fresh``, a spot configuration of that point alone.
 
-The CLK to Q points (GATE to Q for dlxtp_1) stand at the fastest slew and the largest load of each cell, where a fall timed from a level short of the rail was most in error (design review row 69). The recovery of dfrtp_4 and the SCE, DE, pulse-width and other points below the first six came back with the release run of 2026-12-22 (21:39 UTC), which wrote the groups that the grid runs past 8 points had brought within their bound; each two-axis point lies at 0.5 and 0.5 ns and each pulse width at 0.01 ns, below its knee. The recovery of dfrtp_4 and the setup_falling of dlxtp_1 are checked fresh only, because their fits missed at every age. The planted fault recovery_level, which judges recovery by the level of Q alone, is caught on the recovery point: its command runs ``rivet-age spot tests/cases/spot/recovery_fault.toml --fresh``, and the patched copy searched -466.93 ps against the -204.81 ps of lib/release (2026-12-22, 23:21 UTC). Off-grid entries of every returned check lie a third into the first interval of each refined axis; a pulse width's entry gives related_pin_transition alone, since its table has one axis.
+The CLK to Q points (GATE to Q for dlxtp_1) stand at the fastest slew and the largest load of each cell, where a fall timed from a level short of the rail was most in error (design review row 69). The recovery of dfrtp_4 and the SCE, DE, pulse-width and other points below the first seven came back with the release run of 2026-12-22 (21:39 UTC), which wrote the groups that the grid runs past 8 points had brought within their bound; each two-axis point lies at 0.5 and 0.5 ns and each pulse width at 0.01 ns, below its knee. The recovery of dfrtp_4 and the setup_falling of dlxtp_1 are checked fresh only, because their fits missed at every age. The planted fault recovery_level, which judges recovery by the level of Q alone, is caught on the recovery point: its command runs ``rivet-age spot tests/cases/spot/recovery_fault.toml --fresh``, and the patched copy searched -466.93 ps against the -204.81 ps of lib/release (2026-12-22, 23:21 UTC). Off-grid entries of every returned check lie a third into the first interval of each refined axis; a pulse width's entry gives related_pin_transition alone, since its table has one axis.
 
 The check extracts, stresses and ages each cell as a run does. It then runs one deck per cell and shift that holds only the transients of these points, first fresh and then at the shift of the age (47.81 mV), where each search starts from its fresh value as a first aged search. The fresh values are compared with the fresh library of the corner and the aged values with its 10-year library.
 
